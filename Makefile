@@ -1,0 +1,30 @@
+CONFIG := signoff/cavel.toml
+CORNER ?= tt
+PYTHON ?= python3
+SIM = signoff sim $(CONFIG)
+
+BENCHES := tuning selectivity linearity dynamic_range stability power startup function function_tuned \
+	reset_ac voorman_gm voorman_phase voorman_noise gin_hd3 cap_bank output_buffer input_buffer
+
+.PHONY: run test unit signoff pending $(BENCHES) powerup clean
+
+# main job: the filter at the reset code, typical corner
+run: reset_ac
+
+$(BENCHES):
+	$(SIM) $@ --corner $(CORNER)
+
+test: unit signoff pending
+
+unit:
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

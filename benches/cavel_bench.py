@@ -1,0 +1,83 @@
+import os
+import re
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from cavel_meas import acmeas, rawfile, run  # noqa: E402
+
+# code nearest 1 GHz at tt in the high range, found on the first circuit
+RESET_CODE = 40
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VDDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit("not run by signoff: " + " ".join(missing) + " unset")
+    return {
+        "dir": os.environ["SIGNOFF_DIR"],
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "vddd": float(os.environ["SIGNOFF_VDDD"]),
+    }
+
+
+def deck(template, params, env, control=None, stop=None, before=None):
+    with open(os.path.join(ROOT, "benches", template)) as handle:
+        lines = handle.read().replace("$ROOT", ROOT).splitlines()
+    body = []
+    for line in lines[1:]:
+        if line.startswith(".param ") and "=" in line and not body_has_param(body):
+            words = dict(item.split("=", 1) for item in line.split()[1:])
+            for key, value in params.items():
+                if key not in words:
+                    raise ValueError(f"{template} has no parameter {key}")
+                words[key] = repr(value) if isinstance(value, float) else str(value)
+            line = ".param " + " ".join(f"{key}={value}" for key, value in words.items())
+        body.append(line)
+    text = "\n".join([lines[0], f".include {env['header']}", f".include {env['netlist']}"] + body) + "\n"
+    if stop is not None:
+        text, count = re.subn(r"^tran 5p \S+ 0 5p$", f"tran 5p {stop} 0 5p", text, flags=re.M)
+        if count != 1:
+            raise ValueError(f"{template}: no tran line to set")
+    if control:
+        text = text.replace("\n.endc", "\n" + "\n".join(control) + "\n.endc", 1)
+    if before:
+        text = text.replace("\nset num_threads=1\n", "\nset num_threads=1\n" + "\n".join(before) + "\n", 1)
+    return text
+
+
+def body_has_param(body):
+    return any(line.startswith(".param ") for line in body)
+
+
+def simulate(name, template, params, env, control=None, stop=None, before=None):
+    text = deck(template, params, env, control, stop, before)
+    workdir = os.path.join(env["dir"], name)
+    os.makedirs(workdir, exist_ok=True)
+    log = run.ngspice(text, workdir, name)
+    return workdir, log
+
+
+def response(code, range_hi, env, tag=""):
+    workdir, _ = simulate(f"ac_{code}_{range_hi}{tag}", "filter_ac.sp", {"code": code, "range_hi": range_hi}, env)
+    frequency, values = rawfile.read_wrdata(os.path.join(workdir, "filter_ac.txt"), 1, is_complex=True)
+    return frequency, values[:, 0]
+
+
+def cutoff(code, range_hi, env):
+    frequency, gain = response(code, range_hi, env)
+    return acmeas.cutoff_hz(frequency, gain)
+
+
+def transient(name, params, env, stop="70n", control=None):
+    workdir, log = simulate(name, "filter_tran.sp", params, env, control, stop)
+    time, values = rawfile.read_wrdata(os.path.join(workdir, "filter_tran.txt"), 1)
+    return workdir, time, values[:, 0]
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")

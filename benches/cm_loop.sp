@@ -1,0 +1,85 @@
+Cavel common-mode loops, every cmfb on one ladder node opened at once
+.include $ROOT/spice/voorman.sp
+.include $ROOT/spice/voorman_sense.sp
+.include $ROOT/spice/voorman_return.sp
+.include $ROOT/spice/gyrator.sp
+.include $ROOT/spice/cavel_core.sp
+.include $ROOT/benches/sampler.sp
+.param code=34 range_hi=1 node=1 vac=1 iac=0
+
+* code and range pins, vddd-level drivers through 1 kohm
+vb0 b0 0 {vddd*(floor(code/1)-2*floor(code/2))}
+vb1 b1 0 {vddd*(floor(code/2)-2*floor(code/4))}
+vb2 b2 0 {vddd*(floor(code/4)-2*floor(code/8))}
+vb3 b3 0 {vddd*(floor(code/8)-2*floor(code/16))}
+vb4 b4 0 {vddd*(floor(code/16)-2*floor(code/32))}
+vb5 b5 0 {vddd*(floor(code/32)-2*floor(code/64))}
+vrh brh 0 {vddd*range_hi}
+r0 b0 c0 1k
+r1 b1 c1 1k
+r2 b2 c2 1k
+r3 b3 c3 1k
+r4 b4 c4 1k
+r5 b5 c5 1k
+rrh brh rh 1k
+vcc vcc 0 {vdd}
+vddd vddd 0 {vddd}
+vip inp 0 {vdd-0.3}
+vin inn 0 {vdd-0.3}
+vclk clk 0 {vddd}
+
+* the ladder with its sense nets brought out; I2 and I4 have one cmfb each and stay closed
+xdut inp inn outp outn c0 c1 c2 c3 c4 c5 rh
++ v1p v1n s1p s1n i2p i2n i2p i2n v3p v3n s3p s3n i4p i4n i4p i4n v5p v5n s5p s5n vcc vddd 0 cavel_core
+xs outp outn clk 0 sampler
+
+* common-mode injection between each node and its sense nets; only the selected node is driven
+vx1p v1p j1p dc 0 ac {node == 1 ? vac : 0}
+vy1p j1p s1p dc 0
+ii1p 0 j1p dc 0 ac {node == 1 ? iac : 0}
+vx1n v1n j1n dc 0 ac {node == 1 ? vac : 0}
+vy1n j1n s1n dc 0
+ii1n 0 j1n dc 0 ac {node == 1 ? iac : 0}
+vx3p v3p j3p dc 0 ac {node == 3 ? vac : 0}
+vy3p j3p s3p dc 0
+ii3p 0 j3p dc 0 ac {node == 3 ? iac : 0}
+vx3n v3n j3n dc 0 ac {node == 3 ? vac : 0}
+vy3n j3n s3n dc 0
+ii3n 0 j3n dc 0 ac {node == 3 ? iac : 0}
+vx5p v5p j5p dc 0 ac {node == 5 ? vac : 0}
+vy5p j5p s5p dc 0
+ii5p 0 j5p dc 0 ac {node == 5 ? iac : 0}
+vx5n v5n j5n dc 0 ac {node == 5 ? vac : 0}
+vy5n j5n s5n dc 0
+ii5n 0 j5n dc 0 ac {node == 5 ? iac : 0}
+
+.control
+set num_threads=1
+set wr_singlescale
+op
+ac dec 20 1e5 1e11
+let x1 = v(v1p)+v(v1n)
+let y1 = v(s1p)+v(s1n)
+let x3 = v(v3p)+v(v3n)
+let y3 = v(s3p)+v(s3n)
+let x5 = v(v5p)+v(v5n)
+let y5 = v(s5p)+v(s5n)
+alterparam vac=0
+alterparam iac=1
+reset
+ac dec 20 1e5 1e11
+let ix1 = i(vx1p)+i(vx1n)
+let iy1 = i(vy1p)+i(vy1n)
+let ix3 = i(vx3p)+i(vx3n)
+let iy3 = i(vy3p)+i(vy3n)
+let ix5 = i(vx5p)+i(vx5n)
+let iy5 = i(vy5p)+i(vy5n)
+let x1 = ac1.x1
+let y1 = ac1.y1
+let x3 = ac1.x3
+let y3 = ac1.y3
+let x5 = ac1.x5
+let y5 = ac1.y5
+wrdata cm_loop.txt x1 y1 ix1 iy1 x3 y3 ix3 iy3 x5 y5 ix5 iy5
+.endc
+.end

@@ -1,0 +1,28 @@
+Cavel filter AC response with the sampler switch held on
+.include $ROOT/spice/voorman.sp
+.include $ROOT/spice/voorman_sense.sp
+.include $ROOT/spice/voorman_return.sp
+.include $ROOT/spice/gyrator.sp
+.include $ROOT/spice/cavel_core.sp
+.include $ROOT/spice/cavel.sp
+.include $ROOT/benches/sampler.sp
+.param code=34 range_hi=1
+.include $ROOT/benches/filter_stimulus.inc
+
+* 100 ohm differential source at the mixer's common mode
+vip src_p 0 dc {vdd-0.3} ac 0.5
+vin src_n 0 dc {vdd-0.3} ac -0.5
+rsp src_p inp 50
+rsn src_n inn 50
+vclk clk 0 {vddd}
+
+.control
+set num_threads=1
+op
+let supply_ma = -1000*i(vcc)
+print supply_ma
+ac dec 50 1e6 1e10
+let h = v(outp)-v(outn)
+wrdata filter_ac.txt h
+.endc
+.end

@@ -1,0 +1,30 @@
+Cavel filter transient with the clocked sampler
+.include $ROOT/spice/voorman.sp
+.include $ROOT/spice/voorman_sense.sp
+.include $ROOT/spice/voorman_return.sp
+.include $ROOT/spice/gyrator.sp
+.include $ROOT/spice/cavel_core.sp
+.include $ROOT/spice/cavel.sp
+.include $ROOT/benches/sampler.sp
+.param code=34 range_hi=1 amp1=0.1 f1=100e6 amp2=0 f2=2e9
+.include $ROOT/benches/filter_stimulus.inc
+
+* 100 ohm differential source, two tones
+vip src_p 0 dc {vdd-0.3} sin({vdd-0.3} {amp1/2} {f1} 0 0 0)
+vip2 src_p2 src_p dc 0 sin(0 {amp2/2} {f2} 0 0 0)
+vin src_n 0 dc {vdd-0.3} sin({vdd-0.3} {-amp1/2} {f1} 0 0 0)
+vin2 src_n2 src_n dc 0 sin(0 {-amp2/2} {f2} 0 0 0)
+rsp src_p2 inp 50
+rsn src_n2 inn 50
+
+* sampler clock from vddd, 3.2 GHz through 50 ohm with 50 ps edges
+vclk clkd 0 pulse({vddd} 0 0 50p 50p 106.25p 312.5p)
+rclk clkd clk 50
+
+.control
+set num_threads=1
+tran 5p 70n 0 5p
+let out = v(outp)-v(outn)
+wrdata filter_tran.txt out
+.endc
+.end

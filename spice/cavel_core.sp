@@ -1,0 +1,57 @@
+.subckt cavel_core inp inn outp outn code0 code1 code2 code3 code4 code5 range_hi
++ v1p v1n s1p s1n i2p i2n t2p t2n v3p v3n s3p s3n i4p i4n t4p t4n v5p v5n s5p s5n vcc vddd gnd
+
+* bias, dac and bank drive
+xtune code0 code1 code2 code3 code4 code5 range_hi bank vbn vbp vtail vcm refloop refloop vcc vddd gnd tuning
+
+* input buffer and input cell
+xbuf inp inn bp bn vbn vcc gnd input_buffer
+xgin bp bn v1p v1n s1p s1n vbn vbp vtail vcm vcc gnd voorman incm=1.15
+
+* source termination, output tied back crossed to its input
+xgt1 v1p v1n v1n v1p s1n s1p vbn vbp vtail vcm vcc gnd voorman
+
+* series branches
+xgyra v1p v1n v3p v3n i2p i2n s1p s1n s3p s3n t2p t2n vbn vbp vtail vcm vcc gnd gyrator
+xgyrb v3p v3n v5p v5n i4p i4n s3p s3n s5p s5n t4p t4n vbn vbp vtail vcm vcc gnd gyrator
+
+* load termination
+xgt5 v5p v5n v5n v5p s5n s5p vbn vbp vtail vcm vcc gnd voorman
+
+* high-range node capacitors, plan totals less the estimated device, wire and off-bank load
+xc1p v1p gnd cap_cmim w=13.66u l=13.66u
+xc1n v1n gnd cap_cmim w=13.66u l=13.66u
+xc2p i2p gnd cap_cmim w=18.26u l=18.26u
+xc2n i2n gnd cap_cmim w=18.26u l=18.26u
+xc3p v3p gnd cap_cmim w=20u l=20u
+xc3n v3n gnd cap_cmim w=20u l=20u
+xc4p i4p gnd cap_cmim w=21.6u l=21.6u
+xc4n i4n gnd cap_cmim w=21.6u l=21.6u
+xc5p v5p gnd cap_cmim w=16.33u l=16.33u
+xc5n v5n gnd cap_cmim w=16.33u l=16.33u
+
+* floating c2 and c4 across the gyrators
+xcf2p v1p v3p cap_cmim w=11.55u l=11.55u
+xcf2n v1n v3n cap_cmim w=11.55u l=11.55u
+xcf4p v3p v5p cap_cmim w=6.83u l=6.83u
+xcf4n v3n v5n cap_cmim w=6.83u l=6.83u
+
+* low-range banks, three times each high-range total
+xb1p v1p bank gnd cap_bank c=1.41p
+xb1n v1n bank gnd cap_bank c=1.41p
+xb2p i2p bank gnd cap_bank c=1.80p
+xb2n i2n bank gnd cap_bank c=1.80p
+xb3p v3p bank gnd cap_bank c=2.28p
+xb3n v3n bank gnd cap_bank c=2.28p
+xb4p i4p bank gnd cap_bank c=2.40p
+xb4n i4n bank gnd cap_bank c=2.40p
+xb5p v5p bank gnd cap_bank c=1.71p
+xb5n v5n bank gnd cap_bank c=1.71p
+xbf2p v1p v3p bank gnd cap_bank_float c=0.66p
+xbf2n v1n v3n bank gnd cap_bank_float c=0.66p
+xbf4p v3p v5p bank gnd cap_bank_float c=0.234p
+xbf4n v3n v5n bank gnd cap_bank_float c=0.234p
+
+* output buffer into the sampler
+xobuf v5p v5n outp outn vbn vbp vcc gnd output_buffer
+.ends cavel_core

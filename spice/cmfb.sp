@@ -1,0 +1,21 @@
+.subckt cmfb outp outn vcm vcmfb vtail vcc gnd units=1
+
+* resistive sense, 200k a side keeps the node loss small
+xrsp outp mid gnd rhigh w=0.5u l=68u
+xrsn outn mid gnd rhigh w=0.5u l=68u
+
+* error pair; mos gates draw no current from the sense
+xma vcc mid tcm gnd sg13_hv_nmos w={units*10u} l=0.5u ng={2*units} as={units*3.4p} ad={units*3.4p} ps={units*11.4u} pd={units*11.4u}
+xmb vcmfb vcm tcm gnd sg13_hv_nmos w={units*10u} l=0.5u ng={2*units} as={units*3.4p} ad={units*3.4p} ps={units*11.4u} pd={units*11.4u}
+
+* tail of dac units, a quarter of the gain-cell tail so the loads follow the code
+xmt tcm vtail gnd gnd sg13_hv_nmos w={units*20u} l=0.5u ng={units} as={units*6.8p} ad={units*6.8p} ps={units*21.4u} pd={units*21.4u}
+
+* load reference diode, a quarter of each output load
+xmd vcmfb vcmfb vcc vcc sg13_hv_pmos w={units*10u} l=0.5u ng={units} as={units*3.4p} ad={units*3.4p} ps={units*11.4u} pd={units*11.4u}
+
+* wiring
+xcw1 mid gnd cparasitic c=2f
+xcw2 vcmfb gnd cparasitic c=3f
+.nodeset v(tcm)={vdd-1.95} v(mid)={vdd-0.8} v(vcmfb)={vdd-1.2}
+.ends cmfb

@@ -1,0 +1,27 @@
+.subckt gain_cell ap an outp outn vtail vcmfb vcc gnd units=4
+
+* diode pair, takes ii plus and minus the signal from the v-i stage
+xqdp vcc vcc ap gnd npn13G2 Nx=4
+xqdn vcc vcc an gnd npn13G2 Nx=4
+
+* output pair, same density as the diodes; nx=4 keeps ro io/vt small at code 63
+* self-heating is off here: the collector sits on a high-impedance ladder node, the thermal node
+* diverges in the operating-point iteration, and the device heats by only about 1 k
+xq5 outp ap tail gnd npn13G2 Nx=4 selft=0
+xq6 outn an tail gnd npn13G2 Nx=4 selft=0
+
+* tail of dac units, 4 for io and 8 for 2 io
+xmt tail vtail gnd gnd sg13_hv_nmos w={units*20u} l=0.5u ng={units} as={units*6.8p} ad={units*6.8p} ps={units*21.4u} pd={units*21.4u}
+
+* output loads, each carries units/2 times idac
+xmlp outp vcmfb vcc vcc sg13_hv_pmos w={units*10u} l=0.5u ng={units} as={units*3.4p} ad={units*3.4p} ps={units*11.4u} pd={units*11.4u}
+xmln outn vcmfb vcc vcc sg13_hv_pmos w={units*10u} l=0.5u ng={units} as={units*3.4p} ad={units*3.4p} ps={units*11.4u} pd={units*11.4u}
+
+* wiring
+xcw1 tail gnd cparasitic c=4f
+xcw2 outp gnd cparasitic c=6f
+xcw3 outn gnd cparasitic c=6f
+.nodeset v(tail)={vdd-1.6} v(outp)={vdd-0.8} v(outn)={vdd-0.8} v(vcmfb)={vdd-1.2}
+* thermal nodes start cold; without this the operating point diverges
+.nodeset v(xqdp.t)=0 v(xqdn.t)=0
+.ends gain_cell
