@@ -30,7 +30,7 @@ control = ["write linearity.raw"]
 workdir, _ = simulate("linearity", "filter_tran.sp", {"code": code, "range_hi": 1, "amp1": amplitude}, env,
                       control=control, stop="70n", before=saves)
 plot = rawfile.read_raw(os.path.join(workdir, "linearity.raw"))[0]
-time = plot["scale"]
+time = plot["vectors"]["time"]
 out = rawfile.vector(plot, "outp") - rawfile.vector(plot, "outn")
 vce, device, _ = stress.max_vce(devices, plot["vectors"])
 figure("code", code)

@@ -85,6 +85,7 @@ wrdata startup_currents.txt i_vbn i_vbp i_vtail
 write startup.raw
 
 * bank edges into the switch gates
+let last = length(time) - 1
 let bank_low = 0.1*v(vddd)[last]
 let bank_high = 0.9*v(vddd)[last]
 set bank_low = $&bank_low

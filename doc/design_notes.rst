@@ -4,13 +4,13 @@ Design notes
 Each entry gives a failure met while building the first transistor-level circuit, its cause and the fix.
 
 Voorman local loop with an npn feedback device
-  A two-transistor loop (input follower, feedback device pushing into the emitter node) latched in simulation. With only npn devices that loop is positive feedback. The V-I stage now has three devices a side: the input follower held at constant current, an error stage that inverts its collector, and the feedback device that supplies the resistor current from the gain-cell diode. A Miller capacitor across the error stage sets the loop's dominant pole.
+  The first V-I stage held its input follower at constant current with an error stage and an npn feedback device that pushed the resistor current into the emitter node. With the error stage's emitter on that same node, the loop through the follower collector was positive: an open-loop run with the loop broken by an inductor gave +8500 from the error-stage base to the follower collector, and the ac results looked good only because an ac run does not see instability. Moving the error stage onto its own emitter node made the loop negative, but its Miller compensation left a loop gain of about 5 at 1 GHz and a gm phase error of -32 deg at 1 GHz. The V-I stage is now a cross-coupled quad (Caprio's quad): each input follower carries the current of the opposite cross device, so the four base-emitter voltages cancel in pairs and the input voltage lands across rv with no slow node. Its gm phase error is -0.3 deg at 1 GHz and -0.5 deg at 1.6 GHz at tt.
 
 Lead in the V-I current
-  The gm phase read +7.5 deg at 1 GHz (a lead). The emitter-node capacitance (mostly the sink's drain) draws a current that the feedback device must supply along with the resistor current. A 160 fF capacitor across the diode nodes adds a lag with the same time constant; at tt the cell's phase error is now about +1 deg at 1 GHz.
+  The first V-I stage read +7.5 deg of lead at 1 GHz, from the emitter-node capacitance that the feedback device must charge. A capacitor across the diode nodes cancelled it. The quad has no such lead, so that capacitor was removed.
 
 Operating point of the whole filter
-  ngspice's operating point failed (NaN in every node, then 'timestep too small' in the transient operating point) as soon as more than one Voorman cell shared a node, and took up to six minutes to fail. Two causes: the HBT self-heating nodes diverged from their default start, and the V-I loops have high-impedance nodes with no good starting point. Every block now gives `.nodeset` values for its thermal nodes (0) and its inner nodes (relative to vdd). The input cell takes its lower input common mode as a parameter, because a start point written for the ladder level also failed there. The whole filter's operating point now converges in about 3 s at tt.
+  ngspice's operating point failed (NaN in every node, then 'timestep too small' in the transient operating point) as soon as more than one Voorman cell shared a node, and took up to six minutes to fail. The thermal node of the gain-cell output pair diverged: its collector sits on a high-impedance ladder node, and with self-heating off on those two devices alone (about 1 K of heating) the same circuit converged at once, even from a poor start. Every block also gives `.nodeset` values for its inner nodes (relative to vdd) and 0 for the thermal nodes of the devices that keep self-heating. The input cell takes its lower input common mode as a parameter for its start point. The whole filter's operating point now converges in about 3 s at tt.
 
 Start-up bench and nodesets
   The tuning block's power-up transient stopped at its first point once the block carried operating-point nodesets, because ngspice applies them to the `uic` start. The start-up bench runs on a copy of the cells without `.nodeset` lines.
@@ -38,3 +38,6 @@ Output common mode out of range at the slow corner
 
 Output buffer flatness
   A 37 ohm output impedance against the sampler's real part gave 0.6 dB droop at 2 GHz; the shunt-feedback stage brought it to 0.06 dB. A 0.09 dB step at 4 to 20 MHz came from the sinks loading a 4 kohm shift resistor; the shift is now 40 kohm with 10 pF.
+
+Common-mode loops of the ladder nodes
+  With all three cmfb on V1 opened at once, the common-mode loop had -7.6 deg of margin at code 0 in the high range. The 200 kohm sense and the error pair's gate capacitance made a pole near 60 MHz. A 50 fF feed-forward capacitor across each sense resistor moved it out; the margin on V1 is now 44 to 66 deg over codes 0 and 63 and both ranges (short runs at tt). Larger feed-forward capacitors raised the crossover and lowered the margin. The remaining shortfall is listed as pending.

@@ -4,6 +4,10 @@
 xrsp outp mid gnd rhigh w=0.5u l=68u
 xrsn outn mid gnd rhigh w=0.5u l=68u
 
+* feed-forward across the sense; without it the sense and the pair's gate capacitance put a pole near 60 mhz
+xcfp outp mid cap_cmim w=5.8u l=5.8u
+xcfn outn mid cap_cmim w=5.8u l=5.8u
+
 * error pair; mos gates draw no current from the sense
 xma vcc mid tcm gnd sg13_hv_nmos w={units*10u} l=0.5u ng={2*units} as={units*3.4p} ad={units*3.4p} ps={units*11.4u} pd={units*11.4u}
 xmb vcmfb vcm tcm gnd sg13_hv_nmos w={units*10u} l=0.5u ng={2*units} as={units*3.4p} ad={units*3.4p} ps={units*11.4u} pd={units*11.4u}
