@@ -8,7 +8,7 @@ sys.path.insert(0, ROOT)
 from cavel_meas import acmeas, rawfile, run  # noqa: E402
 
 # code nearest 1 GHz at tt in the high range, found on the first circuit
-RESET_CODE = 48
+RESET_CODE = 57
 
 
 def environment():

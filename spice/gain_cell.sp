@@ -10,12 +10,12 @@ xqdn vcc vcc an gnd npn13G2 Nx=4
 xq5 outp ap tail gnd npn13G2 Nx=4 selft=0
 xq6 outn an tail gnd npn13G2 Nx=4 selft=0
 
-* tail of dac units, 4 for io and 8 for 2 io
-xmt tail vtail gnd gnd sg13_hv_nmos w={units*20u} l=0.5u ng={units} as={units*6.8p} ad={units*6.8p} ps={units*21.4u} pd={units*21.4u}
+* tail of dac units, 4 for io and 8 for 2 io; l=2u so every tail follows idac at its own drain level
+xmt tail vtail gnd gnd sg13_hv_nmos w={units*40u} l=2u ng={2*units} as={units*6.8p} ad={units*6.8p} ps={units*42.8u} pd={units*42.8u}
 
-* output loads, each carries units/2 times idac
-xmlp outp vcmfb vcc vcc sg13_hv_pmos w={units*10u} l=0.5u ng={units} as={units*3.4p} ad={units*3.4p} ps={units*11.4u} pd={units*11.4u}
-xmln outn vcmfb vcc vcc sg13_hv_pmos w={units*10u} l=0.5u ng={units} as={units*3.4p} ad={units*3.4p} ps={units*11.4u} pd={units*11.4u}
+* output loads, each carries units/2 times idac; l=1u for gm r_out near 200
+xmlp outp vcmfb vcc vcc sg13_hv_pmos w={units*20u} l=1u ng={units} as={units*6.8p} ad={units*6.8p} ps={units*21.4u} pd={units*21.4u}
+xmln outn vcmfb vcc vcc sg13_hv_pmos w={units*20u} l=1u ng={units} as={units*6.8p} ad={units*6.8p} ps={units*21.4u} pd={units*21.4u}
 
 * wiring
 xcw1 tail gnd cparasitic c=4f

@@ -67,7 +67,7 @@ xmsc5 cell5 code5 gnd gnd sg13_lv_nmos w=16u l=0.13u ng=32 as=3.19p ad=3.04p ps=
 * tail mirror
 xmp7 dac_sum dac_sum vcc vcc sg13_hv_pmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u ; six vbp units at 300u
 xmp8 vtail dac_sum vcc vcc sg13_hv_pmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u ; matches mp7
-xmt vtail vtail gnd gnd sg13_hv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; tail unit
+xmt vtail vtail gnd gnd sg13_hv_nmos w=40u l=2u ng=2 as=6.8p ad=6.8p ps=42.8u pd=42.8u ; tail unit, long so the tails follow idac
 
 * bank driver
 xmbp bank range_hi vddd vddd sg13_lv_pmos w=120u l=0.13u ng=24 as=24.3p ad=22.8p ps=139.72u pd=129.12u ; 0.55 ns into 4.5 pf at slow

@@ -1,0 +1,67 @@
+Voorman cells alone: gm, sense-cell gm, output conductance and excess phase
+.include $ROOT/spice/voorman.sp
+.include $ROOT/spice/voorman_sense.sp
+
+* bias from the tuning block at the reset code (57), high range
+vcc vcc 0 {vdd}
+vddd vddd 0 {vddd}
+rb0 vddd c0 1k
+rb3 vddd c3 1k
+rb4 vddd c4 1k
+rb5 vddd c5 1k
+xtune c0 0 0 c3 c4 c5 vddd bank vbn vbp vtail vcm refloop refloop vcc vddd 0 tuning
+
+* outputs held at the ladder level through ammeters
+vhold hold 0 {vdd-0.8}
+
+* plain cell
+vap ap 0 dc {vdd-0.8} ac 0.5
+van an 0 dc {vdd-0.8} ac -0.5
+xplain ap an opp opn opp opn vbn vbp vtail vcm vcc 0 voorman
+vopp opp hold 0
+vopn opn hold 0
+
+* sense cell with only its a input driven
+vsp sp 0 dc {vdd-0.8} ac 0.5
+vsn sn 0 dc {vdd-0.8} ac -0.5
+vbq bq 0 {vdd-0.8}
+xsense sp sn bq bq osp osn osp osn vbn vbp vtail vcm vcc 0 voorman_sense
+vosp osp hold 0
+vosn osn hold 0
+
+* output conductance: inputs quiet, outputs driven
+vqp qp 0 {vdd-0.8}
+xquiet qp qp oqp oqn oqp oqn vbn vbp vtail vcm vcc 0 voorman
+voqp oqp hold dc 0 ac 0.5
+voqn oqn hold dc 0 ac -0.5
+
+.control
+set num_threads=1
+op
+ac dec 50 1e6 1e10
+let gm = (i(vopp)-i(vopn))/2
+let gm_sense = (i(vosp)-i(vosn))/2
+let gout = (i(voqn)-i(voqp))/2
+let gm_mag = mag(gm)
+let gm_deg = 180/pi*cph(gm)
+let gs_mag = mag(gm_sense)
+let go_re = real(gout)
+meas ac gm_ms find gm_mag at=10e6
+meas ac gm_sense_ms find gs_mag at=10e6
+meas ac gout_us find go_re at=10e6
+meas ac phase_1g_deg find gm_deg at=1e9
+meas ac phase_16g_deg find gm_deg at=1.6e9
+let gm_ms = gm_ms*1e3
+let gm_sense_ms = gm_sense_ms*1e3
+let gout_us = gout_us*1e6
+let sense_error_pct = 100*(gm_sense_ms/gm_ms - 1)
+let gm_rout = gm_ms*1e3/gout_us
+let excess_1g_deg = phase_1g_deg
+echo "gm_ms = $&gm_ms"
+echo "gm_sense_ms = $&gm_sense_ms"
+echo "sense_error_pct = $&sense_error_pct"
+echo "gout_us = $&gout_us"
+echo "gm_rout = $&gm_rout"
+echo "excess_1g_deg = $&excess_1g_deg"
+.endc
+.end
