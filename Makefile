@@ -14,6 +14,10 @@ run: reset_ac
 $(BENCHES):
 	$(SIM) $@ --corner $(CORNER)
 
+# whole-filter power-up with the banks off at 3.6 V, outside CI
+powerup:
+	$(SIM) powerup --corner fast
+
 test: unit signoff pending
 
 unit:

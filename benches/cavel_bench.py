@@ -5,7 +5,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from cavel_meas import acmeas, rawfile, run  # noqa: E402
+from cavel_meas import acmeas, rawfile, run, search  # noqa: E402
 
 # code nearest 1 GHz at tt in the high range, found on the first circuit
 RESET_CODE = 57
@@ -81,3 +81,24 @@ def transient(name, params, env, stop="70n", control=None):
 
 def figure(name, value):
     print(f"{name} = {value:.6g}")
+
+
+def tuned_code(env, target_hz=1e9):
+    """Code whose high-range cutoff lies nearest the target, with that code's response."""
+    responses = {}
+
+    def cutoff_of(code):
+        responses[code] = response(code, 1, env)
+        return acmeas.cutoff_hz(*responses[code])
+
+    code, fc, _ = search.nearest_code(cutoff_of, target_hz)
+    return code, fc, responses[code]
+
+
+def filter_text(env):
+    """The leaf cells, every level above them and the bench's own instance lines, for device scans."""
+    text = open(env["netlist"]).read()
+    for name in ("voorman", "voorman_sense", "voorman_return", "gyrator", "cavel_core", "cavel"):
+        text += open(os.path.join(ROOT, "spice", name + ".sp")).read()
+    text += open(os.path.join(ROOT, "benches", "sampler.sp")).read()
+    return text + "xdut inp inn outp outn c0 c1 c2 c3 c4 c5 rh vcc vddd 0 cavel\nxs outp outn clk 0 sampler\n"

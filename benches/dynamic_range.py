@@ -1,21 +1,11 @@
 import math
 import os
 
-from cavel_bench import environment, figure, response, simulate, transient
+from cavel_bench import environment, figure, simulate, transient, tuned_code
 from cavel_meas import acmeas, noise, rawfile, search, spectrum
 
 env = environment()
-
-responses = {}
-
-
-def cutoff_of(code):
-    responses[code] = response(code, 1, env)
-    return acmeas.cutoff_hz(*responses[code])
-
-
-code, fc, _ = search.nearest_code(cutoff_of, 1e9)
-frequency, gain = responses[code]
+code, fc, (frequency, gain) = tuned_code(env)
 gain_100 = 10 ** (acmeas.gain_db_at(frequency, gain, 100e6) / 20)
 
 # output noise, 1 MHz to the cutoff
@@ -29,7 +19,9 @@ outputs = {}
 
 
 def hd3_of(output_pp):
-    _, time, out = transient(f"hd3_{len(outputs)}", {"code": code, "range_hi": 1, "amp1": output_pp / 2 / gain_100}, env)
+    # 10 ns of settling ahead of the four measured periods
+    _, time, out = transient(f"hd3_{len(outputs)}", {"code": code, "range_hi": 1, "amp1": output_pp / 2 / gain_100}, env,
+                             stop="50n")
     outputs[output_pp] = spectrum.tone_amplitudes(time, out, 100e6, 4, harmonics=(1,))[0]
     return spectrum.hd3_dbc(time, out, 100e6, 4)
 

@@ -1,13 +1,13 @@
 import sys
 
-from cavel_bench import RESET_CODE, cutoff, environment, figure, transient
-from cavel_meas import search, spectrum
+from cavel_bench import RESET_CODE, environment, figure, transient, tuned_code
+from cavel_meas import spectrum
 
 env = environment()
 
 # the reset code at tt, or the code searched for 1 GHz at this corner
 if "--tuned" in sys.argv:
-    code, fc, _ = search.nearest_code(lambda value: cutoff(value, 1, env), 1e9)
+    code, fc, _ = tuned_code(env)
 else:
     code, fc = RESET_CODE, 1e9
 

@@ -46,22 +46,24 @@ let gm_mag = mag(gm)
 let gm_deg = 180/pi*cph(gm)
 let gs_mag = mag(gm_sense)
 let go_re = real(gout)
-meas ac gm_ms find gm_mag at=10e6
-meas ac gm_sense_ms find gs_mag at=10e6
-meas ac gout_us find go_re at=10e6
-meas ac phase_1g_deg find gm_deg at=1e9
-meas ac phase_16g_deg find gm_deg at=1.6e9
-let gm_ms = gm_ms*1e3
-let gm_sense_ms = gm_sense_ms*1e3
-let gout_us = gout_us*1e6
+meas ac gm_si find gm_mag at=10e6
+meas ac gm_sense_si find gs_mag at=10e6
+meas ac gout_si find go_re at=10e6
+meas ac phase_1g find gm_deg at=1e9
+meas ac phase_16g find gm_deg at=1.6e9
+let gm_ms = gm_si*1e3
+let gm_sense_ms = gm_sense_si*1e3
+let gout_us = gout_si*1e6
 let sense_error_pct = 100*(gm_sense_ms/gm_ms - 1)
 let gm_rout = gm_ms*1e3/gout_us
-let excess_1g_deg = phase_1g_deg
+let excess_1g_deg = phase_1g
+let excess_16g_deg = phase_16g
 echo "gm_ms = $&gm_ms"
 echo "gm_sense_ms = $&gm_sense_ms"
 echo "sense_error_pct = $&sense_error_pct"
 echo "gout_us = $&gout_us"
 echo "gm_rout = $&gm_rout"
 echo "excess_1g_deg = $&excess_1g_deg"
+echo "excess_16g_deg = $&excess_16g_deg"
 .endc
 .end

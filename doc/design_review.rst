@@ -16,7 +16,7 @@ The plan was reviewed before design work, and again later from the specification
      - The sense cell sums two V-I stages into one gain cell, so its gm is half that of the others and no code reaches 1 GHz at the slow corner.
      - high
      - The sense cell's gain-cell tail is 2 Io (8 DAC units).
-     - Block bench of sense against plain cell gm: not built yet (pending). tuning at slow: pending.
+     - voorman_cell bench prints sense_error_pct, held to 1 % by a project goal: RESULT_SENSE. tuning at slow: see the pending list.
    * - 2
      - A bank switch with Ron C near 53 ps gives a low-range node a Q near 15 and pulls the top of the low range below 250 MHz at slow and 85 C.
      - high
@@ -31,22 +31,22 @@ The plan was reviewed before design work, and again later from the specification
      - Up to three common-mode loops act on one ladder node, and a break inside one cmfb cannot show their combined margin.
      - high
      - Every cmfb sense input is a separate port up to cavel_core, so a bench can open all of them on one node.
-     - stability at V1, V3 and V5 by node break: not built yet (pending).
+     - stability opens every cmfb on V1, V3 or V5 at once (cm_loop bench): RESULT_CMFB.
    * - 5
      - Integrator errors budgeted one at a time each take the ripple above 1 dB.
      - high
      - Lag across the diode nodes cancels the V-I lead; cmfb sense 200 kohm a side.
-     - Voorman bench of output conductance and phase: not built yet (pending). selectivity: see the pending list.
+     - voorman_cell bench prints gm_rout (goal 200) and the excess phase at 1 GHz: RESULT_VOORMAN. selectivity: RESULT_SEL.
    * - 6
      - The noise budget left out the shot noise of the output pair and the diodes.
      - high
      - Ii Rv of 0.33 V in every cell.
-     - dynamic_range with .noise: runs in CI. Noise bench by device: not built yet (pending).
+     - dynamic_range with .noise: RESULT_DR. Noise by device and a cell noise bench: not built yet (pending).
    * - 7
      - The linearity budget used the wrong peaking and the output swing at Gin.
      - high
      - I2 and I4 scaled by k = 2 (return cells at twice the gm, node capacitors doubled).
-     - linearity at every corner: runs in CI. Gin HD3 bench: not built yet (pending).
+     - linearity at every corner: RESULT_LIN. Gin HD3 bench at full swing: not built yet (pending).
    * - 8
      - A loaded level-shift node makes a 1.3 dB gain step near 160 MHz.
      - high
@@ -75,10 +75,10 @@ The plan was reviewed before design work, and again later from the specification
    * - 13
      - A stability bench at one code and range can miss the worst common-mode loop.
      - medium
-     - Common-mode margins are to be taken at codes 0 and 63 in both ranges.
-     - Not built yet (pending).
+     - Common-mode margins are taken at codes 0 and 63 in both ranges, and the smallest is printed.
+     - stability: RESULT_CMFB.
    * - 14
      - The start-up bench has no bank switches on ladder nodes, so a missing clamp would not show.
      - medium
-     - The whole-filter power-up is to print the largest lv voltage with the banks off at 3.6 V.
-     - Not built yet (pending).
+     - The whole-filter power-up target prints the largest lv voltage with the banks off at 3.6 V.
+     - make powerup (fast corner, outside CI): RESULT_POWERUP.

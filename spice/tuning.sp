@@ -11,9 +11,11 @@ xmp4 vbn loopb vcc vcc sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd
 xmp5 dac_bias loopb vcc vcc sg13_hv_pmos w=7.6u l=1u ng=1 as=2.584p ad=2.584p ps=15.88u pd=15.88u ; ten dac units, 5 % short for the cell drain level
 
 * vbe plus ptat core
+* self-heating is off in the core: its thermal node stalls the solver on the way out of the zero-current
+* state, and the core dissipates under 40 uw (below 0.5 k)
 * the current is (vbe + r1/r2 dvbe)/r1, flat in voltage over temperature, so it tracks 1/rsil
-xq1 branch_a branch_a gnd gnd npn13G2 Nx=1
-xq2 diode_b diode_b gnd gnd npn13G2 Nx=8
+xq1 branch_a branch_a gnd gnd npn13G2 Nx=1 selft=0
+xq2 diode_b diode_b gnd gnd npn13G2 Nx=8 selft=0
 xr1a branch_a gnd gnd rsil w=0.5u l=1785u ; 50u at tt
 xr1b branch_b gnd gnd rsil w=0.5u l=1731u ; r1a less 3 %
 xr2 branch_b diode_b gnd rsil w=0.5u l=270u ; zero temperature slope of vcm
@@ -84,6 +86,4 @@ xwire_loopb loopb gnd cparasitic c=20f
 
 * starting point for the operating point, from the block alone at tt
 .nodeset v(amp_mirror)=1.054 v(amp_out)=1.037 v(amp_tail)={vdd-1.170} v(branch_a)=0.744 v(branch_b)=0.752 v(dac_bias)=0.991 v(dac_sum)={vdd-0.859} v(diode_b)=0.687 v(vbn)=1.054 v(vbp)={vdd-1.234} v(vcm)={vdd-0.802} v(vtail)=0.765 v(loopa)={vdd-1.219} v(loopb)={vdd-1.219}
-* thermal nodes start cold; without this the operating point diverges
-.nodeset v(xq1.t)=0 v(xq2.t)=0
 .ends tuning
