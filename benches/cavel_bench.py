@@ -54,12 +54,27 @@ def body_has_param(body):
     return any(line.startswith(".param ") for line in body)
 
 
+# solver aids tried in turn when an operating point fails; none of them changes the circuit
+SOLVER_AIDS = ("", ".option rshunt=1e12", ".option rshunt=1e10 gmin=1e-11")
+
+
 def simulate(name, template, params, env, control=None, stop=None, before=None):
     text = deck(template, params, env, control, stop, before)
+    title, rest = text.split("\n", 1)
     workdir = os.path.join(env["dir"], name)
     os.makedirs(workdir, exist_ok=True)
-    log = run.ngspice(text, workdir, name)
-    return workdir, log
+    failure = None
+    for attempt, aid in enumerate(SOLVER_AIDS, 1):
+        try:
+            log = run.ngspice(f"{title}\n{aid}\n{rest}" if aid else text, workdir, name)
+        except RuntimeError as error:
+            failure = error
+            print(f"{name}: attempt {attempt} failed{' with ' + aid if aid else ''}", file=sys.stderr)
+            continue
+        if aid:
+            print(f"{name}: converged with {aid}", file=sys.stderr)
+        return workdir, log
+    raise failure
 
 
 def response(code, range_hi, env, tag=""):

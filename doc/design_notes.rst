@@ -47,3 +47,6 @@ Output conductance of a cell
 
 Tuning span
   The gm span from code 0 to 63 was 4.6 against 6.25 at tt (voorman_cell bench). The 0.5 um tail devices carried more than Idac at code 0, because their drains sit above the reference diode's. The tail unit is now 40 um by 2 um and the span is 5.1. Larger output pairs (Nx=8) gave 5.5 but tripled the excess phase at code 0, so they were not kept. A smaller rv moved 1 GHz to code 42 but raised the ripple from 0.81 to 1.15 dB, because the cell's excess phase is larger at low codes; rv was kept and 1 GHz sits at code 57 at tt.
+
+Operating point at the corners
+  In the first whole run of the sign-off, operating points failed at the fast corner at 85 C, in two mismatch samples and at -40 C and 3.6 V, each with a NaN that ngspice reported first in the reference core of the tuning block. A shunt of 1 Tohm on every node (ngspice's rshunt option, set for every run in the sign-off configuration) cleared the fast, 85 C case and the -40 C, 3.6 V case at once; mismatch sample 7 still fails. Self-heating in the reference core is off too (under 40 uW there), which alone did not clear the fast, 85 C case.
