@@ -1,6 +1,6 @@
 # Cavel
 
-Cavel is a fifth-order elliptic gm-C low-pass filter IP on IHP SG13G2. It sits between the mixer and the ADC of an ultra-wideband receiver. Every integrator is a Voorman transconductor: local feedback forces the input voltage across an rsil resistor, and a translinear gain cell scales the resulting current into the output. The gain cell's current ratio, set by a six-bit DAC, tunes the cutoff over 500 MHz to 1 GHz, and a range pin switches cap_cmim banks in for 125 to 250 MHz.
+Cavel is a fifth-order elliptic gm-C low-pass filter IP on IHP SG13G2. It sits between the mixer and the ADC of an ultra-wideband receiver. Every integrator is a Voorman transconductor. Its V-I stage is a cross-coupled input quad: each input follower carries the current of the opposite cross device, so the base-emitter voltages cancel in pairs and the local feedback forces the whole input voltage across an rsil resistor. A translinear gain cell (diode pair, output pair, tail from the DAC) scales that current into the output. The gain cell's current ratio, set by a six-bit DAC, tunes the cutoff over 500 MHz to 1 GHz, and a range pin switches cap_cmim banks in for 125 to 250 MHz.
 
 ```
  inp/inn - input_buffer - Gin -> V1 ----- gyrator A ----- V3 ----- gyrator B ----- V5 - output_buffer - outp/outn
@@ -10,6 +10,21 @@ Cavel is a fifth-order elliptic gm-C low-pass filter IP on IHP SG13G2. It sits b
 ```
 
 Each gyrator is a sense cell (two V-I stages into one gain cell with a doubled tail) and a return cell (one V-I stage, two output pairs at twice the cell gm). Every output pair has its own resistive-sense common-mode feedback.
+
+| Block | File | Contents |
+|---|---|---|
+| vi_stage | spice/vi_stage.sp | cross-coupled quad around rv (2 x 326 ohm rsil), 0.5 mA emitter sinks |
+| gain_cell | spice/gain_cell.sp | diode pair, output pair, DAC tail of 4 or 8 units, hv PMOS loads |
+| cmfb | spice/cmfb.sp | 400 kohm sense with feed-forward, long-channel NMOS pair, load reference diode |
+| voorman, voorman_sense, voorman_return | spice/voorman*.sp | the three cell types, built from the blocks above |
+| gyrator | spice/gyrator.sp | sense and return cell, the intended layout core |
+| cap_bank, cap_bank_float | spice/cap_bank.sp | low-range banks with lv NMOS switches, 100 kohm holds and clamps |
+| tuning | spice/tuning.sp | Vbe-plus-PTAT reference with its loop and start-up, 75-unit DAC, bias lines, common-mode reference, bank driver |
+| input_buffer | spice/input_buffer.sp | npn followers with 1 mA sinks |
+| output_buffer | spice/output_buffer.sp | follower, bypassed level shift, shunt-feedback output stage, common-mode servo |
+| cavel_core, cavel | spice/cavel_core.sp, spice/cavel.sp | the ladder with its capacitors and banks; cavel ties every common-mode sense to its node |
+
+The reset code is 57: the code nearest 1 GHz in the high range at the typical corner (selectivity bench, schematic, tt).
 
 ## Ports
 
