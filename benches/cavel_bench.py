@@ -54,8 +54,23 @@ def body_has_param(body):
     return any(line.startswith(".param ") for line in body)
 
 
-# solver aids tried in turn when an operating point fails; none of them changes the circuit
-SOLVER_AIDS = ("", ".option rshunt=1e12", ".option rshunt=1e10 gmin=1e-11")
+# solver aids tried in turn when an operating point fails or lands off the ladder level; none of them
+# changes the circuit (a 1 tohm shunt on every node, then also a larger gmin)
+SOLVER_AIDS = (".option rshunt=1e12", "", ".option rshunt=1e10 gmin=1e-11")
+
+# largest ladder common-mode offset from the reference that an operating point may show
+LADDER_CM_LIMIT = 0.15
+
+
+def ladder_level_ok(log):
+    """False where the filter's operating point sits off the ladder level (a second DC solution)."""
+    for line in log.splitlines():
+        if line.startswith("ladder_cm_offsets = "):
+            offsets = [float(word) for word in line.split("=", 1)[1].split()]
+            if len(offsets) != 5:
+                raise ValueError(f"garbled ladder offsets: {line}")
+            return max(abs(value) for value in offsets) <= LADDER_CM_LIMIT
+    return None
 
 
 def simulate(name, template, params, env, control=None, stop=None, before=None):
@@ -65,14 +80,17 @@ def simulate(name, template, params, env, control=None, stop=None, before=None):
     os.makedirs(workdir, exist_ok=True)
     failure = None
     for attempt, aid in enumerate(SOLVER_AIDS, 1):
+        label = f" with {aid}" if aid else " without aid"
         try:
             log = run.ngspice(f"{title}\n{aid}\n{rest}" if aid else text, workdir, name)
         except RuntimeError as error:
             failure = error
-            print(f"{name}: attempt {attempt} failed{' with ' + aid if aid else ''}", file=sys.stderr)
+            print(f"{name}: attempt {attempt} failed{label}", file=sys.stderr)
             continue
-        if aid:
-            print(f"{name}: converged with {aid}", file=sys.stderr)
+        if ladder_level_ok(log) is False:
+            failure = RuntimeError(f"{name}: operating point off the ladder level{label}")
+            print(f"{name}: attempt {attempt} landed off the ladder level{label}", file=sys.stderr)
+            continue
         return workdir, log
     raise failure
 

@@ -23,6 +23,14 @@ rclk clkd clk 50
 
 .control
 set num_threads=1
+op
+* ladder common mode against the reference, checked by the bench scripts
+let cm_v1 = (v(xdut.v1p)+v(xdut.v1n))/2 - v(xdut.xcore.vcm)
+let cm_i2 = (v(xdut.i2p)+v(xdut.i2n))/2 - v(xdut.xcore.vcm)
+let cm_v3 = (v(xdut.v3p)+v(xdut.v3n))/2 - v(xdut.xcore.vcm)
+let cm_i4 = (v(xdut.i4p)+v(xdut.i4n))/2 - v(xdut.xcore.vcm)
+let cm_v5 = (v(xdut.v5p)+v(xdut.v5n))/2 - v(xdut.xcore.vcm)
+echo "ladder_cm_offsets = $&cm_v1 $&cm_i2 $&cm_v3 $&cm_i4 $&cm_v5"
 tran 5p 70n 0 5p
 let out = v(outp)-v(outn)
 wrdata filter_tran.txt out

@@ -40,7 +40,7 @@ Output buffer flatness
   A 37 ohm output impedance against the sampler's real part gave 0.6 dB droop at 2 GHz; the shunt-feedback stage brought it to 0.06 dB. A 0.09 dB step at 4 to 20 MHz came from the sinks loading a 4 kohm shift resistor; the shift is now 40 kohm with 10 pF.
 
 Common-mode loops of the ladder nodes
-  With all three cmfb on V1 opened at once, the common-mode loop had -7.6 deg of margin at code 0 in the high range. The 200 kohm sense and the error pair's gate capacitance made a pole near 60 MHz. A 50 fF feed-forward capacitor across each sense resistor moved it out (44 to 66 deg); larger feed-forward capacitors raised the crossover and lowered the margin. Longer output loads (below) then raised the common-mode loop gain and the margin fell to 27 deg. The error pair is now long and narrow (6 um by 2 um a unit), which lowers its gm; V1 reads 47 to 63 deg over codes 0 and 63 in both ranges at tt (short runs on V1 alone). A pair of 2 um by 2 um lost control at code 63, where its overdrive left the loop gain below 0.07.
+  With all three cmfb on V1 opened at once, the common-mode loop had -7.6 deg of margin at code 0 in the high range. The 200 kohm sense and the error pair's gate capacitance made a pole near 60 MHz. A 50 fF feed-forward capacitor across each sense resistor moved it out (44 to 66 deg); larger feed-forward capacitors raised the crossover and lowered the margin. Longer output loads (below) then raised the common-mode loop gain and the margin fell to 27 deg. The error pair is now long and narrow (6 um by 2 um a unit), which lowers its gm; V1 reads 47 to 63 deg over codes 0 and 63 in both ranges at tt (short runs on V1 alone). A pair of 2 um by 2 um lost control at code 63, where its overdrive left the loop gain below 0.07. A 3 um by 2 um pair read 46.6 deg at tt on every node but lost control at the slow corner (code 63 at -40 C gave a 3.2 GHz cutoff, and the slow ripple rose to 2.2 dB), so the 6 um pair stays and the common-mode margin (42 deg in the sign-off run) is listed as pending.
 
 Output conductance of a cell
   The plain cell read gm r_out of 81 against a goal of 200 (voorman_cell bench, tt). The 0.5 um output loads dominated. With 1 um loads and 400 kohm sense resistors it reads about 200.
