@@ -7,7 +7,8 @@ Cavel filter AC response with the sampler switch held on
 .include $ROOT/spice/cavel.sp
 .include $ROOT/benches/sampler.sp
 .param code=34 range_hi=1
-.include $ROOT/benches/filter_stimulus.inc
+.include $ROOT/benches/code_pins.inc
+.include $ROOT/benches/filter_instance.inc
 
 * 100 ohm differential source at the mixer's common mode
 vip src_p 0 dc {vdd-0.3} ac 0.5

@@ -7,7 +7,8 @@ Cavel filter transient with the clocked sampler
 .include $ROOT/spice/cavel.sp
 .include $ROOT/benches/sampler.sp
 .param code=34 range_hi=1 amp1=0.1 f1=100e6 amp2=0 f2=2e9
-.include $ROOT/benches/filter_stimulus.inc
+.include $ROOT/benches/code_pins.inc
+.include $ROOT/benches/filter_instance.inc
 
 * 100 ohm differential source, two tones
 vip src_p 0 dc {vdd-0.3} sin({vdd-0.3} {amp1/2} {f1} 0 0 0)

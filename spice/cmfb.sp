@@ -13,7 +13,7 @@ xma vcc mid tcm gnd sg13_hv_nmos w={units*6u} l=2u ng={units} as={units*1.4p} ad
 xmb vcmfb vcm tcm gnd sg13_hv_nmos w={units*6u} l=2u ng={units} as={units*1.4p} ad={units*1.4p} ps={units*8u} pd={units*8u}
 
 * tail of dac units, a quarter of the gain-cell tail so the loads follow the code
-xmt tcm vtail gnd gnd sg13_hv_nmos w={units*20u} l=0.5u ng={units} as={units*6.8p} ad={units*6.8p} ps={units*21.4u} pd={units*21.4u}
+xmt tcm vtail gnd gnd sg13_hv_nmos w={units*40u} l=2u ng={2*units} as={units*6.8p} ad={units*6.8p} ps={units*42.8u} pd={units*42.8u}
 
 * load reference diode, a quarter of each output load
 xmd vcmfb vcmfb vcc vcc sg13_hv_pmos w={units*20u} l=1u ng={units} as={units*6.8p} ad={units*6.8p} ps={units*21.4u} pd={units*21.4u}

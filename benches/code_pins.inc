@@ -17,7 +17,3 @@ rrh brh rh 1k
 * supplies
 vcc vcc 0 {vdd}
 vddd vddd 0 {vddd}
-
-* filter and its sampler load
-xdut inp inn outp outn c0 c1 c2 c3 c4 c5 rh vcc vddd 0 cavel
-xs outp outn clk 0 sampler
