@@ -11,7 +11,8 @@ amplitude = 0.1 / 10 ** (acmeas.gain_db_at(frequency, gain, 100e6) / 20)
 
 # every hbt terminal is saved for the vce scan
 devices = netlist.devices(filter_text(env), {"npn13g2"})
-saves = netlist.save_lines(devices) + ["save outp outn"]
+ladder = " ".join(f"xdut.{node}{side}" for node in ("v1", "i2", "v3", "i4", "v5") for side in "pn")
+saves = netlist.save_lines(devices) + ["save outp outn xdut.xcore.vcm " + ladder]
 control = ["write linearity.raw"]
 workdir, _ = simulate("linearity", "filter_tran.sp", {"code": code, "range_hi": 1, "amp1": amplitude}, env,
                       control=control, stop="70n", before=saves)
