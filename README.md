@@ -42,7 +42,41 @@ The reset code is 57: the code nearest 1 GHz in the high range at the typical co
 
 Figures from the transistor schematic with estimated wire loads; no layout is drawn yet. The pending list (`signoff/pending`) holds every row that is not met yet, with its best figure.
 
-RESULTS_TABLE
+Every figure below comes from the sign-off run of this version (`signoff run signoff/cavel.toml`, schematic with estimated wire loads, no layout yet); tt is 3.3 V and 27 C, slow is ss at 3.0 V and -40 C, fast is ff at 3.6 V and 85 C. Rows marked open stand in `signoff/pending` with their reasons.
+
+| Row | Limit | tt | slow | fast | State |
+|---|---|---|---|---|---|
+| function_typical, 2 GHz against 100 MHz at code 57 | at least 30 dB | 58.9 dB | | | met |
+| function_tuned, twice the cutoff against 100 MHz | at least 30 dB | 58.9 dB | 58.4 dB | 59.8 dB | met |
+| tuning_low_bottom, code 0, low range (-40 C and 85 C) | at most 125 MHz | 106.2, 64.4 MHz | 88.7, 52.2 MHz | 133.9, 82.2 MHz | open |
+| tuning_low_top, code 63, low range | at least 250 MHz | 395.7, 295.1 MHz | 328.3, 238.1 MHz | 507.8, 380.3 MHz | open |
+| tuning_high_bottom, code 0, high range | at most 500 MHz | 326.6, 198.6 MHz | 278.5, 163.8 MHz | 402.9, 247.0 MHz | met |
+| tuning_high_top, code 63, high range | at least 1000 MHz | 1221.8, 928.6 MHz | 1029.5, 765.3 MHz | 1524.0, 1160.8 MHz | open |
+| selectivity_ripple, 10 MHz to 0.95 fc | at most 1 dB | 0.81 dB | 1.54 dB | 0.79 dB | open |
+| selectivity_rejection, at twice the cutoff | at least 30 dB | 59.0 dB | 56.9 dB | 59.7 dB | met |
+| linearity, HD3 at 200 mVpp, 100 MHz | at most -40 dBc | -52.0 dBc | -40.1 dBc | -59.2 dBc | met |
+| breakdown, largest Vce at 3.6 V (-40 C and 85 C) | at most 1.5 V | 1.318, 1.206 V | no operating point, 1.212 V | 1.313, 1.202 V | open |
+| dynamic_range | at least 40 dB | 41.6 dB | 38.7 dB | 40.5 dB | open |
+| stability_cmfb, every node at codes 0 and 63, both ranges | at least 45 deg | 42.3 deg | 42.6 deg | 41.6 deg | open |
+| stability_voorman | at least 45 deg | no unity crossing | no unity crossing | no unity crossing | open |
+| stability_bias | at least 45 deg | 69.0 deg | 69.4 deg | 68.7 deg | met |
+| startup_time | at most 1000 ns | 196.7 ns | 230.6 ns | 204.5 ns | met |
+| startup_current | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | met |
+| power, code 63 | at most 260 mW | 128.2 mW | | | met |
+| model, logic and flow rows | | | | | not built |
+
+The project's own rows, from the design review:
+
+| Row | Limit | tt | slow | fast | State |
+|---|---|---|---|---|---|
+| sense_cell_gm, sense cell against a plain cell | within 1 % | 1.41 % | 0.79 % | 1.63 % | open |
+| cell_output_conductance, gm r_out | at least 200 | 158.5 | 200.3 | 123.6 | open |
+| lv_device_voltage, tuning block power-up | at most 1.32 V | 1.206 V | 1.089 V | 1.324 V | open |
+| output_buffer_flatness, 10 MHz to 2 GHz | at most 0.1 dB | 0.055 dB | 0.029 dB | 0.051 dB | met |
+| output_common_mode | 0.21 to 0.29 V | 0.252 V | 0.236 V | 0.266 V | met |
+| bank_switch_ron_c, at 85 C | at most 8 ps | 5.3 ps | 7.2 ps | 4.4 ps | met |
+
+Outside CI (make targets, schematic): `make gin_hd3` gives -50.4 dBc for the input buffer and input cell at 400 mVpp (tt); `make powerup` gives 1.3206 V across an lv device during a whole-filter power-up with the banks off, and an output common mode of 0.257 V that settles 637 ns after the ramp (fast corner). Self-heating is off in the gain-cell output pairs and the reference core, where it stalled the operating point (about 1 K or less in each).
 
 ## Use
 
