@@ -58,6 +58,9 @@ def body_has_param(body):
 # changes the circuit (a 1 tohm shunt on every node, then also a larger gmin)
 SOLVER_AIDS = (".option rshunt=1e12", "", ".option rshunt=1e10 gmin=1e-11")
 
+# decks of the whole filter, which must print their ladder offsets
+LADDER_DECKS = ("filter_ac.sp", "filter_tran.sp")
+
 # largest ladder common-mode offset from the reference that an operating point may show
 LADDER_CM_LIMIT = 0.15
 
@@ -87,7 +90,10 @@ def simulate(name, template, params, env, control=None, stop=None, before=None):
             failure = error
             print(f"{name}: attempt {attempt} failed{label}", file=sys.stderr)
             continue
-        if ladder_level_ok(log) is False:
+        level = ladder_level_ok(log)
+        if level is None and template in LADDER_DECKS:
+            raise RuntimeError(f"{name}: the deck printed no ladder common-mode offsets")
+        if level is False:
             failure = RuntimeError(f"{name}: operating point off the ladder level{label}")
             print(f"{name}: attempt {attempt} landed off the ladder level{label}", file=sys.stderr)
             continue
