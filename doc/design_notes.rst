@@ -52,7 +52,10 @@ Operating point at the corners
   In the first whole run of the sign-off, operating points failed at the fast corner at 85 C, in two mismatch samples and at -40 C and 3.6 V, each with a NaN that ngspice reported first in the reference core of the tuning block. A shunt of 1 Tohm on every node (ngspice's rshunt option, set for every run in the sign-off configuration) cleared the fast, 85 C case and the -40 C, 3.6 V case at once; mismatch sample 7 still fails. Self-heating in the reference core is off too (under 40 uW there), which alone did not clear the fast, 85 C case.
 
 Second DC solution at -40 C and high codes
-  Two sign-off runs that differed only in solver options gave 1222 MHz and 461 MHz for code 63 at tt and -40 C. In the second the whole ladder sat 0.5 V above the common-mode reference, and all three solver settings land there for that case. The filter benches now print each ladder node's common-mode offset after the operating point and refuse one beyond 0.15 V, trying a 1 Tohm node shunt, no aid, then a larger gmin in turn. Where every attempt lands off the ladder level the run fails and its row stays pending. The cause (the common-mode loops or a bias line at -40 C and high tail current) is not found yet.
+  Two sign-off runs that differed only in solver options gave 1222 MHz and 461 MHz for code 63 at tt and -40 C. In the second the whole ladder sat 0.5 V above the common-mode reference, and all three solver settings land there for that case. The filter benches now print each ladder node's common-mode offset after the operating point and refuse one beyond 0.15 V, trying a 1 Tohm node shunt, no aid, then a larger gmin in turn. Where every attempt lands off the ladder level the run fails and its row stays pending. The cause was the common-mode tail of the next note; with it fixed, code 63 at tt and -40 C reads 1222 MHz with the ladder on its level.
 
 Common-mode tail out of step with the DAC reference
   Restoring an earlier common-mode pair also restored its old 20 um by 0.5 um tail, while the DAC reference diode had moved to 40 um by 2 um. The cmfb tail then carried twice Idac, the loads four times their share, and the whole ladder sat at vcc - 0.3 V at code 57 while the ac response still looked right. The ladder-level check in the filter benches refused those operating points; the tail is back to the reference's geometry and the offsets read -14 to -40 mV at codes 0, 57 and 63 (tt).
+
+Linearity bench and its save list
+  The linearity run saves only the HBT terminals for the Vce scan, so the ladder-level check after the operating point found no ladder nodes and every attempt failed. The bench now also saves the ladder nodes and the common-mode reference.
