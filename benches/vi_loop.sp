@@ -1,4 +1,5 @@
 Voorman local loop, double injection in the cross connection of the input quad
+.include $ROOT/spice/voorman.sp
 .param incm=0.8 vac=1 iac=0
 
 * bias from the tuning block at code 34, high range
@@ -11,9 +12,10 @@ xtune 0 c1 0 0 0 c5 vddd bank vbn vbp vtail vcm refloop refloop vcc vddd 0 tunin
 * cell under test at its input common mode, outputs on a ladder-like node
 vip inp 0 {vdd-incm}
 vin inn 0 {vdd-incm}
-xvi inp inn ap an xa ya xb xb vbn vcc 0 vi_stage incm={incm}
-xgc ap an outp outn vtail vcmfb vcc 0 gain_cell units=4
-xcm outp outn vcm vcmfb vtail vcc 0 cmfb units=1
+xvi inp inn ap an xa ya xb xb ep en vbn vcc 0 vi_stage incm={incm}
+xgc ap an outp outn tail vtail vcmfb vcc 0 gain_cell units=4
+xcm outp outn mid vcm vcmfb vtail vcc 0 cmfb units=1
+xw ap an ep en tail outp outn mid vcmfb 0 voorman_wires
 cop outp 0 0.5p
 con outn 0 0.5p
 

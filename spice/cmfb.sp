@@ -1,4 +1,4 @@
-.subckt cmfb outp outn vcm vcmfb vtail vcc gnd units=1
+.subckt cmfb outp outn mid vcm vcmfb vtail vcc gnd units=1
 
 * resistive sense, 400k a side keeps the node loss small
 xrsp outp mid gnd rhigh w=0.5u l=136u
@@ -18,8 +18,5 @@ xmt tcm vtail gnd gnd sg13_hv_nmos w={units*40u} l=2u ng={2*units} as={units*6.8
 * load reference diode, a quarter of each output load
 xmd vcmfb vcmfb vcc vcc sg13_hv_pmos w={units*20u} l=1u ng={units} as={units*6.8p} ad={units*6.8p} ps={units*21.4u} pd={units*21.4u}
 
-* wiring
-xcw1 mid gnd cparasitic c=2f
-xcw2 vcmfb gnd cparasitic c=3f
 .nodeset v(tcm)={vdd-1.95} v(mid)={vdd-0.8} v(vcmfb)={vdd-1.2}
 .ends cmfb

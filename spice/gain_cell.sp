@@ -1,4 +1,4 @@
-.subckt gain_cell ap an outp outn vtail vcmfb vcc gnd units=4
+.subckt gain_cell ap an outp outn tail vtail vcmfb vcc gnd units=4
 
 * diode pair, takes ii plus and minus the signal from the v-i stage
 xqdp vcc vcc ap gnd npn13G2 Nx=4
@@ -17,10 +17,6 @@ xmt tail vtail gnd gnd sg13_hv_nmos w={units*40u} l=2u ng={2*units} as={units*6.
 xmlp outp vcmfb vcc vcc sg13_hv_pmos w={units*20u} l=1u ng={units} as={units*6.8p} ad={units*6.8p} ps={units*21.4u} pd={units*21.4u}
 xmln outn vcmfb vcc vcc sg13_hv_pmos w={units*20u} l=1u ng={units} as={units*6.8p} ad={units*6.8p} ps={units*21.4u} pd={units*21.4u}
 
-* wiring
-xcw1 tail gnd cparasitic c=4f
-xcw2 outp gnd cparasitic c=6f
-xcw3 outn gnd cparasitic c=6f
 .nodeset v(tail)={vdd-1.6} v(outp)={vdd-0.8} v(outn)={vdd-0.8} v(vcmfb)={vdd-1.2}
 * thermal nodes start cold; without this the operating point diverges
 .nodeset v(xqdp.t)=0 v(xqdn.t)=0

@@ -1,4 +1,4 @@
-.subckt vi_stage inp inn ap an xa ya xb yb vbn vcc gnd incm=0.8
+.subckt vi_stage inp inn ap an xa ya xb yb ep en vbn vcc gnd incm=0.8
 
 * input followers; each carries the current of the opposite cross device, and their collectors feed the
 * gain-cell diodes crossed so that the cell is non-inverting
@@ -19,12 +19,6 @@ xrvn mid en gnd rsil w=1u l=46u
 * emitter sinks, 10 units: ii of 0.5 ma
 xm5p ep vbn gnd gnd sg13_hv_nmos w=50u l=1u ng=10 as=17p ad=17p ps=53.5u pd=53.5u
 xm5n en vbn gnd gnd sg13_hv_nmos w=50u l=1u ng=10 as=17p ad=17p ps=53.5u pd=53.5u
-
-* wiring
-xcw1 ep gnd cparasitic c=4f
-xcw2 en gnd cparasitic c=4f
-xcw3 ap gnd cparasitic c=3f
-xcw4 an gnd cparasitic c=3f
 
 * starting point for the operating point; incm is the input common mode below vcc
 .nodeset v(ya)={vdd-incm-0.85} v(yb)={vdd-incm-0.85} v(ep)={vdd-incm-1.7} v(en)={vdd-incm-1.7} v(ap)={vdd-0.85} v(an)={vdd-0.85}
