@@ -59,3 +59,9 @@ Common-mode tail out of step with the DAC reference
 
 Linearity bench and its save list
   The linearity run saves only the HBT terminals for the Vce scan, so the ladder-level check after the operating point found no ladder nodes and every attempt failed. The bench now also saves the ladder nodes and the common-mode reference.
+
+Return cell 23 % below twice the plain cell
+  A return cell's two diode pairs share one V-I current, so each carried Ii/2 in Nx=4 while its output pairs carried 2 Io in Nx=4: the diodes ran at half and the outputs at twice the plain cell's density, the ohmic drops no longer cancelled, and each output read 23 % below twice the plain cell's gm (code 57, tt, 27 C, a return cell added to the voorman_cell bench). The sense cell read -3.6 % at 100 MHz for the same reason (diodes at twice the density). The gain cell now takes the diode current `ii` in V-I currents besides `units`: diodes Nx = 4 ii (plain 4, sense 8, return 2) and outputs Nx = units (plain 4, sense and return 8), so every device runs at the plain cell's density. voorman_cell at tt, 100 MHz: sense -0.003 %, return -0.94 %.
+
+Ro Io / Vt of the gain cell
+  Attempt for the goal Ro Io / Vt <= 0.1 at -40 C, code 63 (scratch runs of the voorman_cell deck, tt, DAC 1.3 times today's): Nx=4 outputs at 0.77 mA give 0.30; two Nx=4 a side 0.15, four 0.077. The excess phase of the plain cell at code 57, 27 C went from -0.26 deg to -0.78 deg (two a side) and -1.82 deg (four a side), and at code 0, 85 C to -2.8 and -5.5 deg: the diode node pole C/(Ii/Vt) grows with the output area, and a return cell, with two output pairs on one diode node, doubles it. Cross-connected dummy collectors (Cbc neutralisation) took code 0, 85 C from -5.5 to -3.2 deg but added lag at code 57. Kept at one emitter per DAC unit (0.30 at -40 C, code 63); the goal stays open until a lead in the V-I stage (a capacitor across rv) can carry larger output pairs.

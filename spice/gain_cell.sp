@@ -1,14 +1,14 @@
-.subckt gain_cell ap an outp outn tail vtail vcmfb vcc gnd units=4
+.subckt gain_cell ap an outp outn tail vtail vcmfb vcc gnd units=4 ii=1
 
-* diode pair, takes ii plus and minus the signal from the v-i stage
-xqdp vcc vcc ap gnd npn13G2 Nx=4
-xqdn vcc vcc an gnd npn13G2 Nx=4
+* diode pair, carries ii v-i currents (2 in a sense cell, 1/2 in each half of a return cell)
+* four emitters per v-i current, so every diode runs at the plain cell's density
+xqdp vcc vcc ap gnd npn13G2 Nx={4*ii}
+xqdn vcc vcc an gnd npn13G2 Nx={4*ii}
 
-* output pair, same density as the diodes; nx=4 keeps ro io/vt small at code 63
-* self-heating is off here: the collector sits on a high-impedance ladder node, the thermal node
-* diverges in the operating-point iteration, and the device heats by only about 1 k
-xq5 outp ap tail gnd npn13G2 Nx=4 selft=0
-xq6 outn an tail gnd npn13G2 Nx=4 selft=0
+* output pair, one emitter per dac unit of the tail: every cell runs at the plain cell's density,
+* so the ohmic drops track the diodes' in every cell and the sense and return gm follow the plain one
+xq5 outp ap tail gnd npn13G2 Nx={units}
+xq6 outn an tail gnd npn13G2 Nx={units}
 
 * tail of dac units, 4 for io and 8 for 2 io; l=2u so every tail follows idac at its own drain level
 xmt tail vtail gnd gnd sg13_hv_nmos w={units*40u} l=2u ng={2*units} as={units*6.8p} ad={units*6.8p} ps={units*42.8u} pd={units*42.8u}
@@ -18,6 +18,6 @@ xmlp outp vcmfb vcc vcc sg13_hv_pmos w={units*20u} l=1u ng={units} as={units*6.8
 xmln outn vcmfb vcc vcc sg13_hv_pmos w={units*20u} l=1u ng={units} as={units*6.8p} ad={units*6.8p} ps={units*21.4u} pd={units*21.4u}
 
 .nodeset v(tail)={vdd-1.6} v(outp)={vdd-0.8} v(outn)={vdd-0.8} v(vcmfb)={vdd-1.2}
-* thermal nodes start cold; without this the operating point diverges
-.nodeset v(xqdp.t)=0 v(xqdn.t)=0
+* thermal nodes from a plain cell's operating point at tt, code 63 (temperature rise in k)
+.nodeset v(xqdp.t)=1 v(xqdn.t)=1 v(xq5.t)=2 v(xq6.t)=2
 .ends gain_cell

@@ -1,8 +1,8 @@
 .subckt voorman_return inp inn out1p out1n out2p out2n sense1p sense1n sense2p sense2n vbn vbp vtail vcm vcc gnd
 * two output pairs at twice the cell gm, one into each ladder node
 xvi inp inn dp dn xa xa xb xb ep en vbn vcc gnd vi_stage
-xgc1 dp dn out1p out1n tail1 vtail vcmfb1 vcc gnd gain_cell units=8
-xgc2 dp dn out2p out2n tail2 vtail vcmfb2 vcc gnd gain_cell units=8
+xgc1 dp dn out1p out1n tail1 vtail vcmfb1 vcc gnd gain_cell units=8 ii=0.5
+xgc2 dp dn out2p out2n tail2 vtail vcmfb2 vcc gnd gain_cell units=8 ii=0.5
 xcm1 sense1p sense1n mid1 vcm vcmfb1 vtail vcc gnd cmfb units=2
 xcm2 sense2p sense2n mid2 vcm vcmfb2 vtail vcc gnd cmfb units=2
 .ends voorman_return
