@@ -6,7 +6,7 @@ SIM = signoff sim $(CONFIG)
 BENCHES := tuning selectivity linearity dynamic_range stability power startup function function_tuned \
 	reset_ac voorman_cell gin_hd3 cap_bank output_buffer input_buffer
 
-.PHONY: run test unit signoff pending $(BENCHES) powerup clean
+.PHONY: run test unit signoff pending $(BENCHES) powerup layout clean
 
 # main job: the filter at the reset code, typical corner
 run: reset_ac
@@ -17,6 +17,10 @@ $(BENCHES):
 # whole-filter power-up with the banks off at 3.6 V, outside CI
 powerup:
 	$(SIM) powerup --corner fast
+
+# the drawn gyrator core: build/gyrator.gds and doc/gyrator_layout.png
+layout:
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout $${PYTHON_EXE:-python3} layout/gyrator.py
 
 test: unit signoff pending
 

@@ -1,0 +1,432 @@
+import os
+import sys
+
+KLAYOUT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
+sys.path[:0] = [KLAYOUT, os.path.join(KLAYOUT, "pycell4klayout-api", "source", "python")]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# every device size of the core: spice/vi_stage.sp, gain_cell.sp (units=8; ii=2 sense, ii=0.5 return), cmfb.sp (units=2)
+SIZES = {
+    "vi_q": {"Nx": 2},                                 # input followers and cross devices
+    "vi_rv": {"w": "0.5u", "l": "46u"},               # two in parallel make one rv half, w=1u l=46u
+    "vi_sink": {"w": "50u", "l": "1u", "ng": "10"},   # 0.5 ma emitter sinks
+    "gc_diode_s": {"Nx": 8},                           # sense diodes, 4 ii emitters
+    "gc_diode_r": {"Nx": 2},                           # return diodes, one pair in each half
+    "gc_out": {"Nx": 8},                               # output pairs, one emitter a dac unit
+    "gc_tail": {"w": "320u", "l": "2u", "ng": "16"},  # 8 dac units
+    "gc_load": {"w": "160u", "l": "1u", "ng": "8"},   # output loads
+    "cm_rs": {"w": "0.5u", "l": "33.3u", "b": "3"},   # 400k sense, 136u in four stripes
+    "cm_cf": {"w": "5.8u", "l": "5.8u"},              # feed-forward
+    "cm_pair": {"w": "12u", "l": "2u", "ng": "2"},    # error pair
+    "cm_tail": {"w": "80u", "l": "2u", "ng": "4"},    # cmfb tail
+    "cm_diode": {"w": "40u", "l": "1u", "ng": "2"},   # load reference diode
+    "dummy_q": {"Nx": 2},                              # end dummies of every emitter array
+    "tap": {"w": "1u", "l": "1u"},                     # ntap1 1 um wide for nbl.a
+}
+
+L = {
+    "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0),
+    "v3": (49, 0), "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0),
+    "nwell": (31, 0), "tgo": (44, 0), "m4_label": (50, 25), "m4_pin": (50, 2),
+}
+METALS = ["m1", "m2", "m3", "m4", "m5"]
+WIRE = 0.4      # strap width and via pad
+PITCH = 0.8     # channel track pitch
+SUPPLY = 3.0    # vcc and gnd tracks
+GAP = 1.5       # between a band and the channel
+HI = 0.0        # lower edge of the upper band, set by the channel's height
+
+layout = top = None
+drawn = []      # (layer, box, net) of every strap, for the short check
+stubs = []      # (x, y, net, band): band "lo" rises on m3, band "hi" comes down on m5
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+def rect(layer, x1, y1, x2, y2, net=None):
+    box = db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2)))
+    top.shapes(layout.layer(*L[layer])).insert(box)
+    if net is not None:
+        drawn.append((layer, box, net))
+
+
+def cut(name, x, y, half=0.095):
+    rect(name, x - half, y - half, x + half, y + half)
+
+
+def pad(layer, x, y, net):
+    rect(layer, x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, y + WIRE / 2, net)
+
+
+def lift(x, y, net, start, band, first_pad=True):
+    """via stack from the terminal's metal to the band's stub metal, then the stub."""
+    end = "m3" if band == "lo" else "m5"
+    for lower, upper in zip(METALS[METALS.index(start):METALS.index(end)], METALS[METALS.index(start) + 1:METALS.index(end) + 1]):
+        if lower != start or first_pad:
+            pad(lower, x, y, net)
+        cut("v" + lower[1], x, y)
+        pad(upper, x, y, net)
+    if start == end:
+        pad(end, x, y, net)
+    stubs.append((x, y, net, band))
+
+
+def place(name, params, x, y):
+    cell = layout.create_cell(name, "SG13_dev", dict(params))
+    if cell is None:
+        raise SystemExit(f"no pcell {name}")
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(um(x), um(y))))
+    return cell
+
+
+def boxes(cell, layer, x, y):
+    region = db.Region(cell.begin_shapes_rec(layout.layer(*L[layer]))).merged()
+    return sorted((b.left / 1000 + x, b.bottom / 1000 + y, b.right / 1000 + x, b.top / 1000 + y)
+                  for b in (polygon.bbox() for polygon in region.each()))
+
+
+def extent(name, params):
+    """bbox of a pcell in its own um, to place it against a band edge."""
+    cell = layout.create_cell(name, "SG13_dev", dict(params))
+    box = cell.bbox()
+    return box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000
+
+
+def npn(size, x, y, c, b, e, near):
+    """npn13G2 with its origin at (x, y), in the lower band; near: the row next to the channel, whose stubs
+    sit 0.65 um right of the far row's so that the far row's stubs pass it."""
+    cell = place("npn13G2", SIZES[size], x, y)
+    strips = boxes(cell, "m1", x, y)
+    base = min(strips, key=lambda r: r[1])
+    collector = max(strips, key=lambda r: r[3])
+    width = base[2] - base[0]
+    shift = 0.65 if near else 0.0
+    xb, xe, xc = base[0] + 0.2 + shift, base[0] + 0.4 * width + shift, base[0] + 0.75 * width + shift
+    # b: the strip is too close to the emitter for an m2 pad around the via, so the pad hangs below it
+    cut("v1", xb, base[1] + 0.12)
+    rect("m2", xb - WIRE / 2, base[1] - 0.18, xb + WIRE / 2, base[1] + 0.22, b)
+    cut("v2", xb, base[1] + 0.02)
+    pad("m3", xb, base[1] + 0.02, b)
+    stubs.append((xb, base[1] + 0.02, b, "lo"))
+    lift(xe, y, e, "m2", "lo")
+    lift(xc, (collector[1] + collector[3]) / 2, c, "m1", "lo")
+    return boxes(cell, "m1", x, y)
+
+
+def npn_array(x, top_y, rows, pitch_y=8.0, gap=0.6):
+    """rows of (size, c, b, e) left to right, far row first; the near row's top lies at top_y."""
+    widths = []
+    for column in range(len(rows[0])):
+        widths.append(max(extent("npn13G2", SIZES[row[column][0]])[2] - extent("npn13G2", SIZES[row[column][0]])[0]
+                          for row in rows))
+    box = extent("npn13G2", SIZES[rows[0][0][0]])
+    for index, row in enumerate(rows):
+        near = index == len(rows) - 1
+        y = top_y - box[3] - (len(rows) - 1 - index) * pitch_y
+        cx = x
+        for (size, c, b, e), width in zip(row, widths):
+            own = extent("npn13G2", SIZES[size])
+            npn(size, cx - own[0] + (width - (own[2] - own[0])) / 2, y, c, b, e, near)
+            cx += width + gap
+    return cx
+
+
+def mos(kind, size, x, band, d, g, s, bulk=None, ref=0.0):
+    """hv mos, sources strapped on m1 below, drains on an m2 bar across the middle, gates on a poly bar above.
+    Its active starts at x; lower band: the gate bar ends GAP below ref, upper band: the source bar starts GAP above."""
+    name = {"n": "nmosHV", "p": "pmosHV"}[kind]
+    params = SIZES[size]
+    finger = float(params["w"][:-1]) / int(params["ng"])
+    y = ref - GAP - finger - 0.64 if band == "lo" else HI + GAP + 0.9
+    cell = place(name, params, x, y)
+    strips = boxes(cell, "m1", x, y)
+    gates = boxes(cell, "poly", x, y)
+    y0, y1 = strips[0][1], strips[0][3]
+    right = strips[-1][2]
+    xs, xd, xg = strips[0][0] + 0.3, (strips[0][0] + right) / 2, right - 0.3
+    # sources: even strips down to an m1 bar
+    for strip in strips[0::2]:
+        rect("m1", strip[0], y0 - 0.9, strip[2], y0, s)
+    rect("m1", strips[0][0], y0 - 0.9, strips[0::2][-1][2], y0 - 0.5, s)
+    lift(xs, y0 - 0.7, s, "m1", band)
+    # drains: odd strips on an m2 bar
+    mid = (y0 + y1) / 2
+    for strip in strips[1::2]:
+        centre = (strip[0] + strip[2]) / 2
+        rect("m1", centre - 0.145, mid - 0.105, centre + 0.145, mid + 0.105)
+        cut("v1", centre, mid)
+    odd = strips[1::2]
+    rect("m2", min(odd[0][0], xd) - 0.1, mid - WIRE / 2, max(odd[-1][2], xd) + 0.1, mid + WIRE / 2, d)
+    lift(xd, mid, d, "m2", band)
+    # gates: poly bar above the fingers, a contact on each
+    rect("poly", gates[0][0], y1 + 0.10, gates[-1][2], y1 + 0.64)
+    for gate in gates:
+        cut("cont", (gate[0] + gate[2]) / 2, y1 + 0.37, 0.08)
+    rect("m1", min(gates[0][0], xg - WIRE / 2), y1 + 0.24, max(gates[-1][2], xg + WIRE / 2), y1 + 0.50, g)
+    tgo = boxes(cell, "tgo", x, y)[0]
+    rect("tgo", tgo[0], tgo[1], tgo[2], y1 + 1.0)
+    lift(xg, y1 + 0.37, g, "m1", band, first_pad=False)
+    end = tgo[2]
+    if kind == "p":
+        well = boxes(cell, "nwell", x, y)[0]
+        tx = well[2] + 0.5
+        tap = place("ntap1", SIZES["tap"], tx, y0)
+        metal = boxes(tap, "m1", tx, y0)[0]
+        # one nwell over both, wide enough that the tap's buried layer lies inside the generated one (nbl.a)
+        rect("nwell", well[0], min(well[1], y0 - 1.3), tx + 2.3, well[3] + 0.6)
+        lift((metal[0] + metal[2]) / 2, (metal[1] + metal[3]) / 2, bulk, "m1", band)
+        end = tx + 2.3
+    return end + 0.9   # thick oxides of neighbours at least 0.86 apart (tgo.e)
+
+
+def ptap(x, band, ref, net="gnd"):
+    y = ref - GAP - 1.0 if band == "lo" else HI + GAP
+    tap = place("ptap1", SIZES["tap"], x, y)
+    metal = boxes(tap, "m1", x, y)[0]
+    lift((metal[0] + metal[2]) / 2, (metal[1] + metal[3]) / 2, net, "m1", band)
+    return x + 1.0
+
+
+def resistor(kind, size, x, ref, near, far):
+    """rsil or rhigh in the upper band, its lower end GAP above ref. near: the lower terminal's net; far: the
+    upper one's, which jogs right on m2 to a stub beside the body. A four-stripe rhigh has both ends below."""
+    low_box = extent(kind, SIZES[size])
+    y = HI + GAP - low_box[1]
+    cell = place(kind, SIZES[size], x, y)
+    ends = sorted(boxes(cell, "m1", x, y), key=lambda r: (r[1], r[0]))
+    if ends[1][1] < ends[0][3]:
+        for box, net in zip(sorted(ends), (near, far)):
+            cx, cy = (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
+            cut("v1", cx, cy)
+            lift(cx, cy, net, "m2", "hi")
+        return low_box[2] - low_box[0] + x
+    low, high = ends
+    cx, cy = (low[0] + low[2]) / 2, (low[1] + low[3]) / 2
+    cut("v1", cx, cy)
+    lift(cx, cy, near, "m2", "hi")
+    hx, hy = (high[0] + high[2]) / 2, (high[1] + high[3]) / 2
+    jog = hx + 1.55
+    cut("v1", hx, hy)
+    rect("m2", hx - WIRE / 2, hy - WIRE / 2, jog + WIRE / 2, hy + WIRE / 2, far)
+    lift(jog, hy, far, "m2", "hi")
+    return jog + WIRE / 2
+
+
+def cmim(size, x, ref, plate, bottom):
+    """cap_cmim in the upper band; the top plate leaves on topmetal1 to the right over a metal5 island,
+    the bottom plate through a metal5 tab at the left; both come down on m5."""
+    box = extent("cmim", SIZES[size])
+    x0, y = x - box[0] + 1.6, HI + GAP - box[1]
+    cell = place("cmim", SIZES[size], x0, y)
+    m5 = boxes(cell, "m5", x0, y)[0]
+    tm = boxes(cell, "tm1", x0, y)[0]
+    px = m5[2] + 0.8
+    rect("tm1", tm[0], tm[1], px + 2.2, tm[1] + 2.4)
+    rect("m5", px, m5[1], px + 2.2, tm[1] + 2.2, plate)
+    rect("tv1", px + 0.89, tm[1] + 0.99, px + 1.31, tm[1] + 1.41)
+    stubs.append((px + 1.1, m5[1] + 0.2, plate, "hi"))
+    rect("m5", m5[0] - 1.6, m5[1], m5[0], m5[1] + 2.0, bottom)
+    stubs.append((m5[0] - 1.0, m5[1] + 0.2, bottom, "hi"))
+    return px + 2.2
+
+
+def pack(y0=0.0):
+    """m4 tracks, packed from the left edge: a net takes the lowest track that is free over its span.
+    gnd runs at the bottom, vcc at the top."""
+    spans = {}
+    for x, _, net, _ in stubs:
+        low, high = spans.get(net, (x, x))
+        spans[net] = (min(low, x), max(high, x))
+    ends, track = [], {}
+    for net in sorted(set(spans) - {"vcc", "gnd"}, key=lambda n: spans[n][0]):
+        low, high = spans[net]
+        for index, end in enumerate(ends):
+            if end < low - WIRE - 0.4:
+                ends[index] = high
+                track[net] = index
+                break
+        else:
+            ends.append(high)
+            track[net] = len(ends) - 1
+    centre = {"gnd": y0 + SUPPLY / 2}
+    for net, index in track.items():
+        centre[net] = y0 + SUPPLY + 0.4 + WIRE / 2 + index * PITCH
+    y1 = y0 + SUPPLY + 0.4 + len(ends) * PITCH + SUPPLY / 2
+    centre["vcc"] = y1
+    return centre, y1 + SUPPLY / 2 + 0.0
+
+
+def draw_channel(centre):
+    """every stub is straight and lands on its net's track with one via."""
+    spans = {}
+    for x, _, net, _ in stubs:
+        low, high = spans.get(net, (x, x))
+        spans[net] = (min(low, x), max(high, x))
+    for net, (low, high) in spans.items():
+        width = SUPPLY if net in ("vcc", "gnd") else WIRE
+        rect("m4", low - WIRE / 2, centre[net] - width / 2, high + WIRE / 2, centre[net] + width / 2, net)
+    for x, y, net, band in stubs:
+        layer = "m3" if band == "lo" else "m5"
+        ty = centre[net]
+        rect(layer, x - WIRE / 2, min(y, ty) - (WIRE / 2 if y < ty else 0), x + WIRE / 2, max(y, ty) + (WIRE / 2 if y > ty else 0), net)
+        pad(layer, x, ty, net)
+        cut("v3" if band == "lo" else "v4", x, ty)
+
+
+def check_shorts():
+    """No two nets' straps touch or come closer than 0.21 um on one metal."""
+    for layer in ("m2", "m3", "m4", "m5"):
+        grown = {}
+        for each, box, net in drawn:
+            if each == layer:
+                grown.setdefault(net, db.Region()).insert(box)
+        names = sorted(grown)
+        grown = {net: grown[net].merged().sized(105) for net in names}
+        for i, a in enumerate(names):
+            for b in names[i + 1:]:
+                overlap = grown[a] & grown[b]
+                if not overlap.is_empty():
+                    spot = overlap.bbox()
+                    raise SystemExit(f"{layer}: {a} and {b} too close at {spot.left / 1000}, {spot.bottom / 1000}")
+
+
+def label(centre, ports):
+    # vbp is a port of the cells that no core device uses: a bare piece of m4 carries its label
+    spare = [net for net in ports if net not in centre]
+    for index, net in enumerate(spare):
+        centre[net] = centre["gnd"] + SUPPLY / 2 + 0.4 + WIRE / 2 + index * PITCH
+        rect("m4", -4.0, centre[net] - WIRE / 2, -2.0, centre[net] + WIRE / 2, net)
+    for net in ports:
+        box = next(box for layer, box, each in drawn if layer == "m4" and each == net and
+                   abs((box.top + box.bottom) / 2 - um(centre[net])) < 2)
+        x, y = box.left + 200, (box.bottom + box.top) // 2
+        top.shapes(layout.layer(*L["m4_label"])).insert(db.Text(net, db.Trans(x, y)))
+        top.shapes(layout.layer(*L["m4_pin"])).insert(db.Box(box.left, box.bottom, min(box.right, box.left + 400), box.top))
+
+
+# ---------------------------------------------------------------- the gyrator
+
+PORTS = "ap an bp bn ip in asp asn bsp bsn isp isn vbn vbp vtail vcm vcc gnd".split()
+
+
+def vi_stage(x, p, inp, inn, ap, an):
+    """quad 2 x 2 with diagonal pairs (q1 q2 followers, q3 q4 cross devices) between dummies; rv halves as
+    two parallel stripes each, d a1 b1 b2 a2 d; sinks and rv above the channel."""
+    xa, xb, ep, en, mid = p + "xa", p + "xb", p + "ep", p + "en", p + "mid"
+    d = ("dummy_q", "gnd", "gnd", "gnd")
+    far = [d, ("vi_q", an, inp, xa), ("vi_q", xb, xa, ep), d]     # q1 (ya = xa), q3
+    near = [d, ("vi_q", xa, xb, en), ("vi_q", ap, inn, xb), d]   # q4, q2 (yb = xb)
+    lo = npn_array(x, -GAP, [far, near])
+    hx = x
+    for near_net, far_net in (("gnd", "gnd"), (ep, mid), (en, mid), (en, mid), (ep, mid), ("gnd", "gnd")):
+        hx = resistor("rsil", "vi_rv", hx, 0, near_net, far_net) + 0.6
+    hx = ptap(hx + 1.0, "hi", 0) + 1.5
+    hx = mos("n", "vi_sink", hx, "hi", ep, "vbn", "gnd") + 1.0
+    hx = mos("n", "vi_sink", hx, "hi", en, "vbn", "gnd") + 1.0
+    return max(lo, hx) + 2.0
+
+
+def cmfb(x, p, outp, outn, vcmfb):
+    mid, tcm = p + "mid", p + "tcm"
+    hx = x
+    for near_net, far_net in (("gnd", "gnd"), (outp, mid), (outn, mid), ("gnd", "gnd")):
+        hx = resistor("rhigh", "cm_rs", hx, 0, near_net, far_net) + 1.0
+    hx = cmim("cm_cf", hx, 0, outp, mid) + 1.0
+    hx = cmim("cm_cf", hx, 0, outn, mid) + 1.0
+    lx = ptap(x, "lo", 0) + 1.5
+    lx = mos("n", "cm_pair", lx, "lo", "vcc", mid, tcm) + 1.0
+    lx = mos("n", "cm_pair", lx, "lo", vcmfb, "vcm", tcm) + 1.0
+    lx = mos("n", "cm_tail", lx, "lo", tcm, "vtail", "gnd") + 1.0
+    lx = mos("p", "cm_diode", lx + 0.6, "lo", vcmfb, vcmfb, "vcc", "vcc") + 1.0
+    return max(lx, hx) + 2.0
+
+
+def gain_sense(x, dp, dn, outp, outn, vcmfb):
+    """diodes and output pair on the diagonals of a 2 x 2 array between dummies."""
+    tail = "s_tail"
+    d = ("dummy_q", "gnd", "gnd", "gnd")
+    far = [d, ("gc_diode_s", "vcc", "vcc", dp), ("gc_out", outp, dp, tail), d]
+    near = [d, ("gc_out", outn, dn, tail), ("gc_diode_s", "vcc", "vcc", dn), d]
+    lo = npn_array(x, -GAP, [far, near])
+    hx = ptap(x, "hi", 0) + 1.5
+    hx = mos("n", "gc_tail", hx, "hi", tail, "vtail", "gnd") + 1.0
+    hx = mos("p", "gc_load", hx + 0.6, "hi", outp, vcmfb, "vcc", "vcc") + 1.0
+    hx = mos("p", "gc_load", hx + 0.6, "hi", outn, vcmfb, "vcc", "vcc") + 1.0
+    return max(lo, hx) + 2.0
+
+
+def gain_return(x, dp, dn, out1p, out1n, out2p, out2n, vcmfb1, vcmfb2):
+    """both halves in one 2 x 4 array: every pair (two diode pairs, two output pairs) sits on point-symmetric
+    places about one centre, so the two output pairs are matched to each other."""
+    t1, t2 = "r_tail1", "r_tail2"
+    d = ("dummy_q", "gnd", "gnd", "gnd")
+    far = [d, ("gc_diode_r", "vcc", "vcc", dp), ("gc_out", out1p, dp, t1), ("gc_out", out2p, dp, t2),
+           ("gc_diode_r", "vcc", "vcc", dp), d]
+    near = [d, ("gc_diode_r", "vcc", "vcc", dn), ("gc_out", out2n, dn, t2), ("gc_out", out1n, dn, t1),
+            ("gc_diode_r", "vcc", "vcc", dn), d]
+    lo = npn_array(x, -GAP, [far, near])
+    lo = mos("n", "gc_tail", lo + 1.0, "lo", t1, "vtail", "gnd", ref=0) + 1.0
+    lo = ptap(lo, "lo", 0) + 1.5
+    hx = mos("n", "gc_tail", x, "hi", t2, "vtail", "gnd") + 1.0
+    hx = ptap(hx, "hi", 0) + 1.5
+    hx = mos("p", "gc_load", hx + 0.6, "hi", out1p, vcmfb1, "vcc", "vcc") + 1.0
+    hx = mos("p", "gc_load", hx + 0.6, "hi", out1n, vcmfb1, "vcc", "vcc") + 1.0
+    hx = mos("p", "gc_load", hx + 0.6, "hi", out2p, vcmfb2, "vcc", "vcc") + 1.0
+    hx = mos("p", "gc_load", hx + 0.6, "hi", out2n, vcmfb2, "vcc", "vcc") + 1.0
+    return max(lo, hx) + 2.0
+
+
+def devices():
+    """every device below the channel (y < 0) and above it (y > 0), left to right."""
+    x = 0.0
+    # return cell: v-i stage and both gain-cell halves, then their cmfb
+    x = vi_stage(x, "r_", "ip", "in", "r_dp", "r_dn")
+    x = gain_return(x, "r_dp", "r_dn", "an", "ap", "bp", "bn", "r_vcmfb1", "r_vcmfb2")
+    # sense cell: a stage, gain cell, b stage (wired crossed)
+    x = vi_stage(x, "a_", "ap", "an", "s_dp", "s_dn")
+    x = gain_sense(x, "s_dp", "s_dn", "ip", "in", "s_vcmfb")
+    x = vi_stage(x, "b_", "bn", "bp", "s_dp", "s_dn")
+    x = cmfb(x, "s_", "isp", "isn", "s_vcmfb")
+    x = cmfb(x, "r1_", "asn", "asp", "r_vcmfb1")
+    x = cmfb(x, "r2_", "bsp", "bsn", "r_vcmfb2")
+    return x
+
+
+def build():
+    """the devices are placed once to learn the channel's height from the packing, then again with the
+    upper band above it."""
+    global layout, top, HI
+    for height in (None, "placed"):
+        layout = db.Layout()
+        layout.dbu = 0.001
+        top = layout.create_cell("gyrator")
+        drawn.clear()
+        stubs.clear()
+        devices()
+        centre, y1 = pack()
+        if height is None:
+            HI = y1
+    draw_channel(centre)
+    check_shorts()
+    label(centre, PORTS)
+
+
+def write():
+    os.makedirs(os.path.join(ROOT, "build"), exist_ok=True)
+    path = os.path.join(ROOT, "build", "gyrator.gds")
+    top.flatten(True)
+    layout.write(path)
+    box = top.bbox()
+    print(f"wrote {path}: {box.width() / 1000:.1f} um by {box.height() / 1000:.1f} um")
+    return path
+
+
+if __name__ == "__main__":
+    build()
+    write()
