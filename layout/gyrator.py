@@ -12,7 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # every device size of the core: spice/vi_stage.sp, gain_cell.sp (units=8; ii=2 sense, ii=0.5 return), cmfb.sp (units=2)
 SIZES = {
     "vi_q": {"Nx": 2},                                 # input followers and cross devices
-    "vi_rv": {"w": "0.5u", "l": "46u"},               # two in parallel make one rv half, w=1u l=46u
+    "vi_rv": {"w": "0.5u", "l": "46.9u"},             # two in parallel make one rv half, 326 ohm
     "vi_sink": {"w": "50u", "l": "1u", "ng": "10"},   # 0.5 ma emitter sinks
     "gc_diode_s": {"Nx": 8},                           # sense diodes, 4 ii emitters
     "gc_diode_r": {"Nx": 2},                           # return diodes, one pair in each half
@@ -35,7 +35,7 @@ L = {
 }
 METALS = ["m1", "m2", "m3", "m4", "m5"]
 WIRE = 0.4      # strap width and via pad
-PITCH = 0.8     # channel track pitch
+PITCH = 1.6     # channel track pitch; 1.2 um between tracks keeps the coupling of ladder nodes small
 SUPPLY = 3.0    # vcc and gnd tracks
 GAP = 1.5       # between a band and the channel
 HI = 0.0        # lower edge of the upper band, set by the channel's height
@@ -43,6 +43,7 @@ HI = 0.0        # lower edge of the upper band, set by the channel's height
 layout = top = None
 drawn = []      # (layer, box, net) of every strap, for the short check
 stubs = []      # (x, y, net, band): band "lo" rises on m3, band "hi" comes down on m5
+local = {}      # net: [(x, y) of its m3 pads], for nets wired inside one block instead of in the channel
 
 
 def um(value):
@@ -64,6 +65,13 @@ def pad(layer, x, y, net):
     rect(layer, x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, y + WIRE / 2, net)
 
 
+def terminal(x, y, net, band):
+    if net in local:
+        local[net].append((x, y))
+    else:
+        stubs.append((x, y, net, band))
+
+
 def lift(x, y, net, start, band, first_pad=True):
     """via stack from the terminal's metal to the band's stub metal, then the stub."""
     end = "m3" if band == "lo" else "m5"
@@ -74,7 +82,7 @@ def lift(x, y, net, start, band, first_pad=True):
         pad(upper, x, y, net)
     if start == end:
         pad(end, x, y, net)
-    stubs.append((x, y, net, band))
+    terminal(x, y, net, band)
 
 
 def place(name, params, x, y):
@@ -113,10 +121,24 @@ def npn(size, x, y, c, b, e, near):
     rect("m2", xb - WIRE / 2, base[1] - 0.18, xb + WIRE / 2, base[1] + 0.22, b)
     cut("v2", xb, base[1] + 0.02)
     pad("m3", xb, base[1] + 0.02, b)
-    stubs.append((xb, base[1] + 0.02, b, "lo"))
+    terminal(xb, base[1] + 0.02, b, "lo")
     lift(xe, y, e, "m2", "lo")
     lift(xc, (collector[1] + collector[3]) / 2, c, "m1", "lo")
     return boxes(cell, "m1", x, y)
+
+
+def jumper(net, metal, trunk):
+    """a local net of the lower band: from each of its m3 pads up to metal, then straight to a trunk at y."""
+    points = local.pop(net)
+    for x, y in points:
+        cut("v3", x, y)
+        pad("m4", x, y, net)
+        if metal == "m5":
+            cut("v4", x, y)
+            pad("m5", x, y, net)
+        rect(metal, x - WIRE / 2, min(y, trunk) - WIRE / 2, x + WIRE / 2, max(y, trunk) + WIRE / 2, net)
+    xs = [x for x, _ in points]
+    rect(metal, min(xs) - WIRE / 2, trunk - WIRE / 2, max(xs) + WIRE / 2, trunk + WIRE / 2, net)
 
 
 def npn_array(x, top_y, rows, pitch_y=8.0, gap=0.6):
@@ -322,7 +344,11 @@ def vi_stage(x, p, inp, inn, ap, an):
     d = ("dummy_q", "gnd", "gnd", "gnd")
     far = [d, ("vi_q", an, inp, xa), ("vi_q", xb, xa, ep), d]     # q1 (ya = xa), q3
     near = [d, ("vi_q", xa, xb, en), ("vi_q", ap, inn, xb), d]   # q4, q2 (yb = xb)
+    # the cross nets stay inside the quad, xa on metal4 along the far row, xb on metal5 along the near row
+    local[xa], local[xb] = [], []
     lo = npn_array(x, -GAP, [far, near])
+    jumper(xa, "m4", sorted(y for _, y in local[xa])[1])
+    jumper(xb, "m5", sorted(y for _, y in local[xb])[1])
     hx = x
     for near_net, far_net in (("gnd", "gnd"), (ep, mid), (en, mid), (en, mid), (ep, mid), ("gnd", "gnd")):
         hx = resistor("rsil", "vi_rv", hx, 0, near_net, far_net) + 0.6
@@ -385,14 +411,14 @@ def gain_return(x, dp, dn, out1p, out1n, out2p, out2n, vcmfb1, vcmfb2):
 def devices():
     """every device below the channel (y < 0) and above it (y > 0), left to right."""
     x = 0.0
-    # return cell: v-i stage and both gain-cell halves, then their cmfb
-    x = vi_stage(x, "r_", "ip", "in", "r_dp", "r_dn")
-    x = gain_return(x, "r_dp", "r_dn", "an", "ap", "bp", "bn", "r_vcmfb1", "r_vcmfb2")
-    # sense cell: a stage, gain cell, b stage (wired crossed)
+    # ordered so that the diode nodes of each gain cell stay short (their capacitance lags the cell's gm),
+    # then the ladder nodes
+    x = cmfb(x, "s_", "isp", "isn", "s_vcmfb")
     x = vi_stage(x, "a_", "ap", "an", "s_dp", "s_dn")
     x = gain_sense(x, "s_dp", "s_dn", "ip", "in", "s_vcmfb")
     x = vi_stage(x, "b_", "bn", "bp", "s_dp", "s_dn")
-    x = cmfb(x, "s_", "isp", "isn", "s_vcmfb")
+    x = vi_stage(x, "r_", "ip", "in", "r_dp", "r_dn")
+    x = gain_return(x, "r_dp", "r_dn", "an", "ap", "bp", "bn", "r_vcmfb1", "r_vcmfb2")
     x = cmfb(x, "r1_", "asn", "asp", "r_vcmfb1")
     x = cmfb(x, "r2_", "bsp", "bsn", "r_vcmfb2")
     return x
@@ -408,6 +434,7 @@ def build():
         top = layout.create_cell("gyrator")
         drawn.clear()
         stubs.clear()
+        local.clear()
         devices()
         centre, y1 = pack()
         if height is None:
