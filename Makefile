@@ -19,8 +19,10 @@ powerup:
 	$(SIM) powerup --corner fast
 
 # the drawn gyrator core: build/gyrator.gds and doc/gyrator_layout.png
+# (python with the klayout module where PYTHON_EXE names one, else klayout itself)
 layout:
-	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout $${PYTHON_EXE:-python3} layout/gyrator.py
+	export KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout; \
+	if [ -n "$$PYTHON_EXE" ]; then $$PYTHON_EXE layout/gyrator.py; else klayout -zz -r layout/gyrator.py; fi
 
 test: unit signoff pending
 

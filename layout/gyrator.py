@@ -454,6 +454,23 @@ def write():
     return path
 
 
+def picture():
+    """doc/gyrator_layout.png, made by this script, without the pcells' text."""
+    import klayout.lay as lay
+    for index in layout.layer_indexes():
+        if layout.get_info(index).layer == 63:
+            top.shapes(index).clear()
+    view = lay.LayoutView()
+    view.show_layout(layout, False)
+    view.load_layer_props(os.path.join(KLAYOUT, "..", "tech", "sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    path = os.path.join(ROOT, "doc", "gyrator_layout.png")
+    view.save_image(path, 1600, 340)
+    print(f"wrote {path}")
+
+
 if __name__ == "__main__":
     build()
     write()
+    picture()
