@@ -65,3 +65,18 @@ Return cell 23 % below twice the plain cell
 
 Ro Io / Vt of the gain cell
   Attempt for the goal Ro Io / Vt <= 0.1 at -40 C, code 63 (scratch runs of the voorman_cell deck, tt, DAC 1.3 times today's): Nx=4 outputs at 0.77 mA give 0.30; two Nx=4 a side 0.15, four 0.077. The excess phase of the plain cell at code 57, 27 C went from -0.26 deg to -0.78 deg (two a side) and -1.82 deg (four a side), and at code 0, 85 C to -2.8 and -5.5 deg: the diode node pole C/(Ii/Vt) grows with the output area, and a return cell, with two output pairs on one diode node, doubles it. Cross-connected dummy collectors (Cbc neutralisation) took code 0, 85 C from -5.5 to -3.2 deg but added lag at code 57. Kept at one emitter per DAC unit (0.30 at -40 C, code 63); the goal stays open until a lead in the V-I stage (a capacitor across rv) can carry larger output pairs.
+
+Drawn gyrator: cross nets through the channel
+  The first layout brought every terminal to a track of one channel, so the quad's cross nets (xa, xb) carried 16 fF each. With the extracted core the sense gm read -3.1 deg at 1 GHz against -0.4 deg on the schematic (a scratch deck: the gyrator alone at code 57, tt, its outputs held by sources), and reset_ac read a 10.1 dB ripple. Capacitance on xa and xb alone gave -2.9 deg of that. The cross nets are now wired inside each quad on metal4 and metal5 (4.4 fF each); the sense gm reads +0.07 deg at 1 GHz and reset_ac at tt reads 1103 MHz, 3.06 dB ripple and 69.8 dB rejection, against 1118 MHz, 2.33 dB and 65.4 dB on the schematic with today's gain-cell sizes.
+
+Drawn gyrator: diode nodes across other cells
+  Placing each cell's v-i stages away from its gain cell left the diode nodes on tracks 250 um long (50 to 64 fF, 10 fF of it to vbn and 10 fF to the other cell's diode node); their capacitance alone gave -0.8 deg of sense gm phase at 1 GHz. The block order now keeps each gain cell beside its v-i stages (36 and 44 fF).
+
+Drawn rv halves read 1.9 % low
+  A common-centroid rv pair needs each half split. Two parallel w=0.5u l=46u stripes read 1.9 % below one w=1u l=46u stripe (the model widens each stripe by 10 nm), which LVS accepts once it merges them but which raised the core's gm against the plain cells'. Each half is now two parallel w=0.5u l=46.9u stripes in spice/vi_stage.sp and in the layout: 0.004 % from the old half.
+
+Sink fingers in the extraction
+  Magic extracts each sink finger with the diffusion the PCell draws (ten fingers, about 10 um2 of drain on ep and en against the schematic's 17 um2). With the wiring capacitance left out, that alone moved the sense gm by -1.35 deg at 1 GHz (schematic sinks put back into the extracted core restored -0.43 deg); with the wiring, the ep and en tracks (21 fF) more than make it up. The V-I stage's phase depends on the ep and en capacitance.
+
+Layout rules met on the way
+  TGO.e: neighbouring hv devices 0.73 um apart in thick oxide; each device now keeps 0.9 um more. NBL.a: the generated buried layer of a PMOS well left a notch beside the ntap1's own; the joined well now reaches 1.3 um past the tap. The four-stripe rhigh is drawn with the PCell's stripe length, l=33.3u: LVS reads 136.7 um for it (0.5 % from 136 um) and the model 135.2 um.
