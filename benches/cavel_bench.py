@@ -138,6 +138,8 @@ def filter_text(env):
     """The leaf cells, every level above them and the bench's own instance lines, for device scans."""
     text = open(env["netlist"]).read()
     for name in ("voorman", "voorman_sense", "voorman_return", "gyrator", "cavel_core", "cavel"):
-        text += open(os.path.join(ROOT, "spice", name + ".sp")).read()
+        # a listed cell (the drawn gyrator's extraction) is already in the netlist, and ngspice keeps that first one
+        if not re.search(rf"^\.subckt\s+{name}\s", text, re.M | re.I):
+            text += open(os.path.join(ROOT, "spice", name + ".sp")).read()
     text += open(os.path.join(ROOT, "benches", "sampler.sp")).read()
     return text + "xdut inp inn outp outn c0 c1 c2 c3 c4 c5 rh vcc vddd 0 cavel\nxs outp outn clk 0 sampler\n"
