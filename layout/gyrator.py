@@ -35,7 +35,7 @@ L = {
 }
 METALS = ["m1", "m2", "m3", "m4", "m5"]
 WIRE = 0.4      # strap width and via pad
-PITCH = 1.6     # channel track pitch; 1.2 um between tracks keeps the coupling of ladder nodes small
+PITCH = 2.0     # channel track pitch; 1.6 um between tracks keeps the coupling of ladder nodes small
 SUPPLY = 3.0    # vcc and gnd tracks
 GAP = 1.5       # between a band and the channel
 HI = 0.0        # lower edge of the upper band, set by the channel's height
@@ -65,9 +65,9 @@ def pad(layer, x, y, net):
     rect(layer, x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, y + WIRE / 2, net)
 
 
-def terminal(x, y, net, band):
+def terminal(x, y, net, band, m3=True):
     if net in local:
-        local[net].append((x, y))
+        local[net].append((x, y, m3))
     else:
         stubs.append((x, y, net, band))
 
@@ -128,16 +128,17 @@ def npn(size, x, y, c, b, e, near):
 
 
 def jumper(net, metal, trunk):
-    """a local net of the lower band: from each of its m3 pads up to metal, then straight to a trunk at y."""
+    """a net wired inside one block: from each of its m3 pads up to metal, then straight to a trunk at y."""
     points = local.pop(net)
-    for x, y in points:
-        cut("v3", x, y)
+    for x, y, m3 in points:
+        if m3:
+            cut("v3", x, y)
         pad("m4", x, y, net)
         if metal == "m5":
             cut("v4", x, y)
             pad("m5", x, y, net)
         rect(metal, x - WIRE / 2, min(y, trunk) - WIRE / 2, x + WIRE / 2, max(y, trunk) + WIRE / 2, net)
-    xs = [x for x, _ in points]
+    xs = [x for x, _, _ in points]
     rect(metal, min(xs) - WIRE / 2, trunk - WIRE / 2, max(xs) + WIRE / 2, trunk + WIRE / 2, net)
 
 
@@ -252,9 +253,11 @@ def cmim(size, x, ref, plate, bottom):
     rect("tm1", tm[0], tm[1], px + 2.2, tm[1] + 2.4)
     rect("m5", px, m5[1], px + 2.2, tm[1] + 2.2, plate)
     rect("tv1", px + 0.89, tm[1] + 0.99, px + 1.31, tm[1] + 1.41)
-    stubs.append((px + 1.1, m5[1] + 0.2, plate, "hi"))
+    terminal(px + 1.1, m5[1] + 0.2, plate, "hi")
     rect("m5", m5[0] - 1.6, m5[1], m5[0], m5[1] + 2.0, bottom)
-    stubs.append((m5[0] - 1.0, m5[1] + 0.2, bottom, "hi"))
+    cut("v4", m5[0] - 1.0, m5[1] + 0.2)
+    pad("m4", m5[0] - 1.0, m5[1] + 0.2, bottom)
+    terminal(m5[0] - 1.0, m5[1] + 0.2, bottom, "hi", m3=False)
     return px + 2.2
 
 
@@ -347,8 +350,8 @@ def vi_stage(x, p, inp, inn, ap, an):
     # the cross nets stay inside the quad, xa on metal4 along the far row, xb on metal5 along the near row
     local[xa], local[xb] = [], []
     lo = npn_array(x, -GAP, [far, near])
-    jumper(xa, "m4", sorted(y for _, y in local[xa])[1])
-    jumper(xb, "m5", sorted(y for _, y in local[xb])[1])
+    jumper(xa, "m4", sorted(y for _, y, _ in local[xa])[1])
+    jumper(xb, "m5", sorted(y for _, y, _ in local[xb])[1])
     hx = x
     for near_net, far_net in (("gnd", "gnd"), (ep, mid), (en, mid), (en, mid), (ep, mid), ("gnd", "gnd")):
         hx = resistor("rsil", "vi_rv", hx, 0, near_net, far_net) + 0.6
@@ -359,18 +362,22 @@ def vi_stage(x, p, inp, inn, ap, an):
 
 
 def cmfb(x, p, outp, outn, vcmfb):
+    """all above the channel, so that the sense midpoint (rhigh ends, feed-forward bottom plates, error-pair
+    gate) is wired on metal4 along the band's lower edge and never crosses the channel."""
     mid, tcm = p + "mid", p + "tcm"
+    local[mid] = []
     hx = x
     for near_net, far_net in (("gnd", "gnd"), (outp, mid), (outn, mid), ("gnd", "gnd")):
         hx = resistor("rhigh", "cm_rs", hx, 0, near_net, far_net) + 1.0
     hx = cmim("cm_cf", hx, 0, outp, mid) + 1.0
     hx = cmim("cm_cf", hx, 0, outn, mid) + 1.0
-    lx = ptap(x, "lo", 0) + 1.5
-    lx = mos("n", "cm_pair", lx, "lo", "vcc", mid, tcm) + 1.0
-    lx = mos("n", "cm_pair", lx, "lo", vcmfb, "vcm", tcm) + 1.0
-    lx = mos("n", "cm_tail", lx, "lo", tcm, "vtail", "gnd") + 1.0
-    lx = mos("p", "cm_diode", lx + 0.6, "lo", vcmfb, vcmfb, "vcc", "vcc") + 1.0
-    return max(lx, hx) + 2.0
+    hx = ptap(hx, "hi", 0) + 1.5
+    hx = mos("n", "cm_pair", hx, "hi", "vcc", mid, tcm) + 1.0
+    hx = mos("n", "cm_pair", hx, "hi", vcmfb, "vcm", tcm) + 1.0
+    hx = mos("n", "cm_tail", hx, "hi", tcm, "vtail", "gnd") + 1.0
+    hx = mos("p", "cm_diode", hx + 0.6, "hi", vcmfb, vcmfb, "vcc", "vcc") + 1.0
+    jumper(mid, "m4", HI + 0.75)
+    return hx + 2.0
 
 
 def gain_sense(x, dp, dn, outp, outn, vcmfb):
