@@ -127,9 +127,12 @@ def npn(size, x, y, c, b, e, near):
     return boxes(cell, "m1", x, y)
 
 
-def jumper(net, metal, trunk):
-    """a net wired inside one block: from each of its m3 pads up to metal, then straight to a trunk at y."""
+def jumper(net, metal, trunk, exit=False):
+    """a net wired inside one block: from each of its m3 pads up to metal, then straight to a trunk at y.
+    exit: the first pad also rises to the net's track, for the devices of other blocks."""
     points = local.pop(net)
+    if exit:
+        stubs.append((points[0][0], points[0][1], net, "lo"))
     for x, y, m3 in points:
         if m3:
             cut("v3", x, y)
@@ -386,7 +389,11 @@ def gain_sense(x, dp, dn, outp, outn, vcmfb):
     d = ("dummy_q", "gnd", "gnd", "gnd")
     far = [d, ("gc_diode_s", "vcc", "vcc", dp), ("gc_out", outp, dp, tail), d]
     near = [d, ("gc_out", outn, dn, tail), ("gc_diode_s", "vcc", "vcc", dn), d]
+    # diode nodes joined inside the array (dp on metal4 along the far row, dn on metal5 along the near row)
+    local[dp], local[dn] = [], []
     lo = npn_array(x, -GAP, [far, near])
+    jumper(dp, "m4", max(y for _, y, _ in local[dp]), exit=True)
+    jumper(dn, "m5", max(y for _, y, _ in local[dn]), exit=True)
     hx = ptap(x, "hi", 0) + 1.5
     hx = mos("n", "gc_tail", hx, "hi", tail, "vtail", "gnd") + 1.0
     hx = mos("p", "gc_load", hx + 0.6, "hi", outp, vcmfb, "vcc", "vcc") + 1.0
@@ -403,7 +410,10 @@ def gain_return(x, dp, dn, out1p, out1n, out2p, out2n, vcmfb1, vcmfb2):
            ("gc_diode_r", "vcc", "vcc", dp), d]
     near = [d, ("gc_diode_r", "vcc", "vcc", dn), ("gc_out", out2n, dn, t2), ("gc_out", out1n, dn, t1),
             ("gc_diode_r", "vcc", "vcc", dn), d]
+    local[dp], local[dn] = [], []
     lo = npn_array(x, -GAP, [far, near])
+    jumper(dp, "m4", max(y for _, y, _ in local[dp]), exit=True)
+    jumper(dn, "m5", max(y for _, y, _ in local[dn]), exit=True)
     lo = mos("n", "gc_tail", lo + 1.0, "lo", t1, "vtail", "gnd", ref=0) + 1.0
     lo = ptap(lo, "lo", 0) + 1.5
     hx = mos("n", "gc_tail", x, "hi", t2, "vtail", "gnd") + 1.0
