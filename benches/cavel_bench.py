@@ -5,7 +5,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from cavel_meas import acmeas, rawfile, run, search  # noqa: E402
+from cavel_meas import acmeas, rawfile, run, search, state  # noqa: E402
 
 # code nearest 1 GHz at tt in the high range, found on the first circuit
 RESET_CODE = 57
@@ -54,15 +54,17 @@ def body_has_param(body):
     return any(line.startswith(".param ") for line in body)
 
 
-# solver aids tried in turn when an operating point fails or lands off the ladder level; none of them
-# changes the circuit (a 1 tohm shunt on every node, then also a larger gmin)
-SOLVER_AIDS = (".option rshunt=1e12", "", ".option rshunt=1e10 gmin=1e-11")
+# a 1 tohm shunt on every node conditions the matrix of every run and moves no node
+SHUNT = ".option rshunt=1e12"
 
-# decks of the whole filter, which must print their ladder offsets
+# decks of the whole filter, which must print their ladder offsets and can start from a power-up
 LADDER_DECKS = ("filter_ac.sp", "filter_tran.sp")
 
 # largest ladder common-mode offset from the reference that an operating point may show
 LADDER_CM_LIMIT = 0.15
+
+# the power-up run that seeds an operating point: supplies ramp over 100 ns, the last 10 ns are kept
+POWERUP_RUN = ("tran 0.2n 2u 0 0.2n uic\nwrite powerup.raw", "tran 0.2n 2u 1.99u 0.2n uic\nwrite powerup_state.raw")
 
 
 def ladder_level_ok(log):
@@ -76,29 +78,59 @@ def ladder_level_ok(log):
     return None
 
 
+def bare_netlist(env):
+    """The cells without their .nodeset lines, which would leak into a uic start or fight a power-up state."""
+    path = os.path.join(env["dir"], "cells_bare.spice")
+    if not os.path.isfile(path):
+        with open(env["netlist"]) as source, open(path, "w") as copy:
+            copy.write("".join(line for line in source if not line.lower().startswith(".nodeset")))
+    return path
+
+
+def powerup_state(name, params, env):
+    """Node voltages at the end of a whole-filter power-up at the same code and range."""
+    bare = dict(env, netlist=bare_netlist(env))
+    text = deck("powerup.sp", {key: params[key] for key in ("code", "range_hi") if key in params}, bare)
+    if POWERUP_RUN[0] not in text:
+        raise ValueError("powerup.sp: no power-up run to shorten")
+    text = text.replace(POWERUP_RUN[0], POWERUP_RUN[1])
+    title, rest = text.split("\n", 1)
+    workdir = os.path.join(env["dir"], name + "_powerup")
+    os.makedirs(workdir, exist_ok=True)
+    run.ngspice(f"{title}\n{SHUNT}\n{rest}", workdir, "powerup_state")
+    plot = rawfile.read_raw(os.path.join(workdir, "powerup_state.raw"))[0]
+    return state.final_state(plot["vectors"])
+
+
 def simulate(name, template, params, env, control=None, stop=None, before=None):
+    """Run a bench deck; a filter deck whose operating point fails or lands off the ladder level is run
+    again from the state a power-up transient reaches, never from a solver aid that picks a state."""
     text = deck(template, params, env, control, stop, before)
     title, rest = text.split("\n", 1)
     workdir = os.path.join(env["dir"], name)
     os.makedirs(workdir, exist_ok=True)
-    failure = None
-    for attempt, aid in enumerate(SOLVER_AIDS, 1):
-        label = f" with {aid}" if aid else " without aid"
-        try:
-            log = run.ngspice(f"{title}\n{aid}\n{rest}" if aid else text, workdir, name)
-        except RuntimeError as error:
-            failure = error
-            print(f"{name}: attempt {attempt} failed{label}", file=sys.stderr)
-            continue
+    try:
+        log = run.ngspice(f"{title}\n{SHUNT}\n{rest}", workdir, name)
+    except RuntimeError as error:
+        if template not in LADDER_DECKS:
+            raise
+        print(f"{name}: operating point failed ({str(error).splitlines()[0]}); starting from a power-up",
+              file=sys.stderr)
+    else:
         level = ladder_level_ok(log)
         if level is None and template in LADDER_DECKS:
             raise RuntimeError(f"{name}: the deck printed no ladder common-mode offsets")
-        if level is False:
-            failure = RuntimeError(f"{name}: operating point off the ladder level{label}")
-            print(f"{name}: attempt {attempt} landed off the ladder level{label}", file=sys.stderr)
-            continue
-        return workdir, log
-    raise failure
+        if level is not False:
+            return workdir, log
+        print(f"{name}: operating point off the ladder level; starting from a power-up", file=sys.stderr)
+
+    nodesets = state.nodeset_lines(powerup_state(name, params, env))
+    text = deck(template, params, dict(env, netlist=bare_netlist(env)), control, stop, before)
+    title, rest = text.split("\n", 1)
+    log = run.ngspice("\n".join([title, SHUNT] + nodesets + [rest]), workdir, name)
+    if not ladder_level_ok(log):
+        raise RuntimeError(f"{name}: operating point off the ladder level after a power-up start")
+    return workdir, log
 
 
 def response(code, range_hi, env, tag=""):
@@ -112,8 +144,8 @@ def cutoff(code, range_hi, env):
     return acmeas.cutoff_hz(frequency, gain)
 
 
-def transient(name, params, env, stop="70n", control=None):
-    workdir, log = simulate(name, "filter_tran.sp", params, env, control, stop)
+def transient(name, params, env, stop="70n", control=None, before=None):
+    workdir, log = simulate(name, "filter_tran.sp", params, env, control, stop, before)
     time, values = rawfile.read_wrdata(os.path.join(workdir, "filter_tran.txt"), 1)
     return workdir, time, values[:, 0]
 

@@ -6,16 +6,16 @@ Cavel whole-filter power-up from zero supply, banks off
 .include $ROOT/spice/cavel_core.sp
 .include $ROOT/spice/cavel.sp
 .include $ROOT/benches/sampler.sp
-.param code=57
+.param code=57 range_hi=1
 
-* code pins at their static levels through 1 kohm, range_hi high so every bank is off
+* code pins at their static levels through 1 kohm; range_hi high leaves every bank off
 vb0 b0 0 pwl(0 0 100n {vddd*(floor(code/1)-2*floor(code/2))})
 vb1 b1 0 pwl(0 0 100n {vddd*(floor(code/2)-2*floor(code/4))})
 vb2 b2 0 pwl(0 0 100n {vddd*(floor(code/4)-2*floor(code/8))})
 vb3 b3 0 pwl(0 0 100n {vddd*(floor(code/8)-2*floor(code/16))})
 vb4 b4 0 pwl(0 0 100n {vddd*(floor(code/16)-2*floor(code/32))})
 vb5 b5 0 pwl(0 0 100n {vddd*(floor(code/32)-2*floor(code/64))})
-vrh brh 0 pwl(0 0 100n {vddd})
+vrh brh 0 pwl(0 0 100n {vddd*range_hi})
 r0 b0 c0 1k
 r1 b1 c1 1k
 r2 b2 c2 1k

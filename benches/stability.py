@@ -1,7 +1,5 @@
 import os
 
-import numpy
-
 from cavel_bench import environment, figure, simulate
 from cavel_meas import loop, rawfile
 
@@ -14,16 +12,21 @@ def loop_gain(name, template, params, filename, columns, pick):
     return frequency, pick(values)
 
 
-# every cmfb on V1, V3 and V5 opened at once; codes 0 and 63 in both ranges
+# every cmfb on one node opened at once, each ladder and internal node; codes 0 and 63 in both ranges
+NODES = ("V1", "I2", "V3", "I4", "V5")
 cmfb = []
 for code in (0, 63):
     for range_hi in (1, 0):
-        for index, node in enumerate((1, 3, 5)):
+        for index, label in enumerate(NODES):
+            node = index + 1
             frequency, gain = loop_gain(
                 f"cm_{node}_{code}_{range_hi}", "cm_loop.sp", {"code": code, "range_hi": range_hi, "node": node},
-                "cm_loop.txt", 12,
+                "cm_loop.txt", 20,
                 lambda v, i=index: loop.middlebrook(-v[:, 4 * i] / v[:, 4 * i + 1], -v[:, 4 * i + 2] / v[:, 4 * i + 3]))
-            cmfb.append(loop.phase_margin(frequency, gain))
+            margin = loop.phase_margin(frequency, gain)
+            print(f"common-mode loop {label}, code {code}, range_hi {range_hi}: {margin:.1f} deg "
+                  f"at {loop.unity_frequency(frequency, gain) / 1e6:.0f} MHz")
+            cmfb.append(margin)
 figure("cmfb_pm_deg", min(cmfb))
 
 # reference loop of the tuning block
@@ -31,11 +34,21 @@ frequency, gain = loop_gain("bias", "tuning_ref.sp", {}, "tuning_ref_loop.txt", 
                             lambda v: loop.middlebrook(-v[:, 0] / v[:, 1], -v[:, 2] / v[:, 3]))
 figure("bias_pm_deg", loop.phase_margin(frequency, gain))
 
-# cross loop of the input quad, ladder level and input-cell level; it stays below unity gain,
-# so its largest gain is printed and no margin exists to print
-largest = 0.0
-for name, incm in (("vi_ladder", 0.8), ("vi_input", 1.15)):
-    frequency, gain = loop_gain(name, "vi_loop.sp", {"incm": incm}, "vi_loop.txt", 2,
-                                lambda v: loop.middlebrook(v[:, 0], v[:, 1]))
-    largest = max(largest, float(numpy.abs(gain).max()))
-figure("voorman_loop_gain_max", largest)
+# local voorman loops: a loop that reaches unity gain gives a phase margin, one that stays below it
+# can't oscillate and is held to its largest gain instead
+LOCAL = (("vi_ladder", "vi_loop.sp", {"incm": 0.8}), ("vi_input", "vi_loop.sp", {"incm": 1.15}))
+margins, below = [], []
+for name, template, params in LOCAL:
+    frequency, gain = loop_gain(name, template, params, "vi_loop.txt", 2, lambda v: loop.middlebrook(v[:, 0], v[:, 1]))
+    if loop.reaches_unity(frequency, gain):
+        margins.append(loop.phase_margin(frequency, gain))
+        print(f"local loop {name}: {margins[-1]:.1f} deg")
+    else:
+        below.append(loop.largest_gain(frequency, gain))
+        print(f"local loop {name}: stays below unity, largest gain {below[-1]:.3f}")
+if below:
+    figure("voorman_loop_gain_max", max(below))
+if margins:
+    figure("voorman_pm_deg", min(margins))
+else:
+    print("voorman_pm_deg not printed: no local loop reaches unity gain")

@@ -88,3 +88,18 @@ def phase_margin(f, T):
     frequency lies beyond +-135 deg, which is what a swapped sign gives.
     """
     return 180.0 + _crossing(f, T)[1]
+
+
+def reaches_unity(f, T):
+    """True where |T| rises above 1 anywhere in the data, so the loop has a unity crossing and a margin.
+
+    A loop that stays below unity can't oscillate; its largest |T| is its gain margin's measure.
+    """
+    _, T = _response(f, T)
+    return bool(np.abs(T).max() > 1.0)
+
+
+def largest_gain(f, T):
+    """Largest |T| over the data."""
+    _, T = _response(f, T)
+    return float(np.abs(T).max())

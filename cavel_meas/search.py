@@ -121,3 +121,15 @@ def largest_amplitude(hd3_of_amplitude, limit_dbc=-40.0, tol_db=0.5, *, a_lo, a_
         repeats = repeats + 1 if moved == last_moved else 1
         last_moved = moved
     return meet[0], meet[1], runs, "runs_exhausted"
+
+
+# statuses of largest_amplitude whose amplitude may set a figure
+_SETTLED = {"within_tol": True, "a_hi_meets": True, "a_lo_misses": False, "runs_exhausted": False}
+
+
+def amplitude_settled(status):
+    """True where largest_amplitude's answer may be reported: it met the limit within the
+    tolerance, or its largest amplitude met the limit. An unknown status fails."""
+    if status not in _SETTLED:
+        raise ValueError(f"unknown search status {status!r}")
+    return _SETTLED[status]

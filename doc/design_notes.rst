@@ -59,3 +59,12 @@ Common-mode tail out of step with the DAC reference
 
 Linearity bench and its save list
   The linearity run saves only the HBT terminals for the Vce scan, so the ladder-level check after the operating point found no ladder nodes and every attempt failed. The bench now also saves the ladder nodes and the common-mode reference.
+
+Common-mode loops at code 0
+  With every cmfb on V1 opened at once, the loop crossed unity at 54 MHz with 42 deg of margin at code 0 in the high range (stability bench, tt). The second pole sat near 45 MHz on the load gates: the reference diode of each cmfb carried a quarter of a load's current (25 uA at code 0) into about 0.55 pF of load gate capacitance. The diode now carries half a load's current from a tail of two DAC units a unit of cell, which doubles its gm, and the error pair has twice the width so its tail keeps the same drain level. The same bench now reads 52.5 deg (V1, code 0, high range) to 76.5 deg over every ladder and internal node, codes 0 and 63 and both ranges at tt. Doubling the tail without widening the pair lost the loop at slow and code 63: the ladder came up 372 mV below its reference after a power-up (powerup_63 bench, slow).
+
+Noise totals of OSDI devices
+  ngspice's integrated total of an OSDI device (PSP and r3_cmc) in the noise2 plot is larger than the root sum of squares of its own generators (an rsil Rv half read 167 uV against 65 uV from its generators), so the device totals added up to 1.09 mV against an output total of 0.86 mV. The noise bench takes each device's noise from its generators, which add up to the output total.
+
+Dynamic-range search on a clipping edge
+  At tt the HD3 of the filter moves from -44.2 dBc at 294 mVpp to -38.5 dBc at 308 mVpp and -17 dBc at 353 mVpp, so six transients did not bring the search within 0.5 dB of -40 dBc and no dr_db was printed (dynamic_range bench, tt). The search now has eight runs.

@@ -9,14 +9,16 @@ xcfp outp mid cap_cmim w=5.8u l=5.8u
 xcfn outn mid cap_cmim w=5.8u l=5.8u
 
 * error pair; mos gates draw no current from the sense, and the long channel keeps the loop gain down
-xma vcc mid tcm gnd sg13_hv_nmos w={units*6u} l=2u ng={units} as={units*1.4p} ad={units*1.4p} ps={units*8u} pd={units*8u}
-xmb vcmfb vcm tcm gnd sg13_hv_nmos w={units*6u} l=2u ng={units} as={units*1.4p} ad={units*1.4p} ps={units*8u} pd={units*8u}
+* two 6 um fingers a unit keep the tail drain above saturation at slow, code 63
+xma vcc mid tcm gnd sg13_hv_nmos w={units*12u} l=2u ng={2*units} as={units*2.8p} ad={units*2.8p} ps={units*16u} pd={units*16u}
+xmb vcmfb vcm tcm gnd sg13_hv_nmos w={units*12u} l=2u ng={2*units} as={units*2.8p} ad={units*2.8p} ps={units*16u} pd={units*16u}
 
-* tail of dac units, a quarter of the gain-cell tail so the loads follow the code
-xmt tcm vtail gnd gnd sg13_hv_nmos w={units*40u} l=2u ng={2*units} as={units*6.8p} ad={units*6.8p} ps={units*42.8u} pd={units*42.8u}
+* tail of two dac units a unit of cell, half the gain-cell tail so the loads follow the code
+xmt tcm vtail gnd gnd sg13_hv_nmos w={units*80u} l=2u ng={4*units} as={units*13.6p} ad={units*13.6p} ps={units*85.6u} pd={units*85.6u}
 
-* load reference diode, a quarter of each output load
-xmd vcmfb vcmfb vcc vcc sg13_hv_pmos w={units*20u} l=1u ng={units} as={units*6.8p} ad={units*6.8p} ps={units*21.4u} pd={units*21.4u}
+* load reference diode, half of each output load; at a quarter its gm put a pole near 45 mhz
+* on the load gates at code 0, which left the common-mode loop 42 deg
+xmd vcmfb vcmfb vcc vcc sg13_hv_pmos w={units*40u} l=1u ng={2*units} as={units*13.6p} ad={units*13.6p} ps={units*42.8u} pd={units*42.8u}
 
 .nodeset v(tcm)={vdd-1.95} v(mid)={vdd-0.8} v(vcmfb)={vdd-1.2}
 .ends cmfb

@@ -145,3 +145,23 @@ def test_empty_or_mismatched_data_fails():
         middlebrook(np.ones(3), np.ones(2))
     with pytest.raises(ValueError, match="no loop data"):
         middlebrook([], [])
+
+
+def test_loop_below_unity_has_no_crossing_and_a_largest_gain():
+    from cavel_meas.loop import largest_gain, reaches_unity
+    low = two_pole(F, 0.35, 1e3, 1e6)
+    high = two_pole(F, 500, 1e3, 1e6)
+    assert reaches_unity(F, low) is False
+    assert reaches_unity(F, high) is True
+    assert largest_gain(F, low) == pytest.approx(0.35, rel=1e-4)
+    assert largest_gain(F, high) == pytest.approx(500, rel=1e-4)
+    # a peaking loop that starts below unity still counts as reaching it
+    assert reaches_unity(F, 0.5 + 0 * F + two_pole(F, 0.01, 1e8, 1e8) * 1e3) is True
+
+
+def test_loop_checks_fail_on_garbled_data():
+    from cavel_meas.loop import largest_gain, reaches_unity
+    with pytest.raises(ValueError):
+        reaches_unity(F[:10], two_pole(F, 0.35, 1e3, 1e6))
+    with pytest.raises(ValueError):
+        largest_gain(F, np.full(F.size, np.nan))

@@ -124,3 +124,30 @@ def test_bad_amplitude_range_fails():
         largest_amplitude(cubic_law(0.3), a_lo=0.0, a_hi=0.6)
     with pytest.raises(ValueError, match="a_lo"):
         largest_amplitude(cubic_law(0.3), a_lo=np.nan, a_hi=0.6)
+
+
+def test_settled_statuses_both_ways():
+    from cavel_meas.search import amplitude_settled
+
+    # hd3 rising 3 dB per dB of amplitude, -40 dBc at 0.3
+    def hd3(amplitude):
+        return -40.0 + 60 * math.log10(amplitude / 0.3)
+
+    for a_lo, a_hi, expected, settled in ((0.1, 0.6, "within_tol", True), (0.05, 0.25, "a_hi_meets", True),
+                                          (0.4, 0.8, "a_lo_misses", False)):
+        status = largest_amplitude(hd3, -40.0, 0.5, a_lo=a_lo, a_hi=a_hi, max_runs=8)[3]
+        assert status == expected
+        assert amplitude_settled(status) is settled
+    # a step from -60 to -30 dBc at 0.3 is never within the tolerance of -40 dBc
+    status = largest_amplitude(lambda a: -60.0 if a < 0.3 else -30.0, -40.0, 0.5, a_lo=0.1, a_hi=0.6,
+                               max_runs=5)[3]
+    assert status == "runs_exhausted"
+    assert amplitude_settled(status) is False
+
+
+def test_unknown_status_fails():
+    from cavel_meas.search import amplitude_settled
+    with pytest.raises(ValueError, match="unknown"):
+        amplitude_settled("met")
+    with pytest.raises(ValueError):
+        amplitude_settled(None)
