@@ -124,13 +124,28 @@ def simulate(name, template, params, env, control=None, stop=None, before=None):
             return workdir, log
         print(f"{name}: operating point off the ladder level; starting from a power-up", file=sys.stderr)
 
-    nodesets = state.nodeset_lines(powerup_state(name, params, env))
-    text = deck(template, params, dict(env, netlist=bare_netlist(env)), control, stop, before)
-    title, rest = text.split("\n", 1)
-    log = run.ngspice("\n".join([title, SHUNT] + nodesets + [rest]), workdir, name)
-    if not ladder_level_ok(log):
-        raise RuntimeError(f"{name}: operating point off the ladder level after a power-up start")
-    return workdir, log
+    # a power-up state of this run at another code is tried first: it lies near the wanted state, and
+    # the operating point then settles from it; only if that fails does this code get its own power-up
+    key = (env["dir"], params.get("range_hi"))
+    starts = ([POWERUP_STATES[key]] if key in POWERUP_STATES else []) + [None]
+    for start in starts:
+        if start is None:
+            start = POWERUP_STATES[key] = powerup_state(name, params, env)
+        text = deck(template, params, dict(env, netlist=bare_netlist(env)), control, stop, before)
+        title, rest = text.split("\n", 1)
+        try:
+            log = run.ngspice("\n".join([title, SHUNT] + state.nodeset_lines(start) + [rest]), workdir, name)
+        except RuntimeError as error:
+            failure = error
+            continue
+        if ladder_level_ok(log):
+            return workdir, log
+        failure = RuntimeError(f"{name}: operating point off the ladder level after a power-up start")
+    raise failure
+
+
+# power-up states of this run, by run folder and range
+POWERUP_STATES = {}
 
 
 def response(code, range_hi, env, tag=""):
