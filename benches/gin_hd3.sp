@@ -1,5 +1,6 @@
-Input cell at its full swing: input buffer and Gin, 100 MHz at 400 mVpp differential
-.include $ROOT/spice/voorman.sp
+Input cell at its full swing: input buffer and Gin, 100 MHz at 400 mVpp differential, input at vcc - 0.3 V and vcc - 0.4 V
+.include $ROOT/spice/gin.sp
+.param incm=0.3
 
 * bias from the tuning block at the reset code (57), high range
 vcc vcc 0 {vdd}
@@ -11,22 +12,28 @@ rb5 vddd c5 1k
 xtune c0 0 0 c3 c4 c5 vddd bank vbn vbp vtail vcm refloop refloop vcc vddd 0 tuning
 
 * 100 ohm differential source at the mixer's common mode, twice the 200 mVpp output swing
-vip sp 0 dc {vdd-0.3} sin({vdd-0.3} 0.1 100e6 0 0 0)
-vin sn 0 dc {vdd-0.3} sin({vdd-0.3} -0.1 100e6 0 0 0)
+vip sp 0 dc {vdd-incm} sin({vdd-incm} 0.1 100e6 0 0 0)
+vin sn 0 dc {vdd-incm} sin({vdd-incm} -0.1 100e6 0 0 0)
 rsp sp inp 50
 rsn sn inn 50
 xbuf inp inn bp bn vbn vcc 0 input_buffer
 
 * input cell into a held ladder level through ammeters
-xgin bp bn op on op on vbn vbp vtail vcm vcc 0 voorman incm=1.15
+xgin bp bn op on op on vbn vbp vtail vcm vcc 0 gin
 vhold hold 0 {vdd-0.8}
 vop op hold 0
 von on hold 0
 
 .control
 set num_threads=1
+* mixer common mode, then its lowest level
 tran 5p 50n 0 5p
 let iout = i(von)-i(vop)
 wrdata gin_hd3.txt iout
+alterparam incm=0.4
+reset
+tran 5p 50n 0 5p
+let iout = i(von)-i(vop)
+wrdata gin_hd3_low_cm.txt iout
 .endc
 .end

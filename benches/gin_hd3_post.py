@@ -8,6 +8,7 @@ from cavel_meas import rawfile, spectrum  # noqa: E402
 folder = os.environ.get("SIGNOFF_DIR")
 if not folder:
     raise SystemExit("SIGNOFF_DIR unset")
-time, values = rawfile.read_wrdata(os.path.join(folder, "gin_hd3.txt"), 1)
-print(f"hd3_dbc = {spectrum.hd3_dbc(time, values[:, 0], 100e6, 4):.6g}")
-print(f"iout_pp_ua = {2e6 * spectrum.tone_amplitudes(time, values[:, 0], 100e6, 4, harmonics=(1,))[0]:.6g}")
+for tag, name in (("", "gin_hd3.txt"), ("_low_cm", "gin_hd3_low_cm.txt")):
+    time, values = rawfile.read_wrdata(os.path.join(folder, name), 1)
+    print(f"hd3{tag}_dbc = {spectrum.hd3_dbc(time, values[:, 0], 100e6, 4):.6g}")
+    print(f"iout{tag}_pp_ua = {2e6 * spectrum.tone_amplitudes(time, values[:, 0], 100e6, 4, harmonics=(1,))[0]:.6g}")

@@ -6,7 +6,7 @@ xtune code0 code1 code2 code3 code4 code5 range_hi bank vbn vbp vtail vcm refloo
 
 * input buffer and input cell
 xbuf inp inn bp bn vbn vcc gnd input_buffer
-xgin bp bn v1p v1n s1p s1n vbn vbp vtail vcm vcc gnd voorman incm=1.15
+xgin bp bn v1p v1n s1p s1n vbn vbp vtail vcm vcc gnd gin
 
 * source termination, output tied back crossed to its input
 xgt1 v1p v1n v1n v1p s1n s1p vbn vbp vtail vcm vcc gnd voorman
