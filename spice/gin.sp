@@ -1,6 +1,6 @@
 .subckt gin inp inn outp outn sensep sensen vbn vbp vtail vcm vcc gnd
 * inp and inn are the input buffer's emitters, which close the quad of vi_input
-xvi inp inn ap an ep en vbn vcc gnd vi_input
+xvi inp inn ap an inp inn ep en vbn vcc gnd vi_input
 xgc ap an outp outn tail vtail vcmfb vcc gnd gain_cell units=4
 xcm sensep sensen mid vcm vcmfb vtail vcc gnd cmfb units=1
 xw inp inn ap an ep en tail outp outn mid vcmfb gnd gin_wires

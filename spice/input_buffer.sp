@@ -1,11 +1,11 @@
 .subckt input_buffer inp inn outp outn vbn vcc gnd
 
 * followers; their emitter current comes from gin's cross devices (vi_input), so they are the upper half
-* of its quad and carry 0.5 ma each; vbn stays on the port list but no device here uses it
-xq1 colp inp outp gnd npn13G2 Nx=2 ; density of the cross devices, 0.5 ma
+* of its quad and carry 0.55 ma each; vbn stays on the port list but no device here uses it
+xq1 colp inp outp gnd npn13G2 Nx=2 ; density of the cross devices
 xq2 coln inn outn gnd npn13G2 Nx=2
-xrc1 vcc colp gnd rsil w=2u l=171u ; 0.3 v drop at 0.5 ma, vce 1.2 v at -40 c with the input at vcc - 0.5 v
-xrc2 vcc coln gnd rsil w=2u l=171u
+xrc1 vcc colp gnd rsil w=2u l=84.95u ; 0.16 v at 0.55 ma; a larger drop lowers gm at 10 mhz (self-heating), none raises vce
+xrc2 vcc coln gnd rsil w=2u l=84.95u
 
 * wire loads
 xcw1 inp gnd cparasitic c=5f
@@ -14,7 +14,7 @@ xcw3 outp gnd cparasitic c=10f
 xcw4 outn gnd cparasitic c=10f
 
 * starting point, input at vcc - 0.3 v
-.nodeset v(outp)={vdd-1.15} v(outn)={vdd-1.15} v(colp)={vdd-0.3} v(coln)={vdd-0.3}
+.nodeset v(outp)={vdd-1.15} v(outn)={vdd-1.15} v(colp)={vdd-0.15} v(coln)={vdd-0.15}
 * thermal nodes start cold; without this the operating point diverges
 .nodeset v(xq1.t)=0 v(xq2.t)=0
 .ends input_buffer

@@ -1,25 +1,29 @@
-.subckt vi_input bp bn ap an ep en vbn vcc gnd
+.subckt vi_input bp bn ap an xa xb ep en vbn vcc gnd
 
 * lower half of a cross quad whose followers are the input buffer's (bp, bn are their emitters), so only
 * one vbe lies between the follower emitter and rv; each follower carries the current of the opposite
 * cross device, and the four vbe cancel in pairs as in vi_stage
-xq3 bn bp ep gnd npn13G2 Nx=2 ; the follower density of the buffer's nx=2
-xq4 bp bn en gnd npn13G2 Nx=2
+xq3 xb bp ep gnd npn13G2 Nx=2 ; density of the buffer's nx=2 followers
+xq4 xa bn en gnd npn13G2 Nx=2
 
-* output devices beside the cross devices, same size: half of each emitter current, 0.5 ma, into the
-* gain-cell diodes, as in a ladder cell
+* the cross feedback is closed one level up (xa to bp, xb to bn) so a bench can break it
+
+* output devices beside the cross devices, same size: half of each emitter current, 0.55 ma, into the
+* gain-cell diodes
 xq5 ap bp ep gnd npn13G2 Nx=2
 xq6 an bn en gnd npn13G2 Nx=2
 
-* rv, half of a ladder cell's for twice its emitter current: two ladder halves in parallel a side
-xrvp1 ep mid gnd rsil w=1u l=46u
-xrvp2 ep mid gnd rsil w=1u l=46u
-xrvn1 mid en gnd rsil w=1u l=46u
-xrvn2 mid en gnd rsil w=1u l=46u
+* rv, two 40.5 um halves in parallel a side (ladder: one 46 um half): with the 1.1 ma sinks below, gm is
+* within 1 % of a ladder cell's at tt and fast
+xrvp1 ep mid gnd rsil w=1u l=40.5u
+xrvp2 ep mid gnd rsil w=1u l=40.5u
+xrvn1 mid en gnd rsil w=1u l=40.5u
+xrvn2 mid en gnd rsil w=1u l=40.5u
 
-* emitter sinks, 20 units: 1 ma, at vcc - 0.3 v - 2 vbe
-xm5p ep vbn gnd gnd sg13_hv_nmos w=100u l=1u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u
-xm5n en vbn gnd gnd sg13_hv_nmos w=100u l=1u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u
+* emitter sinks, 22 units: 1.1 ma; gin's hd3 has a null near 22 units (-52 dbc at 20, -56 at 22, -51 at 24 units at equal gm,
+* slow, gin_hd3) and the drains sit 0.5 v above a ladder sink's, at vcc - 0.3 v - 2 vbe
+xm5p ep vbn gnd gnd sg13_hv_nmos w=110u l=1u ng=22 as=22.4p ad=20.9p ps=128.96u pd=118.36u
+xm5n en vbn gnd gnd sg13_hv_nmos w=110u l=1u ng=22 as=22.4p ad=20.9p ps=128.96u pd=118.36u
 
 * starting point for the operating point, input at vcc - 0.3 v
 .nodeset v(ep)={vdd-2.0} v(en)={vdd-2.0} v(ap)={vdd-0.85} v(an)={vdd-0.85}
