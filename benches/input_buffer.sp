@@ -1,11 +1,14 @@
-input buffer into the gin input: bandwidth, output common mode and follower vce
+input buffer loaded by gin itself: gm flatness through the buffer, output common mode and follower vce
+.include $ROOT/spice/gin.sp
 
+* bias from the tuning block at the reset code (57), high range
 vcc vcc 0 {vdd}
-
-* bias stand-in for the tuning block, 50 ua through rsil
-vbias bias 0 3.0
-xrbias bias vbn 0 rsil w=0.5u l=2840u
-xmbias vbn vbn 0 0 sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+vddd vddd 0 {vddd}
+rb0 vddd c0 1k
+rb3 vddd c3 1k
+rb4 vddd c4 1k
+rb5 vddd c5 1k
+xtune c0 0 0 c3 c4 c5 vddd bank vbn vbp vtail vcm refloop refloop vcc vddd 0 tuning
 
 * 100 ohm differential source at vcc - 0.3 v, 50 ps edges
 vsp srcp 0 dc {vdd-0.3} ac 0.5 pulse({vdd-0.5} {vdd-0.3} 0.5n 50p 50p 1n 2.1n)
@@ -15,35 +18,39 @@ rsn srcn inn 50
 
 xdut inp inn outp outn vbn vcc 0 input_buffer
 
-* gin input stage, 150 ff and one npn13G2 base a side
-cgp outp 0 150f
-cgn outn 0 150f
-xqgp vcc outp egp 0 npn13G2 Nx=1
-xqgn vcc outn egn 0 npn13G2 Nx=1
-igp egp 0 300u
-ign egn 0 300u
+* gin closes the buffer's followers into its quad; its outputs go into a held ladder level through ammeters
+xgin outp outn op on op on vbn vbp vtail vcm vcc 0 gin
+vhold hold 0 {vdd-0.8}
+vop op hold 0
+von on hold 0
 
 .control
 set num_threads=1
 
 op
 let outcm = (v(outp)+v(outn))/2
+let shift = v(vcc)-outcm
 echo "outcm_v = $&outcm"
+echo "outcm_below_vcc_v = $&shift"
 
+* buffer output node (the quad's follower emitters) from the source, and gm of the buffer and gin together
 ac dec 50 10meg 100g
 let gain = db(v(outp)-v(outn))
 meas ac g10 find gain at=10meg
 let target = g10 - 1
 meas ac f1db when gain=$&target fall=1
-meas ac gpeak max gain from=10meg to=100g
 let bw = f1db/1e9
-meas ac g2g find gain at=2g
-let peak = gpeak - g10
-let droop = g10 - g2g
-echo "gain_db = $&g10"
 echo "bw_ghz = $&bw"
-echo "peak_db = $&peak"
-echo "droop_2g_db = $&droop"
+let gm = db(i(von)-i(vop))
+meas ac gm10 find gm at=10meg
+meas ac gmmax max gm from=10meg to=2g
+meas ac gmmin min gm from=10meg to=2g
+let gm_ms = 1e3*10^(gm10/20)
+let peak = gmmax - gm10
+let droop = gm10 - gmmin
+echo "gm_ms = $&gm_ms"
+echo "gm_peak_2g_db = $&peak"
+echo "gm_droop_2g_db = $&droop"
 
 * the tran low level is vcc - 0.5 v, the lowest input common mode less the signal peak
 tran 2p 3n
