@@ -1,4 +1,5 @@
 import os
+import re
 
 from cavel_bench import environment, figure, filter_text, simulate, tuned_code
 from cavel_meas import acmeas, headroom, netlist, rawfile, spectrum, stress
@@ -9,12 +10,15 @@ code, fc, (frequency, gain) = tuned_code(env)
 # input amplitude for 200 mVpp differential at the output
 amplitude = 0.1 / 10 ** (acmeas.gain_db_at(frequency, gain, 100e6) / 20)
 
-# every hbt terminal is saved for the vce scan
-devices = netlist.devices(filter_text(env), {"npn13g2"})
+# every hbt terminal is saved for the vce scan; gin's wrapper comes into the netlist as an include, which
+# the scan does not follow, so its text is added here unless the filter text already holds it
+text = filter_text(env)
+if not re.search(r"^\.subckt\s+gin\s", text, flags=re.M | re.I):
+    text += open(os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "spice", "gin.sp")).read()
+devices = netlist.devices(text, {"npn13g2"})
 ladder = " ".join(f"xdut.{node}{side}" for node in ("v1", "i2", "v3", "i4", "v5") for side in "pn")
 saves = netlist.save_lines(devices) + ["save outp outn xdut.xcore.vcm " + ladder]
 # emitter sinks of the ladder cells' v-i stages and of gin's: vds and the model's saturation voltage
-text = filter_text(env)
 ladder_sinks = [f"{path}.{sink}" for path, _k, _n in netlist.devices(text, {"vi_stage"}) for sink in ("xm5p", "xm5n")]
 gin_sinks = [f"{path}.{sink}" for path, _k, _n in netlist.devices(text, {"vi_input"}) for sink in ("xm5p", "xm5n")]
 saves += headroom.save_lines(ladder_sinks + gin_sinks)
