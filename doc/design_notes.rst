@@ -64,7 +64,7 @@ Input cell sinks in saturation at the slow corner (review finding 15)
   Gin was a plain cell behind the input buffer: the buffer's Vbe and the quad's two left its emitter sinks at 75 mV at 3.0 V and -40 C, carrying 0.23 of their current; gin_hd3 read -13.0 dBc at slow, and the filter's passband gain rose from -6.1 dB (tt) to +3.7 dB (slow). The input buffer's followers now close Gin's quad (spice/vi_input.sp): each follower carries the current of the opposite cross device, an output device beside each cross device takes half of its emitter current into the gain-cell diodes, and the four Vbe still cancel in pairs. One Vbe lies between the follower emitter and rv, the sinks sit at vcc - 0.3 V - 2 Vbe (0.93 V at slow), and there is no slow node and no loop to compensate. gin_hd3 now reads -57.1, -56.6 and -57.9 dBc (tt, slow, fast), and -57.7, -57.3 and -58.5 dBc with the input at vcc - 0.4 V; reset_ac reads -6.41, -6.65 and -6.54 dB at 10 MHz.
 
 Input cell gm 3 to 7 % low with 20-unit sinks
-  Twice a ladder cell's sink and half its rv gave gm 0.966, 0.928 and 0.973 times a plain cell's at 100 MHz (tt, slow, fast; code 57, plain cell at vcc - 0.8 V). Gin's sink drains sit 0.5 V above a ladder sink's, where channel-length modulation adds 2 to 5 % current; at slow a ladder sink sits at 0.43 V, in the knee (vdss 0.32 V), and its output conductance (about 0.12 mA/V) in parallel with rv adds 3.6 % to the ladder cell's gm. Sinks of 22 units with two 40.5 um rv halves in parallel give 1.022, 0.991 and 1.024 at 40 um and about 1.01, 0.98 and 1.01 at 40.5 um; the ratio moves by under 0.3 % between codes 0 and 63.
+  Twice a ladder cell's sink and half its rv gave gm 0.966, 0.928 and 0.973 times a plain cell's at 100 MHz (tt, slow, fast; code 57, plain cell at vcc - 0.8 V). Gin's sink drains sit 0.5 V above a ladder sink's, where channel-length modulation adds 2 to 5 % current; at slow a ladder sink sits at 0.43 V, in the knee (vdss 0.32 V), and its output conductance (about 0.12 mA/V) in parallel with rv adds 3.6 % to the ladder cell's gm. Sinks of 22 units with two rv halves in parallel a side give 1.022, 0.991 and 1.024 with 40 um halves and 1.010, 0.979 and 1.012 with 40.5 um halves (0.999, 0.970 and 1.000 at 10 MHz); the ratio moves by under 0.3 % between codes 0 and 63 (tt, slow). Gin's gm phase at 1 GHz, buffer included, is -0.23 to +0.27 deg over codes 0 to 63 at tt, +0.44 deg at slow and +0.11 deg at fast (code 57), about 0.5 deg ahead of a plain cell's.
 
 Input cell HD3 against its sink current
   At equal gm (rv scaled with the sink), gin_hd3 at slow read -52.3 dBc with 20 sink units, -56.4 with 22 and -50.8 with 24; with rv fixed at two 46 um halves, 18, 19, 20, 22 and 24 units read -46.7, -50.1, -54.0, -59.7 and -55.5 dBc. Two distortion terms of opposite sign cancel near 22 units; the sinks are 22 units.
