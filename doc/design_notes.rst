@@ -61,7 +61,7 @@ Linearity bench and its save list
   The linearity run saves only the HBT terminals for the Vce scan, so the ladder-level check after the operating point found no ladder nodes and every attempt failed. The bench now also saves the ladder nodes and the common-mode reference.
 
 Input cell sinks in saturation at the slow corner (review finding 15)
-  Gin was a plain cell behind the input buffer: the buffer's Vbe and the quad's two left its emitter sinks at 75 mV at 3.0 V and -40 C, carrying 0.23 of their current; gin_hd3 read -13.0 dBc at slow, and the filter's passband gain rose from -6.1 dB (tt) to +3.7 dB (slow). The input buffer's followers now close Gin's quad (spice/vi_input.sp): each follower carries the current of the opposite cross device, an output device beside each cross device takes half of its emitter current into the gain-cell diodes, and the four Vbe still cancel in pairs. One Vbe lies between the follower emitter and rv, the sinks sit at vcc - 0.3 V - 2 Vbe (0.93 V at slow), and there is no slow node and no loop to compensate. gin_hd3 now reads -57.1, -56.6 and -57.9 dBc (tt, slow, fast), and -57.7, -57.3 and -58.5 dBc with the input at vcc - 0.4 V; reset_ac reads -6.41, -6.65 and -6.54 dB at 10 MHz.
+  Gin was a plain cell behind the input buffer: the buffer's Vbe and the quad's two left its emitter sinks at 75 mV at 3.0 V and -40 C, carrying 0.23 of their current; gin_hd3 read -13.0 dBc at slow, and the filter's passband gain rose from -6.1 dB (tt) to +3.7 dB (slow). The input buffer's followers now close Gin's quad (spice/vi_input.sp): each follower carries the current of the opposite cross device, an output device beside each cross device takes half of its emitter current into the gain-cell diodes, and the four Vbe still cancel in pairs. One Vbe lies between the follower emitter and rv, the sinks sit at vcc - 0.3 V - 2 Vbe (0.93 V at slow), and there is no slow node and no loop to compensate. gin_hd3 now reads -57.1, -56.6 and -57.9 dBc (tt, slow, fast), and -57.7, -57.3 and -58.5 dBc with the input at vcc - 0.4 V; reset_ac reads -6.41, -6.65 and -6.54 dB at 10 MHz; linearity reads -63.8 dBc at tt (code 55, was -52.0) and -57.5 dBc at slow (code 56, was -40.1). Gin's sinks keep 0.51 V above vdss at slow over the linearity transient (gin_sink_margin_v). Gin's output noise from 1 MHz to 1 GHz is 79.3 uV against 79.4 uV for the old cell (.noise of the buffer and cell alone into 50 ohm a side, tt).
 
 Input cell gm 3 to 7 % low with 20-unit sinks
   Twice a ladder cell's sink and half its rv gave gm 0.966, 0.928 and 0.973 times a plain cell's at 100 MHz (tt, slow, fast; code 57, plain cell at vcc - 0.8 V). Gin's sink drains sit 0.5 V above a ladder sink's, where channel-length modulation adds 2 to 5 % current; at slow a ladder sink sits at 0.43 V, in the knee (vdss 0.32 V), and its output conductance (about 0.12 mA/V) in parallel with rv adds 3.6 % to the ladder cell's gm. Sinks of 22 units with two rv halves in parallel a side give 1.022, 0.991 and 1.024 with 40 um halves and 1.010, 0.979 and 1.012 with 40.5 um halves (0.999, 0.970 and 1.000 at 10 MHz); the ratio moves by under 0.3 % between codes 0 and 63 (tt, slow). Gin's gm phase at 1 GHz, buffer included, is -0.23 to +0.27 deg over codes 0 to 63 at tt, +0.44 deg at slow and +0.11 deg at fast (code 57), about 0.5 deg ahead of a plain cell's.
@@ -76,7 +76,7 @@ Input cell gm at 10 MHz
   Gin's gm falls 0.27 dB (tt), 0.36 dB (slow) and 0.23 dB (fast) from 10 MHz to 2 GHz through the buffer (input_buffer bench), mostly below 100 MHz, from self-heating: the output devices run at 0.3 V more Vce than the cross devices. A 0.3 V collector drop on the buffer followers lowered Gin's gm at 10 MHz by a further 0.4 % against no drop (tt); the drop is 0.16 V.
 
 Ladder sink headroom (review finding 16)
-  The sinks share vbn with the tuning block's w=5u l=1u reference unit, so their vdss follows that unit's overdrive and no change of the sink lines alone lowers it at the same current: w=100u l=2u reads vdss 0.334 V against 0.318 V (slow), and w=40u l=0.8u 0.311 V with 4 % (tt) to 7 % (slow) more current. Doubling every device on vbn (tuning's xmn0, xmn1 and xmn2, the output buffer's xm1p, xm1n and xmat, and the sinks of vi_stage and vi_input) lowers vdss from 0.306 V to 0.235 V at slow, and four times to 0.184 V (single devices at 50 uA a unit, slow). Not applied: it touches the tuning block and the output buffer.
+  The sinks share vbn with the tuning block's w=5u l=1u reference unit, so their vdss follows that unit's overdrive and no change of the sink lines alone lowers it at the same current: w=100u l=2u reads vdss 0.334 V against 0.318 V (slow), and w=40u l=0.8u 0.311 V with 4 % (tt) to 7 % (slow) more current. Doubling every device on vbn (tuning's xmn0, xmn1 and xmn2, the output buffer's xm1p, xm1n and xmat, and the sinks of vi_stage and vi_input) lowers vdss from 0.306 V to 0.235 V at slow, and four times to 0.184 V (single devices at 50 uA a unit, slow). Not applied: it touches the tuning block and the output buffer. The linearity bench's sink_margin_v (smallest vds - vdss over the transient, every ladder sink) reads 0.038 V at slow (gyrator B's sense cell and Gt5, vds 0.40 V against vdss 0.317 V) and 0.438 V at tt.
 
 Input cell cross loop
   The quad of vi_input closes its cross connection in spice/gin.sp (xa to the buffer emitter bp, xb to bn), so benches/gin_loop.sp opens xa to bp with Middlebrook's double injection, as benches/vi_loop.sp does for the ladder quad. The deck writes gin_loop.txt (Tv and Ti, complex); T = loop.middlebrook(Tv, Ti). Run alone (make gin_loop) its post script prints gin_loop_gain_max and, only where |T| passes unity, gin_pm_deg. The stability bench can read it as it reads vi_loop.sp: loop_gain("gin", "gin_loop.sp", {"incm": 0.3}, "gin_loop.txt", 2, lambda v: loop.middlebrook(v[:, 0], v[:, 1])). The loop stays below unity, as the ladder quad's does: largest gain 0.154 (tt), 0.166 (slow), 0.150 (fast), so it has no phase margin and belongs with the largest-loop-gain figure (at most 0.5), not with the 45 deg rows.
