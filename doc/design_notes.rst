@@ -61,7 +61,7 @@ Linearity bench and its save list
   The linearity run saves only the HBT terminals for the Vce scan, so the ladder-level check after the operating point found no ladder nodes and every attempt failed. The bench now also saves the ladder nodes and the common-mode reference.
 
 Input cell sinks in saturation at the slow corner (review finding 15)
-  Gin was a plain cell behind the input buffer: the buffer's Vbe and the quad's two left its emitter sinks at 75 mV at 3.0 V and -40 C, carrying 0.23 of their current; gin_hd3 read -13.0 dBc at slow, and the filter's passband gain rose from -6.1 dB (tt) to +3.7 dB (slow). The input buffer's followers now close Gin's quad (spice/vi_input.sp): each follower carries the current of the opposite cross device, an output device beside each cross device takes half of its emitter current into the gain-cell diodes, and the four Vbe still cancel in pairs. One Vbe lies between the follower emitter and rv, the sinks sit at vcc - 0.3 V - 2 Vbe (0.93 V at slow), and there is no slow node and no loop to compensate. gin_hd3 now reads -57.1, -56.6 and -57.9 dBc (tt, slow, fast), and -57.7, -57.3 and -58.5 dBc with the input at vcc - 0.4 V; reset_ac reads -6.41, -6.65 and -6.54 dB at 10 MHz; linearity reads -63.8 dBc at tt (code 55, was -52.0) and -57.5 dBc at slow (code 56, was -40.1). Gin's sinks keep 0.51 V above vdss at slow over the linearity transient (gin_sink_margin_v). Gin's output noise from 1 MHz to 1 GHz is 79.3 uV against 79.4 uV for the old cell (.noise of the buffer and cell alone into 50 ohm a side, tt).
+  Gin was a plain cell behind the input buffer: the buffer's Vbe and the quad's two left its emitter sinks at 75 mV at 3.0 V and -40 C, carrying 0.23 of their current; gin_hd3 read -13.0 dBc at slow, and the filter's passband gain rose from -6.1 dB (tt) to +3.7 dB (slow). The input buffer's followers now close Gin's quad (spice/vi_input.sp): each follower carries the current of the opposite cross device, an output device beside each cross device takes half of its emitter current into the gain-cell diodes, and the four Vbe still cancel in pairs. One Vbe lies between the follower emitter and rv, the sinks sit at vcc - 0.3 V - 2 Vbe (0.93 V at slow), and there is no slow node and no loop to compensate. gin_hd3 now reads -57.1, -56.6 and -57.9 dBc (tt, slow, fast), and -57.7, -57.3 and -58.5 dBc with the input at vcc - 0.4 V; reset_ac reads -6.41, -6.65 and -6.54 dB at 10 MHz; linearity reads -63.8 dBc at tt (code 55, was -52.0) and -57.5 dBc at slow (code 56, was -40.1); gin_hd3 at slow with the input at vcc - 0.2 V reads -56.0 dBc (a copy of the deck, not a row). Gin's sinks keep 0.51 V above vdss at slow over the linearity transient (gin_sink_margin_v). Gin's output noise from 1 MHz to 1 GHz is 79.3 uV against 79.4 uV for the old cell (.noise of the buffer and cell alone into 50 ohm a side, tt).
 
 Input cell gm 3 to 7 % low with 20-unit sinks
   Twice a ladder cell's sink and half its rv gave gm 0.966, 0.928 and 0.973 times a plain cell's at 100 MHz (tt, slow, fast; code 57, plain cell at vcc - 0.8 V). Gin's sink drains sit 0.5 V above a ladder sink's, where channel-length modulation adds 2 to 5 % current; at slow a ladder sink sits at 0.43 V, in the knee (vdss 0.32 V), and its output conductance (about 0.12 mA/V) in parallel with rv adds 3.6 % to the ladder cell's gm. Sinks of 22 units with two rv halves in parallel a side give 1.022, 0.991 and 1.024 with 40 um halves and 1.010, 0.979 and 1.012 with 40.5 um halves (0.999, 0.970 and 1.000 at 10 MHz); the ratio moves by under 0.3 % between codes 0 and 63 (tt, slow). Gin's gm phase at 1 GHz, buffer included, is -0.23 to +0.27 deg over codes 0 to 63 at tt, +0.44 deg at slow and +0.11 deg at fast (code 57), about 0.5 deg ahead of a plain cell's.
@@ -83,3 +83,6 @@ Input cell cross loop
 
 selectivity_ripple
   With the new input cell (buffer followers closing gin's quad, 22-unit sinks), selectivity at slow reads 1.218 dB at code 56 (996 MHz) against 1.54 dB in the sign-off run with the old input cell; the mismatch samples at slow read 0.67 to 1.28 dB. reset_ac at code 57 reads 0.845 dB (tt, 0.846 dB with the old cell), 1.156 dB (slow) and 0.961 dB (fast, 0.961 dB with the old cell).
+
+breakdown
+  With the new input cell the largest Vce at tt, -40 C, 3.6 V is 1.320 V (linearity), on gin's output devices xq5 and xq6 (collector at the gain-cell diode, vcc - Vbe, emitter at vcc - 0.3 V - 2 Vbe); the old cell read 1.318 V there on its followers, which sat at the same levels. At slow, -40 C, 3.6 V the operating point still fails at code 31 with every solver aid (the first warnings name rv of gyrator A's return cell), so that condition has no figure, as before.
