@@ -184,7 +184,7 @@ def tuned_code(env, target_hz=1e9):
 def filter_text(env):
     """The leaf cells, every level above them and the bench's own instance lines, for device scans."""
     text = open(env["netlist"]).read()
-    for name in ("voorman", "voorman_sense", "voorman_return", "gyrator", "cavel_core", "cavel"):
+    for name in ("voorman", "gin", "voorman_sense", "voorman_return", "gyrator", "cavel_core", "cavel"):
         text += open(os.path.join(ROOT, "spice", name + ".sp")).read()
     text += open(os.path.join(ROOT, "benches", "sampler.sp")).read()
     return text + "xdut inp inn outp outn c0 c1 c2 c3 c4 c5 rh vcc vddd 0 cavel\nxs outp outn clk 0 sampler\n"

@@ -1,5 +1,6 @@
 Cavel common-mode loops, every cmfb on one ladder or internal node opened at once
 .include $ROOT/spice/voorman.sp
+.include $ROOT/spice/gin.sp
 .include $ROOT/spice/voorman_sense.sp
 .include $ROOT/spice/voorman_return.sp
 .include $ROOT/spice/gyrator.sp

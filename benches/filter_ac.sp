@@ -1,5 +1,6 @@
 Cavel filter AC response with the sampler switch held on
 .include $ROOT/spice/voorman.sp
+.include $ROOT/spice/gin.sp
 .include $ROOT/spice/voorman_sense.sp
 .include $ROOT/spice/voorman_return.sp
 .include $ROOT/spice/gyrator.sp

@@ -18,11 +18,8 @@ rsp sp inp 50
 rsn sn inn 50
 xbuf inp inn bp bn vbn vcc 0 input_buffer
 
-* input cell into a held ladder level through ammeters, from its blocks as in spice/gin.sp
-xvi bp bn ap an bp bn ep en vbn vcc 0 vi_input
-xgc ap an op on tail vtail vcmfb vcc 0 gain_cell units=4
-xcm op on mid vcm vcmfb vtail vcc 0 cmfb units=1
-xw bp bn ap an ep en tail op on mid vcmfb 0 gin_wires
+* input cell into a held ladder level through ammeters
+xgin bp bn op on op on vbn vbp vtail vcm vcc 0 gin
 vhold hold 0 {vdd-0.8}
 vop op hold 0
 von on hold 0

@@ -18,12 +18,8 @@ rsn srcn inn 50
 
 xdut inp inn outp outn vbn vcc 0 input_buffer
 
-* gin, from its blocks as in spice/gin.sp, closes the buffer's followers into its quad; its outputs go into
-* a held ladder level through ammeters
-xvi outp outn ap an outp outn ep en vbn vcc 0 vi_input
-xgc ap an op on tail vtail vcmfb vcc 0 gain_cell units=4
-xcm op on mid vcm vcmfb vtail vcc 0 cmfb units=1
-xw outp outn ap an ep en tail op on mid vcmfb 0 gin_wires
+* gin closes the buffer's followers into its quad; its outputs go into a held ladder level through ammeters
+xgin outp outn op on op on vbn vbp vtail vcm vcc 0 gin
 vhold hold 0 {vdd-0.8}
 vop op hold 0
 von on hold 0

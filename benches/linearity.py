@@ -1,5 +1,4 @@
 import os
-import re
 
 from cavel_bench import environment, figure, filter_text, simulate, tuned_code
 from cavel_meas import acmeas, headroom, netlist, rawfile, spectrum, stress
@@ -10,11 +9,8 @@ code, fc, (frequency, gain) = tuned_code(env)
 # input amplitude for 200 mVpp differential at the output
 amplitude = 0.1 / 10 ** (acmeas.gain_db_at(frequency, gain, 100e6) / 20)
 
-# every hbt terminal is saved for the vce scan; gin's wrapper comes into the netlist as an include, which
-# the scan does not follow, so its text is added here unless the filter text already holds it
+# every hbt terminal is saved for the vce scan
 text = filter_text(env)
-if not re.search(r"^\.subckt\s+gin\s", text, flags=re.M | re.I):
-    text += open(os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "spice", "gin.sp")).read()
 devices = netlist.devices(text, {"npn13g2"})
 ladder = " ".join(f"xdut.{node}{side}" for node in ("v1", "i2", "v3", "i4", "v5") for side in "pn")
 saves = netlist.save_lines(devices) + ["save outp outn xdut.xcore.vcm " + ladder]

@@ -1,5 +1,6 @@
 Cavel whole-filter power-up from zero supply, banks off
 .include $ROOT/spice/voorman.sp
+.include $ROOT/spice/gin.sp
 .include $ROOT/spice/voorman_sense.sp
 .include $ROOT/spice/voorman_return.sp
 .include $ROOT/spice/gyrator.sp

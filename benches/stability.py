@@ -36,10 +36,12 @@ figure("bias_pm_deg", loop.phase_margin(frequency, gain))
 
 # local voorman loops: a loop that reaches unity gain gives a phase margin, one that stays below it
 # can't oscillate and is held to its largest gain instead
-LOCAL = (("vi_ladder", "vi_loop.sp", {"incm": 0.8}), ("vi_input", "vi_loop.sp", {"incm": 1.15}))
+LOCAL = (("vi_ladder", "vi_loop.sp", {"incm": 0.8}, "vi_loop.txt"),
+         ("gin", "gin_loop.sp", {"incm": 0.3}, "gin_loop.txt"),
+         ("gin_low_cm", "gin_loop.sp", {"incm": 0.4}, "gin_loop.txt"))
 margins, below = [], []
-for name, template, params in LOCAL:
-    frequency, gain = loop_gain(name, template, params, "vi_loop.txt", 2, lambda v: loop.middlebrook(v[:, 0], v[:, 1]))
+for name, template, params, filename in LOCAL:
+    frequency, gain = loop_gain(name, template, params, filename, 2, lambda v: loop.middlebrook(v[:, 0], v[:, 1]))
     if loop.reaches_unity(frequency, gain):
         margins.append(loop.phase_margin(frequency, gain))
         print(f"local loop {name}: {margins[-1]:.1f} deg")
