@@ -21,9 +21,9 @@ SIZES = {
     "gc_load": {"w": "160u", "l": "1u", "ng": "8"},   # output loads
     "cm_rs": {"w": "0.5u", "l": "33.3u", "b": "3"},   # 400k sense, 136u in four stripes
     "cm_cf": {"w": "5.8u", "l": "5.8u"},              # feed-forward
-    "cm_pair": {"w": "12u", "l": "2u", "ng": "2"},    # error pair
-    "cm_tail": {"w": "80u", "l": "2u", "ng": "4"},    # cmfb tail
-    "cm_diode": {"w": "40u", "l": "1u", "ng": "2"},   # load reference diode
+    "cm_pair": {"w": "24u", "l": "2u", "ng": "4"},    # error pair, two 6 um fingers a unit
+    "cm_tail": {"w": "160u", "l": "2u", "ng": "8"},   # cmfb tail, two dac units a unit
+    "cm_diode": {"w": "80u", "l": "1u", "ng": "4"},   # load reference diode, half an output load
     "dummy_q": {"Nx": 2},                              # end dummies of every emitter array
     "tap": {"w": "1u", "l": "1u"},                     # ntap1 1 um wide for nbl.a
 }
@@ -377,6 +377,7 @@ def cmfb(x, p, outp, outn, vcmfb):
     hx = ptap(hx, "hi", 0) + 1.5
     hx = mos("n", "cm_pair", hx, "hi", "vcc", mid, tcm) + 1.0
     hx = mos("n", "cm_pair", hx, "hi", vcmfb, "vcm", tcm) + 1.0
+    hx = ptap(hx, "hi", 0) + 1.5        # a substrate tie within 20 um of every n+ (lu.b)
     hx = mos("n", "cm_tail", hx, "hi", tcm, "vtail", "gnd") + 1.0
     hx = mos("p", "cm_diode", hx + 0.6, "hi", vcmfb, vcmfb, "vcc", "vcc") + 1.0
     jumper(mid, "m4", HI + 0.75)
