@@ -105,7 +105,7 @@ Drawn gyrator: cross nets through the channel
   The first layout brought every terminal to a track of one channel, so the quad's cross nets (xa, xb) carried 16 fF each. With the extracted core the sense gm read -3.1 deg at 1 GHz against -0.4 deg on the schematic (a scratch deck: the gyrator alone at code 57, tt, its outputs held by sources), and reset_ac read a 10.1 dB ripple. Capacitance on xa and xb alone gave -2.9 deg of that. The cross nets are now wired inside each quad on metal4 and metal5 (4.4 fF each); the sense gm reads +0.07 deg at 1 GHz and reset_ac at tt reads 1103 MHz, 3.06 dB ripple and 69.8 dB rejection, against 1118 MHz, 2.33 dB and 65.4 dB on the schematic with today's gain-cell sizes.
 
 Drawn gyrator: diode nodes across other cells
-  Placing each cell's v-i stages away from its gain cell left the diode nodes on tracks 250 um long (50 to 64 fF, 10 fF of it to vbn and 10 fF to the other cell's diode node); their capacitance alone gave -0.8 deg of sense gm phase at 1 GHz. The block order now keeps each gain cell beside its v-i stages (36 and 44 fF).
+  Placing each cell's v-i stages away from its gain cell left the diode nodes on tracks 250 um long (50 to 64 fF, 10 fF of it to vbn and 10 fF to the other cell's diode node); their capacitance alone gave -0.8 deg of sense gm phase at 1 GHz. The block order now keeps each gain cell beside its v-i stages (36 and 44 fF). A second step joined the diode nodes inside each emitter array (dp on metal4 along the far row, dn on metal5 along the near row, one stub to the channel for the v-i stages): the return cell's diode nodes went from 44 and 40 fF to 27 and 29 fF, the return gm phase at 1 GHz from -2.90 to -2.21 deg (schematic -1.94 deg), and reset_ac at tt read 1096.7 MHz, 2.07 dB ripple and 72.1 dB rejection.
 
 Drawn rv halves read 1.9 % low
   A common-centroid rv pair needs each half split. Two parallel w=0.5u l=46u stripes read 1.9 % below one w=1u l=46u stripe (the model widens each stripe by 10 nm), which LVS accepts once it merges them but which raised the core's gm against the plain cells'. Each half is now two parallel w=0.5u l=46.9u stripes in spice/vi_stage.sp and in the layout: 0.004 % from the old half.
@@ -115,3 +115,9 @@ Sink fingers in the extraction
 
 Layout rules met on the way
   TGO.e: neighbouring hv devices 0.73 um apart in thick oxide; each device now keeps 0.9 um more. NBL.a: the generated buried layer of a PMOS well left a notch beside the ntap1's own; the joined well now reaches 1.3 um past the tap. The four-stripe rhigh is drawn with the PCell's stripe length, l=33.3u: LVS reads 136.7 um for it (0.5 % from 136 um) and the model 135.2 um.
+
+Drawn gyrator: common-mode margin of the core
+  gyrator_stability, gyrator_loops bench. With the cmfb sizes of the first circuit (6 um by 2 um error pair a unit, quarter-size load diode) the extracted core read 34.2, 35.2 and 31.4 deg (tt, slow, fast; node a, code 0, high range) against 39.6 deg on the schematic at tt. Drawing each cmfb above the channel with its sense midpoint wired locally (midpoint 20 to 13 fF) raised tt to 37.0 deg. Scratch runs of the tt deck showed that the extracted wiring capacitance raises the margin (33.97 deg with all of it removed) and that the loss against the schematic comes from the MOS fringe capacitance that the extracted devices leave out (pre_layout=0; 38.8 deg with it put back and no wiring). With the present cmfb (two 6 um fingers a unit, half-size load diode, twice the tail) the extracted core reads 50.1 deg at tt and 46.5 deg at fast.
+
+Operating point of the filter at fast with the extracted core
+  The flat extraction carries none of the leaf cells' .nodeset lines. With the benches of the first circuit, reset_ac at fast found no operating point within its 10 minutes (gmin and source stepping failed, then the transient operating point); nodesets for the core's inner nodes, as the leaf cells give them, found it in 68 s in a scratch copy of the deck. The present benches start from a power-up state where an operating point fails, and reset_ac at fast with the extracted core reads 1156.4 MHz, 2.26 dB ripple and 71.1 dB rejection in under 2 minutes.
