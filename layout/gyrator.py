@@ -365,8 +365,9 @@ def vi_stage(x, p, inp, inn, ap, an):
 
 
 def cmfb(x, p, outp, outn, vcmfb):
-    """all above the channel, so that the sense midpoint (rhigh ends, feed-forward bottom plates, error-pair
-    gate) is wired on metal4 along the band's lower edge and never crosses the channel."""
+    """sense, feed-forward and error pair above the channel, so that the sense midpoint (rhigh ends,
+    feed-forward bottom plates, error-pair gate) is wired on metal4 along the band's lower edge and never
+    crosses the channel; tail and load diode below it."""
     mid, tcm = p + "mid", p + "tcm"
     local[mid] = []
     hx = x
@@ -377,11 +378,12 @@ def cmfb(x, p, outp, outn, vcmfb):
     hx = ptap(hx, "hi", 0) + 1.5
     hx = mos("n", "cm_pair", hx, "hi", "vcc", mid, tcm) + 1.0
     hx = mos("n", "cm_pair", hx, "hi", vcmfb, "vcm", tcm) + 1.0
-    hx = ptap(hx, "hi", 0) + 1.5        # a substrate tie within 20 um of every n+ (lu.b)
-    hx = mos("n", "cm_tail", hx, "hi", tcm, "vtail", "gnd") + 1.0
-    hx = mos("p", "cm_diode", hx + 0.6, "hi", vcmfb, vcmfb, "vcc", "vcc") + 1.0
     jumper(mid, "m4", HI + 0.75)
-    return hx + 2.0
+    lx = ptap(x, "lo", 0) + 1.5
+    lx = mos("n", "cm_tail", lx, "lo", tcm, "vtail", "gnd") + 0.6
+    lx = ptap(lx, "lo", 0) + 1.5        # a substrate tie within 20 um of every n+ (lu.b)
+    lx = mos("p", "cm_diode", lx + 0.6, "lo", vcmfb, vcmfb, "vcc", "vcc") + 1.0
+    return max(hx, lx) + 2.0
 
 
 def gain_sense(x, dp, dn, outp, outn, vcmfb):
