@@ -117,7 +117,7 @@ Layout rules met on the way
   TGO.e: neighbouring hv devices 0.73 um apart in thick oxide; each device now keeps 0.9 um more. NBL.a: the generated buried layer of a PMOS well left a notch beside the ntap1's own; the joined well now reaches 1.3 um past the tap. The four-stripe rhigh is drawn with the PCell's stripe length, l=33.3u: LVS reads 136.7 um for it (0.5 % from 136 um) and the model 135.2 um.
 
 Drawn gyrator: common-mode margin of the core
-  gyrator_stability, gyrator_loops bench. With the cmfb sizes of the first circuit (6 um by 2 um error pair a unit, quarter-size load diode) the extracted core read 34.2, 35.2 and 31.4 deg (tt, slow, fast; node a, code 0, high range) against 39.6 deg on the schematic at tt. Drawing each cmfb above the channel with its sense midpoint wired locally (midpoint 20 to 13 fF) raised tt to 37.0 deg. Scratch runs of the tt deck showed that the extracted wiring capacitance raises the margin (33.97 deg with all of it removed) and that the loss against the schematic comes from the MOS fringe capacitance that the extracted devices leave out (pre_layout=0; 38.8 deg with it put back and no wiring). With the present cmfb (two 6 um fingers a unit, half-size load diode, twice the tail) the extracted core reads 50.1 deg at tt and 46.5 deg at fast.
+  gyrator_stability, gyrator_loops bench. With the cmfb sizes of the first circuit (6 um by 2 um error pair a unit, quarter-size load diode) the extracted core read 34.2, 35.2 and 31.4 deg (tt, slow, fast; node a, code 0, high range) against 39.6 deg on the schematic at tt. Drawing each cmfb above the channel with its sense midpoint wired locally (midpoint 20 to 13 fF) raised tt to 37.0 deg. Scratch runs of the tt deck showed that the extracted wiring capacitance raises the margin (33.97 deg with all of it removed) and that the loss against the schematic comes from the MOS fringe capacitance that the extracted devices leave out (pre_layout=0; 38.8 deg with it put back and no wiring). With the present cmfb (two 6 um fingers a unit, half-size load diode, twice the tail) and its tail and load diode moved below the channel, the sign-off of signoff/gyrator.toml reads 50.3, 52.0 and 46.6 deg (tt, slow, fast; node a, code 0, high range), and reset_ac with the extracted core reads 1096.2, 1162.9 and 1154.2 MHz with 1.85, 1.22 and 2.02 dB of ripple (tt, slow, fast; the schematic reads 1116.8 MHz and 1.99 dB at tt).
 
 Operating point of the filter at fast with the extracted core
   The flat extraction carries none of the leaf cells' .nodeset lines. With the benches of the first circuit, reset_ac at fast found no operating point within its 10 minutes (gmin and source stepping failed, then the transient operating point); nodesets for the core's inner nodes, as the leaf cells give them, found it in 68 s in a scratch copy of the deck. The present benches start from a power-up state where an operating point fails, and reset_ac at fast with the extracted core reads 1156.4 MHz, 2.26 dB ripple and 71.1 dB rejection in under 2 minutes.
