@@ -6,7 +6,7 @@ SIM = signoff sim $(CONFIG)
 BENCHES := tuning noise selectivity linearity dynamic_range stability power startup function function_tuned \
 	reset_ac voorman_cell gin_hd3 cap_bank output_buffer input_buffer
 
-.PHONY: run test unit signoff pending $(BENCHES) powerup layout clean
+.PHONY: run test unit signoff crossings pending $(BENCHES) powerup layout clean
 
 # main job: the filter at the reset code, typical corner
 run: reset_ac
@@ -29,8 +29,14 @@ test: unit signoff pending
 unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
+# every configuration in signoff/; the limits files are included by them
 signoff:
-	signoff run $(CONFIG)
+	status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
+
+# the crossings of the specification's ranges beyond the sign-off corners, outside CI
+crossings:
+	signoff run crossings/cavel_crossings.toml
 
 pending:
 	@echo "signoff/pending:"
