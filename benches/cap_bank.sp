@@ -5,11 +5,11 @@ vcm cm 0 {vdd-0.8}
 
 * grounded banks of the low range
 * each bank is listed in this order in the log, then the floating ones
-xg1 g1 bank 0 cap_bank c=1.41p
-xg2 g2 bank 0 cap_bank c=1.80p
-xg3 g3 bank 0 cap_bank c=2.28p
-xg4 g4 bank 0 cap_bank c=2.40p
-xg5 g5 bank 0 cap_bank c=1.71p
+xg1 g1 bank 0 cap_bank c=1.954p
+xg2 g2 bank 0 cap_bank c=2.495p
+xg3 g3 bank 0 cap_bank c=3.160p
+xg4 g4 bank 0 cap_bank c=3.326p
+xg5 g5 bank 0 cap_bank c=2.370p
 rg1 g1 cm 1g
 rg2 g2 cm 1g
 rg3 g3 cm 1g
@@ -22,8 +22,8 @@ ig4 0 g4 dc 0 ac 1
 ig5 0 g5 dc 0 ac 1
 
 * floating banks, far side held at the common mode
-xf1 f1 cm bank 0 cap_bank_float c=0.66p
-xf2 f2 cm bank 0 cap_bank_float c=0.23p
+xf1 f1 cm bank 0 cap_bank_float c=0.915p
+xf2 f2 cm bank 0 cap_bank_float c=0.324p
 rf1 f1 cm 1g
 rf2 f2 cm 1g
 if1 0 f1 dc 0 ac 1

@@ -47,8 +47,8 @@ rsource_meter source_bottom 0 20k
 xsource_rest source_rest vbp vcc vcc sg13_hv_pmos w=590u l=1u ng=59 as=113.6p ad=113.6p ps=622.72u pd=622.72u
 rsource_rest source_rest 0 {20k/59}
 
-* every bank switch gate, 135 um per pf of the 20.98 pf of low-range banks
-xbank_load 0 bank 0 0 sg13_lv_nmos w=2832u l=0.13u ng=284 as=541.0715p ad=538.08p ps=2960.4637u pd=2939.92u
+* every bank switch gate, 135 um per pf of the 29.09 pf of low-range banks
+xbank_load 0 bank 0 0 sg13_lv_nmos w=3927u l=0.13u ng=796 as=766.45p ad=746.11p ps=4373.4u pd=4229.4u
 
 * common-mode reference into two follower bases
 xcm_a cm_collector_a vcm cm_emitter_a 0 npn13G2 Nx=1
@@ -75,7 +75,7 @@ set op_vtail = $&op_vtail
 
 * power-up
 save i(vsink_meter) i(vsource_meter) i(vtail_meter) vcc vddd vbn vbp vtail vcm loop bank range_hi
-+ code0 code1 code2 code3 code4 code5 xdut.dac_replica xdut.cell_on xdut.cell0 xdut.cell1
++ code0 code1 code2 code3 code4 code5 xdut.range_gate xdut.dac_replica xdut.cell_on xdut.cell0 xdut.cell1
 + xdut.cell2 xdut.cell3 xdut.cell4 xdut.cell5
 tran 0.1n 1.2u 0 0.1n uic
 let i_vbn = i(vsink_meter)

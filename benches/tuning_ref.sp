@@ -34,7 +34,7 @@ rsink vcc sink {20k/150}
 xsink sink vbn 0 0 sg13_hv_nmos w=750u l=1u ng=150 as=143.3p ad=143.3p ps=812.3u pd=812.3u
 xsource source vbp vcc vcc sg13_hv_pmos w=600u l=1u ng=60 as=115.5p ad=115.5p ps=633.1u pd=633.1u
 rsource source 0 {20k/60}
-xbank_load 0 bank 0 0 sg13_lv_nmos w=2832u l=0.13u ng=284 as=541.0715p ad=538.08p ps=2960.4637u pd=2939.92u
+xbank_load 0 bank 0 0 sg13_lv_nmos w=3927u l=0.13u ng=796 as=766.45p ad=746.11p ps=4373.4u pd=4229.4u
 xcm cm_collector vcm cm_emitter 0 npn13G2 Nx=1
 rcm_collector vcc cm_collector 1.5k
 rcm_emitter cm_emitter 0 3.2k

@@ -36,21 +36,21 @@ xcf2n v1n v3n cap_cmim w=11.55u l=11.55u
 xcf4p v3p v5p cap_cmim w=6.83u l=6.83u
 xcf4n v3n v5n cap_cmim w=6.83u l=6.83u
 
-* low-range banks, three times each high-range total
-xb1p v1p bank gnd cap_bank c=1.41p
-xb1n v1n bank gnd cap_bank c=1.41p
-xb2p i2p bank gnd cap_bank c=1.80p
-xb2n i2n bank gnd cap_bank c=1.80p
-xb3p v3p bank gnd cap_bank c=2.28p
-xb3n v3n bank gnd cap_bank c=2.28p
-xb4p i4p bank gnd cap_bank c=2.40p
-xb4n i4n bank gnd cap_bank c=2.40p
-xb5p v5p bank gnd cap_bank c=1.71p
-xb5n v5n bank gnd cap_bank c=1.71p
-xbf2p v1p v3p bank gnd cap_bank_float c=0.66p
-xbf2n v1n v3n bank gnd cap_bank_float c=0.66p
-xbf4p v3p v5p bank gnd cap_bank_float c=0.234p
-xbf4n v3n v5n bank gnd cap_bank_float c=0.234p
+* low-range banks, three times each node's total in the high range (device, wire and off-bank load included)
+xb1p v1p bank gnd cap_bank c=1.954p
+xb1n v1n bank gnd cap_bank c=1.954p
+xb2p i2p bank gnd cap_bank c=2.495p
+xb2n i2n bank gnd cap_bank c=2.495p
+xb3p v3p bank gnd cap_bank c=3.160p
+xb3n v3n bank gnd cap_bank c=3.160p
+xb4p i4p bank gnd cap_bank c=3.326p
+xb4n i4n bank gnd cap_bank c=3.326p
+xb5p v5p bank gnd cap_bank c=2.370p
+xb5n v5n bank gnd cap_bank c=2.370p
+xbf2p v1p v3p bank gnd cap_bank_float c=0.915p
+xbf2n v1n v3n bank gnd cap_bank_float c=0.915p
+xbf4p v3p v5p bank gnd cap_bank_float c=0.324p
+xbf4n v3n v5n bank gnd cap_bank_float c=0.324p
 
 * output buffer into the sampler
 xobuf v5p v5n outp outn vbn vbp vcc gnd output_buffer

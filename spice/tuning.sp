@@ -8,12 +8,12 @@ xmp1 branch_a loopb vcc vcc sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.6
 xmp2 branch_b loopb vcc vcc sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; vbp unit at 50u
 xmp3 amp_tail loopb vcc vcc sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 20u amplifier tail
 xmp4 vbn loopb vcc vcc sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 50u into the vbn unit
-xmp5 dac_bias loopb vcc vcc sg13_hv_pmos w=7.6u l=1u ng=1 as=2.584p ad=2.584p ps=15.88u pd=15.88u ; ten dac units, 5 % short for the cell drain level
+xmp9 dac_level loopb vcc vcc sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 50u into the dac level shift
 
 * vbe plus ptat core
-* self-heating is off in the core: its thermal node stalls the solver on the way out of the zero-current
-* state, and the core dissipates under 40 uw (below 0.5 k)
 * the current is (vbe + r1/r2 dvbe)/r1, flat in voltage over temperature, so it tracks 1/rsil
+* self-heating is off in the two core diodes only: with it on, the whole filter's operating point at
+* slow, 85 c fails on q1 even with its thermal node seeded, and they heat by under 0.2 k
 xq1 branch_a branch_a gnd gnd npn13G2 Nx=1 selft=0
 xq2 diode_b diode_b gnd gnd npn13G2 Nx=8 selft=0
 xr1a branch_a gnd gnd rsil w=0.5u l=1785u ; 50u at tt
@@ -45,6 +45,15 @@ xmp6 vbp vbp vcc vcc sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=2
 xrcm vcc vcm gnd rsil w=0.5u l=1119u ; 0.8 v at 50u, ratio to r1a
 xmn2 vcm vbn gnd gnd sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; vbn unit
 
+* dac reference over rppd: the core current over rsil gives a flat voltage on rdac_level, and the
+* matched pair qla/qlb copies it onto rppd, so idac follows 1/rppd (+170 ppm/k) while ii stays over rsil
+xrlevel dac_flat gnd gnd rsil w=0.5u l=1428u ; 1.0 v at 50u, ratio to r1a
+xqla dac_level dac_level dac_flat gnd npn13G2 Nx=1 ; level shift, 50u
+xqlb dac_ref dac_level dac_out gnd npn13G2 Nx=1 ; follower at qla's density, so the vbe cancel
+xrdac dac_out gnd gnd rppd w=2u l=154u ; 1.0 v into 20k, 50u at tt
+xmpd dac_ref dac_ref vcc vcc sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; dac reference diode
+xmp5 dac_bias dac_ref vcc vcc sg13_hv_pmos w=9.88u l=1u ng=1 as=3.36p ad=3.36p ps=20.44u pd=20.44u ; ten dac units
+
 * dac bias
 xmd dac_bias dac_bias dac_replica gnd sg13_hv_nmos w=10u l=2u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u ; ten units
 xmsd dac_replica vddd gnd gnd sg13_lv_nmos w=5u l=0.13u ng=10 as=1.1p ad=0.95p ps=10.4u pd=8.8u ; ten switches
@@ -72,8 +81,12 @@ xmp8 vtail dac_sum vcc vcc sg13_hv_pmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.
 xmt vtail vtail gnd gnd sg13_hv_nmos w=40u l=2u ng=2 as=6.8p ad=6.8p ps=42.8u pd=42.8u ; tail unit, long so the tails follow idac
 
 * bank driver
-xmbp bank range_hi vddd vddd sg13_lv_pmos w=120u l=0.13u ng=24 as=24.3p ad=22.8p ps=139.72u pd=129.12u ; 0.55 ns into 4.5 pf at slow
-xmbn bank range_hi gnd gnd sg13_lv_nmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u ; 0.47 ns into 4.5 pf at slow
+* the input resistor slows the range_hi edge, so the kick through the driver's gate-drain capacitance
+* stays inside the rails
+xrin range_hi range_gate gnd rppd w=0.5u l=76.8u ; 40 kohm
+xcin range_gate gnd cap_cmim w=25.82u l=25.82u ; 1 pf, 50 ns edge: a 0.2 mv kick remained at 12 ns
+xmbp bank range_gate vddd vddd sg13_lv_pmos w=120u l=0.13u ng=24 as=24.3p ad=22.8p ps=139.72u pd=129.12u ; 0.55 ns into 4.5 pf at slow
+xmbn bank range_gate gnd gnd sg13_lv_nmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u ; 0.47 ns into 4.5 pf at slow
 
 * wire loads
 xwire_vbn vbn gnd cparasitic c=20f
@@ -86,4 +99,7 @@ xwire_loopb loopb gnd cparasitic c=20f
 
 * starting point for the operating point, from the block alone at tt
 .nodeset v(amp_mirror)=1.054 v(amp_out)=1.037 v(amp_tail)={vdd-1.170} v(branch_a)=0.744 v(branch_b)=0.752 v(dac_bias)=0.991 v(dac_sum)={vdd-0.859} v(diode_b)=0.687 v(vbn)=1.054 v(vbp)={vdd-1.234} v(vcm)={vdd-0.802} v(vtail)=0.765 v(loopa)={vdd-1.219} v(loopb)={vdd-1.219}
++ v(dac_flat)=1.0 v(dac_level)=1.85 v(dac_out)=1.0 v(dac_ref)={vdd-1.22}
+* thermal nodes, temperature rise in k from the block alone at tt
+.nodeset v(xqla.t)=0.5 v(xqlb.t)=0.5
 .ends tuning
