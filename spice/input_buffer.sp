@@ -16,6 +16,6 @@ xcw2 inn gnd cparasitic c=5f
 xcw3 outp gnd cparasitic c=10f
 xcw4 outn gnd cparasitic c=10f
 
-* thermal nodes start cold; without this the operating point diverges
-.nodeset v(xq1.t)=0 v(xq2.t)=0
+* thermal nodes, temperature rise in k at tt: 1 ma at 0.85 v into 4.2 kk/w
+.nodeset v(xq1.t)=3.6 v(xq2.t)=3.6
 .ends input_buffer
