@@ -52,7 +52,7 @@ xqla dac_level dac_level dac_flat gnd npn13G2 Nx=1 ; level shift, 50u
 xqlb dac_ref dac_level dac_out gnd npn13G2 Nx=1 ; follower at qla's density, so the vbe cancel
 xrdac dac_out gnd gnd rppd w=2u l=154u ; 1.0 v into 20k, 50u at tt
 xmpd dac_ref dac_ref vcc vcc sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; dac reference diode
-xmp5 dac_bias dac_ref vcc vcc sg13_hv_pmos w=9.88u l=1u ng=1 as=3.36p ad=3.36p ps=20.44u pd=20.44u ; ten dac units
+xmp5 dac_bias dac_ref vcc vcc sg13_hv_pmos w=8.74u l=1u ng=1 as=2.97p ad=2.97p ps=18.16u pd=18.16u ; ten dac units; 9.88u put the ladder 0.22 v low at slow, 85 c, code 63
 
 * dac bias
 xmd dac_bias dac_bias dac_replica gnd sg13_hv_nmos w=10u l=2u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u ; ten units
