@@ -21,6 +21,7 @@ rrange range_drive range_hi 1k
 
 xdut code0 code1 code2 code3 code4 code5 range_hi bank vbn vbp vtail vcm loopa loopb vcc vddd 0 tuning
 
+* the only reference loop: the dac's rppd reference is an open level shift and follower with no loop
 * break between the diode that drives and the mirror gates that are driven
 vdrive loopa drive 0
 vinject drive driven dc 0 ac 1

@@ -76,7 +76,7 @@ Ro Io / Vt of the gain cell
   Attempt for the goal Ro Io / Vt <= 0.1 at -40 C, code 63 (scratch runs of the voorman_cell deck, tt, DAC 1.3 times today's): Nx=4 outputs at 0.77 mA give 0.30; two Nx=4 a side 0.15, four 0.077. The excess phase of the plain cell at code 57, 27 C went from -0.26 deg to -0.78 deg (two a side) and -1.82 deg (four a side), and at code 0, 85 C to -2.8 and -5.5 deg: the diode node pole C/(Ii/Vt) grows with the output area, and a return cell, with two output pairs on one diode node, doubles it. Cross-connected dummy collectors (Cbc neutralisation) took code 0, 85 C from -5.5 to -3.2 deg but added lag at code 57. Kept at one emitter per DAC unit (0.30 at -40 C, code 63); the goal stays open until a lead in the V-I stage (a capacitor across rv) can carry larger output pairs.
 
 Cell gm following 1/rsil over temperature
-  Io and Ii both came from one Vbe-plus-PTAT core over rsil, so G was flat and gm followed 1/rsil (+3100 ppm/K): a plain cell read 2.28 mS at -40 C and 1.48 mS at 85 C at code 57. The DAC now takes its reference from rppd (+170 ppm/K) with no second loop: the core current over an rsil resistor gives a flat 1 V, and a level-shift diode and a follower of equal density copy it onto a 20 kohm rppd resistor, whose current feeds the DAC bias mirror. The Vbe of the two devices differ only by Vt ln of their current ratio, which moves with rsil against rppd (about 5 mV of 1 V over the range). Ii, the common-mode reference and vbp stay over rsil, so Ii Rv is flat. cell_gm_temp at tt: code 63 2.164 mS at -40 C and 2.084 mS at 85 C (-3.7 %), code 0 0.495 and 0.442 mS (-10.7 %, the diodes' ohmic drop Ii Rd / Vt falls from 0.24 to 0.09 over the range). The DAC mirror was widened 1.3 times (9.88 um) to centre the range.
+  Io and Ii both came from one Vbe-plus-PTAT core over rsil, so G was flat and gm followed 1/rsil (+3100 ppm/K): a plain cell read 2.28 mS at -40 C and 1.48 mS at 85 C at code 57. The DAC now takes its reference from rppd (+170 ppm/K) with no second loop: the core current over an rsil resistor gives a flat 1 V, and a level-shift diode and a follower of equal density copy it onto a 20 kohm rppd resistor, whose current feeds the DAC bias mirror. The Vbe of the two devices differ only by Vt ln of their current ratio, which moves with rsil against rppd (about 5 mV of 1 V over the range). Ii, the common-mode reference and vbp stay over rsil, so Ii Rv is flat. cell_gm_temp at tt: code 63 2.164 mS at -40 C and 2.084 mS at 85 C (-3.7 %), code 0 0.495 and 0.442 mS (-10.7 %, the diodes' ohmic drop Ii Rd / Vt falls from 0.24 to 0.09 over the range). The DAC mirror was first widened 1.3 times (9.88 um) to centre the range; at slow, 85 C, code 63 (low range) the whole ladder then sat 0.22 V below the common-mode reference (cmfb pair split 112 to 165 uA, its tail 21 % instead of 25 % of the gain-cell tail), which the filter benches refuse. 8.36 um and 8.74 um gave -0.11 and -0.13 V there (scratch runs of that tuning deck, gain-cell self-heating off); the mirror is 8.74 um, 1.15 times the old DAC at 27 C.
 
 Self-heating
   Self-heating is on in every HBT except the two diodes of the reference core, with the thermal nodes seeded (gain-cell outputs 2 K, diodes 1 K, level shift 0.5 K). With it on in the core too, the whole filter's operating point at slow, 85 C (code 0, low range) failed with and without the node shunt (trouble on the core's q1) and needed the gmin aid; with the core's two diodes off it converged without aid. They dissipate under 20 uW each. The voorman_cell figures are read at 100 MHz, above the 5.2 ns thermal time constant.

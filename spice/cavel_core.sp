@@ -18,23 +18,24 @@ xgyrb v3p v3n v5p v5n i4p i4n s3p s3n s5p s5n t4p t4n vbn vbp vtail vcm vcc gnd 
 * load termination
 xgt5 v5p v5n v5n v5p s5n s5p vbn vbp vtail vcm vcc gnd voorman
 
-* high-range node capacitors, plan totals less the estimated device, wire and off-bank load
-xc1p v1p gnd cap_cmim w=13.66u l=13.66u
-xc1n v1n gnd cap_cmim w=13.66u l=13.66u
-xc2p i2p gnd cap_cmim w=18.26u l=18.26u
-xc2n i2n gnd cap_cmim w=18.26u l=18.26u
-xc3p v3p gnd cap_cmim w=20u l=20u
-xc3n v3n gnd cap_cmim w=20u l=20u
-xc4p i4p gnd cap_cmim w=21.6u l=21.6u
-xc4n i4n gnd cap_cmim w=21.6u l=21.6u
-xc5p v5p gnd cap_cmim w=16.33u l=16.33u
-xc5n v5n gnd cap_cmim w=16.33u l=16.33u
+* high-range node capacitors, plan totals less the estimated device, wire and off-bank load,
+* all 10 % down so code 63 clears 1 ghz at slow, 85 c within the common-mode range of the cmfb
+xc1p v1p gnd cap_cmim w=12.96u l=12.96u
+xc1n v1n gnd cap_cmim w=12.96u l=12.96u
+xc2p i2p gnd cap_cmim w=17.32u l=17.32u
+xc2n i2n gnd cap_cmim w=17.32u l=17.32u
+xc3p v3p gnd cap_cmim w=18.97u l=18.97u
+xc3n v3n gnd cap_cmim w=18.97u l=18.97u
+xc4p i4p gnd cap_cmim w=20.49u l=20.49u
+xc4n i4n gnd cap_cmim w=20.49u l=20.49u
+xc5p v5p gnd cap_cmim w=15.49u l=15.49u
+xc5n v5n gnd cap_cmim w=15.49u l=15.49u
 
 * floating c2 and c4 across the gyrators
-xcf2p v1p v3p cap_cmim w=11.55u l=11.55u
-xcf2n v1n v3n cap_cmim w=11.55u l=11.55u
-xcf4p v3p v5p cap_cmim w=6.83u l=6.83u
-xcf4n v3n v5n cap_cmim w=6.83u l=6.83u
+xcf2p v1p v3p cap_cmim w=10.96u l=10.96u
+xcf2n v1n v3n cap_cmim w=10.96u l=10.96u
+xcf4p v3p v5p cap_cmim w=6.48u l=6.48u
+xcf4n v3n v5n cap_cmim w=6.48u l=6.48u
 
 * low-range banks, three times each node's total in the high range (device, wire and off-bank load included)
 xb1p v1p bank gnd cap_bank c=1.954p

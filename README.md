@@ -14,12 +14,12 @@ Each gyrator is a sense cell (two V-I stages into one gain cell with a doubled t
 | Block | File | Contents |
 |---|---|---|
 | vi_stage | spice/vi_stage.sp | cross-coupled quad around rv (2 x 326 ohm rsil), 0.5 mA emitter sinks |
-| gain_cell | spice/gain_cell.sp | diode pair, output pair, DAC tail of 4 or 8 units, hv PMOS loads |
+| gain_cell | spice/gain_cell.sp | diode pair sized to its current (ii), output pair of one emitter per DAC unit, DAC tail of 4 or 8 units, hv PMOS loads |
 | cmfb | spice/cmfb.sp | 400 kohm sense with feed-forward, long-channel NMOS pair, load reference diode |
 | voorman, voorman_sense, voorman_return | spice/voorman*.sp | the three cell types, built from the blocks above |
 | gyrator | spice/gyrator.sp | sense and return cell, the intended layout core |
 | cap_bank, cap_bank_float | spice/cap_bank.sp | low-range banks with lv NMOS switches, 100 kohm holds and clamps |
-| tuning | spice/tuning.sp | Vbe-plus-PTAT reference with its loop and start-up, 75-unit DAC, bias lines, common-mode reference, bank driver |
+| tuning | spice/tuning.sp | Vbe-plus-PTAT reference over rsil with its loop and start-up (Ii, vbp, common-mode reference), its flat voltage copied onto rppd for the 75-unit DAC, bank driver |
 | input_buffer | spice/input_buffer.sp | npn followers with 1 mA sinks |
 | output_buffer | spice/output_buffer.sp | follower, bypassed level shift, shunt-feedback output stage, common-mode servo |
 | cavel_core, cavel | spice/cavel_core.sp, spice/cavel.sp | the ladder with its capacitors and banks; cavel ties every common-mode sense to its node |
@@ -76,7 +76,7 @@ The project's own rows, from the design review:
 | output_common_mode | 0.21 to 0.29 V | 0.252 V | 0.236 V | 0.266 V | met |
 | bank_switch_ron_c, at 85 C | at most 8 ps | 5.3 ps | 7.2 ps | 4.4 ps | met |
 
-Outside CI (make targets, schematic): `make gin_hd3` gives -50.4 dBc for the input buffer and input cell at 400 mVpp (tt); `make powerup` gives 1.3206 V across an lv device during a whole-filter power-up with the banks off, and an output common mode of 0.257 V that settles 637 ns after the ramp (fast corner). Self-heating is off in the gain-cell output pairs and the reference core, where it stalled the operating point (about 1 K or less in each).
+Outside CI (make targets, schematic): `make gin_hd3` gives -50.4 dBc for the input buffer and input cell at 400 mVpp (tt); `make powerup` gives 1.3206 V across an lv device during a whole-filter power-up with the banks off, and an output common mode of 0.257 V that settles 637 ns after the ramp (fast corner). Self-heating is on in every HBT except the two diodes of the reference core (under 0.2 K), where it stalled the whole filter's operating point at slow, 85 C.
 
 ## Use
 
