@@ -83,3 +83,6 @@ Self-heating
 
 Low-range ratio
   The banks were three times each node's planned high-range total, but the high-range totals carry more device and wire capacitance than planned: at slow, -40 C the low range read 3.15 times below the high range at code 0 and 3.18 times at code 63 (tuning bench). Every bank is scaled by 1.386 (to 3 times the measured total), and the switches follow at 135 um per pF; the bench loads of the bank line are now 3927 um of switch gates.
+
+tuning_high_top
+  With the DAC over rppd at 1.15 times the old 27 C current and the old node capacitors, code 63 read 995.4 MHz at slow, 85 C (tuning bench; low range 52.5 to 258.3 MHz, high range 200.5 to 995.4 MHz there). At 1.3 times, slow, -40 C read 292.5 to 1283.7 MHz, but slow, 85 C failed on the ladder level (above). The node capacitors are now 10 % smaller in area (a scratch run of that deck at 8 % gave 1045.3 MHz at slow, 85 C, code 63).
