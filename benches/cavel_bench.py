@@ -7,8 +7,8 @@ sys.path.insert(0, ROOT)
 
 from cavel_meas import acmeas, rawfile, run, search, state  # noqa: E402
 
-# code nearest 1 GHz at tt in the high range, found on the first circuit
-RESET_CODE = 57
+# code nearest 1 GHz at tt in the high range (selectivity bench, tt: 1002 MHz), with the DAC over rppd
+RESET_CODE = 42
 
 
 def environment():

@@ -3,14 +3,13 @@ Voorman cells alone: gm, sense-cell gm, output conductance and excess phase
 .include $ROOT/spice/voorman_sense.sp
 .include $ROOT/spice/voorman_return.sp
 
-* bias from the tuning block at the reset code (57), high range
+* bias from the tuning block at the reset code (42), high range
 vcc vcc 0 {vdd}
 vddd vddd 0 {vddd}
-rb0 vddd c0 1k
+rb1 vddd c1 1k
 rb3 vddd c3 1k
-rb4 vddd c4 1k
 rb5 vddd c5 1k
-xtune c0 0 0 c3 c4 c5 vddd bank vbn vbp vtail vcm refloop refloop vcc vddd 0 tuning
+xtune 0 c1 0 c3 0 c5 vddd bank vbn vbp vtail vcm refloop refloop vcc vddd 0 tuning
 
 * outputs held at the ladder level through ammeters
 vhold hold 0 {vdd-0.8}

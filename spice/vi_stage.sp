@@ -22,6 +22,6 @@ xm5n en vbn gnd gnd sg13_hv_nmos w=50u l=1u ng=10 as=17p ad=17p ps=53.5u pd=53.5
 
 * starting point for the operating point; incm is the input common mode below vcc
 .nodeset v(ya)={vdd-incm-0.85} v(yb)={vdd-incm-0.85} v(ep)={vdd-incm-1.7} v(en)={vdd-incm-1.7} v(ap)={vdd-0.85} v(an)={vdd-0.85}
-* thermal nodes, temperature rise in k from a plain cell's operating point at tt, code 57
+* thermal nodes, temperature rise in k from a plain cell's operating point at tt, code 57 (the old reset code)
 .nodeset v(xq1.t)=2.4 v(xq2.t)=2.4 v(xq3.t)=2.4 v(xq4.t)=2.4
 .ends vi_stage

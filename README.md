@@ -24,7 +24,7 @@ Each gyrator is a sense cell (two V-I stages into one gain cell with a doubled t
 | output_buffer | spice/output_buffer.sp | follower, bypassed level shift, shunt-feedback output stage, common-mode servo |
 | cavel_core, cavel | spice/cavel_core.sp, spice/cavel.sp | the ladder with its capacitors and banks; cavel ties every common-mode sense to its node |
 
-The reset code is 57: the code nearest 1 GHz in the high range at the typical corner (selectivity bench, schematic, tt).
+The reset code is 42: the code nearest 1 GHz in the high range at the typical corner (selectivity bench, schematic, tt).
 
 ## Ports
 
