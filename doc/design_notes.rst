@@ -76,7 +76,7 @@ Ro Io / Vt of the gain cell
   Attempt for the goal Ro Io / Vt <= 0.1 at -40 C, code 63 (scratch runs of the voorman_cell deck, tt, DAC 1.3 times today's): Nx=4 outputs at 0.77 mA give 0.30; two Nx=4 a side 0.15, four 0.077. The excess phase of the plain cell at code 57, 27 C went from -0.26 deg to -0.78 deg (two a side) and -1.82 deg (four a side), and at code 0, 85 C to -2.8 and -5.5 deg: the diode node pole C/(Ii/Vt) grows with the output area, and a return cell, with two output pairs on one diode node, doubles it. Cross-connected dummy collectors (Cbc neutralisation) took code 0, 85 C from -5.5 to -3.2 deg but added lag at code 57. Kept at one emitter per DAC unit (0.30 at -40 C, code 63); the goal stays open until a lead in the V-I stage (a capacitor across rv) can carry larger output pairs.
 
 Cell gm following 1/rsil over temperature
-  Io and Ii both came from one Vbe-plus-PTAT core over rsil, so G was flat and gm followed 1/rsil (+3100 ppm/K): a plain cell read 2.28 mS at -40 C and 1.48 mS at 85 C at code 57. The DAC now takes its reference from rppd (+170 ppm/K) with no second loop: the core current over an rsil resistor gives a flat 1 V, and a level-shift diode and a follower of equal density copy it onto a 20 kohm rppd resistor, whose current feeds the DAC bias mirror. The Vbe of the two devices differ only by Vt ln of their current ratio, which moves with rsil against rppd (about 5 mV of 1 V over the range). Ii, the common-mode reference and vbp stay over rsil, so Ii Rv is flat. cell_gm_temp at tt: code 63 2.164 mS at -40 C and 2.084 mS at 85 C (-3.7 %), code 0 0.495 and 0.442 mS (-10.7 %, the diodes' ohmic drop Ii Rd / Vt falls from 0.24 to 0.09 over the range). The DAC mirror was first widened 1.3 times (9.88 um) to centre the range; at slow, 85 C, code 63 (low range) the whole ladder then sat 0.22 V below the common-mode reference (cmfb pair split 112 to 165 uA, its tail 21 % instead of 25 % of the gain-cell tail), which the filter benches refuse. 8.36 um and 8.74 um gave -0.11 and -0.13 V there (scratch runs of that tuning deck, gain-cell self-heating off); the mirror is 8.74 um, 1.15 times the old DAC at 27 C.
+  Io and Ii both came from one Vbe-plus-PTAT core over rsil, so G was flat and gm followed 1/rsil (+3100 ppm/K): a plain cell read 2.28 mS at -40 C and 1.48 mS at 85 C at code 57. The DAC now takes its reference from rppd (+170 ppm/K) with no second loop: the core current over an rsil resistor gives a flat 1 V, and a level-shift diode and a follower of equal density copy it onto a 20 kohm rppd resistor, whose current feeds the DAC bias mirror. The Vbe of the two devices differ only by Vt ln of their current ratio, which moves with rsil against rppd (about 5 mV of 1 V over the range). Ii, the common-mode reference and vbp stay over rsil, so Ii Rv is flat. cell_gm_temp at tt (DAC at 1.15 times): code 63 2.104 mS at -40 C and 1.894 mS at 85 C (-10.0 %), code 0 0.444 and 0.369 mS (-16.9 %); slow -12.7 and -19.7 %, fast -9.4 and -15.7 %. The rest of the drift is the gain cell's own: the diodes' ohmic drop Ii Rd / Vt falls from about 0.24 to 0.09 over the range, since Ii follows 1/rsil and Vt rises. (A first version of the bench read only half of this, because ngspice's reset after alterparam restored the corner's temperature; the temperature is now set after each reset.) The DAC mirror was first widened 1.3 times (9.88 um) to centre the range; at slow, 85 C, code 63 (low range) the whole ladder then sat 0.22 V below the common-mode reference (cmfb pair split 112 to 165 uA, its tail 21 % instead of 25 % of the gain-cell tail), which the filter benches refuse. 8.36 um and 8.74 um gave -0.11 and -0.13 V there (scratch runs of that tuning deck, gain-cell self-heating off); the mirror is 8.74 um, 1.15 times the old DAC at 27 C.
 
 Self-heating
   Self-heating is on in every HBT except the two diodes of the reference core, with the thermal nodes seeded (gain-cell outputs 2 K, diodes 1 K, level shift 0.5 K). With it on in the core too, the whole filter's operating point at slow, 85 C (code 0, low range) failed with and without the node shunt (trouble on the core's q1) and needed the gmin aid; with the core's two diodes off it converged without aid. They dissipate under 20 uW each. The voorman_cell figures are read at 100 MHz, above the 5.2 ns thermal time constant.
@@ -86,3 +86,12 @@ Low-range ratio
 
 tuning_high_top
   With the DAC over rppd at 1.15 times the old 27 C current and the old node capacitors, code 63 read 995.4 MHz at slow, 85 C (tuning bench; low range 52.5 to 258.3 MHz, high range 200.5 to 995.4 MHz there). At 1.3 times, slow, -40 C read 292.5 to 1283.7 MHz, but slow, 85 C failed on the ladder level (above). The node capacitors are now 10 % smaller in area (a scratch run of that deck at 8 % gave 1045.3 MHz at slow, 85 C, code 63).
+
+Bank line kick past vddd (lv_device_voltage)
+  The range_hi edge coupled through the bank driver's gate-drain capacitance while the other device held the line: 1.3235 V at fast with the larger bank load (startup bench). A 10 kohm rppd in series with the driver's gates gave 1.3207 V, 40 kohm 1.3202 V; with 40 kohm and 1 pF (a 50 ns edge, bank_edge_ns 10.4 at fast, -40 C) the line peaks at 1.3200315 V, 31 uV above vddd, printed as 1.32 (fast, both temperatures). What is left is the same coupling at the slower slope; a line that peaks exactly at vddd would need a driver that does not hold the line through a resistive channel during the edge.
+
+Operating points at -40 C
+  After the merge of the common-mode changes from main (cmfb tail of two DAC units a unit of cell), every whole-filter operating point at -40 C in the tuning bench failed (tt, slow and fast) and the bench's power-up start supplied it; the figures came out, at several minutes a case. The same decks failed with the thermal nodes seeded at 0 and with self-heating back on in the reference core, so neither the seeds nor the core's self-heating is the cause; it was not traced further.
+
+cell_output_conductance
+  gm r_out at the reset code, 100 MHz (voorman_cell): 196.5 at tt, 296.9 at slow, 135.1 at fast (code 42, DAC at 1.15 times); at code 57 it read 153.0, 246.6 and 100.0. The output conductance rises with Io while gm compresses, so gm r_out is about the loads' and pair's Early voltage over Ii Rv. Attempt (scratch voorman_cell deck, tt, DAC 1.3 times, code 57): loads of 44 um by 2 um a unit read 306.7 (42 um: 320.8) against 131 with 20 um by 1 um, with the held-output imbalance 19 uA against 32 uA today; not applied, because the cmfb's load reference diode (cmfb.sp) must take the same geometry and the larger load gates (4.4 times the area) load the common-mode loop.
