@@ -95,3 +95,6 @@ Operating points at -40 C
 
 cell_output_conductance
   gm r_out at the reset code, 100 MHz (voorman_cell): 196.5 at tt, 296.9 at slow, 135.1 at fast (code 42, DAC at 1.15 times); at code 57 it read 153.0, 246.6 and 100.0. The output conductance rises with Io while gm compresses, so gm r_out is about the loads' and pair's Early voltage over Ii Rv. Attempt (scratch voorman_cell deck, tt, DAC 1.3 times, code 57): loads of 44 um by 2 um a unit read 306.7 (42 um: 320.8) against 131 with 20 um by 1 um, with the held-output imbalance 19 uA against 32 uA today; not applied, because the cmfb's load reference diode (cmfb.sp) must take the same geometry and the larger load gates (4.4 times the area) load the common-mode loop.
+
+selectivity_ripple
+  Attempts on this branch (selectivity at tt, DAC over rppd at 1.15 times, node capacitors 10 % down): gain cells sized to their current (return outputs Nx=8, return gm -0.8 %, return excess phase -2.07 deg at 1 GHz) read code 42 and 1.97 dB; return outputs Nx=4 (scratch, return gm -13.8 %, -1.10 deg) code 47 and 1.26 dB; every device Nx=4 as before (return gm about -23 %) code 55 and 0.91 dB. Main at the same time read code 56 and 1.18 dB. The old ripple leaned on a return cell 23 % weak; with the return at twice the plain gm the gyrators need about 2 deg of lead in the return cell (a capacitor across the return cell's rv, or the node capacitors recomputed with the cells' phase), which the V-I stage and the gyrator files hold.
