@@ -98,3 +98,6 @@ cell_output_conductance
 
 selectivity_ripple
   Attempts on this branch (selectivity at tt, DAC over rppd at 1.15 times, node capacitors 10 % down): gain cells sized to their current (return outputs Nx=8, return gm -0.8 %, return excess phase -2.07 deg at 1 GHz) read code 42 and 1.97 dB; return outputs Nx=4 (scratch, return gm -13.8 %, -1.10 deg) code 47 and 1.26 dB; every device Nx=4 as before (return gm about -23 %) code 55 and 0.91 dB. Main at the same time read code 56 and 1.18 dB. The old ripple leaned on a return cell 23 % weak; with the return at twice the plain gm the gyrators need about 2 deg of lead in the return cell (a capacitor across the return cell's rv, or the node capacitors recomputed with the cells' phase), which the V-I stage and the gyrator files hold.
+
+Noise with the gain cells sized to their current
+  noise bench at tt, code 42: 931.2 uV (1 MHz to the 1002 MHz cutoff) against 764 to 865 uV before, with the node capacitors 10 % smaller and the cells at code 42. The sense cells give 47.5 % of the noise power, the return cells 37.9 %; by generator the collector shot noise 33.8 % and the base and emitter resistances (rbi, rbp, rb, re) 47.5 %. Each return-cell diode (Nx=2 at Ii/2, so at the plain density) gives 2.0 to 2.2 %, as much as a sense-cell output device; larger return diodes trade that against the return gm (design note on the return cell above).
