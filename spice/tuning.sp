@@ -45,7 +45,7 @@ xmp6 vbp vbp vcc vcc sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=2
 xrcm vcc vcm gnd rsil w=0.5u l=1119u ; 0.8 v at 50u, ratio to r1a
 xmn2 vcm vbn gnd gnd sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; vbn unit
 
-* dac reference over rppd: the core current over rsil gives a flat voltage on rdac_level, and the
+* dac reference over rppd: the core current over rsil gives a flat voltage on rlevel, and the
 * matched pair qla/qlb copies it onto rppd, so idac follows 1/rppd (+170 ppm/k) while ii stays over rsil
 xrlevel dac_flat gnd gnd rsil w=0.5u l=1428u ; 1.0 v at 50u, ratio to r1a
 xqla dac_level dac_level dac_flat gnd npn13G2 Nx=1 ; level shift, 50u
@@ -85,8 +85,8 @@ xmt vtail vtail gnd gnd sg13_hv_nmos w=40u l=2u ng=2 as=6.8p ad=6.8p ps=42.8u pd
 * stays inside the rails
 xrin range_hi range_gate gnd rppd w=0.5u l=76.8u ; 40 kohm
 xcin range_gate gnd cap_cmim w=25.82u l=25.82u ; 1 pf, 50 ns edge: a 0.2 mv kick remained at 12 ns
-xmbp bank range_gate vddd vddd sg13_lv_pmos w=120u l=0.13u ng=24 as=24.3p ad=22.8p ps=139.72u pd=129.12u ; 0.55 ns into 4.5 pf at slow
-xmbn bank range_gate gnd gnd sg13_lv_nmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u ; 0.47 ns into 4.5 pf at slow
+xmbp bank range_gate vddd vddd sg13_lv_pmos w=120u l=0.13u ng=24 as=24.3p ad=22.8p ps=139.72u pd=129.12u ; strong side for the 3927 um of switch gates
+xmbn bank range_gate gnd gnd sg13_lv_nmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u ; 0.4 of the pmos width, lv mobility ratio
 
 * wire loads
 xwire_vbn vbn gnd cparasitic c=20f
