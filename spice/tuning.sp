@@ -86,7 +86,7 @@ xmt vtail vtail gnd gnd sg13_hv_nmos w=40u l=2u ng=2 as=6.8p ad=6.8p ps=42.8u pd
 xrin range_hi range_gate gnd rppd w=0.5u l=76.8u ; 40 kohm
 xcin range_gate gnd cap_cmim w=25.82u l=25.82u ; 1 pf, 50 ns edge: a 0.2 mv kick remained at 12 ns
 xmbp bank range_gate vddd vddd sg13_lv_pmos w=120u l=0.13u ng=24 as=24.3p ad=22.8p ps=139.72u pd=129.12u ; strong side for the 3927 um of switch gates
-xmbn bank range_gate gnd gnd sg13_lv_nmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u ; 0.4 of the pmos width, lv mobility ratio
+xmbn bank range_gate gnd gnd sg13_lv_nmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u ; pull-down, 0.4 of the pull-up width
 
 * wire loads
 xwire_vbn vbn gnd cparasitic c=20f
