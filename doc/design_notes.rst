@@ -101,3 +101,6 @@ selectivity_ripple
 
 Noise with the gain cells sized to their current
   noise bench at tt, code 42: 931.2 uV (1 MHz to the 1002 MHz cutoff) against 764 to 865 uV before, with the node capacitors 10 % smaller and the cells at code 42. The sense cells give 47.5 % of the noise power, the return cells 37.9 %; by generator the collector shot noise 33.8 % and the base and emitter resistances (rbi, rbp, rb, re) 47.5 %. Each return-cell diode (Nx=2 at Ii/2, so at the plain density) gives 2.0 to 2.2 %, as much as a sense-cell output device; larger return diodes trade that against the return gm (design note on the return cell above).
+
+Reset code
+  selectivity at tt puts 1 GHz at code 42 (1002.2 MHz); the tuning bench at tt then reads a reset error of +7.4 % at -40 C and -4.8 % at 85 C (against +28.7 % and +15.9 % at code 57 on this branch, and 1222 and 929 MHz at code 63 before the DAC moved to rppd).
