@@ -15,6 +15,6 @@ xcw4 outn gnd cparasitic c=10f
 
 * starting point, input at vcc - 0.3 v
 .nodeset v(outp)={vdd-1.15} v(outn)={vdd-1.15} v(colp)={vdd-0.15} v(coln)={vdd-0.15}
-* thermal nodes start cold; without this the operating point diverges
-.nodeset v(xq1.t)=0 v(xq2.t)=0
+* thermal nodes, temperature rise in k: about 0.6 mw into an nx=2 device
+.nodeset v(xq1.t)=2.5 v(xq2.t)=2.5
 .ends input_buffer
