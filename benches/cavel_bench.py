@@ -12,7 +12,7 @@ RESET_CODE = 42
 
 
 def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VDDD")
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VDDD", "SIGNOFF_TEMP")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise SystemExit("not run by signoff: " + " ".join(missing) + " unset")
@@ -22,6 +22,7 @@ def environment():
         "netlist": os.environ["SIGNOFF_NETLIST"],
         "vdd": float(os.environ["SIGNOFF_VDD"]),
         "vddd": float(os.environ["SIGNOFF_VDDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
     }
 
 
@@ -66,6 +67,9 @@ LADDER_CM_LIMIT = 0.15
 # the power-up run that seeds an operating point: supplies ramp over 100 ns, the last 10 ns are kept
 POWERUP_RUN = ("tran 0.2n 2u 0 0.2n uic\nwrite powerup.raw", "tran 0.2n 2u 1.99u 0.2n uic\nwrite powerup_state.raw")
 
+# gear integration keeps the power-up going at -40 c, where trapezoidal steps drove a thermal node to nan
+POWERUP_OPTIONS = ".option rshunt=1e12 method=gear"
+
 
 def ladder_level_ok(log):
     """False where the filter's operating point sits off the ladder level (a second DC solution)."""
@@ -97,22 +101,39 @@ def powerup_state(name, params, env):
     title, rest = text.split("\n", 1)
     workdir = os.path.join(env["dir"], name + "_powerup")
     os.makedirs(workdir, exist_ok=True)
-    run.ngspice(f"{title}\n{SHUNT}\n{rest}", workdir, "powerup_state")
+    run.ngspice(f"{title}\n{POWERUP_OPTIONS}\n{rest}", workdir, "powerup_state")
     plot = rawfile.read_raw(os.path.join(workdir, "powerup_state.raw"))[0]
     return state.final_state(plot["vectors"])
 
 
+def core_names(whole):
+    """Power-up state of the whole filter renamed for a deck that instantiates cavel_core as xdut."""
+    renamed = {}
+    for net, value in whole.items():
+        if net.startswith("xdut.xcore."):
+            renamed["xdut." + net[len("xdut.xcore."):]] = value
+        elif net.startswith("xdut.") and "." not in net[len("xdut."):]:
+            renamed[net[len("xdut."):]] = value
+    return renamed
+
+
+# decks of the whole filter whose operating point starts from a power-up state, and how their nets are named
+POWERUP_DECKS = {"filter_ac.sp": dict, "filter_tran.sp": dict, "cm_loop.sp": core_names}
+
+
 def simulate(name, template, params, env, control=None, stop=None, before=None):
-    """Run a bench deck; a filter deck whose operating point fails or lands off the ladder level is run
-    again from the state a power-up transient reaches, never from a solver aid that picks a state."""
-    text = deck(template, params, env, control, stop, before)
-    title, rest = text.split("\n", 1)
+    """Run a bench deck. A whole-filter deck whose operating point fails or lands off the ladder level is run
+    again from the state a power-up transient reaches, never from a solver aid that picks a state. The first
+    power-up of a run and range is at its own code; later decks start from that state and power up again
+    only where the operating point then fails or lands off the ladder level."""
     workdir = os.path.join(env["dir"], name)
     os.makedirs(workdir, exist_ok=True)
+    text = deck(template, params, env, control, stop, before)
+    title, rest = text.split("\n", 1)
     try:
         log = run.ngspice(f"{title}\n{SHUNT}\n{rest}", workdir, name)
     except RuntimeError as error:
-        if template not in LADDER_DECKS:
+        if template not in POWERUP_DECKS:
             raise
         print(f"{name}: operating point failed ({str(error).splitlines()[0]}); starting from a power-up",
               file=sys.stderr)
@@ -124,23 +145,28 @@ def simulate(name, template, params, env, control=None, stop=None, before=None):
             return workdir, log
         print(f"{name}: operating point off the ladder level; starting from a power-up", file=sys.stderr)
 
-    # a power-up state of this run at another code is tried first: it lies near the wanted state, and
-    # the operating point then settles from it; only if that fails does this code get its own power-up
+    rename = POWERUP_DECKS[template]
     key = (env["dir"], params.get("range_hi"))
     starts = ([POWERUP_STATES[key]] if key in POWERUP_STATES else []) + [None]
+    failure = None
     for start in starts:
         if start is None:
             start = POWERUP_STATES[key] = powerup_state(name, params, env)
         text = deck(template, params, dict(env, netlist=bare_netlist(env)), control, stop, before)
         title, rest = text.split("\n", 1)
         try:
-            log = run.ngspice("\n".join([title, SHUNT] + state.nodeset_lines(start) + [rest]), workdir, name)
+            log = run.ngspice("\n".join([title, SHUNT] + state.nodeset_lines(rename(start)) + [rest]), workdir, name)
         except RuntimeError as error:
             failure = error
+            print(f"{name}: operating point failed from the power-up state", file=sys.stderr)
             continue
-        if ladder_level_ok(log):
+        level = ladder_level_ok(log)
+        if level is None and template in LADDER_DECKS:
+            raise RuntimeError(f"{name}: the deck printed no ladder common-mode offsets")
+        if level is not False:
             return workdir, log
         failure = RuntimeError(f"{name}: operating point off the ladder level after a power-up start")
+        print(f"{name}: operating point off the ladder level from the power-up state", file=sys.stderr)
     raise failure
 
 

@@ -2,14 +2,13 @@ Input cell at its full swing: input buffer and Gin, 100 MHz at 400 mVpp differen
 .include $ROOT/spice/gin.sp
 .param incm=0.3
 
-* bias from the tuning block at the reset code (57), high range
+* bias from the tuning block at the reset code (42), high range
 vcc vcc 0 {vdd}
 vddd vddd 0 {vddd}
-rb0 vddd c0 1k
+rb1 vddd c1 1k
 rb3 vddd c3 1k
-rb4 vddd c4 1k
 rb5 vddd c5 1k
-xtune c0 0 0 c3 c4 c5 vddd bank vbn vbp vtail vcm refloop refloop vcc vddd 0 tuning
+xtune 0 c1 0 c3 0 c5 vddd bank vbn vbp vtail vcm refloop refloop vcc vddd 0 tuning
 
 * 100 ohm differential source at the mixer's common mode, twice the 200 mVpp output swing
 vip sp 0 dc {vdd-incm} sin({vdd-incm} 0.1 100e6 0 0 0)

@@ -1,14 +1,13 @@
 input buffer loaded by gin itself: gm flatness through the buffer, output common mode and follower vce
 .include $ROOT/spice/gin.sp
 
-* bias from the tuning block at the reset code (57), high range
+* bias from the tuning block at the reset code (42), high range
 vcc vcc 0 {vdd}
 vddd vddd 0 {vddd}
-rb0 vddd c0 1k
+rb1 vddd c1 1k
 rb3 vddd c3 1k
-rb4 vddd c4 1k
 rb5 vddd c5 1k
-xtune c0 0 0 c3 c4 c5 vddd bank vbn vbp vtail vcm refloop refloop vcc vddd 0 tuning
+xtune 0 c1 0 c3 0 c5 vddd bank vbn vbp vtail vcm refloop refloop vcc vddd 0 tuning
 
 * 100 ohm differential source at vcc - 0.3 v, 50 ps edges
 vsp srcp 0 dc {vdd-0.3} ac 0.5 pulse({vdd-0.5} {vdd-0.3} 0.5n 50p 50p 1n 2.1n)

@@ -8,7 +8,7 @@ from cavel_meas import netlist, rawfile, stress
 
 env = environment()
 parser = argparse.ArgumentParser()
-parser.add_argument("--code", type=int, default=57)
+parser.add_argument("--code", type=int, default=42)
 code = parser.parse_args().code
 
 # every lv device and the output common mode are saved for the scan

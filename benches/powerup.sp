@@ -7,7 +7,7 @@ Cavel whole-filter power-up from zero supply, banks off
 .include $ROOT/spice/cavel_core.sp
 .include $ROOT/spice/cavel.sp
 .include $ROOT/benches/sampler.sp
-.param code=57 range_hi=1
+.param code=42 range_hi=1
 
 * code pins at their static levels through 1 kohm; range_hi high leaves every bank off
 vb0 b0 0 pwl(0 0 100n {vddd*(floor(code/1)-2*floor(code/2))})

@@ -7,8 +7,10 @@ xqdn vcc vcc an gnd npn13G2 Nx={4*ii}
 
 * output pair, one emitter per dac unit of the tail: every cell runs at the plain cell's density,
 * so the ohmic drops track the diodes' in every cell and the sense and return gm follow the plain one
-xq5 outp ap tail gnd npn13G2 Nx={units}
-xq6 outn an tail gnd npn13G2 Nx={units}
+* self-heating is off here in the schematic cells (gin, gt1, gt5): with it on, the whole filter's operating
+* point and its power-up both fail at -40 c; the drawn core's extraction keeps it on every device
+xq5 outp ap tail gnd npn13G2 Nx={units} selft=0
+xq6 outn an tail gnd npn13G2 Nx={units} selft=0
 
 * tail of dac units, 4 for io and 8 for 2 io; l=2u so every tail follows idac at its own drain level
 xmt tail vtail gnd gnd sg13_hv_nmos w={units*40u} l=2u ng={2*units} as={units*6.8p} ad={units*6.8p} ps={units*42.8u} pd={units*42.8u}
@@ -19,5 +21,5 @@ xmln outn vcmfb vcc vcc sg13_hv_pmos w={units*20u} l=1u ng={units} as={units*6.8
 
 .nodeset v(tail)={vdd-1.6} v(outp)={vdd-0.8} v(outn)={vdd-0.8} v(vcmfb)={vdd-1.2}
 * thermal nodes, temperature rise in k from a plain cell's operating point at tt, code 57 (the old reset code)
-.nodeset v(xqdp.t)=1.3 v(xqdn.t)=1.3 v(xq5.t)=1.9 v(xq6.t)=1.9
+.nodeset v(xqdp.t)=1.3 v(xqdn.t)=1.3
 .ends gain_cell
