@@ -150,3 +150,12 @@ Noise with the gain cells sized to their current
 
 Reset code
   selectivity at tt puts 1 GHz at code 42 (1002.2 MHz); the tuning bench at tt then reads a reset error of +7.4 % at -40 C and -4.8 % at 85 C (against +28.7 % and +15.9 % at code 57 on this branch, and 1222 and 929 MHz at code 63 before the DAC moved to rppd).
+
+Operating points at -40 C with self-heating in every HBT
+  With self-heating on in every gain-cell output pair, the whole filter's direct operating point at slow (-40 C) ran through gmin and source stepping into ngspice's transient operating point and failed after two to five minutes (reset_ac, code 31 to 42). Seeded thermal nodes (tt values or zero) and the level-shift devices of the DAC reference without self-heating did not help; the gain cells without it converged at once. A power-up transient at slow, code 0 stopped at about 400 ns with 'timestep too small' and a NaN in the thermal limiting function, first in the output buffer's second follower and, with that device's self-heating off, in Gt5's output pair; gear integration let the same power-up finish at code 42 but not at code 0. The output pairs of the schematic cells (Gin, Gt1, Gt5) now run without self-heating, and the drawn core, whose extraction carries no selft parameter, keeps it on every device; reset_ac at slow then converges directly (927 MHz at code 42, ripple 0.99 dB, extracted core). Finding 19 stays open for the three schematic cells.
+
+Power-up start of the filter benches
+  A filter deck whose operating point fails or lands off the ladder level is run again with .nodeset lines from the last point of a 2 us power-up transient (supplies ramped over 100 ns, banks as the range asks, gear integration) at the same code and range, in the same run folder and with the same mismatch seed. Later decks of the same run and range start from that state and power up again only where the operating point then fails or lands off the level. In a selectivity run at tt with ten mismatch samples, on the circuit before the gain cells were resized (stopped after seven samples), sample 3 failed three direct operating points and finished from the power-up state (ripple 1.50 dB), and sample 1's ladder sat 24 to 27 mV from its reference after its power-up start.
+
+Ripple with the return cell at twice the plain gm
+  Once the return cell reached twice the plain cell's gm (gain cells sized to their current), its excess phase of about -2 deg at 1 GHz raised the ripple at tt to 1.64 dB on the schematic and 2.02 dB with the extracted core (reset_ac, code 42). Attempts, each a capacitor across the return cell's rv (voorman_return, schematic core): 3 fF gave 1.05 dB, 4.5 fF 1.08 dB, 6 fF 1.17 dB, 9 fF 1.39 dB and 12 fF 1.63 dB at tt; 6 fF gave 1.73 dB at slow and 1.11 dB at fast at the same code. The response then droops 1.06 dB near 300 MHz, so the remaining ripple is loss (gm r_out near 200 and the 400 kohm sense) rather than phase. The lead capacitor is not applied: it needs a cap_cmim drawn inside the core, and the droop would still hold the ripple above 1 dB.

@@ -82,3 +82,58 @@ The plan was reviewed before design work, and again later from the specification
      - medium
      - The whole-filter power-up target prints the largest lv voltage with the banks off at 3.6 V.
      - make powerup (fast corner, outside CI): 1.3206 V (open).
+
+Review of the first circuit
+---------------------------
+
+The first transistor-level circuit was reviewed after it landed: its netlists, benches and sign-off logs were read and single-corner runs confirmed each case. Results below name their run; "sign-off" is `signoff run signoff/cavel.toml` of this version with the extracted gyrator core in both positions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - 15
+     - Gin's emitter sinks sit at 75 mV at 3.0 V and -40 C (one Vbe in the input buffer, two in the quad), so the passband gain rises to +3.7 dB and Gin's HD3 to -13 dBc at slow.
+     - high
+     - The input buffer's followers close Gin's cross quad (spice/vi_input.sp): one Vbe between the follower emitter and rv, sinks at vcc - 0.3 V - 2 Vbe, output devices beside the cross devices feed the gain-cell diodes. No slow node and no loop to compensate.
+     - gin_hd3 row (worse of vcc - 0.3 V and vcc - 0.4 V input common mode): @GIN@. Passband gain at 10 MHz (reset_ac): -6.41, -6.65, -6.54 dB at tt, slow, fast. input_buffer bench loaded by Gin itself. Fixed.
+   * - 16
+     - The ladder cells' sinks keep 85 mV above saturation at slow against an 87 mV peak swing at I2.
+     - medium
+     - Not fixed: the sinks share vbn with the tuning block's reference unit, so a lower saturation voltage needs every vbn device widened (tuning, output buffer and both V-I stages, inside the drawn core).
+     - linearity prints sink_margin_v, the smallest Vds less Vdsat of the ladder sinks over the transient: @SINK@. Open, on the pending list.
+   * - 17
+     - The cutoff follows rsil's +3100 ppm/K: code 63 gives 1222 MHz at -40 C and 929 MHz at 85 C (tt), and all four tuning rows fail at a temperature end.
+     - high
+     - The DAC reference is a flat voltage copied onto rppd (+170 ppm/K) by a matched level shift; Ii stays over rsil. Node capacitors 10 % down and banks at three times the measured high-range totals, so both ranges are four apart.
+     - cell_gm_temp bench (plain cell, -40 to 85 C, tt): code 63 drifts -10.0 %, code 0 -16.9 %, from -35 % before. tuning rows at every corner and both temperature ends: @TUNING@. Reset code 42, cutoff error before tuning @RESET@.
+   * - 18
+     - The gain cells' ohmic resistances give 53 % of the output noise; the sense cells give half of it, with twice the current in devices of the same size.
+     - high
+     - Gain-cell diodes and output pairs sized to their current (diodes four emitters a V-I current, output pairs one emitter a DAC unit); noise bench with contributions by block, generator and device.
+     - noise bench (output_noise row, budget 550 uV): @NOISE@. dynamic_range: @DR@. Open: the noise rose with the smaller node capacitors and the return cell at its full gm (design notes).
+   * - 19
+     - Self-heating is off in the output pairs only, which unbalances the translinear loop; with it on, gm at 10 MHz moves by -3.5 %.
+     - high
+     - Self-heating on in every HBT of the drawn core (its extraction) and of the V-I stages, diodes and buffers, with seeded thermal nodes; the cell rows read at 100 MHz. The output pairs of the three schematic cells (Gin, Gt1, Gt5) and the reference core's two diodes stay without it: with them on, the whole filter's operating point and its power-up fail at -40 C (design notes).
+     - voorman_cell at 100 MHz: sense_cell_gm @SENSE@, cell_output_conductance @GOUT@. Partly open (listed).
+   * - 20
+     - Benches that can pass on a wrong figure: dr_db whatever the search status, a stability figure that its row does not read, the input buffer loaded by an ideal source, Vce read only at 200 mVpp.
+     - high
+     - dr_db only where the amplitude search settled (unit tests of both outcomes); stability prints voorman_pm_deg only from loops that reach unity gain and voorman_loop_gain_max otherwise; input_buffer loaded by Gin; dynamic_range_vce row at the dynamic-range amplitude.
+     - tests/test_search.py (settled and unsettled statuses); dynamic_range_vce row: @DRVCE@. Fixed.
+   * - 21
+     - The ladder quad's cross loop stays below unity gain, so stability_voorman has no figure.
+     - medium
+     - Local loops that never reach unity gain are held by the voorman_loop_gain row (at most 0.5); the row stability_voorman reads the loops that do.
+     - stability: @VLOOP@. No local loop reaches unity gain (Gin's new quad neither), so stability_voorman stays pending with that reason.
+   * - 22
+     - A second DC state with the ladder 0.5 V above its reference at tt, -40 C, code 63; failed operating points at slow, -40 C, 3.6 V and in mismatch sample 9.
+     - high
+     - Filter benches no longer retry solver aids; a filter deck whose operating point fails or lands off the ladder level starts from the state a 2 us power-up transient reaches (design notes). The common-mode loops were changed for margin (case 4), and the second state did not appear from a power-up.
+     - powerup_63 bench: ladder -79 mV from its reference at tt, -40 C, code 63, and -43 mV at slow, code 63 (schematic core, before the gain cells were resized). breakdown at slow, -40 C, 3.6 V: @BD@. Mismatch rows: @MM@.
