@@ -9,22 +9,31 @@ Cavel is a fifth-order elliptic gm-C low-pass filter IP on IHP SG13G2. It sits b
  code[5:0], range_hi - tuning -> gain-cell tails, bias lines, common-mode reference, bank switches
 ```
 
-Each gyrator is a sense cell (two V-I stages into one gain cell with a doubled tail) and a return cell (one V-I stage, two output pairs at twice the cell gm). Every output pair has its own resistive-sense common-mode feedback.
+Each gyrator is a sense cell (two V-I stages into one gain cell with a doubled tail) and a return cell (one V-I stage, two output pairs at twice the cell gm). Every output pair has its own resistive-sense common-mode feedback. The input cell Gin shares its quad with the input buffer: the buffer's emitter followers are the upper half of Gin's cross quad, so only one Vbe lies between the input and Gin's resistor.
 
 | Block | File | Contents |
 |---|---|---|
-| vi_stage | spice/vi_stage.sp | cross-coupled quad around rv (2 x 326 ohm rsil), 0.5 mA emitter sinks |
-| gain_cell | spice/gain_cell.sp | diode pair sized to its current (ii), output pair of one emitter per DAC unit, DAC tail of 4 or 8 units, hv PMOS loads |
-| cmfb | spice/cmfb.sp | 400 kohm sense with feed-forward, long-channel NMOS pair, load reference diode |
-| voorman, voorman_sense, voorman_return | spice/voorman*.sp | the three cell types, built from the blocks above |
-| gyrator | spice/gyrator.sp | sense and return cell, the intended layout core |
+| vi_stage | spice/vi_stage.sp | cross-coupled quad around rv (2 x 326 ohm rsil, each half two stripes), 0.5 mA emitter sinks |
+| vi_input | spice/vi_input.sp | Gin's lower quad half: cross devices, output devices into the gain cell, rv of two halves in parallel, 1.1 mA sinks |
+| gain_cell | spice/gain_cell.sp | diode pair sized to its current, output pair of one emitter a DAC unit, DAC tail of 4 or 8 units, hv PMOS loads |
+| cmfb | spice/cmfb.sp | 400 kohm sense with feed-forward, long-channel NMOS pair, tail of two DAC units a unit, load reference diode at half a load |
+| voorman, gin, voorman_sense, voorman_return | spice/voorman*.sp, spice/gin.sp | the cell types, built from the blocks above; the plain cells and Gin carry estimated wire loads |
+| gyrator | spice/gyrator.sp, layout/gyrator.py | sense and return cell with their three cmfb, the drawn core |
 | cap_bank, cap_bank_float | spice/cap_bank.sp | low-range banks with lv NMOS switches, 100 kohm holds and clamps |
 | tuning | spice/tuning.sp | Vbe-plus-PTAT reference over rsil with its loop and start-up (Ii, vbp, common-mode reference), its flat voltage copied onto rppd for the 75-unit DAC, bank driver |
-| input_buffer | spice/input_buffer.sp | npn followers with 1 mA sinks |
+| input_buffer | spice/input_buffer.sp | npn emitter followers, biased through Gin's quad |
 | output_buffer | spice/output_buffer.sp | follower, bypassed level shift, shunt-feedback output stage, common-mode servo |
 | cavel_core, cavel | spice/cavel_core.sp, spice/cavel.sp | the ladder with its capacitors and banks; cavel ties every common-mode sense to its node |
 
 The reset code is 42: the code nearest 1 GHz in the high range at the typical corner (selectivity bench, schematic, tt).
+
+## Layout
+
+The drawn core is one gyrator, written by `make layout` (layout/gyrator.py, klayout.db and the kit's PCells) into build/gyrator.gds. Every emitter pair and both return output pairs sit point-symmetric about one centre between dummies, and the rv stripes are ordered dummy, A, B, B, A, dummy. The core is 572.1 um by 105.3 um (60238 um2, gyrator.area_um2 of the LVS check). `signoff run signoff/gyrator.toml` checks it: zero DRC errors, an LVS match, the extraction, and the row gyrator_stability on the extracted core alone between ladder-node loads.
+
+![gyrator core](doc/gyrator_layout.png)
+
+The picture is written by layout/gyrator.py.
 
 ## Ports
 
@@ -84,23 +93,26 @@ The main job simulates the filter at the typical corner at the reset code and pr
 
     make run
 
-The tests (the measurement library's unit tests, then the whole sign-off on every configuration in `signoff/`, then the pending list):
+The tests (the measurement library's unit tests, then the whole sign-off on every configuration in `signoff/`, then the pending list); `make layout` must run first, as .ci/run does:
 
+    make layout
     make test
 
-One bench at one corner: `make selectivity CORNER=slow`. The Makefile has a target for each bench.
+One bench at one corner: `make selectivity CORNER=slow`. The Makefile has a target for each bench. Outside CI: `make powerup` (whole-filter power-up, fast corner), `make crossings` (the crossings configuration, results in doc/crossings.rst) and `signoff sim signoff/cavel.toml powerup_63 --corner slow` (ladder level after a power-up at code 63).
 
 ## Tools
 
-The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and the sign-off command `signoff`. `signoff run signoff/cavel.toml` judges every row of the specification at the typical, slow and fast corners; only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice, KLayout with its Python module, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and the sign-off command `signoff`. `signoff run signoff/cavel.toml` judges every row of the specification at the typical, slow and fast corners, and `signoff run signoff/gyrator.toml` the drawn core; only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one SPICE subcircuit a block |
-| benches/ | ngspice decks and the Python scripts that run the filter benches |
-| cavel_meas/ | measurements written by the project (FFT, noise integration, loop gain, code search, device voltage scans) |
-| tests/ | unit tests of those measurements |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table and design notes |
+| layout/ | the klayout.db script of the gyrator core |
+| benches/ | ngspice decks, the Python scripts that run the filter benches, and the cells and benches shared by the configurations |
+| cavel_meas/ | measurements written by the project (FFT, noise integration and noise by device, loop gain, code search, device voltage scans, sink headroom, power-up states) |
+| tests/ | unit tests of those measurements, and the planted faults |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| crossings/ | the configuration of the crossings run, outside CI |
+| doc/ | design review table, design notes, crossings results and the layout picture |
