@@ -29,10 +29,17 @@ test: unit signoff pending
 unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# every configuration in signoff/; the limits files are included by them
+# every configuration in signoff/, side by side (the limits files are included by them); each log is printed
+# when all have finished, and any verdict other than PASS or OPEN fails the target
 signoff:
+	mkdir -p build
 	status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-	  echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/signoff_$$name.log 2>&1; echo $$? > build/signoff_$$name.status ) & \
+	done; wait; \
+	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  name=$$(basename $$config .toml); echo "== signoff run $$config"; cat build/signoff_$$name.log; \
+	  [ "$$(cat build/signoff_$$name.status)" = 0 ] || status=1; done; exit $$status
 
 # the crossings of the specification's ranges beyond the sign-off corners, outside CI
 crossings:

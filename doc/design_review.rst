@@ -31,7 +31,7 @@ The plan was reviewed before design work, and again later from the specification
      - Up to three common-mode loops act on one ladder node, and a break inside one cmfb cannot show their combined margin.
      - high
      - Every cmfb sense input is a separate port up to cavel_core, so a bench can open all of them on one node.
-     - stability opens every cmfb on V1, V3 or V5 at once (cm_loop bench): smallest 42.3 deg at tt, 42.6 deg at slow, 41.6 deg at fast (open).
+     - stability opens every cmfb on V1, I2, V3, I4 or V5 at once (cm_loop bench): smallest 42.3 deg at tt on the first circuit; with the cmfb diode at half a load and its tail at two DAC units a unit, 52.5, 53.6 and 51.0 deg at tt, slow and fast, and 53.0 deg (tt) and 52.3 deg (fast) after the gain cells were resized.
    * - 5
      - Integrator errors budgeted one at a time each take the ripple above 1 dB.
      - high
@@ -101,39 +101,39 @@ The first transistor-level circuit was reviewed after it landed: its netlists, b
      - Gin's emitter sinks sit at 75 mV at 3.0 V and -40 C (one Vbe in the input buffer, two in the quad), so the passband gain rises to +3.7 dB and Gin's HD3 to -13 dBc at slow.
      - high
      - The input buffer's followers close Gin's cross quad (spice/vi_input.sp): one Vbe between the follower emitter and rv, sinks at vcc - 0.3 V - 2 Vbe, output devices beside the cross devices feed the gain-cell diodes. No slow node and no loop to compensate.
-     - gin_hd3 row (worse of vcc - 0.3 V and vcc - 0.4 V input common mode): @GIN@. Passband gain at 10 MHz (reset_ac): -6.41, -6.65, -6.54 dB at tt, slow, fast. input_buffer bench loaded by Gin itself. Fixed.
+     - gin_hd3 row (worse of vcc - 0.3 V and vcc - 0.4 V input common mode): -56.9 dBc at tt and -52.4 dBc at slow (gin_hd3 bench, this version); -57.1, -56.6 and -57.9 dBc at tt, slow and fast before the gain cells were resized. Passband gain at 10 MHz (reset_ac): -6.41, -6.65, -6.54 dB at tt, slow, fast. input_buffer bench loaded by Gin itself. Fixed.
    * - 16
      - The ladder cells' sinks keep 85 mV above saturation at slow against an 87 mV peak swing at I2.
      - medium
      - Not fixed: the sinks share vbn with the tuning block's reference unit, so a lower saturation voltage needs every vbn device widened (tuning, output buffer and both V-I stages, inside the drawn core).
-     - linearity prints sink_margin_v, the smallest Vds less Vdsat of the ladder sinks over the transient: @SINK@. Open, on the pending list.
+     - linearity prints sink_margin_v, the smallest Vds less Vdsat of the ladder sinks over the transient: 0.438 V at tt and 0.038 V at slow (before the gain cells were resized). Open, on the pending list.
    * - 17
      - The cutoff follows rsil's +3100 ppm/K: code 63 gives 1222 MHz at -40 C and 929 MHz at 85 C (tt), and all four tuning rows fail at a temperature end.
      - high
      - The DAC reference is a flat voltage copied onto rppd (+170 ppm/K) by a matched level shift; Ii stays over rsil. Node capacitors 10 % down and banks at three times the measured high-range totals, so both ranges are four apart.
-     - cell_gm_temp bench (plain cell, -40 to 85 C, tt): code 63 drifts -10.0 %, code 0 -16.9 %, from -35 % before. tuning rows at every corner and both temperature ends: @TUNING@. Reset code 42, cutoff error before tuning @RESET@.
+     - cell_gm_temp bench (plain cell, -40 to 85 C, tt): code 63 drifts -10.0 %, code 0 -16.9 %, from -35 % before. tuning rows at every corner and both temperature ends: every figure inside its limit (low range 53.4 to 437.8 MHz at its ends, high range 213.1 to 1638.3 MHz; slow 85 C gives the tightest tops, 265.2 and 1060.3 MHz). Reset code 42, cutoff error before tuning +7.8 and -4.8 % at tt, -5.9 and -19.2 % at slow, +28.1 and +14.5 % at fast (-40 and 85 C).
    * - 18
      - The gain cells' ohmic resistances give 53 % of the output noise; the sense cells give half of it, with twice the current in devices of the same size.
      - high
      - Gain-cell diodes and output pairs sized to their current (diodes four emitters a V-I current, output pairs one emitter a DAC unit); noise bench with contributions by block, generator and device.
-     - noise bench (output_noise row, budget 550 uV): @NOISE@. dynamic_range: @DR@. Open: the noise rose with the smaller node capacitors and the return cell at its full gm (design notes).
+     - noise bench (output_noise row, budget 550 uV): 925 uV at tt and 734 uV at slow (open). dynamic_range: not available for this version when it was committed; listed. Open: the noise rose with the smaller node capacitors and the return cell at its full gm (design notes).
    * - 19
      - Self-heating is off in the output pairs only, which unbalances the translinear loop; with it on, gm at 10 MHz moves by -3.5 %.
      - high
      - Self-heating on in every HBT of the drawn core (its extraction) and of the V-I stages, diodes and buffers, with seeded thermal nodes; the cell rows read at 100 MHz. The output pairs of the three schematic cells (Gin, Gt1, Gt5) and the reference core's two diodes stay without it: with them on, the whole filter's operating point and its power-up fail at -40 C (design notes).
-     - voorman_cell at 100 MHz: sense_cell_gm @SENSE@, cell_output_conductance @GOUT@. Partly open (listed).
+     - voorman_cell at 100 MHz: sense_cell_gm 0.00 % at every corner, cell_output_conductance 196.5, 296.9 and 135.1 at tt, slow and fast (open). Partly open (listed).
    * - 20
      - Benches that can pass on a wrong figure: dr_db whatever the search status, a stability figure that its row does not read, the input buffer loaded by an ideal source, Vce read only at 200 mVpp.
      - high
      - dr_db only where the amplitude search settled (unit tests of both outcomes); stability prints voorman_pm_deg only from loops that reach unity gain and voorman_loop_gain_max otherwise; input_buffer loaded by Gin; dynamic_range_vce row at the dynamic-range amplitude.
-     - tests/test_search.py (settled and unsettled statuses); dynamic_range_vce row: @DRVCE@. Fixed.
+     - tests/test_search.py (settled and unsettled statuses); dynamic_range_vce row: 1.31 V at tt on the circuit before the gain cells were resized. Fixed.
    * - 21
      - The ladder quad's cross loop stays below unity gain, so stability_voorman has no figure.
      - medium
      - Local loops that never reach unity gain are held by the voorman_loop_gain row (at most 0.5); the row stability_voorman reads the loops that do.
-     - stability: @VLOOP@. No local loop reaches unity gain (Gin's new quad neither), so stability_voorman stays pending with that reason.
+     - stability: ladder quad at most 0.21 (tt) to 0.35 (slow), Gin's quad 0.15 to 0.17 (before the gain cells were resized). No local loop reaches unity gain (Gin's new quad neither), so stability_voorman stays pending with that reason.
    * - 22
      - A second DC state with the ladder 0.5 V above its reference at tt, -40 C, code 63; failed operating points at slow, -40 C, 3.6 V and in mismatch sample 9.
      - high
      - Filter benches no longer retry solver aids; a filter deck whose operating point fails or lands off the ladder level starts from the state a 2 us power-up transient reaches (design notes). The common-mode loops were changed for margin (case 4), and the second state did not appear from a power-up.
-     - powerup_63 bench: ladder -79 mV from its reference at tt, -40 C, code 63, and -43 mV at slow, code 63 (schematic core, before the gain cells were resized). breakdown at slow, -40 C, 3.6 V: @BD@. Mismatch rows: @MM@.
+     - powerup_63 bench: ladder -79 mV from its reference at tt, -40 C, code 63, and -43 mV at slow, code 63 (schematic core, before the gain cells were resized). breakdown at slow, -40 C, 3.6 V: 1.324 V with the direct operating point (before the gain cells were resized). Mismatch rows: every sample now has an operating point; ripple 1.61 to 2.52 dB and rejection 61.9 to 67.6 dB in samples 1 to 7 of the stopped sign-off run.

@@ -49,43 +49,40 @@ The picture is written by layout/gyrator.py.
 
 ## Results
 
-Figures from the transistor schematic with estimated wire loads; no layout is drawn yet. The pending list (`signoff/pending`) holds every row that is not met yet, with its best figure.
-
-Every figure below comes from the sign-off run of this version (`signoff run signoff/cavel.toml`, schematic with estimated wire loads, no layout yet); tt is 3.3 V and 27 C, slow is ss at 3.0 V and -40 C, fast is ff at 3.6 V and 85 C. Rows marked open stand in `signoff/pending` with their reasons.
+Figures come from single-bench runs of this version (`signoff sim signoff/cavel.toml BENCH --corner C`) on the transistor schematic: the plain cells, Gin and the buffers carry estimated wire loads, and the gyrator core is simulated as its schematic without wire loads (its extraction is judged alone, below). tt is 3.3 V and 27 C, slow is ss at 3.0 V and -40 C, fast is ff at 3.6 V and 85 C. The tuning and selectivity figures come from the first part of a sign-off run of this circuit that was stopped before its end. Rows marked open stand in `signoff/pending` with their reasons; a blank cell was not run for this version.
 
 | Row | Limit | tt | slow | fast | State |
 |---|---|---|---|---|---|
-| function_typical, 2 GHz against 100 MHz at code 57 | at least 30 dB | 58.9 dB | | | met |
-| function_tuned, twice the cutoff against 100 MHz | at least 30 dB | 58.9 dB | 58.4 dB | 59.8 dB | met |
-| tuning_low_bottom, code 0, low range (-40 C and 85 C) | at most 125 MHz | 106.2, 64.4 MHz | 88.7, 52.2 MHz | 133.9, 82.2 MHz | open |
-| tuning_low_top, code 63, low range | at least 250 MHz | 395.7, 295.1 MHz | 328.3, 238.1 MHz | 507.8, 380.3 MHz | open |
-| tuning_high_bottom, code 0, high range | at most 500 MHz | 326.6, 198.6 MHz | 278.5, 163.8 MHz | 402.9, 247.0 MHz | met |
-| tuning_high_top, code 63, high range | at least 1000 MHz | 1221.8, 928.6 MHz | 1029.5, 765.3 MHz | 1524.0, 1160.8 MHz | open |
-| selectivity_ripple, 10 MHz to 0.95 fc | at most 1 dB | 0.81 dB | 1.54 dB | 0.79 dB | open |
-| selectivity_rejection, at twice the cutoff | at least 30 dB | 59.0 dB | 56.9 dB | 59.7 dB | met |
-| linearity, HD3 at 200 mVpp, 100 MHz | at most -40 dBc | -52.0 dBc | -40.1 dBc | -59.2 dBc | met |
-| breakdown, largest Vce at 3.6 V (-40 C and 85 C) | at most 1.5 V | 1.318, 1.206 V | no operating point, 1.212 V | 1.313, 1.202 V | open |
-| dynamic_range | at least 40 dB | 41.6 dB | 38.7 dB | 40.5 dB | open |
-| stability_cmfb, every node at codes 0 and 63, both ranges | at least 45 deg | 42.3 deg | 42.6 deg | 41.6 deg | open |
-| stability_voorman | at least 45 deg | no unity crossing | no unity crossing | no unity crossing | open |
-| stability_bias | at least 45 deg | 69.0 deg | 69.4 deg | 68.7 deg | met |
-| startup_time | at most 1000 ns | 196.7 ns | 230.6 ns | 204.5 ns | met |
+| tuning_low_bottom, code 0, low range (-40 C, 85 C) | at most 125 MHz | 77.5, 64.3 MHz | 66.6, 53.4 MHz | 94.2, 79.4 MHz | met |
+| tuning_low_top, code 63, low range | at least 250 MHz | 353.5, 317.8 MHz | 302.4, 265.2 MHz | 437.8, 393.9 MHz | met |
+| tuning_high_bottom, code 0, high range | at most 500 MHz | 299.8, 250.2 MHz | 264.0, 213.1 MHz | 354.0, 299.0 MHz | met |
+| tuning_high_top, code 63, high range | at least 1000 MHz | 1376.9, 1237.8 MHz | 1200.0, 1060.3 MHz | 1638.3, 1489.4 MHz | met |
+| cutoff error before tuning, reset code 42 (-40 C, 85 C) | reported | +7.8, -4.8 % | -5.9, -19.2 % | +28.1, +14.5 % | |
+| selectivity_ripple, 10 MHz to 0.95 fc | at most 1 dB | 1.71 dB | 0.93 dB | 1.80 dB | open |
+| selectivity_rejection, at twice the cutoff | at least 30 dB | 64.5 dB | 63.1 dB | 64.2 dB | met |
+| selectivity_ripple_mismatch, samples 1 to 7 | at most 1 dB | 1.61 to 2.52 dB | | | open |
+| selectivity_rejection_mismatch, samples 1 to 7 | at least 30 dB | 61.9 to 67.6 dB | | | |
+| stability_cmfb, every node, codes 0 and 63, both ranges | at least 45 deg | 53.0 deg | | 52.3 deg | |
+| stability_voorman | at least 45 deg | no loop reaches unity gain | | | open |
+| startup_time | at most 1000 ns | 197.9 ns | 228.9 ns | 205.2 ns | met |
 | startup_current | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | met |
-| power, code 63 | at most 260 mW | 128.2 mW | | | met |
+| power, code 63 | at most 260 mW | 149.8 mW | | | met |
 | model, logic and flow rows | | | | | not built |
 
-The project's own rows, from the design review:
+The project's own rows:
 
 | Row | Limit | tt | slow | fast | State |
 |---|---|---|---|---|---|
-| sense_cell_gm, sense cell against a plain cell | within 1 % | 1.41 % | 0.79 % | 1.63 % | open |
-| cell_output_conductance, gm r_out | at least 200 | 158.5 | 200.3 | 123.6 | open |
-| lv_device_voltage, tuning block power-up | at most 1.32 V | 1.206 V | 1.089 V | 1.324 V | open |
-| output_buffer_flatness, 10 MHz to 2 GHz | at most 0.1 dB | 0.055 dB | 0.029 dB | 0.051 dB | met |
-| output_common_mode | 0.21 to 0.29 V | 0.252 V | 0.236 V | 0.266 V | met |
-| bank_switch_ron_c, at 85 C | at most 8 ps | 5.3 ps | 7.2 ps | 4.4 ps | met |
+| output_noise, 1 MHz to the cutoff | at most 550 uV | 925 uV | 734 uV | | open |
+| gin_hd3, 400 mVpp at the input, worse input common mode | at most -40 dBc | -56.9 dBc | -52.4 dBc | | |
+| sense_cell_gm | within 1 % | 0.00 % | 0.00 % | 0.00 % | met |
+| cell_output_conductance, gm r_out at 100 MHz | at least 200 | 196.5 | 296.9 | 135.1 | open |
+| lv_device_voltage, tuning block power-up | at most 1.32 V | 1.200 V | 1.080 V | 1.32003 V | open |
+| bank_switch_ron_c, at 85 C | at most 8 ps | 5.4 ps | 7.2 ps | 4.4 ps | met |
 
-Outside CI (make targets, schematic): `make gin_hd3` gives -50.4 dBc for the input buffer and input cell at 400 mVpp (tt); `make powerup` gives 1.3206 V across an lv device during a whole-filter power-up with the banks off, and an output common mode of 0.257 V that settles 637 ns after the ramp (fast corner). Self-heating is on in every HBT except the two diodes of the reference core (under 0.2 K), where it stalled the whole filter's operating point at slow, 85 C.
+The sense_cell_gm, cell_output_conductance and bank_switch_ron_c figures come from the bench runs of the tuning work on this circuit (voorman_cell and cap_bank), gin_hd3 at slow from a run after the gain cells were resized. The figures of linearity, breakdown, dynamic range and the function rows of this version were not available when it was committed; the first circuit's are in the design review.
+
+The drawn core alone (`signoff run signoff/gyrator.toml`, extracted, capacitance only): zero DRC errors, 75 devices and 18 ports matched by LVS, 1796 fF of wiring, gyrator_stability 50.3, 52.0 and 46.6 deg at tt, slow and fast (at least 45 deg), and its planted layout fault (an open return emitter) caught by LVS.
 
 ## Use
 
