@@ -106,7 +106,7 @@ The first transistor-level circuit was reviewed after it landed: its netlists, b
      - The ladder cells' sinks keep 85 mV above saturation at slow against an 87 mV peak swing at I2.
      - medium
      - Not fixed: the sinks share vbn with the tuning block's reference unit, so a lower saturation voltage needs every vbn device widened (tuning, output buffer and both V-I stages, inside the drawn core).
-     - linearity prints sink_margin_v, the smallest Vds less Vdsat of the ladder sinks over the transient: 0.438 V at tt and 0.038 V at slow (before the gain cells were resized). Open, on the pending list.
+     - linearity prints sink_margin_v, the smallest Vds less Vdsat of the ladder sinks over the transient: 0.443 V at tt and 0.047 V at slow. Open, on the pending list.
    * - 17
      - The cutoff follows rsil's +3100 ppm/K: code 63 gives 1222 MHz at -40 C and 929 MHz at 85 C (tt), and all four tuning rows fail at a temperature end.
      - high
@@ -136,4 +136,4 @@ The first transistor-level circuit was reviewed after it landed: its netlists, b
      - A second DC state with the ladder 0.5 V above its reference at tt, -40 C, code 63; failed operating points at slow, -40 C, 3.6 V and in mismatch sample 9.
      - high
      - Filter benches no longer retry solver aids; a filter deck whose operating point fails or lands off the ladder level starts from the state a 2 us power-up transient reaches (design notes). The common-mode loops were changed for margin (case 4), and the second state did not appear from a power-up.
-     - powerup_63 bench: ladder -79 mV from its reference at tt, -40 C, code 63, and -43 mV at slow, code 63 (schematic core, before the gain cells were resized). breakdown at slow, -40 C, 3.6 V: 1.324 V with the direct operating point (before the gain cells were resized). Mismatch rows: every sample now has an operating point; ripple 1.61 to 2.52 dB and rejection 61.9 to 67.6 dB in samples 1 to 7 of the stopped sign-off run.
+     - powerup_63 bench: ladder -79 mV from its reference at tt, -40 C, code 63, and -43 mV at slow, code 63 (schematic core, before the gain cells were resized). breakdown at slow, -40 C, 3.6 V: 1.324 V with the direct operating point before the gain cells were resized; 1.405 V at slow, 85 C and 1.440 V at tt, 85 C (3.6 V) on this version. Mismatch rows: every sample now has an operating point; ripple 1.61 to 2.52 dB and rejection 61.9 to 67.6 dB in samples 1 to 7 of the stopped sign-off run.

@@ -64,6 +64,9 @@ Figures come from single-bench runs of this version (`signoff sim signoff/cavel.
 | selectivity_rejection_mismatch, samples 1 to 7 | at least 30 dB | 61.9 to 67.6 dB | | | |
 | stability_cmfb, every node, codes 0 and 63, both ranges | at least 45 deg | 53.0 deg | | 52.3 deg | |
 | stability_voorman | at least 45 deg | no loop reaches unity gain | | | open |
+| linearity, HD3 at 200 mVpp, 100 MHz | at most -40 dBc | -54.2 dBc | -45.3 dBc | | met at tt and slow |
+| breakdown, largest Vce at 3.6 V (85 C) | at most 1.5 V | 1.440 V | 1.405 V | | met where run |
+| function_typical and function_tuned, 2 GHz against 100 MHz | at least 30 dB | 64.1 dB | 63.2 dB | | met where run |
 | startup_time | at most 1000 ns | 197.9 ns | 228.9 ns | 205.2 ns | met |
 | startup_current | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | met |
 | power, code 63 | at most 260 mW | 149.8 mW | | | met |
@@ -80,7 +83,7 @@ The project's own rows:
 | lv_device_voltage, tuning block power-up | at most 1.32 V | 1.200 V | 1.080 V | 1.32003 V | open |
 | bank_switch_ron_c, at 85 C | at most 8 ps | 5.4 ps | 7.2 ps | 4.4 ps | met |
 
-The sense_cell_gm, cell_output_conductance and bank_switch_ron_c figures come from the bench runs of the tuning work on this circuit (voorman_cell and cap_bank), gin_hd3 at slow from a run after the gain cells were resized. The figures of linearity, breakdown, dynamic range and the function rows of this version were not available when it was committed; the first circuit's are in the design review.
+The sense_cell_gm, cell_output_conductance and bank_switch_ron_c figures come from the bench runs of the tuning work on this circuit (voorman_cell and cap_bank), gin_hd3 at slow from a run after the gain cells were resized. The figures left blank, and the dynamic range of this version, were not available when it was committed.
 
 The drawn core alone (`signoff run signoff/gyrator.toml`, extracted, capacitance only): zero DRC errors, 75 devices and 18 ports matched by LVS, 1796 fF of wiring, gyrator_stability 50.3, 52.0 and 46.6 deg at tt, slow and fast (at least 45 deg), and its planted layout fault (an open return emitter) caught by LVS.
 
