@@ -85,7 +85,7 @@ The project's own rows:
 
 The sense_cell_gm, cell_output_conductance and bank_switch_ron_c figures come from the bench runs of the tuning work on this circuit (voorman_cell and cap_bank), gin_hd3 at slow from a run after the gain cells were resized. The figures left blank, and the dynamic range of this version, were not available when it was committed.
 
-The drawn core alone (`signoff run signoff/gyrator.toml`, extracted, capacitance only): zero DRC errors, 75 devices and 18 ports matched by LVS, 1796 fF of wiring, gyrator_stability 50.3, 52.0 and 46.6 deg at tt, slow and fast (at least 45 deg), and its planted layout fault (an open return emitter) caught by LVS.
+The drawn core alone (`signoff run signoff/gyrator.toml`, extracted, capacitance only): zero DRC errors, 75 devices and 18 ports matched by LVS, 1796 fF of wiring, gyrator_stability 50.5, 52.0 and 47.7 deg at tt, slow and fast (at least 45 deg; gyrator_loops bench of this version, the fast figure over the first eight of its twelve loops), and its planted layout fault (an open return emitter) caught by LVS.
 
 ## Use
 
