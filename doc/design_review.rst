@@ -116,7 +116,7 @@ The first transistor-level circuit was reviewed after it landed: its netlists, b
      - The gain cells' ohmic resistances give 53 % of the output noise; the sense cells give half of it, with twice the current in devices of the same size.
      - high
      - Gain-cell diodes and output pairs sized to their current (diodes four emitters a V-I current, output pairs one emitter a DAC unit); noise bench with contributions by block, generator and device.
-     - noise bench (output_noise row, budget 550 uV): 925 uV at tt and 734 uV at slow (open). dynamic_range: not available for this version when it was committed; listed. Open: the noise rose with the smaller node capacitors and the return cell at its full gm (design notes).
+     - noise bench (output_noise row, budget 550 uV): 925 uV at tt and 734 uV at slow (open). dynamic_range: 41.0 dB at tt (303.8 mVpp at -40.3 dBc); slow and fast not read before this version was committed. Open: the noise rose with the smaller node capacitors and the return cell at its full gm (design notes).
    * - 19
      - Self-heating is off in the output pairs only, which unbalances the translinear loop; with it on, gm at 10 MHz moves by -3.5 %.
      - high
@@ -126,7 +126,7 @@ The first transistor-level circuit was reviewed after it landed: its netlists, b
      - Benches that can pass on a wrong figure: dr_db whatever the search status, a stability figure that its row does not read, the input buffer loaded by an ideal source, Vce read only at 200 mVpp.
      - high
      - dr_db only where the amplitude search settled (unit tests of both outcomes); stability prints voorman_pm_deg only from loops that reach unity gain and voorman_loop_gain_max otherwise; input_buffer loaded by Gin; dynamic_range_vce row at the dynamic-range amplitude.
-     - tests/test_search.py (settled and unsettled statuses); dynamic_range_vce row: 1.31 V at tt on the circuit before the gain cells were resized. Fixed.
+     - tests/test_search.py (settled and unsettled statuses); dynamic_range_vce row: 1.323 V at tt. Fixed.
    * - 21
      - The ladder quad's cross loop stays below unity gain, so stability_voorman has no figure.
      - medium

@@ -67,6 +67,7 @@ Figures come from single-bench runs of this version (`signoff sim signoff/cavel.
 | linearity, HD3 at 200 mVpp, 100 MHz | at most -40 dBc | -54.2 dBc | -45.3 dBc | | met at tt and slow |
 | breakdown, largest Vce at 3.6 V (85 C) | at most 1.5 V | 1.440 V | 1.405 V | | met where run |
 | function_typical and function_tuned, 2 GHz against 100 MHz | at least 30 dB | 64.1 dB | 63.2 dB | | met where run |
+| dynamic_range, 1 GHz setting | at least 40 dB | 41.0 dB | | | met at tt |
 | startup_time | at most 1000 ns | 197.9 ns | 228.9 ns | 205.2 ns | met |
 | startup_current | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | met |
 | power, code 63 | at most 260 mW | 149.8 mW | | | met |
@@ -83,7 +84,7 @@ The project's own rows:
 | lv_device_voltage, tuning block power-up | at most 1.32 V | 1.200 V | 1.080 V | 1.32003 V | open |
 | bank_switch_ron_c, at 85 C | at most 8 ps | 5.4 ps | 7.2 ps | 4.4 ps | met |
 
-The sense_cell_gm, cell_output_conductance and bank_switch_ron_c figures come from the bench runs of the tuning work on this circuit (voorman_cell and cap_bank), gin_hd3 at slow from a run after the gain cells were resized. The figures left blank, and the dynamic range of this version, were not available when it was committed.
+The sense_cell_gm, cell_output_conductance and bank_switch_ron_c figures come from the bench runs of the tuning work on this circuit (voorman_cell and cap_bank), gin_hd3 at slow from a run after the gain cells were resized. The figures left blank were not available when this version was committed. At tt the dynamic range is set by 303.8 mVpp at -40.3 dBc over 930 uV of noise, with a Vce of at most 1.323 V in that transient.
 
 The drawn core alone (`signoff run signoff/gyrator.toml`, extracted, capacitance only): zero DRC errors, 75 devices and 18 ports matched by LVS, 1796 fF of wiring, gyrator_stability 50.5, 52.0 and 47.7 deg at tt, slow and fast (at least 45 deg; gyrator_loops bench of this version, the fast figure over the first eight of its twelve loops), and its planted layout fault (an open return emitter) caught by LVS.
 
