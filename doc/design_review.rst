@@ -116,7 +116,7 @@ The first transistor-level circuit was reviewed after it landed: its netlists, b
      - The gain cells' ohmic resistances give 53 % of the output noise; the sense cells give half of it, with twice the current in devices of the same size.
      - high
      - Gain-cell diodes and output pairs sized to their current (diodes four emitters a V-I current, output pairs one emitter a DAC unit); noise bench with contributions by block, generator and device.
-     - noise bench (output_noise row, budget 550 uV): 925 uV at tt and 734 uV at slow (open). dynamic_range: 41.0 dB at tt (303.8 mVpp at -40.3 dBc); slow and fast not read before this version was committed. Open: the noise rose with the smaller node capacitors and the return cell at its full gm (design notes).
+     - noise bench (output_noise row, budget 550 uV): 925 uV at tt and 734 uV at slow (open). dynamic_range: 41.0 dB at tt (303.8 mVpp at -40.3 dBc) and 40.2 dB at slow (252.9 mVpp, 840 uV from the bench's own 2 GHz noise run against 734 uV from the noise bench, a difference not yet explained); fast not read before this version was committed. Open: the noise rose with the smaller node capacitors and the return cell at its full gm (design notes).
    * - 19
      - Self-heating is off in the output pairs only, which unbalances the translinear loop; with it on, gm at 10 MHz moves by -3.5 %.
      - high

@@ -67,7 +67,7 @@ Figures come from single-bench runs of this version (`signoff sim signoff/cavel.
 | linearity, HD3 at 200 mVpp, 100 MHz | at most -40 dBc | -54.2 dBc | -45.3 dBc | | met at tt and slow |
 | breakdown, largest Vce at 3.6 V (85 C) | at most 1.5 V | 1.440 V | 1.405 V | | met where run |
 | function_typical and function_tuned, 2 GHz against 100 MHz | at least 30 dB | 64.1 dB | 63.2 dB | | met where run |
-| dynamic_range, 1 GHz setting | at least 40 dB | 41.0 dB | | | met at tt |
+| dynamic_range, 1 GHz setting | at least 40 dB | 41.0 dB | 40.2 dB | | met at tt and slow |
 | startup_time | at most 1000 ns | 197.9 ns | 228.9 ns | 205.2 ns | met |
 | startup_current | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | met |
 | power, code 63 | at most 260 mW | 149.8 mW | | | met |
