@@ -58,8 +58,8 @@ def body_has_param(body):
 # a 1 tohm shunt on every node conditions the matrix of every run and moves no node
 SHUNT = ".option rshunt=1e12"
 
-# decks of the whole filter, which must print their ladder offsets and can start from a power-up
-LADDER_DECKS = ("filter_ac.sp", "filter_tran.sp")
+# decks of the whole filter or its core, which must print their ladder offsets and can start from a power-up
+LADDER_DECKS = ("filter_ac.sp", "filter_tran.sp", "cm_loop.sp")
 
 # largest ladder common-mode offset from the reference that an operating point may show
 LADDER_CM_LIMIT = 0.15
@@ -124,29 +124,31 @@ POWERUP_DECKS = {"filter_ac.sp": dict, "filter_tran.sp": dict, "cm_loop.sp": cor
 def simulate(name, template, params, env, control=None, stop=None, before=None):
     """Run a bench deck. A whole-filter deck whose operating point fails or lands off the ladder level is run
     again from the state a power-up transient reaches, never from a solver aid that picks a state. The first
-    power-up of a run and range is at its own code; later decks start from that state and power up again
-    only where the operating point then fails or lands off the ladder level."""
+    power-up of a run and range is at its own code; once a run and range has one, its later whole-filter decks
+    start from that state (a failed direct attempt costs tens of seconds each) and power up again only where
+    the operating point then fails or lands off the ladder level."""
     workdir = os.path.join(env["dir"], name)
     os.makedirs(workdir, exist_ok=True)
-    text = deck(template, params, env, control, stop, before)
-    title, rest = text.split("\n", 1)
-    try:
-        log = run.ngspice(f"{title}\n{SHUNT}\n{rest}", workdir, name)
-    except RuntimeError as error:
-        if template not in POWERUP_DECKS:
-            raise
-        print(f"{name}: operating point failed ({str(error).splitlines()[0]}); starting from a power-up",
-              file=sys.stderr)
-    else:
-        level = ladder_level_ok(log)
-        if level is None and template in LADDER_DECKS:
-            raise RuntimeError(f"{name}: the deck printed no ladder common-mode offsets")
-        if level is not False:
-            return workdir, log
-        print(f"{name}: operating point off the ladder level; starting from a power-up", file=sys.stderr)
+    key = (env["dir"], params.get("range_hi"))
+    if template not in POWERUP_DECKS or key not in POWERUP_STATES:
+        text = deck(template, params, env, control, stop, before)
+        title, rest = text.split("\n", 1)
+        try:
+            log = run.ngspice(f"{title}\n{SHUNT}\n{rest}", workdir, name)
+        except RuntimeError as error:
+            if template not in POWERUP_DECKS:
+                raise
+            print(f"{name}: operating point failed ({str(error).splitlines()[0]}); starting from a power-up",
+                  file=sys.stderr)
+        else:
+            level = ladder_level_ok(log)
+            if level is None and template in LADDER_DECKS:
+                raise RuntimeError(f"{name}: the deck printed no ladder common-mode offsets")
+            if level is not False:
+                return workdir, log
+            print(f"{name}: operating point off the ladder level; starting from a power-up", file=sys.stderr)
 
     rename = POWERUP_DECKS[template]
-    key = (env["dir"], params.get("range_hi"))
     starts = ([POWERUP_STATES[key]] if key in POWERUP_STATES else []) + [None]
     failure = None
     for start in starts:

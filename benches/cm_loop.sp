@@ -6,7 +6,8 @@ Cavel common-mode loops, every cmfb on one ladder or internal node opened at onc
 .include $ROOT/spice/gyrator.sp
 .include $ROOT/spice/cavel_core.sp
 .include $ROOT/benches/sampler.sp
-.param code=34 range_hi=1 node=1 vac=1 iac=0
+.param code=34 range_hi=1 node=1 vac=1
+.csparam selected={node}
 
 .include $ROOT/benches/code_pins.inc
 vip inp 0 {vdd-0.3}
@@ -21,39 +22,47 @@ xs outp outn clk 0 sampler
 * common-mode injection between each node and its sense nets; only the selected node is driven
 vx1p v1p j1p dc 0 ac {node == 1 ? vac : 0}
 vy1p j1p s1p dc 0
-ii1p 0 j1p dc 0 ac {node == 1 ? iac : 0}
+ii1p 0 j1p dc 0 ac 0
 vx1n v1n j1n dc 0 ac {node == 1 ? vac : 0}
 vy1n j1n s1n dc 0
-ii1n 0 j1n dc 0 ac {node == 1 ? iac : 0}
+ii1n 0 j1n dc 0 ac 0
 vx2p i2p j2p dc 0 ac {node == 2 ? vac : 0}
 vy2p j2p s2p dc 0
-ii2p 0 j2p dc 0 ac {node == 2 ? iac : 0}
+ii2p 0 j2p dc 0 ac 0
 vx2n i2n j2n dc 0 ac {node == 2 ? vac : 0}
 vy2n j2n s2n dc 0
-ii2n 0 j2n dc 0 ac {node == 2 ? iac : 0}
+ii2n 0 j2n dc 0 ac 0
 vx3p v3p j3p dc 0 ac {node == 3 ? vac : 0}
 vy3p j3p s3p dc 0
-ii3p 0 j3p dc 0 ac {node == 3 ? iac : 0}
+ii3p 0 j3p dc 0 ac 0
 vx3n v3n j3n dc 0 ac {node == 3 ? vac : 0}
 vy3n j3n s3n dc 0
-ii3n 0 j3n dc 0 ac {node == 3 ? iac : 0}
+ii3n 0 j3n dc 0 ac 0
 vx4p i4p j4p dc 0 ac {node == 4 ? vac : 0}
 vy4p j4p s4p dc 0
-ii4p 0 j4p dc 0 ac {node == 4 ? iac : 0}
+ii4p 0 j4p dc 0 ac 0
 vx4n i4n j4n dc 0 ac {node == 4 ? vac : 0}
 vy4n j4n s4n dc 0
-ii4n 0 j4n dc 0 ac {node == 4 ? iac : 0}
+ii4n 0 j4n dc 0 ac 0
 vx5p v5p j5p dc 0 ac {node == 5 ? vac : 0}
 vy5p j5p s5p dc 0
-ii5p 0 j5p dc 0 ac {node == 5 ? iac : 0}
+ii5p 0 j5p dc 0 ac 0
 vx5n v5n j5n dc 0 ac {node == 5 ? vac : 0}
 vy5n j5n s5n dc 0
-ii5n 0 j5n dc 0 ac {node == 5 ? iac : 0}
+ii5n 0 j5n dc 0 ac 0
 
 .control
 set num_threads=1
 set wr_singlescale
 op
+* ladder common mode against the reference, checked by the bench scripts
+let cm_v1 = (v(v1p)+v(v1n))/2 - v(xdut.vcm)
+let cm_i2 = (v(i2p)+v(i2n))/2 - v(xdut.vcm)
+let cm_v3 = (v(v3p)+v(v3n))/2 - v(xdut.vcm)
+let cm_i4 = (v(i4p)+v(i4n))/2 - v(xdut.vcm)
+let cm_v5 = (v(v5p)+v(v5n))/2 - v(xdut.vcm)
+echo "ladder_cm_offsets = $&cm_v1 $&cm_i2 $&cm_v3 $&cm_i4 $&cm_v5"
+* voltage injection at the selected node
 ac dec 20 1e5 1e11
 let x1 = v(v1p)+v(v1n)
 let y1 = v(s1p)+v(s1n)
@@ -65,9 +74,37 @@ let x4 = v(i4p)+v(i4n)
 let y4 = v(s4p)+v(s4n)
 let x5 = v(v5p)+v(v5n)
 let y5 = v(s5p)+v(s5n)
-alterparam vac=0
-alterparam iac=1
-reset
+* current injection at the same node; alter keeps the circuit, where alterparam would need a reset
+alter vx1p acmag=0
+alter vx1n acmag=0
+alter vx2p acmag=0
+alter vx2n acmag=0
+alter vx3p acmag=0
+alter vx3n acmag=0
+alter vx4p acmag=0
+alter vx4n acmag=0
+alter vx5p acmag=0
+alter vx5n acmag=0
+if selected eq 1
+  alter ii1p acmag=1
+  alter ii1n acmag=1
+end
+if selected eq 2
+  alter ii2p acmag=1
+  alter ii2n acmag=1
+end
+if selected eq 3
+  alter ii3p acmag=1
+  alter ii3n acmag=1
+end
+if selected eq 4
+  alter ii4p acmag=1
+  alter ii4n acmag=1
+end
+if selected eq 5
+  alter ii5p acmag=1
+  alter ii5n acmag=1
+end
 ac dec 20 1e5 1e11
 let ix1 = i(vx1p)+i(vx1n)
 let iy1 = i(vy1p)+i(vy1n)

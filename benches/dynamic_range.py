@@ -34,7 +34,10 @@ def hd3_of(output_pp):
     return spectrum.hd3_dbc(time, out, 100e6, 4)
 
 
-output_pp, hd3, runs, status = search.largest_amplitude(hd3_of, -40.0, 0.5, a_lo=0.1, a_hi=0.6, max_runs=8)
+# HD3 rises about 0.3 dB per 1 % of amplitude near the limit at fast (clipping onset), so a bracket closed
+# to 1 % (0.09 dB of dynamic range) also settles the search, on the amplitude that meets the limit
+output_pp, hd3, runs, status = search.largest_amplitude(hd3_of, -40.0, 0.5, a_lo=0.1, a_hi=0.45, max_runs=8,
+                                                        amp_tol=0.01)
 signal_rms = outputs[output_pp] / math.sqrt(2)
 figure("code", code)
 figure("noise_uv", noise_rms * 1e6)

@@ -23,12 +23,19 @@ FIGURE = re.compile(
 )
 
 
+# optran NOOPITER GMINSTEPS SRCSTEPS STEP STOP RAMP: Newton, then gmin and source stepping; a zero step turns
+# the transient operating point off
+OPTRAN_OFF = "optran 1 1 1 0 1 0"
+
+
 def spiceinit_text():
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise ValueError("PDK_ROOT is not set")
     folder = os.path.join(root, "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    # no transient operating point: where Newton, gmin and source stepping fail, the whole filter's built-in
+    # 10 us optran took 4.5 minutes and still failed; the benches start such a deck from a power-up instead
+    lines = ["set num_threads=1", "set ng_nomodcheck", OPTRAN_OFF]
     for model in OSDI_MODELS:
         path = os.path.join(folder, model)
         if not os.path.isfile(path):

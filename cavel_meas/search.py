@@ -55,7 +55,7 @@ def nearest_code(cutoff_of_code, target_hz, lo=0, hi=63, max_runs=10):
     return code, cutoffs[code], tried
 
 
-def largest_amplitude(hd3_of_amplitude, limit_dbc=-40.0, tol_db=0.5, *, a_lo, a_hi, max_runs=8):
+def largest_amplitude(hd3_of_amplitude, limit_dbc=-40.0, tol_db=0.5, *, a_lo, a_hi, max_runs=8, amp_tol=None):
     """Largest simulated amplitude whose HD3 lies within tol_db below limit_dbc.
 
     hd3_of_amplitude must rise with the amplitude. a_hi is run first, then
@@ -70,6 +70,9 @@ def largest_amplitude(hd3_of_amplitude, limit_dbc=-40.0, tol_db=0.5, *, a_lo, a_
       'within_tol'      the returned amplitude meets the limit within tol_db
       'a_hi_meets'      a_hi itself meets the limit, so the answer is at least a_hi
       'a_lo_misses'     a_lo already misses the limit (the returned point fails)
+      'bracket_closed'  with amp_tol given: the largest amplitude that meets the limit and the
+                        smallest that misses it lie within a factor 1 + amp_tol of each other (HD3
+                        rising too steeply there for tol_db); the one that meets is returned
       'runs_exhausted'  max_runs ran out; the largest amplitude that met is returned
     """
     a_lo = _finite(a_lo, "a_lo")
@@ -82,6 +85,8 @@ def largest_amplitude(hd3_of_amplitude, limit_dbc=-40.0, tol_db=0.5, *, a_lo, a_
         raise ValueError("tolerance must be positive")
     if max_runs < 2:
         raise ValueError("max_runs must be at least 2")
+    if amp_tol is not None and not _finite(amp_tol, "amplitude tolerance") > 0:
+        raise ValueError("amplitude tolerance must be positive")
     runs = []
 
     def run(amplitude):
@@ -118,18 +123,22 @@ def largest_amplitude(hd3_of_amplitude, limit_dbc=-40.0, tol_db=0.5, *, a_lo, a_
                 return amplitude, hd3, runs, "within_tol"
         else:
             miss, moved = (amplitude, hd3), "miss"
+        if amp_tol is not None and miss[0] <= meet[0] * (1 + amp_tol):
+            return meet[0], meet[1], runs, "bracket_closed"
         repeats = repeats + 1 if moved == last_moved else 1
         last_moved = moved
     return meet[0], meet[1], runs, "runs_exhausted"
 
 
 # statuses of largest_amplitude whose amplitude may set a figure
-_SETTLED = {"within_tol": True, "a_hi_meets": True, "a_lo_misses": False, "runs_exhausted": False}
+_SETTLED = {"within_tol": True, "a_hi_meets": True, "bracket_closed": True, "a_lo_misses": False,
+            "runs_exhausted": False}
 
 
 def amplitude_settled(status):
     """True where largest_amplitude's answer may be reported: it met the limit within the
-    tolerance, or its largest amplitude met the limit. An unknown status fails."""
+    tolerance, its bracket closed within the amplitude tolerance on an amplitude that meets
+    the limit, or its largest amplitude met the limit. An unknown status fails."""
     if status not in _SETTLED:
         raise ValueError(f"unknown search status {status!r}")
     return _SETTLED[status]

@@ -31,9 +31,9 @@ def test_figures_come_from_the_run(tmp_path):
 def test_spiceinit_loads_the_kit_models(tmp_path):
     ngspice(DIVIDER, str(tmp_path), "divider")
     lines = (tmp_path / ".spiceinit").read_text().splitlines()
-    assert lines[:2] == ["set num_threads=1", "set ng_nomodcheck"]
+    assert lines[:3] == ["set num_threads=1", "set ng_nomodcheck", "optran 1 1 1 0 1 0"]
     folder = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    assert lines[2:] == [f"osdi {folder}/{model}" for model in
+    assert lines[3:] == [f"osdi {folder}/{model}" for model in
                          ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
 
 

@@ -145,6 +145,37 @@ def test_settled_statuses_both_ways():
     assert amplitude_settled(status) is False
 
 
+def test_steep_step_closes_the_bracket_on_an_amplitude_that_meets():
+    from cavel_meas.search import amplitude_settled
+
+    # HD3 jumps from -60 to -30 dBc at 0.3: no run lands within 0.5 dB of -40 dBc
+    def step(amplitude):
+        return -60.0 if amplitude < 0.3 else -30.0
+
+    for a_lo, a_hi in ((0.1, 0.6), (0.05, 0.9)):
+        amplitude, hd3, runs, status = largest_amplitude(step, -40.0, 0.5, a_lo=a_lo, a_hi=a_hi, max_runs=16,
+                                                         amp_tol=0.01)
+        assert status == "bracket_closed"
+        assert amplitude_settled(status) is True
+        assert 0.3 / 1.01 <= amplitude < 0.3 and hd3 == -60.0
+        missed = min(a for a, h in runs if h > -40.0)
+        assert 0.3 <= missed <= amplitude * 1.01
+    # a tolerance twice as wide closes on a point that may lie twice as far below the step
+    amplitude = largest_amplitude(step, -40.0, 0.5, a_lo=0.1, a_hi=0.6, max_runs=16, amp_tol=0.02)[0]
+    assert 0.3 / 1.02 <= amplitude < 0.3
+
+
+def test_bracket_tolerance_leaves_a_smooth_law_within_tol():
+    law = cubic_law(0.3)
+    assert largest_amplitude(law, a_lo=0.05, a_hi=0.6, amp_tol=0.01)[3] == "within_tol"
+
+
+def test_bad_amplitude_tolerance_fails():
+    for bad in (0.0, -0.01, float("nan"), "wide"):
+        with pytest.raises(ValueError, match="amplitude tolerance"):
+            largest_amplitude(cubic_law(0.3), a_lo=0.05, a_hi=0.6, amp_tol=bad)
+
+
 def test_unknown_status_fails():
     from cavel_meas.search import amplitude_settled
     with pytest.raises(ValueError, match="unknown"):
