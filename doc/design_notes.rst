@@ -164,7 +164,7 @@ Extracted core in both gyrator positions
   With the gyrator listed with its layout, every filter bench simulated the flat extraction in both positions. Its netlist carries none of the cells' .nodeset lines, and after the gain cells were resized the whole filter's direct operating point failed at fast (trouble on the reference core's q1 after gmin, source stepping and ngspice's transient operating point) and at tt, -40 C, and in four of the first seven mismatch samples; each then took a power-up start of several minutes, and the sign-off had finished two of its benches after 25 minutes. The filter benches now simulate the gyrator's schematic, which has no estimated wire loads (the extraction adds 1.8 pF of wiring over the core, 33 to 50 fF on each ladder node). The extraction is judged alone by signoff/gyrator.toml, and the rows marked extracted in the specification are judged on the schematic core until the extracted netlist gets start values of its own.
 
 Sign-off beyond its time: ngspice's transient operating point
-  The first complete CI run of this version (fresh clone, 8 cores) took 78 minutes and the stability bench timed out at every corner after 30 minutes. Each common-mode loop deck at code 63 in the low range failed its direct operating point (a NaN in the HBT model's thermal limiting function on the first Newton steps), went through gmin and source stepping and then through ngspice's built-in 10 us transient operating point, which ran 4.5 minutes and failed with 'timestep too small' before the bench's own power-up start took over (66 s). Each of the five nodes repeated it, and so did tuning at fast and the mismatch samples of selectivity. The transient operating point is now off in every deck the benches run (optran with a zero step), so a failed direct attempt costs 20 to 40 s, and once a run and range has a power-up state its later whole-filter decks start from it. The common-mode loop decks (cm_loop, gyrator_loops) no longer run an extra op and switch from voltage to current injection with alter in place of alterparam and reset; their loop data are identical to the old decks' (a cm_loop deck at tt and a gyrator_loops deck at fast compared to the last digit). Single-bench runs (signoff sim, one corner each): stability at tt 5 min (was 25 min in CI), tuning at fast both temperatures 5 min on two cores (was 21 min), selectivity with ten mismatch samples at tt 6.8 min on four cores.
+  The first complete CI run of this version (fresh clone, 8 cores) took 78 minutes and the stability bench timed out at every corner after 30 minutes. Each common-mode loop deck at code 63 in the low range failed its direct operating point (a NaN in the HBT model's thermal limiting function on the first Newton steps), went through gmin and source stepping and then through ngspice's built-in 10 us transient operating point, which ran 4.5 minutes and failed with 'timestep too small' before the bench's own power-up start took over (66 s). Each of the five nodes repeated it, and so did tuning at fast and the mismatch samples of selectivity. The transient operating point is now off in every deck the benches run (optran with a zero step), so a failed direct attempt costs 20 to 40 s, and once a run and range has a power-up state its later whole-filter decks start from it. The gyrator_loops deck no longer runs an extra op, and both common-mode loop decks (cm_loop, gyrator_loops) switch from voltage to current injection with alter in place of alterparam and reset; their loop data are identical to the old decks' (a cm_loop deck at tt and a gyrator_loops deck at fast compared to the last digit). Single-bench runs (signoff sim, one corner each): stability at tt 5 min (was 25 min in CI), tuning at fast both temperatures 5 min on two cores (was 21 min), selectivity with ten mismatch samples at tt 6.8 min on four cores.
 
 Amplitude search at fast: HD3 too steep for a 0.5 dB window
   dynamic_range at fast printed no figure in the CI run: its search ran out of its eight runs. HD3 crossed -40 dBc between 307.2 mVpp (-40.57 dBc) and 309.8 mVpp (-39.79 dBc), about 0.3 dB of HD3 per 1 % of amplitude at the clipping onset, so no run could land in the 0.5 dB window (single run, signoff sim dynamic_range --corner fast). The search now also settles when the bracket between the largest amplitude that meets the limit and the smallest that misses it is within 1 % (0.09 dB of dynamic range), and reports the amplitude that meets (status bracket_closed, unit tests with a step law at two tolerances). Its first run is 450 mVpp in place of 600 mVpp (-12.8 dBc at fast), which saves a run.
