@@ -36,7 +36,8 @@ def hd3_of(output_pp):
 
 # HD3 rises about 0.3 dB per 1 % of amplitude near the limit at fast (clipping onset), so a bracket closed
 # to 1 % (0.09 dB of dynamic range) also settles the search, on the amplitude that meets the limit
-output_pp, hd3, runs, status = search.largest_amplitude(hd3_of, -40.0, 0.5, a_lo=0.1, a_hi=0.45, max_runs=8,
+# 180 mVpp meets the limit by 5 dB or more at every corner (the sign-off's runs at 188 to 222 mVpp)
+output_pp, hd3, runs, status = search.largest_amplitude(hd3_of, -40.0, 0.5, a_lo=0.18, a_hi=0.45, max_runs=9,
                                                         amp_tol=0.01)
 signal_rms = outputs[output_pp] / math.sqrt(2)
 figure("code", code)

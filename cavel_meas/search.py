@@ -61,9 +61,10 @@ def largest_amplitude(hd3_of_amplitude, limit_dbc=-40.0, tol_db=0.5, *, a_lo, a_
     hd3_of_amplitude must rise with the amplitude. a_hi is run first, then
     a_lo, and the bracket between the largest amplitude that meets the limit
     and the smallest that misses it is narrowed by interpolating HD3 against
-    log amplitude towards limit_dbc - tol_db / 2. A step is kept inside the
-    middle 80 % of the bracket and falls back to the geometric midpoint when
-    the same end has moved twice in a row.
+    log amplitude towards limit_dbc - tol_db / 2. When the same end has moved
+    twice in a row (HD3 bending against the straight line), the step is a
+    secant through that end's last two points, or the geometric midpoint where
+    they show no rise. A step is kept inside the middle 80 % of the bracket.
 
     Returns (amplitude, hd3, runs, status), where runs lists (amplitude,
     hd3) in the order run and status is one of:
@@ -104,16 +105,22 @@ def largest_amplitude(hd3_of_amplitude, limit_dbc=-40.0, tol_db=0.5, *, a_lo, a_
         return a_lo, hd3_lo, runs, "within_tol"
 
     meet, miss = (a_lo, hd3_lo), (a_hi, hd3_hi)
+    sides = {"meet": [meet], "miss": [miss]}
     goal = limit_dbc - tol_db / 2
     last_moved, repeats = None, 0
     while len(runs) < max_runs:
         low, high = math.log(meet[0]), math.log(miss[0])
         width = high - low
-        if repeats >= 2 or miss[1] <= meet[1]:
+        if repeats >= 2:
+            # the same end moved twice: a secant through that end's last two points, where HD3 still rises
+            (a1, h1), (a2, h2) = sides[last_moved][-2:]
+            slope = (h2 - h1) / (math.log(a2) - math.log(a1))
+            step = math.log(a2) + (goal - h2) / slope if slope > 0 else low + width / 2
+        elif miss[1] <= meet[1]:
             step = low + width / 2
         else:
             step = low + (goal - meet[1]) / (miss[1] - meet[1]) * width
-            step = min(max(step, low + 0.1 * width), high - 0.1 * width)
+        step = min(max(step, low + 0.1 * width), high - 0.1 * width)
         amplitude = math.exp(step)
 
         hd3 = run(amplitude)
@@ -123,6 +130,7 @@ def largest_amplitude(hd3_of_amplitude, limit_dbc=-40.0, tol_db=0.5, *, a_lo, a_
                 return amplitude, hd3, runs, "within_tol"
         else:
             miss, moved = (amplitude, hd3), "miss"
+        sides[moved].append((amplitude, hd3))
         if amp_tol is not None and miss[0] <= meet[0] * (1 + amp_tol):
             return meet[0], meet[1], runs, "bracket_closed"
         repeats = repeats + 1 if moved == last_moved else 1

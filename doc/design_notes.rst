@@ -174,3 +174,6 @@ Extracted core in the filter, second try
 
 Common-mode loop decks without the ladder-level check
   The cm_loop deck printed no ladder offsets, so its operating point, direct or from a power-up state, was taken without the check that the filter decks get. It now runs an op that prints them before the loop analyses, and the bench refuses a deck that prints none or sits more than 150 mV off the reference. At tt (scratch run of the bench's own start-up code): node 3 at code 0, high range, -14 to -16 mV directly; node 1 at code 63, low range, failed its direct operating point and read -44 mV from its power-up state; its loop data are the old deck's to the last digit.
+
+Amplitude search at slow and fast: steps that fall short
+  With the 1 % bracket in, the next CI run (fresh clone, 32.5 minutes) still gave no dynamic range at slow and fast: eight runs ran out. HD3 bends upwards near the limit, so the straight-line step from the meeting end fell short twice in a row (224 and 238 mVpp at slow), and the fallback to the geometric midpoint then overshot to 279 mVpp. A second step from the same end is now a secant through that end's last two points. Replayed on the HD3 points of that run (piecewise in log amplitude), the search settles in 6 runs at slow, 7 at tt and 7 at fast with its first runs at 180 and 450 mVpp. The first low run moved from 100 to 180 mVpp, which met the limit by more than 5 dB at every corner in that run, and the bench allows nine runs. A unit test holds the search to the slow points.

@@ -170,6 +170,27 @@ def test_bracket_tolerance_leaves_a_smooth_law_within_tol():
     assert largest_amplitude(law, a_lo=0.05, a_hi=0.6, amp_tol=0.01)[3] == "within_tol"
 
 
+# HD3 of the filter at the slow corner against output amplitude (mVpp, dBc), from one dynamic-range run;
+# HD3 bends upwards, so straight-line steps from the meeting end fall short twice in a row
+SLOW_HD3 = ((100, -58.12), (187.7, -46.55), (224, -42.98), (238.3, -41.64), (245.3, -40.99), (279.1, -37.22),
+            (317.5, -27.62), (450, -15.42))
+
+
+def slow_law(amplitude):
+    points = sorted(SLOW_HD3)
+    logs = [math.log(a / 1e3) for a, _h in points]
+    return float(np.interp(math.log(amplitude), logs, [h for _a, h in points]))
+
+
+def test_bending_law_settles_by_secant():
+    amplitude, hd3, runs, status = largest_amplitude(slow_law, a_lo=0.18, a_hi=0.45, max_runs=9, amp_tol=0.01)
+    assert status == "within_tol"
+    assert -40.5 <= hd3 <= -40.0 and 0.245 < amplitude < 0.26
+    assert len(runs) <= 6
+    # with two runs fewer than it needs, the search reports no settled answer
+    assert largest_amplitude(slow_law, a_lo=0.18, a_hi=0.45, max_runs=4, amp_tol=0.01)[3] == "runs_exhausted"
+
+
 def test_bad_amplitude_tolerance_fails():
     for bad in (0.0, -0.01, float("nan"), "wide"):
         with pytest.raises(ValueError, match="amplitude tolerance"):
