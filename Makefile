@@ -6,7 +6,7 @@ SIM = signoff sim $(CONFIG)
 BENCHES := tuning noise selectivity linearity dynamic_range stability power startup function function_tuned \
 	reset_ac voorman_cell cell_gm_temp gin_hd3 cap_bank output_buffer input_buffer
 
-.PHONY: run test unit signoff crossings pending $(BENCHES) powerup layout clean
+.PHONY: run test unit signoff crossings pending $(BENCHES) powerup layout curves datasheet clean
 
 # main job: the filter at the reset code, typical corner
 run: reset_ac
@@ -17,6 +17,23 @@ $(BENCHES):
 # whole-filter power-up with the banks off at 3.6 V, outside CI
 powerup:
 	$(SIM) powerup --corner fast
+
+# datasheet curves outside the rows: the response at every corner, the tuning curve at every corner at both
+# temperature ends and at tt, 27 C, HD3 and noise at tt; each run
+# leaves its csv under build/signoff/cavel.sim.curve_*/
+curves:
+	signoff sim $(CONFIG) curve_response
+	signoff sim $(CONFIG) curve_tuning --at temp=-40,85
+	rm -rf build/signoff/cavel.sim.curve_tuning_temp
+	mv build/signoff/cavel.sim.curve_tuning build/signoff/cavel.sim.curve_tuning_temp
+	signoff sim $(CONFIG) curve_tuning --corner tt
+	signoff sim $(CONFIG) curve_hd3 --corner tt
+	signoff sim $(CONFIG) curve_noise --corner tt
+
+# doc/datasheet.rst and its plots from the sign-off's values (build/signoff/cavel/spec/values.csv), the curves
+# above and the model's records
+datasheet:
+	$(PYTHON) doc/make_datasheet.py
 
 # the drawn gyrator core: build/gyrator.gds and doc/gyrator_layout.png
 # (python with the klayout module where PYTHON_EXE names one, else klayout itself)

@@ -101,7 +101,7 @@ The first transistor-level circuit was reviewed after it landed: its netlists, b
      - Gin's emitter sinks sit at 75 mV at 3.0 V and -40 C (one Vbe in the input buffer, two in the quad), so the passband gain rises to +3.7 dB and Gin's HD3 to -13 dBc at slow.
      - high
      - The input buffer's followers close Gin's cross quad (spice/vi_input.sp): one Vbe between the follower emitter and rv, sinks at vcc - 0.3 V - 2 Vbe, output devices beside the cross devices feed the gain-cell diodes. No slow node and no loop to compensate.
-     - gin_hd3 row (worse of vcc - 0.3 V and vcc - 0.4 V input common mode): -56.9 dBc at tt and -52.4 dBc at slow (gin_hd3 bench, this version); -57.1, -56.6 and -57.9 dBc at tt, slow and fast before the gain cells were resized. Passband gain at 10 MHz (reset_ac): -6.41, -6.65, -6.54 dB at tt, slow, fast. input_buffer bench loaded by Gin itself. Fixed.
+     - gin_hd3 row (worse of vcc - 0.3 V and vcc - 0.4 V input common mode): -50.7, -42.4 and -56.4 dBc at tt, slow and fast (CI on a fresh clone at commit cfe77b3); -57.1, -56.6 and -57.9 dBc at tt, slow and fast before the gain cells were resized. Passband gain at 10 MHz (reset_ac): -6.41, -6.65, -6.54 dB at tt, slow, fast. input_buffer bench loaded by Gin itself. Fixed.
    * - 16
      - The ladder cells' sinks keep 85 mV above saturation at slow against an 87 mV peak swing at I2.
      - medium
@@ -116,7 +116,7 @@ The first transistor-level circuit was reviewed after it landed: its netlists, b
      - The gain cells' ohmic resistances give 53 % of the output noise; the sense cells give half of it, with twice the current in devices of the same size.
      - high
      - Gain-cell diodes and output pairs sized to their current (diodes four emitters a V-I current, output pairs one emitter a DAC unit); noise bench with contributions by block, generator and device.
-     - noise bench (output_noise row, budget 550 uV): 925 uV at tt and 734 uV at slow (open). dynamic_range: 41.0 dB at tt (303.8 mVpp at -40.3 dBc) and 40.2 dB at slow (252.9 mVpp, 840 uV from the bench's own 2 GHz noise run against 734 uV from the noise bench, a difference not yet explained); fast not read before this version was committed. Open: the noise rose with the smaller node capacitors and the return cell at its full gm (design notes).
+     - noise bench (output_noise row, budget 550 uV): 925, 734 and 919 uV at tt, slow and fast (open). dynamic_range: 41.0, 40.2 and 41.2 dB at tt, slow and fast, met at every corner (CI on a fresh clone at commit cfe77b3); at slow the bench's own noise run integrates 840 uV against 734 uV from the noise bench, a difference not yet explained. Open: the noise rose with the smaller node capacitors and the return cell at its full gm (design notes).
    * - 19
      - Self-heating is off in the output pairs only, which unbalances the translinear loop; with it on, gm at 10 MHz moves by -3.5 %.
      - high
@@ -126,12 +126,12 @@ The first transistor-level circuit was reviewed after it landed: its netlists, b
      - Benches that can pass on a wrong figure: dr_db whatever the search status, a stability figure that its row does not read, the input buffer loaded by an ideal source, Vce read only at 200 mVpp.
      - high
      - dr_db only where the amplitude search settled (unit tests of both outcomes); stability prints voorman_pm_deg only from loops that reach unity gain and voorman_loop_gain_max otherwise; input_buffer loaded by Gin; dynamic_range_vce row at the dynamic-range amplitude.
-     - tests/test_search.py (settled and unsettled statuses); dynamic_range_vce row: 1.323 V at tt. Fixed.
+     - tests/test_search.py (settled and unsettled statuses, the step law); dynamic_range_vce row: 1.322, 1.363 and 1.468 V at tt, slow and fast (CI at commit cfe77b3). Fixed.
    * - 21
      - The ladder quad's cross loop stays below unity gain, so stability_voorman has no figure.
      - medium
      - Local loops that never reach unity gain are held by the voorman_loop_gain row (at most 0.5); the row stability_voorman reads the loops that do.
-     - stability: ladder quad at most 0.21 (tt) to 0.35 (slow), Gin's quad 0.15 to 0.17 (before the gain cells were resized). No local loop reaches unity gain (Gin's new quad neither), so stability_voorman stays pending with that reason.
+     - stability: ladder quad at most 0.21 (tt) to 0.35 (slow), Gin's quad 0.15 to 0.17 (before the gain cells were resized). No local loop reaches unity gain (Gin's new quad neither), so stability_voorman stays pending with that reason. voorman_loop_gain row: 0.217, 0.244 and 0.212 at tt, slow and fast (CI at commit cfe77b3), met.
    * - 22
      - A second DC state with the ladder 0.5 V above its reference at tt, -40 C, code 63; failed operating points at slow, -40 C, 3.6 V and in mismatch sample 9.
      - high

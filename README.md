@@ -49,44 +49,59 @@ The picture is written by layout/gyrator.py.
 
 ## Results
 
-Figures come from single-bench runs of this version (`signoff sim signoff/cavel.toml BENCH --corner C`) on the transistor schematic: the plain cells, Gin and the buffers carry estimated wire loads, and the gyrator core is simulated as its schematic without wire loads (its extraction is judged alone, below). tt is 3.3 V and 27 C, slow is ss at 3.0 V and -40 C, fast is ff at 3.6 V and 85 C. The tuning and selectivity figures come from the first part of a sign-off run of this circuit that was stopped before its end. Rows marked open stand in `signoff/pending` with their reasons; a blank cell was not run for this version.
+Figures come from `signoff run signoff/cavel.toml`, whole, as CI runs it on a fresh clone, on the transistor schematic: the plain cells, Gin and the buffers carry estimated wire loads, and the gyrator core is simulated as its schematic without wire loads (its extraction is judged alone, below; the rows that the specification marks extracted are judged on the schematic core until the extraction enters the filter, a row in `signoff/pending`). tt is 3.3 V and 27 C, slow is ss at 3.0 V and -40 C, fast is ff at 3.6 V and 85 C; the tuning rows run at both temperature ends of each corner and breakdown at 3.6 V at both ends. A row marked pending stands in `signoff/pending` with its reason. The table is written by `python3 doc/make_datasheet.py --readme-only --build DIR --run WORDS` from that run's spec/values.csv; [the datasheet](doc/datasheet.rst) holds the curves.
 
-| Row | Limit | tt | slow | fast | State |
-|---|---|---|---|---|---|
-| tuning_low_bottom, code 0, low range (-40 C, 85 C) | at most 125 MHz | 77.5, 64.3 MHz | 66.6, 53.4 MHz | 94.2, 79.4 MHz | met |
-| tuning_low_top, code 63, low range | at least 250 MHz | 353.5, 317.8 MHz | 302.4, 265.2 MHz | 437.8, 393.9 MHz | met |
-| tuning_high_bottom, code 0, high range | at most 500 MHz | 299.8, 250.2 MHz | 264.0, 213.1 MHz | 354.0, 299.0 MHz | met |
-| tuning_high_top, code 63, high range | at least 1000 MHz | 1376.9, 1237.8 MHz | 1200.0, 1060.3 MHz | 1638.3, 1489.4 MHz | met |
-| cutoff error before tuning, reset code 42 (-40 C, 85 C) | reported | +7.8, -4.8 % | -5.9, -19.2 % | +28.1, +14.5 % | |
-| selectivity_ripple, 10 MHz to 0.95 fc | at most 1 dB | 1.71 dB | 0.93 dB | 1.80 dB | open |
-| selectivity_rejection, at twice the cutoff | at least 30 dB | 64.5 dB | 63.1 dB | 64.2 dB | met |
-| selectivity_ripple_mismatch, samples 1 to 7 | at most 1 dB | 1.61 to 2.52 dB | | | open |
-| selectivity_rejection_mismatch, samples 1 to 7 | at least 30 dB | 61.9 to 67.6 dB | | | |
-| stability_cmfb, every node, codes 0 and 63, both ranges | at least 45 deg | 53.0 deg | | 52.3 deg | |
-| stability_voorman | at least 45 deg | no loop reaches unity gain | | | open |
-| linearity, HD3 at 200 mVpp, 100 MHz | at most -40 dBc | -54.2 dBc | -45.3 dBc | | met at tt and slow |
-| breakdown, largest Vce at 3.6 V (85 C) | at most 1.5 V | 1.440 V | 1.405 V | | met where run |
-| function_typical and function_tuned, 2 GHz against 100 MHz | at least 30 dB | 64.1 dB | 63.2 dB | | met where run |
-| dynamic_range, 1 GHz setting | at least 40 dB | 41.0 dB | 40.2 dB | | met at tt and slow |
-| startup_time | at most 1000 ns | 197.9 ns | 228.9 ns | 205.2 ns | met |
-| startup_current | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | met |
-| power, code 63 | at most 260 mW | 149.8 mW | | | met |
-| model, logic and flow rows | | | | | not built |
+<!-- results: made by doc/make_datasheet.py from the sign-off run named above it -->
 
-The project's own rows:
+Run: CI on a fresh clone at commit cfe77b3, 2026-12-22, make test 875 s on 8 cores. Worst figure at each corner over its temperatures and samples.
 
-| Row | Limit | tt | slow | fast | State |
-|---|---|---|---|---|---|
-| output_noise, 1 MHz to the cutoff | at most 550 uV | 925 uV | 734 uV | | open |
-| gin_hd3, 400 mVpp at the input, worse input common mode | at most -40 dBc | -56.9 dBc | -52.4 dBc | | |
-| sense_cell_gm | within 1 % | 0.00 % | 0.00 % | 0.00 % | met |
-| cell_output_conductance, gm r_out at 100 MHz | at least 200 | 196.5 | 296.9 | 135.1 | open |
-| lv_device_voltage, tuning block power-up | at most 1.32 V | 1.200 V | 1.080 V | 1.32003 V | open |
-| bank_switch_ron_c, at 85 C | at most 8 ps | 5.4 ps | 7.2 ps | 4.4 ps | met |
+| Row | Limit | tt | slow | fast | Netlist | State |
+|---|---|---|---|---|---|---|
+| tuning_low_bottom | <= 125 MHz | 77.48 | 66.57 | 94.21 | schematic | met |
+| tuning_low_top | >= 250 MHz | 317.8 | 265.2 | 393.9 | schematic | met |
+| tuning_high_bottom | <= 500 MHz | 299.8 | 264 | 354 | schematic | met |
+| tuning_high_top | >= 1000 MHz | 1238 | 1060 | 1489 | schematic | met |
+| selectivity_ripple | <= 1 dB | 1.713 | 0.9326 | 1.801 | schematic | missed, pending |
+| selectivity_rejection | >= 30 dB | 64.46 | 63.09 | 64.23 | schematic | met |
+| selectivity_ripple_mismatch | <= 1 dB | 2.521 |  |  | schematic | missed, pending |
+| selectivity_rejection_mismatch | >= 30 dB | 61.87 |  |  | schematic | met |
+| linearity | <= -40 dBc | -54.23 | -45.32 | -54.28 | schematic | met |
+| linearity_stretch | <= -46 dBc | -54.23 | -45.32 | -54.28 | schematic | missed, stretch |
+| breakdown | <= 1.5 V | 1.44 | 1.405 | 1.468 | schematic | met |
+| dynamic_range | >= 40 dB | 41.01 | 40.23 | 41.23 | schematic | met |
+| dynamic_range_stretch | >= 46 dB | 41.01 | 40.23 | 41.23 | schematic | missed, stretch |
+| stability_cmfb | >= 45 deg | 52.99 | 53.64 | 52.28 | schematic | met |
+| stability_voorman | >= 45 deg |  |  |  | - | no figure, pending |
+| stability_bias | >= 45 deg | 68.92 | 69.27 | 68.65 | schematic | met |
+| startup_time | <= 1000 ns | 197.8 | 228.8 | 205.2 | schematic | met |
+| startup_current | 0.98 to 1.02 | 1 | 1 | 1 | schematic | met |
+| power | <= 260 mW | 149.8 |  |  | schematic | met |
+| function_typical | >= 30 dB | 64.12 |  |  | schematic | met |
+| function_tuned | >= 30 dB | 64.12 | 63.23 | 64.09 | schematic | met |
+| model_cutoff | <= 5 % |  |  |  | - | no figure, pending |
+| logic_bench | <= 0 |  |  |  | - | no figure, pending |
+| logic_reset | <= 0 |  |  |  | - | no figure, pending |
+| flow_routing | <= 0 |  |  |  | - | no figure, pending |
+| flow_setup_slow | >= 0 ns |  |  |  | - | no figure, pending |
+| flow_hold_slow | >= 0 ns |  |  |  | - | no figure, pending |
+| flow_setup_fast | >= 0 ns |  |  |  | - | no figure, pending |
+| flow_hold_fast | >= 0 ns |  |  |  | - | no figure, pending |
+| sense_cell_gm | -1 to 1 % | 0.02958 | 0.03713 | 0.02557 | schematic | met |
+| cell_output_conductance | >= 200 | 172.7 | 248.3 | 122.9 | schematic | missed, pending |
+| dynamic_range_vce | <= 1.5 V | 1.322 | 1.363 | 1.468 | schematic | met |
+| voorman_loop_gain | <= 0.5 | 0.2169 | 0.2443 | 0.2122 | schematic | met |
+| output_noise | <= 550 uV | 925 | 734.1 | 919.2 | schematic | missed, pending |
+| lv_device_voltage | <= 1.32 V | 1.2 | 1.08 | 1.32003 | schematic | missed, pending |
+| output_buffer_flatness | <= 0.1 dB | 0.05496 | 0.02927 | 0.05055 | schematic | met |
+| output_common_mode | 0.21 to 0.29 V | 0.2521 | 0.2358 | 0.2663 | schematic | met |
+| gin_hd3 | <= -40 dBc | -50.74 | -42.44 | -56.43 | schematic | met |
+| bank_switch_ron_c | <= 8 ps | 5.361 | 7.202 | 4.43 | schematic | met |
 
-The sense_cell_gm, cell_output_conductance and bank_switch_ron_c figures come from the bench runs of the tuning work on this circuit (voorman_cell and cap_bank), gin_hd3 at slow from a run after the gain cells were resized. The figures left blank were not available when this version was committed. At tt the dynamic range is set by 303.8 mVpp at -40.3 dBc over 930 uV of noise, with a Vce of at most 1.323 V in that transient.
+Cutoff error before tuning (reset code 42, high range, against 1 GHz; tuning bench): tt -40 C +7.8 %, tt 85 C -4.8 %, slow -40 C -5.9 %, slow 85 C -19.2 %, fast -40 C +28.1 %, fast 85 C +14.5 %.
 
-The drawn core alone (`signoff run signoff/gyrator.toml`, extracted, capacitance only): zero DRC errors, 75 devices and 18 ports matched by LVS, 1796 fF of wiring, gyrator_stability 50.5, 52.0 and 47.7 deg at tt, slow and fast (at least 45 deg; gyrator_loops bench of this version, the fast figure over the first eight of its twelve loops), and its planted layout fault (an open return emitter) caught by LVS.
+<!-- end of results -->
+
+The drawn core alone (`signoff run signoff/gyrator.toml` in the same CI run, extracted, capacitance only): SIGNOFF PASS with zero DRC errors, 75 devices and 18 ports matched by LVS, 1796 fF of wiring, an area of 60238 um2, gyrator_stability 50.54, 52.00 and 47.66 deg at tt, slow and fast (at least 45 deg; gyrator_loops bench, the smallest margin over its twelve common-mode loops), and its planted layout fault (an open return emitter) caught by LVS.
 
 ## Use
 
