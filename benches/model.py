@@ -109,15 +109,15 @@ def parameters(cell, a3, caps):
     return values
 
 
-def model_cutoff(values, workdir):
-    """Cutoff of the model at the reset code, high range, from its response to a small input step."""
+def model_cutoff(values, workdir, range_hi):
+    """Cutoff of the model at the reset code from its response to a small input step, and its gain at 10 MHz."""
     with open(os.path.join(workdir, "model_params.svh"), "w") as handle:
         items = [f"    .{name}({value:.9e})" for name, value in values.items()]
         items.append(f"    .CODE_REF({RESET_CODE})")
         handle.write(",\n".join(items) + "\n")
     top = "model_step_tb"
     command = ["iverilog", "-g2012", "-o", "model_step.vvp", "-I", workdir,
-               f"-P{top}.CODE={RESET_CODE}", f"-P{top}.RANGE_HI=1", f"-P{top}.STEP_V={STEP_V}",
+               f"-P{top}.CODE={RESET_CODE}", f"-P{top}.RANGE_HI={range_hi}", f"-P{top}.STEP_V={STEP_V}",
                f"-P{top}.STOP_PS={STOP_PS}", f"-P{top}.SAMPLE_PS={SAMPLE_PS}",
                os.path.join(ROOT, "model", "cavel.sv"), os.path.join(ROOT, "benches", "model_step_tb.sv")]
     for step in (command, ["vvp", "-n", "model_step.vvp"]):
@@ -127,21 +127,26 @@ def model_cutoff(values, workdir):
         if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
             raise RuntimeError(f"{step[0]} failed, see {workdir}/model_icarus.log")
     time, columns = rawfile.read_wrdata(os.path.join(workdir, "model_step.txt"), 2)
-    return modelmeas.step_cutoff(time, columns[:, 0], columns[:, 1])
+    gain = modelmeas.step_response(time, columns[:, 0], columns[:, 1], [10e6])[0]
+    return modelmeas.step_cutoff(time, columns[:, 0], columns[:, 1]), 20 * math.log10(abs(gain))
 
 
 def main():
     env = environment()
     workdir = os.path.join(env["dir"], "model")
-    os.makedirs(workdir, exist_ok=True)
+    for folder in ("high", "low"):
+        os.makedirs(os.path.join(workdir, folder), exist_ok=True)
 
     cell, gain, a3 = cells(env, workdir)
     caps = passive(env, workdir)
     values = parameters(cell, a3, caps)
-    fc_model = model_cutoff(values, workdir)
-
+    fc_model, gain_model = model_cutoff(values, os.path.join(workdir, "high"), 1)
     frequency, transistor = response(RESET_CODE, 1, env)
     fc_transistor = acmeas.cutoff_hz(frequency, transistor)
+
+    # the low range is printed beside the row, which judges the high range
+    fc_low_model, _ = model_cutoff(values, os.path.join(workdir, "low"), 0)
+    fc_low_transistor = acmeas.cutoff_hz(*response(RESET_CODE, 0, env))
 
     figure("code", RESET_CODE)
     figure("gm_us", values["GM"] * 1e6)
@@ -159,6 +164,11 @@ def main():
         figure(name[:-2] + "_ff", cell[name] * 1e15)
     figure("cutoff_model_mhz", fc_model / 1e6)
     figure("cutoff_transistor_mhz", fc_transistor / 1e6)
+    figure("gain_model_db", gain_model)
+    figure("gain_transistor_db", acmeas.gain_db_at(frequency, transistor, 10e6))
+    figure("cutoff_low_model_mhz", fc_low_model / 1e6)
+    figure("cutoff_low_transistor_mhz", fc_low_transistor / 1e6)
+    figure("cutoff_low_error_pct", abs(100 * (fc_low_model / fc_low_transistor - 1)))
     figure("cutoff_error_pct", abs(100 * (fc_model / fc_transistor - 1)))
 
 

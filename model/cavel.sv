@@ -10,41 +10,41 @@
 // v1, v3 and v5 through one symmetric capacitance matrix.
 
 module cavel #(
-    // plain cell at the reference code, high range, typical corner (voorman_cell bench, tt, code 42)
-    parameter real    GM = 1.515e-3,         // S, ladder cell gm read at 100 MHz
-    parameter real    GO = 8.77e-6,          // S, plain cell output conductance with its cmfb sense
+    // defaults: the model bench's block figures at tt (3.3 V, 27 C), reset code 42, high range
+    parameter real    GM = 1.5146e-3,        // S, plain cell gm at 100 MHz
+    parameter real    GO = 8.770e-6,         // S, plain cell output conductance at 100 MHz, cmfb sense included
     parameter integer CODE_REF = 42,         // reset code, where GM and the conductances were read
 
-    // third-order coefficient of one cell's differential input (model bench, DC transfer, tt)
-    parameter real    A3 = -0.9,             // 1/V^2
-    parameter real    A3_IN = -0.9,          // 1/V^2, Gin taken as a plain cell
+    // third-order coefficient of one cell's differential input, odd fit of its DC transfer over +-0.2 V
+    parameter real    A3 = 0.2687,           // 1/V^2
+    parameter real    A3_IN = 0.2687,        // 1/V^2, Gin taken as a plain cell
 
     // gyrator cells; the return cell runs at k times the plain gm (architecture, ladder, k = 2)
     parameter real    K_RETURN = 2.0,
-    parameter real    GO_SENSE = 17.5e-6,    // S, twice a plain cell: doubled tail and cmfb
-    parameter real    GO_RETURN = 17.5e-6,   // S, each output pair of the return cell, twice a plain cell
-    parameter real    GI = 0.0,              // S, input conductance of one V-I stage (model bench)
+    parameter real    GO_SENSE = 16.46e-6,   // S, sense cell output, doubled tail and cmfb
+    parameter real    GO_RETURN = 16.53e-6,  // S, each output pair of the return cell
+    parameter real    GI = -2.07e-6,         // S, input conductance of one V-I stage (the cross quad's is negative)
     parameter real    GM_IN_RATIO = 1.0,     // Gin gm over a plain cell's (gin.sp: within 1 % at tt)
 
-    // capacitance a side, high range: totals of cavel_core's bank comments (bank value over three)
-    parameter real    C1 = 0.651e-12,        // F, v1
-    parameter real    C2 = 0.832e-12,        // F, i2
-    parameter real    C3 = 1.053e-12,        // F, v3
-    parameter real    C4 = 1.109e-12,        // F, i4
-    parameter real    C5 = 0.790e-12,        // F, v5
-    parameter real    CF2 = 0.305e-12,       // F, floating v1 to v3
-    parameter real    CF4 = 0.108e-12,       // F, floating v3 to v5
+    // capacitance a side, high range: the ladder capacitors with the banks off, every cell on the node
+    parameter real    C1 = 918.0e-15,        // F, v1
+    parameter real    C2 = 824.9e-15,        // F, i2
+    parameter real    C3 = 1282.4e-15,       // F, v3
+    parameter real    C4 = 1070.1e-15,       // F, i4
+    parameter real    C5 = 905.7e-15,        // F, v5
+    parameter real    CF2 = 181.9e-15,       // F, floating v1 to v3
+    parameter real    CF4 = 64.0e-15,        // F, floating v3 to v5
 
-    // low-range banks a side, switched in when range_hi is low (cavel_core: three times each total)
-    parameter real    CB1 = 1.954e-12,
-    parameter real    CB2 = 2.495e-12,
-    parameter real    CB3 = 3.160e-12,
-    parameter real    CB4 = 3.326e-12,
-    parameter real    CB5 = 2.370e-12,
-    parameter real    CBF2 = 0.915e-12,
-    parameter real    CBF4 = 0.324e-12,
+    // low-range banks a side, what each adds when switched on (range_hi low)
+    parameter real    CB1 = 1845.8e-15,
+    parameter real    CB2 = 2297.7e-15,
+    parameter real    CB3 = 2973.2e-15,
+    parameter real    CB4 = 3063.9e-15,
+    parameter real    CB5 = 2197.9e-15,
+    parameter real    CBF2 = 852.8e-15,
+    parameter real    CBF4 = 300.4e-15,
 
-    // output buffer into the sampler (architecture, output buffer: flat, common mode 0.25 V)
+    // output buffer into the sampler (output_buffer bench: flat within 0.1 dB, common mode 0.25 V)
     parameter real    GAIN_OUT = 1.0,
     parameter real    OUT_CM = 0.25,         // V
 
