@@ -20,19 +20,27 @@ def subckt_capacitors(text, name):
             lines.append(stripped)
 
     body = None
+    closed = False
     for line in lines:
         words = line.split()
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
-            if body is not None:
-                raise ValueError(f"subcircuit {name} is defined twice")
-            body = []
-        elif words[0].lower() == ".ends" and body is not None and not isinstance(body, tuple):
-            body = tuple(body)
-        elif body is not None and not isinstance(body, tuple):
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if body is not None and not closed:
+                raise ValueError(f"subcircuit {name} has no .ends before the next .subckt")
+            if len(words) > 1 and words[1].lower() == name.lower():
+                if body is not None:
+                    raise ValueError(f"subcircuit {name} is defined twice")
+                body = []
+        elif keyword == ".ends":
+            if body is not None and not closed:
+                if len(words) > 1 and words[1].lower() != name.lower():
+                    raise ValueError(f".ends {words[1]} closes subcircuit {name}")
+                closed = True
+        elif body is not None and not closed:
             body.append(line)
     if body is None:
         raise ValueError(f"no subcircuit {name}")
-    if not isinstance(body, tuple):
+    if not closed:
         raise ValueError(f"subcircuit {name} has no .ends")
 
     found = []
