@@ -6,7 +6,7 @@ SIM = signoff sim $(CONFIG)
 BENCHES := tuning noise selectivity linearity dynamic_range stability power startup function function_tuned model \
 	reset_ac voorman_cell cell_gm_temp gin_hd3 cap_bank output_buffer input_buffer
 
-.PHONY: run test unit signoff crossings pending $(BENCHES) powerup layout clean
+.PHONY: run test unit signoff crossings pending $(BENCHES) powerup layout clean model_hd3 model_spectrum
 
 # main job: the filter at the reset code, typical corner
 run: reset_ac
@@ -51,3 +51,10 @@ pending:
 
 clean:
 	rm -rf build
+
+# records of the real-number model outside CI: numbers under build/, the record in doc/model_records.rst
+model_hd3:
+	$(PYTHON) benches/model_records.py hd3
+
+model_spectrum:
+	$(PYTHON) benches/model_records.py spectrum

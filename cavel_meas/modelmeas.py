@@ -204,3 +204,28 @@ def step_cutoff(t, vin, vout, ref_hz=10e6, stop_hz=5e9, points_per_decade=200):
         else:
             high = middle
     return float(np.sqrt(low * high))
+
+
+def coherent_spectrum(t, v, f0, periods, points_per_period=200):
+    """Peak amplitude of every bin over the last whole periods of f0, resampled uniformly by linear
+    interpolation, mean removed, rectangular window. Bin k lies at k f0 / periods."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.shape != t.shape or t.size < 2:
+        raise ValueError("time and value must be one-dimensional arrays of equal length")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("waveform holds NaN or infinite values")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time must increase")
+    if not np.isfinite(f0) or f0 <= 0:
+        raise ValueError(f"tone frequency must be positive, not {f0!r}")
+    if int(periods) != periods or periods < 1:
+        raise ValueError(f"periods must be a positive whole number, not {periods!r}")
+    span = periods / f0
+    count = int(periods) * int(points_per_period)
+    grid = t[-1] - span + np.arange(count) * span / count
+    if grid[0] < t[0] - 1e-9 * span:
+        raise ValueError("waveform is shorter than the periods asked for")
+    samples = np.interp(grid, t, v)
+    amplitude = 2 * np.abs(np.fft.rfft(samples - samples.mean())) / count
+    return np.fft.rfftfreq(count, span / count), amplitude

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from cavel_meas.modelmeas import (capacitance_matrix, cubic_fit, side_capacitors, step_cutoff, step_response,
+from cavel_meas.modelmeas import (capacitance_matrix, coherent_spectrum, cubic_fit, side_capacitors, step_cutoff, step_response,
                                   subckt_capacitors)
 
 CORE = """* ladder
@@ -190,3 +190,29 @@ def test_step_records_that_cannot_be_read_fail():
         step_cutoff(t, vin, 0 * vout)
     with pytest.raises(ValueError):
         step_cutoff(t, vin, vout, stop_hz=500e6)
+
+
+def test_coherent_spectrum_known_tones():
+    t = np.arange(0, 100e-9, 1e-12)
+    v = 0.1 * np.sin(2 * math.pi * 100e6 * t + 0.3) + 0.001 * np.cos(2 * math.pi * 300e6 * t) + 0.05
+    frequency, amplitude = coherent_spectrum(t, v, 100e6, 8)
+    assert frequency[8] == pytest.approx(100e6, rel=1e-9)
+    assert amplitude[8] == pytest.approx(0.1, rel=1e-3)
+    assert amplitude[24] == pytest.approx(0.001, rel=1e-2)
+    assert amplitude[0] == pytest.approx(0.0, abs=1e-9)
+    assert max(amplitude[index] for index in range(1, amplitude.size) if index not in (8, 24)) < 1e-5
+
+
+def test_coherent_spectrum_rejects_bad_input():
+    t = np.arange(0, 100e-9, 1e-12)
+    v = np.sin(2 * math.pi * 100e6 * t)
+    with pytest.raises(ValueError):
+        coherent_spectrum(t, v, 100e6, 20)
+    with pytest.raises(ValueError):
+        coherent_spectrum(t, np.where(t > 50e-9, np.nan, v), 100e6, 4)
+    with pytest.raises(ValueError):
+        coherent_spectrum(t[::-1], v, 100e6, 4)
+    with pytest.raises(ValueError):
+        coherent_spectrum(t, v, -100e6, 4)
+    with pytest.raises(ValueError):
+        coherent_spectrum(t, v, 100e6, 2.5)

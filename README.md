@@ -71,7 +71,8 @@ Figures come from single-bench runs of this version (`signoff sim signoff/cavel.
 | startup_time | at most 1000 ns | 197.9 ns | 228.9 ns | 205.2 ns | met |
 | startup_current | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | met |
 | power, code 63 | at most 260 mW | 149.8 mW | | | met |
-| model, logic and flow rows | | | | | not built |
+| model_cutoff, the model's cutoff against the transistors', reset code 42, high range | at most 5 % | 0.33 % | 1.07 % | 0.76 % | met |
+| logic and flow rows | | | | | not built |
 
 The project's own rows:
 
@@ -99,11 +100,11 @@ The tests (the measurement library's unit tests, then the whole sign-off on ever
     make layout
     make test
 
-One bench at one corner: `make selectivity CORNER=slow`. The Makefile has a target for each bench. Outside CI: `make powerup` (whole-filter power-up, fast corner), `make crossings` (the crossings configuration, results in doc/crossings.rst) and `signoff sim signoff/cavel.toml powerup_63 --corner slow` (ladder level after a power-up at code 63).
+One bench at one corner: `make selectivity CORNER=slow`. The model bench (`make model`) takes the model's parameters from cell and capacitor simulations at the corner and compares its cutoff with the transistors'. Outside CI, `make model_hd3` and `make model_spectrum` run the model alone and write doc/model_records.rst. The Makefile has a target for each bench. Outside CI: `make powerup` (whole-filter power-up, fast corner), `make crossings` (the crossings configuration, results in doc/crossings.rst) and `signoff sim signoff/cavel.toml powerup_63 --corner slow` (ladder level after a power-up at code 63).
 
 ## Tools
 
-The project needs ngspice, KLayout with its Python module, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and the sign-off command `signoff`. `signoff run signoff/cavel.toml` judges every row of the specification at the typical, slow and fast corners, and `signoff run signoff/gyrator.toml` the drawn core; only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice, Icarus Verilog (the model), KLayout with its Python module, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and the sign-off command `signoff`. `signoff run signoff/cavel.toml` judges every row of the specification at the typical, slow and fast corners, and `signoff run signoff/gyrator.toml` the drawn core; only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Layout of the repository
 
@@ -113,6 +114,7 @@ The project needs ngspice, KLayout with its Python module, the IHP SG13G2 kit un
 | layout/ | the klayout.db script of the gyrator core |
 | benches/ | ngspice decks, the Python scripts that run the filter benches, and the cells and benches shared by the configurations |
 | cavel_meas/ | measurements written by the project (FFT, noise integration and noise by device, loop gain, code search, device voltage scans, sink headroom, power-up states) |
+| model/ | the real-number SystemVerilog model of the filter (Icarus) |
 | tests/ | unit tests of those measurements, and the planted faults |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossings run, outside CI |
