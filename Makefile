@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIM = signoff sim $(CONFIG)
 
 BENCHES := tuning noise selectivity linearity dynamic_range stability power startup function function_tuned \
-	reset_ac voorman_cell cell_gm_temp gin_hd3 cap_bank output_buffer input_buffer
+	reset_ac voorman_cell cell_gm_temp gin_hd3 cap_bank output_buffer input_buffer dac_law
 
 .PHONY: run test unit signoff crossings pending $(BENCHES) powerup layout clean
 

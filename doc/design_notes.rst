@@ -177,3 +177,6 @@ Common-mode loop decks without the ladder-level check
 
 Amplitude search at slow and fast: steps that fall short
   With the 1 % bracket in, the next CI run (fresh clone, 32.5 minutes) still gave no dynamic range at slow and fast: eight runs ran out. HD3 bends upwards near the limit, so the straight-line step from the meeting end fell short twice in a row (224 and 238 mVpp at slow), and the fallback to the geometric midpoint then overshot to 279 mVpp. A second step from the same end is now a secant through that end's last two points. Replayed on the HD3 points of that run (piecewise in log amplitude), the search settles in 6 runs at slow, 7 at tt and 7 at fast with its first runs at 180 and 450 mVpp. The first low run moved from 100 to 180 mVpp, which met the limit by more than 5 dB at every corner in that run, and the bench allows nine runs. A unit test holds the search to the slow points.
+
+DAC law into the filter's tails
+  The dac_law bench steps the tuning block through codes 0 to 63 with the 90 tail units of the whole filter on vtail (60 gain-cell units at the output-pair emitters, 15 cmfb tails of two units). The largest step error is 0.021, 0.019 and 0.023 LSB at tt, slow and fast, and the law rises at every step, but the span from code 0 to 63 is 6.03, 6.06 and 5.99 against the ideal 75/12 = 6.25. A straight-line fit at tt puts the always-on cell at 12.7 LSB and bows by 0.18 LSB at most, so the span is lost at the bottom of the law rather than in single steps. The tuning rows still hold their ranges with it; no change was made.
