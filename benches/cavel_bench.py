@@ -59,7 +59,7 @@ def body_has_param(body):
 SHUNT = ".option rshunt=1e12"
 
 # decks of the whole filter or its core, which must print their ladder offsets and can start from a power-up
-LADDER_DECKS = ("filter_ac.sp", "filter_tran.sp", "cm_loop.sp")
+LADDER_DECKS = ("filter_ac.sp", "filter_tran.sp", "function_logic.sp", "cm_loop.sp")
 
 # largest ladder common-mode offset from the reference that an operating point may show
 LADDER_CM_LIMIT = 0.15
@@ -118,18 +118,20 @@ def core_names(whole):
 
 
 # decks of the whole filter whose operating point starts from a power-up state, and how their nets are named
-POWERUP_DECKS = {"filter_ac.sp": dict, "filter_tran.sp": dict, "cm_loop.sp": core_names}
+POWERUP_DECKS = {"filter_ac.sp": dict, "filter_tran.sp": dict, "function_logic.sp": dict, "cm_loop.sp": core_names}
 
 
-def simulate(name, template, params, env, control=None, stop=None, before=None):
+def simulate(name, template, params, env, control=None, stop=None, before=None, powerup_setting=None):
     """Run a bench deck. A whole-filter deck whose operating point fails or lands off the ladder level is run
     again from the state a power-up transient reaches, never from a solver aid that picks a state. The first
     power-up of a run and range is at its own code; once a run and range has one, its later whole-filter decks
     start from that state (a failed direct attempt costs tens of seconds each) and power up again only where
-    the operating point then fails or lands off the ladder level."""
+    the operating point then fails or lands off the ladder level. powerup_setting gives the code and range of the
+    power-up where the deck takes them from elsewhere (the control logic)."""
     workdir = os.path.join(env["dir"], name)
     os.makedirs(workdir, exist_ok=True)
-    key = (env["dir"], params.get("range_hi"))
+    setting = params if powerup_setting is None else powerup_setting
+    key = (env["dir"], setting.get("range_hi"))
     if template not in POWERUP_DECKS or key not in POWERUP_STATES:
         text = deck(template, params, env, control, stop, before)
         title, rest = text.split("\n", 1)
@@ -153,7 +155,7 @@ def simulate(name, template, params, env, control=None, stop=None, before=None):
     failure = None
     for start in starts:
         if start is None:
-            start = POWERUP_STATES[key] = powerup_state(name, params, env)
+            start = POWERUP_STATES[key] = powerup_state(name, setting, env)
         text = deck(template, params, dict(env, netlist=bare_netlist(env)), control, stop, before)
         title, rest = text.split("\n", 1)
         try:
@@ -187,8 +189,8 @@ def cutoff(code, range_hi, env):
     return acmeas.cutoff_hz(frequency, gain)
 
 
-def transient(name, params, env, stop="70n", control=None, before=None):
-    workdir, log = simulate(name, "filter_tran.sp", params, env, control, stop, before)
+def transient(name, params, env, stop="70n", control=None, before=None, template="filter_tran.sp", powerup_setting=None):
+    workdir, log = simulate(name, template, params, env, control, stop, before, powerup_setting)
     time, values = rawfile.read_wrdata(os.path.join(workdir, "filter_tran.txt"), 1)
     return workdir, time, values[:, 0]
 

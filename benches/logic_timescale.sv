@@ -1,0 +1,1 @@
+`timescale 1ps / 1ps

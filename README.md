@@ -103,7 +103,7 @@ One bench at one corner: `make selectivity CORNER=slow`. The Makefile has a targ
 
 ## Tools
 
-The project needs ngspice, KLayout with its Python module, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and the sign-off command `signoff`. `signoff run signoff/cavel.toml` judges every row of the specification at the typical, slow and fast corners, and `signoff run signoff/gyrator.toml` the drawn core; only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice (with its d_cosim bridge to Icarus Verilog), Icarus Verilog, KLayout with its Python module, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and the sign-off command `signoff`. `signoff run signoff/cavel.toml` judges every row of the specification at the typical, slow and fast corners, and `signoff run signoff/gyrator.toml` the drawn core; only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Layout of the repository
 
