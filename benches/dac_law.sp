@@ -23,8 +23,8 @@ xdut code0 code1 code2 code3 code4 code5 range_hi bank vbn vbp vtail vcm loop lo
 
 * every tail on vtail in the filter, metered at its drain level
 * gain cells: 60 units (gin, gt1, gt5 four each, two sense cells eight each, four return halves eight each)
-* at the output-pair emitters; cmfb: 15 tails of two units (units 1, 1, 1, then 2 in each sense and return cmfb)
-* at the error pair's source
+* at the output-pair emitters; cmfb: nine tails of 15 cell units, two dac units each (one cell unit in gin,
+* gt1 and gt5, two in each sense and return cmfb) at the error pair's source
 vcell_tails cell_tails 0 {vdd-1.6}
 xcell_tails cell_tails vtail 0 0 sg13_hv_nmos w=2400u l=2u ng=120 as=408p ad=408p ps=2568u pd=2568u
 vcmfb_tails cmfb_tails 0 {vdd-1.95}

@@ -10,6 +10,8 @@ env = environment()
 if "--tuned" in sys.argv:
     # the code searched for 1 GHz at this corner, on ideal pin drivers
     code, fc, _ = tuned_code(env)
+
+    # twice the cutoff, rounded to the 100 MHz grid so both tones and the 3.2 GHz clock stay coherent
     high = 100e6 * round(2 * fc / 100e6)
     _, time, out = transient("function", {"code": code, "range_hi": 1, "amp1": 0.1, "amp2": 0.1, "f2": high}, env)
 else:
@@ -22,7 +24,8 @@ else:
     if result.returncode != 0:
         raise SystemExit("function: iverilog failed:\n" + result.stdout + result.stderr)
 
-    # the operating point holds the pins at the reset code at tt (1 GHz), which the logic must then drive
+    # the operating point holds the pins at the reset code, which the logic must then drive; the high tone is
+    # twice the reset code's 1 GHz cutoff at tt
     high = 2e9
     setting = {"code": RESET_CODE, "range_hi": 1}
     workdir, log = simulate("function", "function_logic.sp",

@@ -179,7 +179,7 @@ Amplitude search at slow and fast: steps that fall short
   With the 1 % bracket in, the next CI run (fresh clone, 32.5 minutes) still gave no dynamic range at slow and fast: eight runs ran out. HD3 bends upwards near the limit, so the straight-line step from the meeting end fell short twice in a row (224 and 238 mVpp at slow), and the fallback to the geometric midpoint then overshot to 279 mVpp. A second step from the same end is now a secant through that end's last two points. Replayed on the HD3 points of that run (piecewise in log amplitude), the search settles in 6 runs at slow, 7 at tt and 7 at fast with its first runs at 180 and 450 mVpp. The first low run moved from 100 to 180 mVpp, which met the limit by more than 5 dB at every corner in that run, and the bench allows nine runs. A unit test holds the search to the slow points.
 
 DAC law into the filter's tails
-  The dac_law bench steps the tuning block through codes 0 to 63 with the 90 tail units of the whole filter on vtail (60 gain-cell units at the output-pair emitters, 15 cmfb tails of two units). The largest step error is 0.021, 0.019 and 0.023 LSB at tt, slow and fast, and the law rises at every step, but the span from code 0 to 63 is 6.03, 6.06 and 5.99 against the ideal 75/12 = 6.25. A straight-line fit at tt puts the always-on cell at 12.7 LSB and bows by 0.18 LSB at most, so the span is lost at the bottom of the law rather than in single steps. The tuning rows still hold their ranges with it; no change was made.
+  The dac_law bench steps the tuning block through codes 0 to 63 with the 90 tail units of the whole filter on vtail (60 gain-cell units at the output-pair emitters and nine cmfb tails of 30 units in all). The largest step error is 0.021, 0.019 and 0.023 LSB at tt, slow and fast, and the law rises at every step, but the span from code 0 to 63 is 6.03, 6.06 and 5.99 against the ideal 75/12 = 6.25. A straight-line fit at tt puts the always-on cell at 12.7 LSB and bows by 0.18 LSB at most, so the span is lost at the bottom of the law rather than in single steps. The tuning rows still hold their ranges with it; no change was made.
 
 Control logic in the function bench
   function_typical runs the whole filter with tune_ctrl on its code and range pins: Icarus simulates the RTL inside ngspice through d_cosim (one input vector of clock, reset, load and data, one output vector of code and range), and dac_bridge outputs at vddd levels with 50 ps edges drive the pins through 1 kohm. Four behaviours of the co-simulation set the deck's form. A vvp simulation runs once in an ngspice process ("This VVP simulation has already run and can not be reused"), so the deck has no op before its transient and takes the ladder offsets from the transient's first point. Icarus advances only when ngspice time has moved by one Verilog time unit, so the logic's outputs are still at zero during the operating point, which then fell to code 0 in the low range; the pins are held at the reset code's levels by .ic for the operating point only, and the logic drives them from its first clock edge on. A d_source row earlier than about 0.15 ns was lost together with every row after it (the logic then drove code 0 for the whole run), so the first clock edge is at 0.2 ns. d_cosim delays its outputs by 1 ns unless its delay is set (1 ps here). XSPICE devices also cut trtol to 1, and the deck sets xtrtol back to ngspice's default of 7. At tt the bench read code 42 and range 1 from the pins, 64.17 dB against 64.12 dB with ideal pin sources, in 81 s against 100 s; the ladder offsets match the ideal-source run, and the differential output differs from it by at most 0.13 mV in the first 10 ns and 0.03 mV over the 30 to 70 ns window of the spectrum.
