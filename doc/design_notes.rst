@@ -183,3 +183,9 @@ Model outputs not a number at every code
 
 Node capacitance against the bank sizes
   The model bench measures each node's high-range total a side (capacitors with the banks off, and the admittance of every cell on the node) at 918, 825, 1282, 1070 and 906 fF for v1, i2, v3, i4 and v5 at tt, against the 651, 832, 1053, 1109 and 790 fF that cavel_core's bank values are three times. The plain cell's output alone holds 119 fF a side (output pair, load devices and the cmfb feed-forward capacitors) and the return pair 184 fF. With the banks on, each node holds 3.0 (v1), 3.8, 3.3, 3.9 and 3.4 times its high-range total rather than four times. The low range still meets its tuning rows, and the model's low-range cutoff at code 42 is within 0.8 % of the transistors' at every corner.
+
+DAC law into the filter's tails
+  The dac_law bench steps the tuning block through codes 0 to 63 with the 90 tail units of the whole filter on vtail (60 gain-cell units at the output-pair emitters and nine cmfb tails of 30 units in all). The largest step error is 0.021, 0.019 and 0.023 LSB at tt, slow and fast, and the law rises at every step, but the span from code 0 to 63 is 6.03, 6.06 and 5.99 against the ideal 75/12 = 6.25. A straight-line fit at tt puts the always-on cell at 12.7 LSB and bows by 0.18 LSB at most, so the span is lost at the bottom of the law rather than in single steps. The tuning rows still hold their ranges with it; no change was made.
+
+Control logic in the function bench
+  function_typical runs the whole filter with tune_ctrl on its code and range pins: Icarus simulates the RTL inside ngspice through d_cosim (one input vector of clock, reset, load and data, one output vector of code and range), and dac_bridge outputs at vddd levels with 50 ps edges drive the pins through 1 kohm. Four behaviours of the co-simulation set the deck's form. A vvp simulation runs once in an ngspice process ("This VVP simulation has already run and can not be reused"), so the deck has no op before its transient and takes the ladder offsets from the transient's first point. Icarus advances only when ngspice time has moved by one Verilog time unit, so the logic's outputs are still at zero during the operating point, which then fell to code 0 in the low range; the pins are held at the reset code's levels by .ic for the operating point only, and the logic drives them from its first clock edge on. A d_source row earlier than about 0.15 ns was lost together with every row after it (the logic then drove code 0 for the whole run), so the first clock edge is at 0.2 ns. d_cosim delays its outputs by 1 ns unless its delay is set (1 ps here). XSPICE devices also cut trtol to 1, and the deck sets xtrtol back to ngspice's default of 7. At tt the bench read code 42 and range 1 from the pins, 64.17 dB against 64.12 dB with ideal pin sources, in 81 s against 100 s; the ladder offsets match the ideal-source run, and the differential output differs from it by at most 0.13 mV in the first 10 ns and 0.03 mV over the 30 to 70 ns window of the spectrum.

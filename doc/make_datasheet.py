@@ -6,7 +6,7 @@ Inputs, each required (a missing or garbled one stops the generator with an erro
 - BUILD/signoff/cavel/spec/values.csv and the bench logs beside it (signoff run signoff/cavel.toml)
 - BUILD/signoff/gyrator/report.json (signoff run signoff/gyrator.toml), for the core's area
 - the curves of `make curves`: BUILD/signoff/cavel.sim.curve_*/spec/curve_*/*/*.csv
-- the model's HD3 sweep of `make model_hd3`: BUILD/model/hd3_amplitude.csv
+- the model's HD3 sweep of `make model_hd3`: BUILD/model_hd3/model_hd3.txt
 - the locked limits (signoff/cavel.limits.toml), the project's rows (signoff/cavel.toml), signoff/pending
 """
 import argparse
@@ -119,6 +119,29 @@ def read_curve(path):
     return note, header, [list(column) for column in zip(*rows)]
 
 
+def read_model_hd3(path):
+    """(output mVpp, HD3 dBc) of the amplitude sweep in the model's HD3 record (benches/model_records.py)."""
+    if not os.path.isfile(path):
+        fail(f"no model record {path}: run make model_hd3")
+    with open(path) as handle:
+        header = handle.readline().split()
+        if header != ["sweep", "tone_mhz", "set_mvpp", "output_mvpp", "hd3_dbc"]:
+            fail(f"{path}: unknown header {header}")
+        points = []
+        for line in handle:
+            words = line.split()
+            if len(words) != 5:
+                fail(f"{path}: garbled line {line!r}")
+            if words[0] == "amplitude":
+                try:
+                    points.append((float(words[3]), float(words[4])))
+                except ValueError:
+                    fail(f"{path}: garbled line {line!r}")
+    if len(points) < 2:
+        fail(f"{path}: fewer than two amplitude points")
+    return sorted(points)
+
+
 def curve_paths(build, bench, mode):
     paths = sorted(glob.glob(os.path.join(build, "signoff", f"cavel.sim.{bench}", "spec", bench.split("_temp")[0]
                                           if bench.endswith("_temp") else bench, "*", f"{mode}.csv")))
@@ -174,9 +197,8 @@ def plots(build, plot_dir):
     for path in curve_paths(build, "curve_hd3", "hd3"):
         _, _, columns = read_curve(path)
         ax.plot(columns[0], columns[1], "o", label=f"transistors (schematic), {label(path)}")
-    model_path = os.path.join(build, "model", "hd3_amplitude.csv")
-    note, header, columns = read_curve(model_path)
-    ax.plot(columns[0], columns[1], "-", label="real-number model")
+    points = read_model_hd3(os.path.join(build, "model_hd3", "model_hd3.txt"))
+    ax.plot([p[0] for p in points], [p[1] for p in points], "-", label="real-number model, tt parameters")
     ax.axhline(-40, color="grey", lw=0.6, ls=":")
     ax.set(xlabel="output (mVpp differential)", ylabel="HD3 (dBc)", title="HD3 at 100 MHz, code nearest 1 GHz")
     ax.grid(True, alpha=0.3)

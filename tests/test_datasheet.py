@@ -100,3 +100,16 @@ def test_cell_text_shows_a_miss_that_four_digits_hide():
     assert ds.cell_text(row, 1.32003) == "1.32003"
     assert ds.cell_text(row, 1.2) == "1.2"
     assert ds.cell_text({"name": "g", "min": 30}, 29.99996) == "29.99996"
+
+
+def test_model_hd3_record(tmp_path):
+    good = tmp_path / "model_hd3.txt"
+    good.write_text("sweep tone_mhz set_mvpp output_mvpp hd3_dbc\namplitude 100 400 411.0 -40.90\n"
+                    "amplitude 100 200 201.4 -52.60\nfrequency 20 200 200.1 -53.3\n")
+    assert ds.read_model_hd3(str(good)) == [(201.4, -52.6), (411.0, -40.9)]
+    bad = tmp_path / "bad.txt"
+    bad.write_text("sweep tone_mhz set_mvpp output_mvpp hd3_dbc\namplitude 100 400 x -40.90\namplitude 1 2 3 4\n")
+    with pytest.raises(SystemExit):
+        ds.read_model_hd3(str(bad))
+    with pytest.raises(SystemExit):
+        ds.read_model_hd3(str(tmp_path / "none.txt"))
