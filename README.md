@@ -103,6 +103,14 @@ Cutoff error before tuning (reset code 42, high range, against 1 GHz; tuning ben
 
 The drawn core alone (`signoff run signoff/gyrator.toml` in the same CI run, extracted, capacitance only): SIGNOFF PASS with zero DRC errors, 75 devices and 18 ports matched by LVS, 1796 fF of wiring, an area of 60238 um2, gyrator_stability 50.54, 52.00 and 47.66 deg at tt, slow and fast (at least 45 deg; gyrator_loops bench, the smallest margin over its twelve common-mode loops), and its planted layout fault (an open return emitter) caught by LVS.
 
+Planted faults ([[fault]] entries; signoff applies each patch to a copy and reruns its row at every corner):
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| tests/faults/gin_to_output_node.patch | the input cell's output pair and common-mode sense wired to V5 instead of V1 | function_typical (5.6 dB against 30 dB in a `signoff sim` run of a patched copy) |
+| tests/faults/dac_bit_sized_as_next.patch | DAC bit 3 cell sized as bit 4's | dac_dnl (7.25 LSB at every corner); it moves the model's gm at the reset code from 1514.6 to 1697.8 uS and its a3 from 0.269 to 0.421 per V2 (`signoff sim signoff/cavel.toml model --corner tt` on a clone of commit 5364277, patched and not) |
+| tests/faults/open_return_emitter.patch (signoff/gyrator.toml) | one output emitter of the return cell on a mistyped net, its strap to the tail open | LVS |
+
 ## Use
 
 The main job simulates the filter at the typical corner at the reset code and prints the cutoff, the passband ripple and the rejection at twice the cutoff:
