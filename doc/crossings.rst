@@ -1,6 +1,37 @@
 Crossings
 =========
 
-The crossings configuration (crossings/cavel_crossings.toml, `make crossings`) runs the block benches and the short filter benches at the crossings that the specification's ranges allow beyond the sign-off corners: ff at 3.0 V and 85 C, ss transistors with best-case passives at 3.0 V and -40 C, and ff transistors with worst-case passives at 3.6 V and 85 C. ss at 3.0 V and -40 C is the sign-off's slow corner. It holds each row of those benches to the specification's limit or the project's goal.
+The crossings configuration (crossings/cavel_crossings.toml, `make crossings`) runs the block benches and the short filter benches at the crossings that the specification's ranges allow beyond the sign-off corners: fast_low is ff at 3.0 V and 85 C (bcs passives), slow_bcs is ss transistors with best-case passives (wcs HBT) at 3.0 V and -40 C, and fast_wcs is ff transistors with worst-case passives (bcs HBT) at 3.6 V and 85 C. ss at 3.0 V and -40 C with worst-case passives is the sign-off's slow corner. It holds each row of those benches to the specification's limit or the project's goal.
 
-No result is recorded for this version. A run was started on the circuit with the extracted core in both gyrator positions and stopped when the filter benches were moved to the schematic core; it had finished no bench. The crossings stay on the pending list.
+Run: `signoff run crossings/cavel_crossings.toml` on a clone of commit 5c9dc82, 2026-12-22, 1 min 48 s on 8 cores; schematic core. Verdict SIGNOFF FAIL: 13 of 18 rows held at every crossing, 5 missed at one or more (the misses are listed below, and the circuit is the one CI signs off at commit 5364277: no schematic changed between the two). The tuning rows were run at each crossing's own temperature only.
+
+=======================  =================  ==============  ===============  ================
+row                      limit              fast_low        slow_bcs         fast_wcs
+=======================  =================  ==============  ===============  ================
+tuning_low_bottom        at most 125 MHz    79.72           105.4            53.27
+tuning_low_top           at least 250 MHz   405             463.8            269.8
+tuning_high_bottom       at most 500 MHz    300.2           394.1            212.5
+tuning_high_top          at least 1000 MHz  1536            1739             1084
+selectivity_ripple       at most 1 dB       1.245 (missed)  1.071 (missed)   2.066 (missed)
+selectivity_rejection    at least 30 dB     63.96           63.02            66.64
+stability_cmfb           at least 45 deg    52.08           51.86            54.38
+stability_bias           at least 45 deg    68.64           68.7             69.46
+voorman_loop_gain        at most 0.5        0.222           0.2594           0.2188
+startup_time             at most 1000 ns    199.9           190.2            250.4
+startup_current          0.98 to 1.02       1               1                1
+lv_device_voltage        at most 1.32 V     1.08003         1.08009          1.32002 (missed)
+sense_cell_gm            -1 to 1 %          0.02399         0.04585          0.01912
+cell_output_conductance  at least 200       131.1 (missed)  217.9            156.5 (missed)
+gin_hd3                  at most -40 dBc    -55.3           -39.61 (missed)  -57.49
+output_buffer_flatness   at most 0.1 dB     0.03177         0.03801          0.1248 (missed)
+output_common_mode       0.21 to 0.29 V     0.2566          0.2282           0.2759
+bank_switch_ron_c        at most 8 ps       5.412           5.895            5.412
+=======================  =================  ==============  ===============  ================
+
+Misses and what stands for them:
+
+- selectivity_ripple misses at every crossing (1.07 to 2.07 dB), as at the sign-off corners; it stands in the pending list under its sign-off row.
+- lv_device_voltage reads 1.32002 V at fast_wcs, as at the fast corner (1.32003 V); pending under its sign-off row.
+- cell_output_conductance reads 131.1 at fast_low and 156.5 at fast_wcs (goal 200), as at the fast corner (122.9); pending under its sign-off row.
+- gin_hd3 reads -39.6 dBc at slow_bcs (limit -40 dBc; -42.4 dBc at the sign-off's slow corner, so best-case passives with slow transistors cost Gin about 2.8 dB). The cause was not analysed in this run. Not mended; listed as crossing-gin-hd3.
+- output_buffer_flatness reads 0.125 dB at fast_wcs (limit 0.1 dB; 0.051 dB at the fast corner, so worst-case passives with fast transistors more than double it). The cause was not analysed in this run. Not mended; listed as crossing-output-buffer-flatness.
