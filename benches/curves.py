@@ -19,6 +19,7 @@ HD3_OUTPUTS_PP = (0.10, 0.15, 0.20, 0.25, 0.30, 0.35)
 
 
 def write(env, mode, header, rows):
+    rows = list(rows)
     path = os.path.join(env["dir"], mode + ".csv")
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     with open(path, "w") as handle:
