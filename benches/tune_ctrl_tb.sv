@@ -2,7 +2,7 @@
 module tune_ctrl_tb;
     import step_response::*;
 
-    localparam real CLOCK_PS = 20000.0;     // configuration bus at 50 MHz
+    localparam real CLOCK_PS = 10000.0;     // configuration bus at 100 MHz
     localparam real SAMPLE_PS = 5.0;
     localparam real STEP_V = 0.01;          // small against the cells' linear range
     // the banks are three times each node's capacitors, but the cells' own capacitance is not

@@ -189,3 +189,9 @@ DAC law into the filter's tails
 
 Control logic in the function bench
   function_typical runs the whole filter with tune_ctrl on its code and range pins: Icarus simulates the RTL inside ngspice through d_cosim (one input vector of clock, reset, load and data, one output vector of code and range), and dac_bridge outputs at vddd levels with 50 ps edges drive the pins through 1 kohm. Four behaviours of the co-simulation set the deck's form. A vvp simulation runs once in an ngspice process ("This VVP simulation has already run and can not be reused"), so the deck has no op before its transient and takes the ladder offsets from the transient's first point. Icarus advances only when ngspice time has moved by one Verilog time unit, so the logic's outputs are still at zero during the operating point, which then fell to code 0 in the low range; the pins are held at the reset code's levels by .ic for the operating point only, and the logic drives them from its first clock edge on. A d_source row earlier than about 0.15 ns was lost together with every row after it (the logic then drove code 0 for the whole run), so the first clock edge is at 0.2 ns. d_cosim delays its outputs by 1 ns unless its delay is set (1 ps here). XSPICE devices also cut trtol to 1, and the deck sets xtrtol back to ngspice's default of 7. At tt the bench read code 42 and range 1 from the pins, 64.17 dB against 64.12 dB with ideal pin sources, in 81 s against 100 s; the ladder offsets match the ideal-source run, and the differential output differs from it by at most 0.13 mV in the first 10 ns and 0.03 mV over the 30 to 70 ns window of the spectrum.
+
+Control logic floorplan too small for the power grid
+  The first flow run sized the core from a 25 % utilisation of tune_ctrl's cells, and the floorplan stopped at the power grid (PDN-0185: 49.92 um too narrow for the stock TopMetal1 straps at a 75.6 um pitch and a 13.6 um offset). The flow's configuration now fixes a 100 um core inside a 140 um die, which leaves room for the rings and two straps each way.
+
+Logic bench passing a model that ignores the code
+  Run by hand against a copy of the model whose gm did not follow the code, the first version of the logic bench failed its four high-range checks but passed the low range's, because the half time at code 63 came out 0.01 ps below that at code 42 from the state left by the previous step. Each check of a higher code now asks the half time to fall by at least half of the DAC law's ratio (12 + code), and the same broken copy fails five checks. A copy without the low-range banks fails the two range checks (ratio 1.00), and a control logic with its range bit inverted fails 15 checks.

@@ -1,7 +1,7 @@
 current_design tune_ctrl
 
-# configuration bus clock, 50 MHz
-set clk_period 20.0
+# configuration bus clock, 100 MHz
+set clk_period 10.0
 create_clock -name bus_clk -period $clk_period [get_ports clk]
 set_clock_uncertainty 0.25 [get_clocks bus_clk]
 

@@ -47,6 +47,23 @@ The picture is written by layout/gyrator.py.
 | vddd | supply | | 1.08 to 1.32 V |
 | gnd | ground | | |
 
+## Control logic
+
+tune_ctrl (rtl/tune_ctrl.sv) holds the cutoff code and the range in registers on the chip's configuration bus. Its outputs drive the code and range pins above through the kit's buffers.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | configuration bus clock, 100 MHz |
+| rst_n | input | reset, active low |
+| load | input | high to take data on the next rising edge of clk |
+| data[6:0] | input | data[6] is the range, data[5:0] the code |
+| code[5:0] | output | to code5 ... code0 |
+| range_hi | output | to range_hi |
+
+A low rst_n sets code 42 in the high range at once, without a clock edge. Its release passes a two-stage synchroniser, so the first load is taken on the third rising edge after rst_n rises. load and data come from registers of the bus master on the same clock, and are timed arriving at most 4 ns and at least 0.5 ns after the rising edge. A load changes the code and the range on the same edge, and the outputs are static levels between loads.
+
+`make logic` runs two Icarus simulations. The reset test holds every input unknown, asserts reset and counts every output bit that is x or z, before the first clock edge and after it. The self-checking testbench loads codes and ranges over the bus, checks the registers, and reads the model's cutoff through the time at which the response to a 10 mV step crosses half its final value, which scales as the inverse of the cutoff. That time must fall with the code by at least half of what the DAC law gives (codes 0, 12, 24, 42 and 63), and the low range must make it four times longer within 25 %, because the nodes hold 3.0 to 3.9 times their high-range capacitance (pending row low-range-capacitance). `make flow` takes tune_ctrl through the kit's stock OpenROAD flow (flow/run.sh, slow and fast Liberty corners, routed) and reads the worst slack at each corner with a 5 % derate. In single runs of this version (`signoff sim signoff/cavel.toml logic` and `flow`): 0 unknown output bits, 0 failed checks of 29, 0 routing violations, and worst setup and hold slack of 5.05 and 0.19 ns at slow and 5.47 and 0.11 ns at fast.
+
 ## Results
 
 Figures come from `signoff run signoff/cavel.toml`, whole, as CI runs it on a fresh clone, on the transistor schematic: the plain cells, Gin and the buffers carry estimated wire loads, and the gyrator core is simulated as its schematic without wire loads (its extraction is judged alone, below; the rows that the specification marks extracted are judged on the schematic core until the extraction enters the filter, a row in `signoff/pending`). tt is 3.3 V and 27 C, slow is ss at 3.0 V and -40 C, fast is ff at 3.6 V and 85 C; the tuning rows run at both temperature ends of each corner and breakdown at 3.6 V at both ends. A row marked pending stands in `signoff/pending` with its reason. The table is written by `python3 doc/make_datasheet.py --readme-only --build DIR --run WORDS` from that run's spec/values.csv; [the datasheet](doc/datasheet.rst) holds the curves.
@@ -109,6 +126,7 @@ Planted faults ([[fault]] entries; signoff applies each patch to a copy and reru
 |---|---|---|
 | tests/faults/gin_to_output_node.patch | the input cell's output pair and common-mode sense wired to V5 instead of V1 | function_typical (5.6 dB against 30 dB in a `signoff sim` run of a patched copy) |
 | tests/faults/dac_bit_sized_as_next.patch | DAC bit 3 cell sized as bit 4's | dac_dnl (7.25 LSB at every corner); it moves the model's gm at the reset code from 1514.6 to 1697.8 uS and its a3 from 0.269 to 0.421 per V2 (`signoff sim signoff/cavel.toml model --corner tt` on a clone of commit 5364277, patched and not) |
+| tests/faults/tune_ctrl_reset_code.patch | the control logic's reset code written as 43 | logic_bench (4 failed checks in a `signoff sim` run of a patched copy) |
 | tests/faults/open_return_emitter.patch (signoff/gyrator.toml) | one output emitter of the return cell on a mistyped net, its strap to the tail open | LVS |
 
 ## Use
@@ -126,7 +144,7 @@ One bench at one corner: `make selectivity CORNER=slow`. The model bench (`make 
 
 ## Tools
 
-The project needs ngspice (with its d_cosim bridge to Icarus Verilog), Icarus Verilog (the model and the control logic), KLayout with its Python module, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and the sign-off command `signoff`. `signoff run signoff/cavel.toml` judges every row of the specification at the typical, slow and fast corners, and `signoff run signoff/gyrator.toml` the drawn core; only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice (with its d_cosim bridge to Icarus Verilog), Icarus Verilog (the model and the control logic), the OpenROAD flow scripts under `$FLOW_HOME` with their ihp-sg13g2 platform (the control logic's layout), KLayout with its Python module, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and the sign-off command `signoff`. `signoff run signoff/cavel.toml` judges every row of the specification at the typical, slow and fast corners, and `signoff run signoff/gyrator.toml` the drawn core; only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Layout of the repository
 
@@ -135,8 +153,10 @@ The project needs ngspice (with its d_cosim bridge to Icarus Verilog), Icarus Ve
 | spice/ | one SPICE subcircuit a block |
 | layout/ | the klayout.db script of the gyrator core |
 | benches/ | ngspice decks, the Python scripts that run the filter benches, and the cells and benches shared by the configurations |
-| cavel_meas/ | measurements written by the project (FFT, noise integration and noise by device, loop gain, code search, device voltage scans, sink headroom, power-up states) |
+| cavel_meas/ | measurements written by the project (FFT, noise integration and noise by device, loop gain, code search, device voltage scans, sink headroom, power-up states, Icarus output, flow reports) |
 | model/ | the real-number SystemVerilog model of the filter (Icarus) |
+| rtl/ | the control logic |
+| flow/ | the control logic's configuration, constraints and run script for the stock OpenROAD flow |
 | tests/ | unit tests of those measurements, and the planted faults |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossings run, outside CI |
