@@ -179,7 +179,7 @@ Amplitude search at slow and fast: steps that fall short
   With the 1 % bracket in, the next CI run (fresh clone, 32.5 minutes) still gave no dynamic range at slow and fast: eight runs ran out. HD3 bends upwards near the limit, so the straight-line step from the meeting end fell short twice in a row (224 and 238 mVpp at slow), and the fallback to the geometric midpoint then overshot to 279 mVpp. A second step from the same end is now a secant through that end's last two points. Replayed on the HD3 points of that run (piecewise in log amplitude), the search settles in 6 runs at slow, 7 at tt and 7 at fast with its first runs at 180 and 450 mVpp. The first low run moved from 100 to 180 mVpp, which met the limit by more than 5 dB at every corner in that run, and the bench allows nine runs. A unit test holds the search to the slow points.
 
 Model outputs not a number at every code
-  The first model step run wrote NaN from its first sample at tt, code 42. The model holds its ladder and drives NaN while a code or range pin is unknown, and that test used $isunknown inside an automatic task, where Icarus 13 returned 1 for the fully known pins (a short test module gave 1 inside the task and 0 outside it). The test is now a reduction XOR of the pins compared with x, and the model bench reads 0.33 % cutoff error at tt.
+  The first model step run wrote NaN from its first sample at tt, code 42. The model holds its ladder and drives NaN while a code or range pin is unknown, and that test was $isunknown of the concatenation of the pins, for which Icarus 13 returns 1 although every bit is known (a short test module, run again later, gave 1 for $isunknown({code, range_hi}) both in an initial block and in an automatic task, and 0 for $isunknown(code) alone; the first reading, that only the task misread it, was wrong). The test is now a reduction XOR of the pins compared with x, and the model bench reads 0.33 % cutoff error at tt.
 
 Node capacitance against the bank sizes
   The model bench measures each node's high-range total a side (capacitors with the banks off, and the admittance of every cell on the node) at 918, 825, 1282, 1070 and 906 fF for v1, i2, v3, i4 and v5 at tt, against the 651, 832, 1053, 1109 and 790 fF that cavel_core's bank values are three times. The plain cell's output alone holds 119 fF a side (output pair, load devices and the cmfb feed-forward capacitors) and the return pair 184 fF. With the banks on, each node holds 3.0 (v1), 3.8, 3.3, 3.9 and 3.4 times its high-range total rather than four times. The low range still meets its tuning rows, and the model's low-range cutoff at code 42 is within 0.8 % of the transistors' at every corner.

@@ -78,7 +78,7 @@ module cavel #(
     task automatic retune();
         real scale, ca, cb, cc, fa, fb, det;
         pins_applied = {code, range_hi};
-        pins_known = (^{code, range_hi}) !== 1'bx;  // $isunknown misreads inside an automatic task in Icarus 13
+        pins_known = (^{code, range_hi}) !== 1'bx;  // Icarus 13 gives $isunknown of a concatenation as 1 even when every bit is known
         scale = pins_known ? (12.0 + code) / (12.0 + CODE_REF) : 0.0;
         gm = GM * scale;
         gm_return = K_RETURN * gm;
