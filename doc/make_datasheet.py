@@ -1,6 +1,6 @@
 """Writes doc/datasheet.rst and its plots (doc/plots/*.png) from a sign-off run and the make targets' records.
 
-    python3 doc/make_datasheet.py [--build build] [--run "words naming the sign-off run"]
+    python3 doc/make_datasheet.py [--build build] [--curves build] [--run "words naming the sign-off run"]
 
 Inputs, each required (a missing or garbled one stops the generator with an error):
 - BUILD/signoff/cavel/spec/values.csv and the bench logs beside it (signoff run signoff/cavel.toml)
@@ -244,6 +244,18 @@ def limit_text(row):
     return (f">= {fmt(row['min'])}" if "min" in row else f"<= {fmt(row['max'])}") + unit
 
 
+# what a figure comes from where signoff's netlist column does not say it: the model's row compares the model
+# with the schematic transistors, and the logic and flow rows run at no transistor corner
+SOURCES = (("model_", "model against schematic"), ("logic_", "RTL in Icarus"), ("flow_", "RTL through the flow"))
+
+
+def source(row_name, netlists):
+    for prefix, words in SOURCES:
+        if row_name.startswith(prefix):
+            return words
+    return ", ".join(sorted(set(netlists))) or "-"
+
+
 def rows_table(rows, values, pending):
     body = []
     for row in rows:
@@ -254,7 +266,8 @@ def rows_table(rows, values, pending):
             state = "no figure" + (" (pending)" if key in pending else "")
             body.append([row["name"], limit_text(row), "-", "-", "-", state])
             continue
-        where, value, netlist = chosen
+        where, value, _ = chosen
+        netlist = source(row["name"], [entry[2] for entry in entries])
         state = "met" if margin(row, value) >= 0 else "missed"
         if row.get("stretch"):
             state += " (stretch)"
@@ -291,9 +304,8 @@ def results_markdown(rows, values, pending):
             state += ", stretch"
         if key in pending:
             state += ", pending"
-        netlists = sorted({entry[2] for entry in entries})
         lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells) +
-                     f" | {', '.join(netlists) or '-'} | {state} |")
+                     f" | {source(row['name'], [entry[2] for entry in entries])} | {state} |")
     return lines
 
 
@@ -317,6 +329,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--build", default=os.path.join(ROOT, "build"))
     parser.add_argument("--run", help="words naming the sign-off run that made values.csv")
+    parser.add_argument("--curves", help="build folder of make curves and make model_hd3 (default: --build)")
+    parser.add_argument("--curves-run", help="words naming the run of make curves and make model_hd3")
     parser.add_argument("--readme-only", action="store_true", help="update the README's results table only")
     args = parser.parse_args()
     build = os.path.abspath(args.build)
@@ -342,7 +356,10 @@ def main():
         if isinstance(gyrator.get("figures"), dict) else []
     if len(area) != 1:
         fail(f"{report_path}: no single area figure")
-    made = plots(build, os.path.join(ROOT, "doc", "plots"))
+    if not args.curves_run:
+        fail("--curves-run must name the run of make curves")
+    curves_run = args.curves_run
+    made = plots(os.path.abspath(args.curves or build), os.path.join(ROOT, "doc", "plots"))
     power = values.get("power")
     if not power:
         fail("values.csv has no power row")
@@ -353,7 +370,8 @@ def main():
            "and tuned by a six-bit code in two ranges (125 to 250 MHz and 500 MHz to 1 GHz).", "",
            f"Every figure below comes from the sign-off run named here: {run}. The netlist column says whether a "
            "figure comes from the schematic, the extracted core or the model. The curves come from `make curves` "
-           "(transistors, schematic core) and `make model_hd3` (the real-number model); each plot says which.", "",
+           "(transistors, schematic core) and `make model_hd3` (the real-number model), run as follows: "
+           f"{curves_run}; each plot says which.", "",
            "Ports", "-----", ""]
     out += table(["port", "direction", "domain", "description"], [
         ["inp, inn", "input", "vcc", "differential signal from a 100 ohm source, common mode vcc - 0.3 V +- 0.1 V"],
@@ -376,7 +394,7 @@ def main():
     out += table(["corner", "temperature (C)", "error (%)"], [[corner, temp, fmt(error)] for corner, temp, error in errors])
     out += ["Power and area", "--------------", "",
             f"Power (both supplies, code 63, high range, tt): {fmt(power[0][1])} mW, from the power row.", "",
-            f"Area of the drawn gyrator core: {fmt(area[0][1])} um2 (signoff run signoff/gyrator.toml, {area[0][0]}).",
+            f"Area of the drawn gyrator core: {area[0][1]:.0f} um2 (signoff run signoff/gyrator.toml, {area[0][0]}).",
             "", "Curves", "------", ""]
     for name, words in (("response", "Response at the code nearest 1 GHz at each corner, transistors."),
                         ("tuning", "Cutoff against code in both ranges, each corner at both temperature ends and tt at 27 C."),

@@ -113,3 +113,9 @@ def test_model_hd3_record(tmp_path):
         ds.read_model_hd3(str(bad))
     with pytest.raises(SystemExit):
         ds.read_model_hd3(str(tmp_path / "none.txt"))
+
+
+def test_source_names_model_and_logic_rows():
+    assert ds.source("model_cutoff", ["schematic"]) == "model against schematic"
+    assert ds.source("logic_bench", ["configured"]) == "RTL in Icarus"
+    assert ds.source("linearity", ["schematic", "layout", "schematic"]) == "layout, schematic"

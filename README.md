@@ -66,11 +66,11 @@ A low rst_n sets code 42 in the high range at once, without a clock edge. Its re
 
 ## Results
 
-Figures come from `signoff run signoff/cavel.toml`, whole, as CI runs it on a fresh clone, on the transistor schematic: the plain cells, Gin and the buffers carry estimated wire loads, and the gyrator core is simulated as its schematic without wire loads (its extraction is judged alone, below; the rows that the specification marks extracted are judged on the schematic core until the extraction enters the filter, a row in `signoff/pending`). tt is 3.3 V and 27 C, slow is ss at 3.0 V and -40 C, fast is ff at 3.6 V and 85 C; the tuning rows run at both temperature ends of each corner and breakdown at 3.6 V at both ends. A row marked pending stands in `signoff/pending` with its reason. The table is written by `python3 doc/make_datasheet.py --readme-only --build DIR --run WORDS` from that run's spec/values.csv; [the datasheet](doc/datasheet.rst) holds the curves.
+Figures come from `signoff run signoff/cavel.toml`, whole, as CI runs it on a fresh clone, on the transistor schematic: the plain cells, Gin and the buffers carry estimated wire loads, and the gyrator core is simulated as its schematic without wire loads (its extraction is judged alone, below; the rows that the specification marks extracted are judged on the schematic core until the extraction enters the filter, a row in `signoff/pending`). tt is 3.3 V and 27 C, slow is ss at 3.0 V and -40 C, fast is ff at 3.6 V and 85 C; the tuning rows run at both temperature ends of each corner and breakdown at 3.6 V at both ends. A row marked pending stands in `signoff/pending` with its reason. The table is written by doc/make_datasheet.py (`make datasheet`) from that run's spec/values.csv; [the datasheet](doc/datasheet.rst), written by the same generator, adds every row's worst corner, the cutoff error before tuning, power, area, ports and the main curves (`make curves`, transistors, and `make model_hd3`, the model).
 
 <!-- results: made by doc/make_datasheet.py from the sign-off run named above it -->
 
-Run: CI on a fresh clone at commit cfe77b3, 2026-12-22, make test 875 s on 8 cores. Worst figure at each corner over its temperatures and samples.
+Run: CI (.ci/run) on a fresh clone of commit 61f39dc, 2026-12-22, make test 1564 s on 8 cores shared with two helpers' simulations. Worst figure at each corner over its temperatures and samples.
 
 | Row | Limit | tt | slow | fast | Netlist | State |
 |---|---|---|---|---|---|---|
@@ -93,16 +93,16 @@ Run: CI on a fresh clone at commit cfe77b3, 2026-12-22, make test 875 s on 8 cor
 | startup_time | <= 1000 ns | 197.8 | 228.8 | 205.2 | schematic | met |
 | startup_current | 0.98 to 1.02 | 1 | 1 | 1 | schematic | met |
 | power | <= 260 mW | 149.8 |  |  | schematic | met |
-| function_typical | >= 30 dB | 64.12 |  |  | schematic | met |
+| function_typical | >= 30 dB | 64.17 |  |  | schematic | met |
 | function_tuned | >= 30 dB | 64.12 | 63.23 | 64.09 | schematic | met |
-| model_cutoff | <= 5 % |  |  |  | - | no figure, pending |
-| logic_bench | <= 0 |  |  |  | - | no figure, pending |
-| logic_reset | <= 0 |  |  |  | - | no figure, pending |
-| flow_routing | <= 0 |  |  |  | - | no figure, pending |
-| flow_setup_slow | >= 0 ns |  |  |  | - | no figure, pending |
-| flow_hold_slow | >= 0 ns |  |  |  | - | no figure, pending |
-| flow_setup_fast | >= 0 ns |  |  |  | - | no figure, pending |
-| flow_hold_fast | >= 0 ns |  |  |  | - | no figure, pending |
+| model_cutoff | <= 5 % | 0.3273 | 1.07 | 0.7582 | model against schematic | met |
+| logic_bench | <= 0 | 0 |  |  | RTL in Icarus | met |
+| logic_reset | <= 0 | 0 |  |  | RTL in Icarus | met |
+| flow_routing | <= 0 | 0 |  |  | RTL through the flow | met |
+| flow_setup_slow | >= 0 ns | 5.047 |  |  | RTL through the flow | met |
+| flow_hold_slow | >= 0 ns | 0.191 |  |  | RTL through the flow | met |
+| flow_setup_fast | >= 0 ns | 5.468 |  |  | RTL through the flow | met |
+| flow_hold_fast | >= 0 ns | 0.1111 |  |  | RTL through the flow | met |
 | sense_cell_gm | -1 to 1 % | 0.02958 | 0.03713 | 0.02557 | schematic | met |
 | cell_output_conductance | >= 200 | 172.7 | 248.3 | 122.9 | schematic | missed, pending |
 | dynamic_range_vce | <= 1.5 V | 1.322 | 1.363 | 1.468 | schematic | met |
@@ -113,6 +113,7 @@ Run: CI on a fresh clone at commit cfe77b3, 2026-12-22, make test 875 s on 8 cor
 | output_common_mode | 0.21 to 0.29 V | 0.2521 | 0.2358 | 0.2663 | schematic | met |
 | gin_hd3 | <= -40 dBc | -50.74 | -42.44 | -56.43 | schematic | met |
 | bank_switch_ron_c | <= 8 ps | 5.361 | 7.202 | 4.43 | schematic | met |
+| dac_dnl | <= 0.5 LSB | 0.02095 | 0.01865 | 0.02272 | schematic | met |
 
 Cutoff error before tuning (reset code 42, high range, against 1 GHz; tuning bench): tt -40 C +7.8 %, tt 85 C -4.8 %, slow -40 C -5.9 %, slow 85 C -19.2 %, fast -40 C +28.1 %, fast 85 C +14.5 %.
 
