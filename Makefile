@@ -32,8 +32,10 @@ curves:
 
 # doc/datasheet.rst and its plots from the sign-off's values (build/signoff/cavel/spec/values.csv), the curves
 # above and the model's records
+# RUN and CURVES_RUN name the runs that made them, for example RUN='CI on a fresh clone of commit abc1234'
 datasheet:
-	$(PYTHON) doc/make_datasheet.py
+	@test -n "$(RUN)" -a -n "$(CURVES_RUN)" || { echo "make datasheet RUN='...' CURVES_RUN='...': name the runs"; exit 1; }
+	$(PYTHON) doc/make_datasheet.py --run "$(RUN)" --curves-run "$(CURVES_RUN)"
 
 # the drawn gyrator core: build/gyrator.gds and doc/gyrator_layout.png
 # (python with the klayout module where PYTHON_EXE names one, else klayout itself)
