@@ -195,3 +195,8 @@ Control logic floorplan too small for the power grid
 
 Logic bench passing a model that ignores the code
   Run by hand against a copy of the model whose gm did not follow the code, the first version of the logic bench failed its four high-range checks but passed the low range's, because the half time at code 63 came out 0.01 ps below that at code 42 from the state left by the previous step. Each check of a higher code now asks the half time to fall by at least half of the DAC law's ratio (12 + code), and the same broken copy fails five checks. A copy without the low-range banks fails the two range checks (ratio 1.00), and a control logic with its range bit inverted fails 15 checks.
+
+crossing-gin-hd3: Gin's HD3 at slow_bcs
+  gin_hd3 read -39.6 dBc at slow_bcs (ss, best-case passives, 3.0 V, -40 C), -42.4 at slow and -50.7 at tt. A copy of the bench deck with ammeters in vi_input and gain_cell (scratch, under build/) showed the V-I part linear at every corner: the difference of the output devices' collector currents into the diodes read -73 to -76 dBc, and V(ep) - V(en) -72 to -75 dBc. The distortion came from Gin's gain cell: its diodes (four emitters a side) carried the V-I current of 0.55 mA a side at tt and 0.82 mA at slow_bcs (the sinks' bias rises as rsil falls), while the output pair (four emitters) shared the DAC tail, so the diodes ran 1.17 (tt), 1.40 (slow) and 1.53 (slow_bcs) times the output pair's current density, and 1.06 at fast (-56.4 dBc). The ohmic drops then no longer cancel in the translinear loop, and HD3 followed that ratio. Diode self-heating was not the cause: the diodes with self-heating off read -39.5 dBc at slow_bcs.
+  Attempt 1 (the ammeter copy): diodes of five emitters a side (gain_cell ii=1.25) read -58.9, -51.7, -57.3 and -47.1 dBc at tt, slow, fast and slow_bcs; six emitters (ii=1.5) read -51.8, -55.8, -52.1 and -59.0. Five emitters lowered Gin's output at 400 mVpp by 2.5 % at tt, six by 4.2 %; with five and rv halves of 39.5 um (the real cells, signoff sim) gin_hd3 read -46.5 dBc at slow_bcs and the output at 400 mVpp was back at tt, but the small-signal gm was still 1.6 % low (input_buffer bench) and reset_ac read -6.50 dB at 10 MHz against -6.36 dB.
+  Attempt 2, applied: five emitters a side in gin, and rv halves of 38.8 um in place of 40.5 um, which holds Gin's small-signal gm at tt (gm_ms 3.197 mS against 3.195; fast 3.432 against 3.395, slow 3.108 against 3.169). gin_hd3 (worse input common mode) reads -58.0, -50.7 and -56.5 dBc at tt, slow and fast, and -56.7, -46.2 and -55.1 dBc at fast_low, slow_bcs and fast_wcs (signoff sim, one bench and corner each). reset_ac at tt: code 42, 1003.7 MHz, -6.35 dB at 10 MHz (was -6.36 dB), ripple 1.71 dB. The input buffer's common mode is unchanged and its largest vce moved by under 5 mV.
