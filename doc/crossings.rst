@@ -34,4 +34,4 @@ Misses and what stands for them:
 - lv_device_voltage reads 1.32002 V at fast_wcs, as at the fast corner (1.32003 V); pending under its sign-off row.
 - cell_output_conductance reads 131.1 at fast_low and 156.5 at fast_wcs (goal 200), as at the fast corner (122.9); pending under its sign-off row.
 - gin_hd3 reads -39.6 dBc at slow_bcs (limit -40 dBc; -42.4 dBc at the sign-off's slow corner, so best-case passives with slow transistors cost Gin about 2.8 dB). The cause, found after this run: Gin's gain-cell diodes ran 1.2 to 1.5 times the output pair's current density (design notes, crossing-gin-hd3). Mended with five diode emitters a side and shorter rv halves: -58.0, -50.7 and -56.5 dBc at tt, slow and fast, and -56.7, -46.2 and -55.1 dBc at fast_low, slow_bcs and fast_wcs (signoff sim of the gin_hd3 bench, one corner each; not a run of this configuration).
-- output_buffer_flatness reads 0.125 dB at fast_wcs (limit 0.1 dB; 0.051 dB at the fast corner, so worst-case passives with fast transistors more than double it). The cause was not analysed in this run. Not mended; listed as crossing-output-buffer-flatness.
+- output_buffer_flatness reads 0.125 dB at fast_wcs (limit 0.1 dB; 0.051 dB at the fast corner, so worst-case passives with fast transistors more than double it). The cause, found after this run: the output follower's shunt loop, at its lowest current with worst-case rsil, peaks against the sampler's load (design notes, crossing-output-buffer-flatness). Mended with a shorter rc2 (about 2.0 mA a follower at 3.3 V in place of 1.5 mA): flatness 0.038, 0.034 and 0.046 dB at tt, slow and fast, and 0.037, 0.044 and 0.074 dB at fast_low, slow_bcs and fast_wcs, output common mode 0.2277 to 0.2756 V (signoff sim of the output_buffer bench, one corner each; not a run of this configuration).
