@@ -197,7 +197,7 @@ Logic bench passing a model that ignores the code
   Run by hand against a copy of the model whose gm did not follow the code, the first version of the logic bench failed its four high-range checks but passed the low range's, because the half time at code 63 came out 0.01 ps below that at code 42 from the state left by the previous step. Each check of a higher code now asks the half time to fall by at least half of the DAC law's ratio (12 + code), and the same broken copy fails five checks. A copy without the low-range banks fails the two range checks (ratio 1.00), and a control logic with its range bit inverted fails 15 checks.
 
 crossing-gin-hd3: Gin's HD3 at slow_bcs
-  gin_hd3 read -39.6 dBc at slow_bcs (ss, best-case passives, 3.0 V, -40 C), -42.4 at slow and -50.7 at tt. A copy of the bench deck with ammeters in vi_input and gain_cell (scratch, under build/) showed the V-I part linear at every corner: the difference of the output devices' collector currents into the diodes read -73 to -76 dBc, and V(ep) - V(en) -72 to -75 dBc. The distortion came from Gin's gain cell: its diodes (four emitters a side) carried the V-I current of 0.55 mA a side at tt and 0.82 mA at slow_bcs (the sinks' bias rises as rsil falls), while the output pair (four emitters) shared the DAC tail, so the diodes ran 1.17 (tt), 1.40 (slow) and 1.53 (slow_bcs) times the output pair's current density, and 1.06 at fast (-56.4 dBc). The ohmic drops then no longer cancel in the translinear loop, and HD3 followed that ratio. Diode self-heating was not the cause: the diodes with self-heating off read -39.5 dBc at slow_bcs.
+  gin_hd3 read -39.6 dBc at slow_bcs (ss, best-case passives, 3.0 V, -40 C), -42.4 at slow and -50.7 at tt. A copy of the bench deck with ammeters in vi_input and gain_cell (scratch, under build/) showed the V-I part linear at tt, slow, fast and slow_bcs: the difference of the output devices' collector currents into the diodes read -69.7 to -75.9 dBc, and V(ep) - V(en) -70.3 to -74.5 dBc. The distortion came from Gin's gain cell: its diodes (four emitters a side) carried the V-I current of 0.55 mA a side at tt and 0.82 mA at slow_bcs (the sinks' bias rises as rsil falls), while the output pair (four emitters) shared the DAC tail, so the diodes ran 1.17 (tt), 1.40 (slow) and 1.53 (slow_bcs) times the output pair's current density, and 1.06 at fast (-56.4 dBc). The ohmic drops then no longer cancel in the translinear loop, and HD3 followed that ratio. Diode self-heating was not the cause: the diodes with self-heating off read -39.5 dBc at slow_bcs.
   Attempt 1 (the ammeter copy): diodes of five emitters a side (gain_cell ii=1.25) read -58.9, -51.7, -57.3 and -47.1 dBc at tt, slow, fast and slow_bcs; six emitters (ii=1.5) read -51.8, -55.8, -52.1 and -59.0. Five emitters lowered Gin's output at 400 mVpp by 2.5 % at tt, six by 4.2 %; with five and rv halves of 39.5 um (the real cells, signoff sim) gin_hd3 read -46.5 dBc at slow_bcs and the output at 400 mVpp was back at tt, but the small-signal gm was still 1.6 % low (input_buffer bench) and reset_ac read -6.50 dB at 10 MHz against -6.36 dB.
   Attempt 2, applied: five emitters a side in gin, and rv halves of 38.8 um in place of 40.5 um, which holds Gin's small-signal gm at tt (gm_ms 3.197 mS against 3.195; fast 3.432 against 3.395, slow 3.108 against 3.169). gin_hd3 (worse input common mode) reads -58.0, -50.7 and -56.5 dBc at tt, slow and fast, and -56.7, -46.2 and -55.1 dBc at fast_low, slow_bcs and fast_wcs (signoff sim, one bench and corner each). reset_ac at tt: code 42, 1003.7 MHz, -6.35 dB at 10 MHz (was -6.36 dB), ripple 1.71 dB. The input buffer's common mode is unchanged and its largest vce moved by under 5 mV.
   Effects on the filter, with the output buffer change below in place (signoff sim, one bench and corner each): linearity reads -54.36, -58.71 and -58.99 dBc at tt, slow and fast (at slow -45.32 dBc on the circuit before, run here; -54.23 and -54.28 dBc at tt and fast in the README's CI figures), so linearity_stretch is met at slow; at the breakdown row's conditions it reads -51.39 and -50.61 dBc at tt, -40 C and 85 C, 3.6 V, -45.97 dBc at fast, -40 C, and -44.93 dBc at slow, 85 C, 3.6 V against -49.86 dBc before. There Gin alone reads -53.6 dBc against -56.5 (gin_hd3 at slow, 85 C, 3.6 V), so the filter moved more than Gin: the two distortion terms now add where they partly cancelled before (not analysed further; no row is judged there). Gin alone at -40 C reads -50.3 dBc at tt and -49.8 dBc at fast (was -42.7 and -43.0), and -54.7 dBc at tt, 85 C (was -56.2). dynamic_range at slow reads 41.25 dB (README: 40.23), noise at slow 731.5 uV (README: 734.1), and stability at tt 52.99 deg, 68.92 deg and a loop gain of 0.2169, as in the README.
