@@ -205,4 +205,4 @@ crossing-gin-hd3: Gin's HD3 at slow_bcs
 crossing-output-buffer-flatness: output buffer peaking at fast_wcs
   output_buffer_flatness read 0.125 dB at fast_wcs (ff, worst-case passives, best-case HBT, 3.6 V, 85 C) against 0.051 dB at fast. A copy of the bench deck with a sweep to 20 GHz and the gain to each internal node (scratch, under build/) put the whole deviation in the output follower: the shift node was flat within 0.011 dB to 2 GHz, and the output rose 0.125 dB at 2 GHz. Without the sampler the output drooped 0.084 dB at 2 GHz, and with the shunt nmos's gate held at its operating point by 1 Mohm and 1 nF it drooped 0.65 dB, so the peaking is the shunt loop's inductive output impedance against the sampler's switch and hold capacitor. Worst-case rsil (7.98 ohm a square against 6.02 at the fast corner) makes rc2 a third larger and so lowers the follower's current, the loop's gm and its bandwidth.
   Attempt 1 (the copy, fast_wcs): a capacitor across rc2 of 20, 50 or 100 fF read 0.122, 0.116 and 0.104 dB; 20 to 200 fF from the output to col2 made it worse (0.140 to 0.224 dB), 10 and 30 fF from the shift node to col2 read 0.119 and 0.096 dB with up to 0.03 dB more loss at 10 MHz; a shunt nmos of 60, 80 or 140 um read 0.100, 0.116 and 0.136 dB; rc2 of 189 um read 0.095 dB.
-  Attempt 2, applied: rc2 of 172 um in place of 215.2 um, about 2.0 mA a follower at 3.3 V in place of 1.5 mA (the copy read 0.074 dB at fast_wcs and at most 0.046 dB at the other five corners). The bench (signoff sim, one corner each) reads flatness 0.038, 0.034 and 0.046 dB at tt, slow and fast (was 0.055, 0.029 and 0.051), and 0.037, 0.044 and 0.074 dB at fast_low, slow_bcs and fast_wcs (was 0.032, 0.038 and 0.125); the output common mode reads 0.2519, 0.2354 and 0.2660 V at tt, slow and fast and 0.2564, 0.2277 and 0.2756 V at the crossings (each within 0.6 mV of before); the gain at 10 MHz falls by 0.005 to 0.013 dB. reset_ac at tt: code 42, 1003.5 MHz, ripple 1.70 dB. The power bench at tt reads 152.11 mW against 149.84 mW before.
+  Attempt 2, applied: rc2 of 172 um in place of 215.2 um, about 2.0 mA a follower at 3.3 V in place of 1.5 mA (the copy read 0.074 dB at fast_wcs and at most 0.046 dB at the other five corners). The bench (signoff sim, one corner each) reads flatness 0.038, 0.034 and 0.046 dB at tt, slow and fast (was 0.055, 0.029 and 0.051), and 0.037, 0.044 and 0.074 dB at fast_low, slow_bcs and fast_wcs (was 0.032, 0.038 and 0.125); the output common mode reads 0.2519, 0.2354 and 0.2660 V at tt, slow and fast and 0.2564, 0.2277 and 0.2756 V at the crossings (each within 0.6 mV of before); the gain at 10 MHz falls by 0.005 to 0.013 dB. reset_ac at tt: code 42, 1003.5 MHz, ripple 1.70 dB. The power bench at tt reads 152.11 mW against 149.84 mW before. Beyond the corners (signoff sim with --at): flatness 0.060 dB at fast, -40 C, 0.063 dB at slow, 85 C, 3.6 V, and 0.046 and 0.050 dB at fast_wcs, -40 C and 27 C.
