@@ -5,7 +5,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from cavel_meas import acmeas, rawfile, run, search, state  # noqa: E402
+from cavel_meas import acmeas, netlist, rawfile, run, search, startvalues, state  # noqa: E402
 
 # code nearest 1 GHz at tt in the high range (selectivity bench, tt: 1002 MHz), with the DAC over rppd
 RESET_CODE = 42
@@ -91,9 +91,102 @@ def bare_netlist(env):
     return path
 
 
+# the drawn core, which the netlist holds as a flat extraction where the configuration lists its layout
+EXTRACTED_CELL = "gyrator"
+
+# simulation parameters of the schematic's devices that the layout can't carry, set on the extraction in decks of
+# the whole filter: the gain-cell output pairs run without self-heating in the schematic (design review finding
+# 19), and with it on in the extraction alone the whole filter's operating point failed from a settled power-up
+# state (mismatch sample 3 at tt); the drawn core alone keeps it on every device
+EXTRACTED_DEVICE_PARAMETERS = ("selft",)
+
+
+def schematic_text(cell):
+    """The cell's schematic and every level below it, from spice/."""
+    texts, pending = {}, [cell]
+    while pending:
+        name = pending.pop()
+        with open(os.path.join(ROOT, "spice", name + ".sp")) as handle:
+            texts[name] = handle.read()
+        for line in texts[name].lower().splitlines():
+            fields = [word for word in line.split() if "=" not in word]
+            if line.startswith("x") and len(fields) > 2:
+                kind = fields[-1]
+                if kind not in texts and kind not in pending and os.path.isfile(os.path.join(ROOT, "spice", kind + ".sp")):
+                    pending.append(kind)
+    return "".join(texts[name] for name in sorted(texts))
+
+
+def holds_extraction(env):
+    with open(env["netlist"]) as handle:
+        return re.search(rf"^\.subckt\s+{EXTRACTED_CELL}\s", handle.read(), re.M | re.I) is not None
+
+
+def extracted_settings(env):
+    """The netlist with the schematic's simulation parameters on the extracted core's devices, where the netlist
+    holds the extraction; the netlist itself otherwise."""
+    if not holds_extraction(env):
+        return env["netlist"]
+    path = os.path.join(env["dir"], "cells_extracted.spice")
+    if not os.path.isfile(path):
+        with open(env["netlist"]) as handle:
+            text = handle.read()
+        text, _ = startvalues.extracted_device_parameters(schematic_text(EXTRACTED_CELL), text, EXTRACTED_CELL,
+                                                          EXTRACTED_DEVICE_PARAMETERS)
+        with open(path, "w") as copy:
+            copy.write(text)
+    return path
+
+
+def seeded_netlist(env):
+    """The netlist with the leaf cells' .nodeset lines mapped onto the extracted core's flat nets, where the
+    netlist holds the extraction; the netlist itself otherwise. A start value for the same circuit, as the
+    schematic core gets from its cells."""
+    if not holds_extraction(env):
+        return env["netlist"]
+    path = os.path.join(env["dir"], "cells_seeded.spice")
+    if not os.path.isfile(path):
+        with open(env["netlist"]) as handle:
+            text = handle.read()
+        lines = startvalues.extracted_start_values(schematic_text(EXTRACTED_CELL), text, EXTRACTED_CELL)
+        with open(path, "w") as copy:
+            copy.write(startvalues.with_start_values(text, EXTRACTED_CELL, lines))
+    return path
+
+
+def schematic_core_netlist(env):
+    """The cells without .nodeset lines and without the extracted core, so the decks' includes give its schematic."""
+    path = os.path.join(env["dir"], "cells_schematic_core.spice")
+    if not os.path.isfile(path):
+        with open(bare_netlist(env)) as source:
+            text = source.read()
+        pattern = re.compile(rf"^\.subckt\s+{EXTRACTED_CELL}\s.*?^\.ends\s+{EXTRACTED_CELL}[ \t]*$", re.M | re.S | re.I)
+        text, count = pattern.subn("", text)
+        if count != 1:
+            raise ValueError(f"no single extracted {EXTRACTED_CELL} in {env['netlist']}")
+        with open(path, "w") as copy:
+            copy.write(text)
+    return path
+
+
+def extracted_core_state(whole, env):
+    """A power-up state of the filter with the schematic core, renamed onto the extracted core's flat nets."""
+    paths = [path for path, _kind, _nets in netlist.devices(filter_text(env), {EXTRACTED_CELL})]
+    with open(env["netlist"]) as handle:
+        text = handle.read()
+    renamed, left_out = startvalues.extracted_state(whole, paths, schematic_text(EXTRACTED_CELL), text, EXTRACTED_CELL)
+    print(f"power-up state of the schematic core on the extraction: {len(renamed)} nodes, {left_out} left out",
+          file=sys.stderr)
+    return renamed
+
+
 def powerup_state(name, params, env):
-    """Node voltages at the end of a whole-filter power-up at the same code and range."""
-    bare = dict(env, netlist=bare_netlist(env))
+    """Node voltages at the end of a whole-filter power-up at the same code and range. Where the netlist holds the
+    extracted core, the power-up runs on its schematic and the state is renamed onto the extraction: at slow
+    the extraction's own power-up stopped on a thermal NaN in the output buffer, and its state failed to start
+    an operating point in a mismatch sample at tt."""
+    extracted = holds_extraction(env)
+    bare = dict(env, netlist=schematic_core_netlist(env) if extracted else bare_netlist(env))
     text = deck("powerup.sp", {key: params[key] for key in ("code", "range_hi") if key in params}, bare)
     if POWERUP_RUN[0] not in text:
         raise ValueError("powerup.sp: no power-up run to shorten")
@@ -103,7 +196,8 @@ def powerup_state(name, params, env):
     os.makedirs(workdir, exist_ok=True)
     run.ngspice(f"{title}\n{POWERUP_OPTIONS}\n{rest}", workdir, "powerup_state")
     plot = rawfile.read_raw(os.path.join(workdir, "powerup_state.raw"))[0]
-    return state.final_state(plot["vectors"])
+    whole = state.final_state(plot["vectors"])
+    return extracted_core_state(whole, env) if extracted else whole
 
 
 def core_names(whole):
@@ -130,10 +224,13 @@ def simulate(name, template, params, env, control=None, stop=None, before=None, 
     power-up where the deck takes them from elsewhere (the control logic)."""
     workdir = os.path.join(env["dir"], name)
     os.makedirs(workdir, exist_ok=True)
+    if template in POWERUP_DECKS:
+        env = dict(env, netlist=extracted_settings(env))
     setting = params if powerup_setting is None else powerup_setting
     key = (env["dir"], setting.get("range_hi"))
     if template not in POWERUP_DECKS or key not in POWERUP_STATES:
-        text = deck(template, params, env, control, stop, before)
+        direct = dict(env, netlist=seeded_netlist(env)) if template in POWERUP_DECKS else env
+        text = deck(template, params, direct, control, stop, before)
         title, rest = text.split("\n", 1)
         try:
             log = run.ngspice(f"{title}\n{SHUNT}\n{rest}", workdir, name)

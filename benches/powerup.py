@@ -3,7 +3,7 @@ import os
 
 import numpy
 
-from cavel_bench import environment, figure, filter_text, simulate
+from cavel_bench import environment, extracted_settings, figure, filter_text, simulate
 from cavel_meas import netlist, rawfile, stress
 
 env = environment()
@@ -17,8 +17,9 @@ ladder = [f"xdut.{node}{side}" for node in ("v1", "i2", "v3", "i4", "v5") for si
 saves = netlist.save_lines(devices) + ["save outp outn xdut.xcore.vcm " + " ".join(ladder)]
 
 # the operating-point start values would leak into the uic start, so this run uses cells without them
+cells = extracted_settings(env)
 env = dict(env, netlist=os.path.join(env["dir"], "cells_powerup.spice"))
-with open(os.environ["SIGNOFF_NETLIST"]) as source, open(env["netlist"], "w") as copy:
+with open(cells) as source, open(env["netlist"], "w") as copy:
     copy.write("".join(line for line in source if not line.lower().startswith(".nodeset")))
 workdir, _ = simulate("powerup", "powerup.sp", {"code": code}, env, before=saves)
 

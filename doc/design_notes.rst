@@ -195,3 +195,13 @@ Control logic floorplan too small for the power grid
 
 Logic bench passing a model that ignores the code
   Run by hand against a copy of the model whose gm did not follow the code, the first version of the logic bench failed its four high-range checks but passed the low range's, because the half time at code 63 came out 0.01 ps below that at code 42 from the state left by the previous step. Each check of a higher code now asks the half time to fall by at least half of the DAC law's ratio (12 + code), and the same broken copy fails five checks. A copy without the low-range banks fails the two range checks (ratio 1.00), and a control logic with its range bit inverted fails 15 checks.
+
+Extracted core in the filter, third try
+  With the gyrator listed with its layout in every filter bench (signoff sim, one bench and corner at a time, a machine shared with other runs, so wall times are long), the flat extraction starts as the schematic does: cavel_bench maps the leaf cells' .nodeset lines onto its flat nets (52 start values, 22 of them thermal nodes, each device found by its model and its collector, base and emitter nets) and adds them inside the extracted subcircuit of a copy of the netlist. Every operating point of these runs, tt included, leaves ngspice's first Newton iteration on a NaN in the HBT thermal limiting function and goes on through gmin stepping. Attempts, in order:
+
+  1. Extraction without start values: reset_ac at tt 13 s, 980.4 MHz, ripple 2.01 dB, rejection 67.7 dB. At fast the direct operating point failed, the power-up start gave it in 4 min 38 s (1117.2 MHz, 2.12 dB, 68.7 dB). The schematic core's direct operating point fails at fast at code 42 too (scratch copy of the deck).
+  2. Leaf start values, with 1.3 K seeds on the output pairs' thermal nodes (1.28 K in an extracted operating point at tt): the direct operating point at fast still failed (67 s), and reset_ac at fast passed its 10 minutes on the loaded machine. selectivity at tt read code 43, 996.0 MHz, ripple 1.82 dB and rejection 67.6 dB in about 2.5 min; of the mismatch samples 2, 8 and 10 read 1.73, 1.72 and 2.80 dB, samples 3 and 4 failed their operating point from the power-up state, and samples 1 and 7 were still powering up after 17 min.
+  3. The gain-cell output pairs run with selft=0 in the schematic, and the extraction cannot carry that parameter, so the extracted output pairs were the only self-heating output pairs in the filter. From the settled power-up state of mismatch sample 3 (tt, code 31) the operating point failed in 2 min 9 s with them self-heating and converged in 1 min 20 s with selft=0 on those six devices of each core. cavel_bench now puts the schematic's selft on the extracted devices with the same model and terminals. reset_ac at fast then converged directly in 46 s (1118.5 MHz, ripple 2.20 dB, rejection 68.8 dB; 78 s without the leaf start values), selectivity at tt read code 43 and 1.96 dB, and stability at tt ran in 3.5 min (common-mode margin 52.4 deg, reference loop 68.9 deg, largest local loop gain 0.217). stability at slow failed: its first deck's direct operating point fails with the schematic core too, and the extraction's power-up stopped at 409 ns with a thermal NaN in the output buffer's second follower (also with 0.1 ns steps, at 402 ns, and at code 42, at 286 ns), while the schematic core's power-up at slow, code 0 finishes in 42 s.
+  4. The power-up start runs on the schematic core and its final state is renamed onto the extraction's flat nets (474 nodes; 42 that the extraction leaves unnamed are left out); a scratch deck of the slow deck above converged directly from it in 6 s. stability at slow then ran in 8.8 min with three power-ups of the schematic core: common-mode margin 53.3 deg, reference loop 69.3 deg, largest local loop gain 0.244. Mismatch sample 3 at tt still failed (code 39, direct and from the schematic-core state), because the schematic core's devices draw other mismatch values than the extraction's, so its state carries other offsets.
+
+  The configuration is left on the schematic core, because a failed mismatch sample gives the mismatch rows no figure. The start values, the selft transfer and the schematic-core power-up act only where the netlist holds the extracted gyrator.
