@@ -123,8 +123,8 @@ def holds_extraction(env):
 
 
 def extracted_settings(env):
-    """The netlist with the schematic's simulation parameters on the extracted core's devices, where the netlist
-    holds the extraction; the netlist itself otherwise."""
+    """The netlist with the schematic's simulation parameters on the extracted core's devices and without its
+    shorted dummies, where the netlist holds the extraction; the netlist itself otherwise."""
     if not holds_extraction(env):
         return env["netlist"]
     path = os.path.join(env["dir"], "cells_extracted.spice")
@@ -133,6 +133,9 @@ def extracted_settings(env):
             text = handle.read()
         text, _ = startvalues.extracted_device_parameters(schematic_text(EXTRACTED_CELL), text, EXTRACTED_CELL,
                                                           EXTRACTED_DEVICE_PARAMETERS)
+        # the drawn dummies, every terminal on ground, left the matrix singular at their inner base in a
+        # mismatch sample (tt, sample 3)
+        text, _ = startvalues.without_shorted_devices(text, EXTRACTED_CELL)
         with open(path, "w") as copy:
             copy.write(text)
     return path

@@ -290,3 +290,24 @@ def extracted_state(node_state, paths, schematic_text, netlist_text, cell, termi
         for target in targets:
             renamed[f"{prefix}{target}.{inner}"] = value
     return renamed, left_out
+
+
+def without_shorted_devices(netlist_text, cell):
+    """The netlist without the devices of the extracted cell whose terminals all sit on one net (drawn dummies),
+    as LVS drops them. They carry no current and hold no charge between nets. Returns (text, names dropped)."""
+    extracted = extracted_cell(netlist_text, cell)
+    shorted = {name for name, _model, pins in extracted["instances"] if len(set(pins)) == 1}
+    lines, inside, dropped = [], False, []
+    for line in netlist_text.split("\n"):
+        lowered = line.lower().split()
+        if lowered[:2] == [".subckt", cell.lower()]:
+            inside = True
+        elif lowered[:1] == [".ends"]:
+            inside = False
+        elif inside and lowered and lowered[0] in shorted:
+            dropped.append(lowered[0])
+            continue
+        lines.append(line)
+    if sorted(dropped) != sorted(shorted):
+        raise ValueError(f"shorted devices not found on one line: {sorted(shorted - set(dropped))}")
+    return "\n".join(lines), sorted(dropped)

@@ -202,6 +202,5 @@ Extracted core in the filter, third try
   1. Extraction without start values: reset_ac at tt 13 s, 980.4 MHz, ripple 2.01 dB, rejection 67.7 dB. At fast the direct operating point failed, the power-up start gave it in 4 min 38 s (1117.2 MHz, 2.12 dB, 68.7 dB). The schematic core's direct operating point fails at fast at code 42 too (scratch copy of the deck).
   2. Leaf start values, with 1.3 K seeds on the output pairs' thermal nodes (1.28 K in an extracted operating point at tt): the direct operating point at fast still failed (67 s), and reset_ac at fast passed its 10 minutes on the loaded machine. selectivity at tt read code 43, 996.0 MHz, ripple 1.82 dB and rejection 67.6 dB in about 2.5 min; of the mismatch samples 2, 8 and 10 read 1.73, 1.72 and 2.80 dB, samples 3 and 4 failed their operating point from the power-up state, and samples 1 and 7 were still powering up after 17 min.
   3. The gain-cell output pairs run with selft=0 in the schematic, and the extraction cannot carry that parameter, so the extracted output pairs were the only self-heating output pairs in the filter. From the settled power-up state of mismatch sample 3 (tt, code 31) the operating point failed in 2 min 9 s with them self-heating and converged in 1 min 20 s with selft=0 on those six devices of each core. cavel_bench now puts the schematic's selft on the extracted devices with the same model and terminals. reset_ac at fast then converged directly in 46 s (1118.5 MHz, ripple 2.20 dB, rejection 68.8 dB; 78 s without the leaf start values), selectivity at tt read code 43 and 1.96 dB, and stability at tt ran in 3.5 min (common-mode margin 52.4 deg, reference loop 68.9 deg, largest local loop gain 0.217). stability at slow failed: its first deck's direct operating point fails with the schematic core too, and the extraction's power-up stopped at 409 ns with a thermal NaN in the output buffer's second follower (also with 0.1 ns steps, at 402 ns, and at code 42, at 286 ns), while the schematic core's power-up at slow, code 0 finishes in 42 s.
-  4. The power-up start runs on the schematic core and its final state is renamed onto the extraction's flat nets (474 nodes; 42 that the extraction leaves unnamed are left out); a scratch deck of the slow deck above converged directly from it in 6 s. stability at slow then ran in 8.8 min with three power-ups of the schematic core: common-mode margin 53.3 deg, reference loop 69.3 deg, largest local loop gain 0.244. Mismatch sample 3 at tt still failed (code 39, direct and from the schematic-core state), because the schematic core's devices draw other mismatch values than the extraction's, so its state carries other offsets.
-
-  The configuration is left on the schematic core, because a failed mismatch sample gives the mismatch rows no figure. The start values, the selft transfer and the schematic-core power-up act only where the netlist holds the extracted gyrator.
+  4. The power-up start runs on the schematic core and its final state is renamed onto the extraction's flat nets (474 nodes; 42 that the extraction leaves unnamed are left out); a scratch copy of the slow deck above converged directly from it in 6 s. stability at slow then ran in 8.8 min with three power-ups of the schematic core: common-mode margin 53.3 deg, reference loop 69.3 deg, largest local loop gain 0.244. linearity at tt read code 43, -54.6 dBc and 1.265 V, at -40 C and 3.6 V code 38, -43.8 dBc and 1.429 V, at 85 C and 3.6 V code 47, -57.4 dBc and 1.440 V (17.8 min for the three, one after the other). stability at fast, still with attempt 3's netlist, read 51.5 deg, 68.6 deg and 0.212, but every deck went through gmin stepping and the bench took 22.6 min. Mismatch sample 3 at tt still found no operating point at code 39, directly or from the schematic-core state.
+  5. ngspice named the cause in that sample: a singular matrix at the inner base of x259, a drawn dummy HBT with every terminal on ground (32 such dummies in the core: 20 HBTs, 6 rhigh and 6 rsil stripes). LVS drops shorted dummies, and they carry no current and hold no charge between nets, so cavel_bench drops them from the extraction too. The sample's direct operating point at code 39 then converged in 10 s (47 s and a failure with them); with the output pairs self-heating again it failed, so both changes stay. reset_ac at fast took 90 s (code 42, 1118.7 MHz, ripple 2.22 dB, rejection 68.9 dB, from the schematic-core power-up, whose operating point now converges without gmin stepping), and selectivity at tt read code 43 and 1.97 dB, with samples 1 to 3 at 1.94, 2.03 and 2.70 dB (codes 44, 42 and 44).

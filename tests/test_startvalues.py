@@ -1,7 +1,7 @@
 import pytest
 
 from cavel_meas.startvalues import (extracted_device_parameters, extracted_start_values, extracted_state,
-                                     schematic_start_values, with_start_values)
+                                     schematic_start_values, with_start_values, without_shorted_devices)
 
 SCHEMATIC = """\
 .subckt leaf inp out tail vcc gnd incm=0.8
@@ -143,3 +143,13 @@ def test_schematic_state_with_no_instance_fails():
         extracted_state({"xdut.outp": 2.5}, [], SCHEMATIC, EXTRACTED, "core")
     with pytest.raises(ValueError, match="no subcircuit"):
         extracted_state({"xdut.outp": 2.5}, ["xdut.x1"], SCHEMATIC, EXTRACTED, "other")
+
+
+def test_shorted_dummies_are_dropped_and_nothing_else():
+    text = EXTRACTED.replace("C0 xcell_tail", "X5 gnd gnd gnd gnd npn13g2 nx=2\nX6 gnd gnd gnd rhigh l=33u w=0.5u\nC0 xcell_tail")
+    kept, dropped = without_shorted_devices(text, "core")
+    assert dropped == ["x5", "x6"]
+    assert kept == EXTRACTED
+    assert without_shorted_devices(EXTRACTED, "core") == (EXTRACTED, [])
+    with pytest.raises(ValueError, match="no subcircuit"):
+        without_shorted_devices(text, "gyrator")
