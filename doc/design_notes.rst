@@ -204,3 +204,7 @@ Extracted core in the filter, third try
   3. The gain-cell output pairs run with selft=0 in the schematic, and the extraction cannot carry that parameter, so the extracted output pairs were the only self-heating output pairs in the filter. From the settled power-up state of mismatch sample 3 (tt, code 31) the operating point failed in 2 min 9 s with them self-heating and converged in 1 min 20 s with selft=0 on those six devices of each core. cavel_bench now puts the schematic's selft on the extracted devices with the same model and terminals. reset_ac at fast then converged directly in 46 s (1118.5 MHz, ripple 2.20 dB, rejection 68.8 dB; 78 s without the leaf start values), selectivity at tt read code 43 and 1.96 dB, and stability at tt ran in 3.5 min (common-mode margin 52.4 deg, reference loop 68.9 deg, largest local loop gain 0.217). stability at slow failed: its first deck's direct operating point fails with the schematic core too, and the extraction's power-up stopped at 409 ns with a thermal NaN in the output buffer's second follower (also with 0.1 ns steps, at 402 ns, and at code 42, at 286 ns), while the schematic core's power-up at slow, code 0 finishes in 42 s.
   4. The power-up start runs on the schematic core and its final state is renamed onto the extraction's flat nets (474 nodes; 42 that the extraction leaves unnamed are left out); a scratch copy of the slow deck above converged directly from it in 6 s. stability at slow then ran in 8.8 min with three power-ups of the schematic core: common-mode margin 53.3 deg, reference loop 69.3 deg, largest local loop gain 0.244. linearity at tt read code 43, -54.6 dBc and 1.265 V, at -40 C and 3.6 V code 38, -43.8 dBc and 1.429 V, at 85 C and 3.6 V code 47, -57.4 dBc and 1.440 V (17.8 min for the three, one after the other). stability at fast, still with attempt 3's netlist, read 51.5 deg, 68.6 deg and 0.212, but every deck went through gmin stepping and the bench took 22.6 min. Mismatch sample 3 at tt still found no operating point at code 39, directly or from the schematic-core state.
   5. ngspice named the cause in that sample: a singular matrix at the inner base of x259, a drawn dummy HBT with every terminal on ground (32 such dummies in the core: 20 HBTs, 6 rhigh and 6 rsil stripes). LVS drops shorted dummies, and they carry no current and hold no charge between nets, so cavel_bench drops them from the extraction too. The sample's direct operating point at code 39 then converged in 10 s (47 s and a failure with them); with the output pairs self-heating again it failed, so both changes stay. reset_ac at fast took 90 s (code 42, 1118.7 MHz, ripple 2.22 dB, rejection 68.9 dB, from the schematic-core power-up, whose operating point now converges without gmin stepping), and selectivity at tt read code 43 and 1.97 dB, with samples 1 to 3 at 1.94, 2.03 and 2.70 dB (codes 44, 42 and 44).
+  6. With attempt 5's netlist, single runs: selectivity at fast code 35, 997.2 MHz, ripple 1.86 dB, rejection 67.0 dB (87 s) and at slow code 47, 993.4 MHz, 0.94 dB, 66.1 dB (53 s); selectivity at tt with samples 1 to 4 in 5.1 min, samples at 1.94 to 2.70 dB; stability at slow 53.3 deg, 69.3 deg and 0.244 in 6.9 min and at fast 51.5 deg, 68.6 deg and 0.212 in 5.0 min; linearity at slow, -40 C and 3.6 V (breakdown) code 51, -50.5 dBc and 1.388 V in 5.2 min, a condition where the schematic core had found no operating point in an earlier version. linearity at slow (3.0 V, -40 C) read code 47, -45.7 dBc and 1.331 V (4.1 min) and at fast (3.6 V, 85 C) code 35, -54.6 dBc and 1.468 V (4.7 min). Against the schematic core in the last CI run (tt, slow, fast) the ripple moves from 1.71, 0.93 and 1.80 dB to 1.97, 0.94 and 1.86 dB, the rejection from 64.5, 63.1 and 64.2 dB to 67.8, 66.1 and 67.0 dB, the common-mode margin from 53.0, 53.6 and 52.3 deg to 52.4, 53.3 and 51.5 deg, and the HD3 from -54.2, -45.3 and -54.3 dBc to -54.6, -45.7 and -54.6 dBc.
+
+  The filter benches now list the gyrator with its layout. The linearity bench's sink_margin_v finds the ladder sinks through vi_stage instances, so with the flat extraction it reads Gt1 and Gt5 only. Not run with the extraction on this branch: tuning, dynamic_range, noise, power, function, function_tuned, model, powerup and the curves, and the whole sign-off.
+
