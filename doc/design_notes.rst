@@ -206,3 +206,16 @@ crossing-output-buffer-flatness: output buffer peaking at fast_wcs
   output_buffer_flatness read 0.125 dB at fast_wcs (ff, worst-case passives, best-case HBT, 3.6 V, 85 C) against 0.051 dB at fast. A copy of the bench deck with a sweep to 20 GHz and the gain to each internal node (scratch, under build/) put the whole deviation in the output follower: the shift node was flat within 0.011 dB to 2 GHz, and the output rose 0.125 dB at 2 GHz. Without the sampler the output drooped 0.084 dB at 2 GHz, and with the shunt nmos's gate held at its operating point by 1 Mohm and 1 nF it drooped 0.65 dB, so the peaking is the shunt loop's inductive output impedance against the sampler's switch and hold capacitor. Worst-case rsil (7.98 ohm a square against 6.02 at the fast corner) makes rc2 a third larger and so lowers the follower's current, the loop's gm and its bandwidth.
   Attempt 1 (the copy, fast_wcs): a capacitor across rc2 of 20, 50 or 100 fF read 0.122, 0.116 and 0.104 dB; 20 to 200 fF from the output to col2 made it worse (0.140 to 0.224 dB), 10 and 30 fF from the shift node to col2 read 0.119 and 0.096 dB with up to 0.03 dB more loss at 10 MHz; a shunt nmos of 60, 80 or 140 um read 0.100, 0.116 and 0.136 dB; rc2 of 189 um read 0.095 dB.
   Attempt 2, applied: rc2 of 172 um in place of 215.2 um, about 2.0 mA a follower at 3.3 V in place of 1.5 mA (the copy read 0.074 dB at fast_wcs and at most 0.046 dB at the other five corners). The bench (signoff sim, one corner each) reads flatness 0.038, 0.034 and 0.046 dB at tt, slow and fast (was 0.055, 0.029 and 0.051), and 0.037, 0.044 and 0.074 dB at fast_low, slow_bcs and fast_wcs (was 0.032, 0.038 and 0.125); the output common mode reads 0.2519, 0.2354 and 0.2660 V at tt, slow and fast and 0.2564, 0.2277 and 0.2756 V at the crossings (each within 0.6 mV of before); the gain at 10 MHz falls by 0.005 to 0.013 dB. reset_ac at tt: code 42, 1003.5 MHz, ripple 1.70 dB. The power bench at tt reads 152.11 mW against 149.84 mW before. Beyond the corners (signoff sim with --at): flatness 0.060 dB at fast, -40 C, 0.063 dB at slow, 85 C, 3.6 V, and 0.046 and 0.050 dB at fast_wcs, -40 C and 27 C.
+
+Extracted core in the filter, third try
+  With the gyrator listed with its layout in every filter bench (signoff sim, one bench and corner at a time, a machine shared with other runs, so wall times are long), the flat extraction starts as the schematic does: cavel_bench maps the leaf cells' .nodeset lines onto its flat nets (52 start values, 22 of them thermal nodes, each device found by its model and its collector, base and emitter nets) and adds them inside the extracted subcircuit of a copy of the netlist. Every operating point of these runs, tt included, leaves ngspice's first Newton iteration on a NaN in the HBT thermal limiting function and goes on through gmin stepping. Attempts, in order:
+
+  1. Extraction without start values: reset_ac at tt 13 s, 980.4 MHz, ripple 2.01 dB, rejection 67.7 dB. At fast the direct operating point failed, the power-up start gave it in 4 min 38 s (1117.2 MHz, 2.12 dB, 68.7 dB). The schematic core's direct operating point fails at fast at code 42 too (scratch copy of the deck).
+  2. Leaf start values, with 1.3 K seeds on the output pairs' thermal nodes (1.28 K in an extracted operating point at tt): the direct operating point at fast still failed (67 s), and reset_ac at fast passed its 10 minutes on the loaded machine. selectivity at tt read code 43, 996.0 MHz, ripple 1.82 dB and rejection 67.6 dB in about 2.5 min; of the mismatch samples 2, 8 and 10 read 1.73, 1.72 and 2.80 dB, samples 3 and 4 failed their operating point from the power-up state, and samples 1 and 7 were still powering up after 17 min.
+  3. The gain-cell output pairs run with selft=0 in the schematic, and the extraction cannot carry that parameter, so the extracted output pairs were the only self-heating output pairs in the filter. From the settled power-up state of mismatch sample 3 (tt, code 31) the operating point failed in 2 min 9 s with them self-heating and converged in 1 min 20 s with selft=0 on those six devices of each core. cavel_bench now puts the schematic's selft on the extracted devices with the same model and terminals. reset_ac at fast then converged directly in 46 s (1118.5 MHz, ripple 2.20 dB, rejection 68.8 dB; 78 s without the leaf start values), selectivity at tt read code 43 and 1.96 dB, and stability at tt ran in 3.5 min (common-mode margin 52.4 deg, reference loop 68.9 deg, largest local loop gain 0.217). stability at slow failed: its first deck's direct operating point fails with the schematic core too, and the extraction's power-up stopped at 409 ns with a thermal NaN in the output buffer's second follower (also with 0.1 ns steps, at 402 ns, and at code 42, at 286 ns), while the schematic core's power-up at slow, code 0 finishes in 42 s.
+  4. The power-up start runs on the schematic core and its final state is renamed onto the extraction's flat nets (474 nodes; 42 that the extraction leaves unnamed are left out); a scratch copy of the slow deck above converged directly from it in 6 s. stability at slow then ran in 8.8 min with three power-ups of the schematic core: common-mode margin 53.3 deg, reference loop 69.3 deg, largest local loop gain 0.244. linearity at tt read code 43, -54.6 dBc and 1.265 V, at -40 C and 3.6 V code 38, -43.8 dBc and 1.429 V, at 85 C and 3.6 V code 47, -57.4 dBc and 1.440 V (17.8 min for the three, one after the other). stability at fast, still with attempt 3's netlist, read 51.5 deg, 68.6 deg and 0.212, but every deck went through gmin stepping and the bench took 22.6 min. Mismatch sample 3 at tt still found no operating point at code 39, directly or from the schematic-core state.
+  5. ngspice named the cause in that sample: a singular matrix at the inner base of x259, a drawn dummy HBT with every terminal on ground (32 such dummies in the core: 20 HBTs, 6 rhigh and 6 rsil stripes). LVS drops shorted dummies, and they carry no current and hold no charge between nets, so cavel_bench drops them from the extraction too. The sample's direct operating point at code 39 then converged in 10 s (47 s and a failure with them); with the output pairs self-heating again it failed, so both changes stay. reset_ac at fast took 90 s (code 42, 1118.7 MHz, ripple 2.22 dB, rejection 68.9 dB, from the schematic-core power-up, whose operating point now converges without gmin stepping), and selectivity at tt read code 43 and 1.97 dB, with samples 1 to 3 at 1.94, 2.03 and 2.70 dB (codes 44, 42 and 44).
+  6. With attempt 5's netlist, single runs: selectivity at fast code 35, 997.2 MHz, ripple 1.86 dB, rejection 67.0 dB (87 s) and at slow code 47, 993.4 MHz, 0.94 dB, 66.1 dB (53 s); selectivity at tt with samples 1 to 4 in 5.1 min, samples at 1.94 to 2.70 dB; stability at slow 53.3 deg, 69.3 deg and 0.244 in 6.9 min and at fast 51.5 deg, 68.6 deg and 0.212 in 5.0 min; linearity at slow, -40 C and 3.6 V (breakdown) code 51, -50.5 dBc and 1.388 V in 5.2 min, a condition where the schematic core had found no operating point in an earlier version. linearity at slow (3.0 V, -40 C) read code 47, -45.7 dBc and 1.331 V (4.1 min) and at fast (3.6 V, 85 C) code 35, -54.6 dBc and 1.468 V (4.7 min). Against the schematic core in the last CI run (tt, slow, fast) the ripple moves from 1.71, 0.93 and 1.80 dB to 1.97, 0.94 and 1.86 dB, the rejection from 64.5, 63.1 and 64.2 dB to 67.8, 66.1 and 67.0 dB, the common-mode margin from 53.0, 53.6 and 52.3 deg to 52.4, 53.3 and 51.5 deg, and the HD3 from -54.2, -45.3 and -54.3 dBc to -54.6, -45.7 and -54.6 dBc.
+
+  The filter benches now list the gyrator with its layout. The linearity bench's sink_margin_v finds the ladder sinks through vi_stage instances, so with the flat extraction it reads Gt1 and Gt5 only. Not run with the extraction on this branch: tuning, dynamic_range, noise, power, function, function_tuned, model, powerup and the curves, and the whole sign-off.
+
