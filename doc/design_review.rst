@@ -101,7 +101,7 @@ The first transistor-level circuit was reviewed after it landed: its netlists, b
      - Gin's emitter sinks sit at 75 mV at 3.0 V and -40 C (one Vbe in the input buffer, two in the quad), so the passband gain rises to +3.7 dB and Gin's HD3 to -13 dBc at slow.
      - high
      - The input buffer's followers close Gin's cross quad (spice/vi_input.sp): one Vbe between the follower emitter and rv, sinks at vcc - 0.3 V - 2 Vbe, output devices beside the cross devices feed the gain-cell diodes. No slow node and no loop to compensate.
-     - gin_hd3 row (worse of vcc - 0.3 V and vcc - 0.4 V input common mode): -50.7, -42.4 and -56.4 dBc at tt, slow and fast (CI on a fresh clone at commit cfe77b3); -57.1, -56.6 and -57.9 dBc at tt, slow and fast before the gain cells were resized. Passband gain at 10 MHz (reset_ac): -6.41, -6.65, -6.54 dB at tt, slow, fast. input_buffer bench loaded by Gin itself. Fixed.
+     - gin_hd3 row (worse of vcc - 0.3 V and vcc - 0.4 V input common mode): -58.0, -50.7 and -56.5 dBc at tt, slow and fast (CI on a fresh clone at commit 16f81ae, after Gin's diodes were matched to its output pair's density; -50.7, -42.4 and -56.4 dBc at commit cfe77b3, and -46.2 dBc at the slow_bcs crossing, doc/crossings.rst); -57.1, -56.6 and -57.9 dBc at tt, slow and fast before the gain cells were resized. Passband gain at 10 MHz (reset_ac): -6.41, -6.65, -6.54 dB at tt, slow, fast. input_buffer bench loaded by Gin itself. Fixed.
    * - 16
      - The ladder cells' sinks keep 85 mV above saturation at slow against an 87 mV peak swing at I2.
      - medium
@@ -116,7 +116,7 @@ The first transistor-level circuit was reviewed after it landed: its netlists, b
      - The gain cells' ohmic resistances give 53 % of the output noise; the sense cells give half of it, with twice the current in devices of the same size.
      - high
      - Gain-cell diodes and output pairs sized to their current (diodes four emitters a V-I current, output pairs one emitter a DAC unit); noise bench with contributions by block, generator and device.
-     - noise bench (output_noise row, budget 550 uV): 925, 734 and 919 uV at tt, slow and fast (open). dynamic_range: 41.0, 40.2 and 41.2 dB at tt, slow and fast, met at every corner (CI on a fresh clone at commit cfe77b3); at slow the bench's own noise run integrates 840 uV against 734 uV from the noise bench, a difference not yet explained. Open: the noise rose with the smaller node capacitors and the return cell at its full gm (design notes).
+     - noise bench (output_noise row, budget 550 uV): 786, 741 and 776 uV at tt, slow and fast with the extracted core (open). dynamic_range: 41.24, 41.11 and 41.46 dB at tt, slow and fast, met at every corner (CI on a fresh clone at commit 16f81ae, extracted core; 41.0, 40.2 and 41.2 dB on the schematic core at commit cfe77b3); at slow the bench's own noise run integrates 840 uV against 734 uV from the noise bench, a difference not yet explained. Open: the noise rose with the smaller node capacitors and the return cell at its full gm (design notes).
    * - 19
      - Self-heating is off in the output pairs only, which unbalances the translinear loop; with it on, gm at 10 MHz moves by -3.5 %.
      - high
