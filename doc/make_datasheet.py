@@ -245,18 +245,40 @@ def limit_text(row):
 
 
 # what a figure comes from where signoff's netlist column does not say it: the model's row compares the model
-# with the schematic transistors, and the logic and flow rows run at no transistor corner
-SOURCES = (("model_", "model against schematic"), ("logic_", "RTL in Icarus"), ("flow_", "RTL through the flow"))
+# with the transistors, and the logic and flow rows run at no transistor corner
+SOURCES = (("model_", "model against "), ("logic_", "RTL in Icarus"), ("flow_", "RTL through the flow"))
 
 
-def source(row_name, netlists):
+def drawn_benches(config):
+    """Names of the benches that list a drawn cell (one with a layout key), from a benches configuration."""
+    drawn = {cell["name"] for cell in config.get("cell", []) if "layout" in cell}
+    benches = set()
+    for bench in config.get("bench", []):
+        cells = bench.get("cell", [])
+        cells = [cells] if isinstance(cells, str) else cells
+        if drawn & set(cells):
+            benches.add(bench["name"])
+    return benches
+
+
+def read_drawn_benches():
+    with open(os.path.join(ROOT, "benches", "cavel.benches.toml"), "rb") as handle:
+        return drawn_benches(tomllib.load(handle))
+
+
+def source(row, netlists, drawn=frozenset()):
+    """schematic, layout, model or RTL; a schematic figure of a bench that lists the drawn core is the
+    extracted core's (signoff's netlist column reads schematic while other blocks of the bench are schematics)."""
+    name = row["name"]
+    bench = row.get("figure", "").split(".", 1)[0]
+    transistors = "extracted core" if bench in drawn else (", ".join(sorted(set(netlists))) or "-")
     for prefix, words in SOURCES:
-        if row_name.startswith(prefix):
-            return words
-    return ", ".join(sorted(set(netlists))) or "-"
+        if name.startswith(prefix):
+            return words + (transistors if words.endswith("against ") else "")
+    return transistors
 
 
-def rows_table(rows, values, pending):
+def rows_table(rows, values, pending, drawn=frozenset()):
     body = []
     for row in rows:
         entries = values.get(row["name"], [])
@@ -267,7 +289,7 @@ def rows_table(rows, values, pending):
             body.append([row["name"], limit_text(row), "-", "-", "-", state])
             continue
         where, value, _ = chosen
-        netlist = source(row["name"], [entry[2] for entry in entries])
+        netlist = source(row, [entry[2] for entry in entries], drawn)
         state = "met" if margin(row, value) >= 0 else "missed"
         if row.get("stretch"):
             state += " (stretch)"
@@ -285,7 +307,7 @@ def corner_of(where):
     return corner
 
 
-def results_markdown(rows, values, pending):
+def results_markdown(rows, values, pending, drawn=frozenset()):
     """The README's results table: each row's worst figure at each corner (over temperatures and samples)."""
     lines = ["| Row | Limit | tt | slow | fast | Netlist | State |", "|---|---|---|---|---|---|---|"]
     for row in rows:
@@ -305,7 +327,7 @@ def results_markdown(rows, values, pending):
         if key in pending:
             state += ", pending"
         lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells) +
-                     f" | {source(row['name'], [entry[2] for entry in entries])} | {state} |")
+                     f" | {source(row, [entry[2] for entry in entries], drawn)} | {state} |")
     return lines
 
 
@@ -338,6 +360,7 @@ def main():
     values = read_values(os.path.join(spec_dir, "values.csv"))
     rows = read_rows()
     pending = read_pending(os.path.join(ROOT, "signoff", "pending"))
+    drawn = read_drawn_benches()
     run = args.run or ("signoff run at commit " + subprocess.run(["git", "-C", ROOT, "rev-parse", "--short", "HEAD"],
                                                                   capture_output=True, text=True).stdout.strip())
     errors = [(corner, temp, bench_figure(spec_dir, "tuning", f"{corner}_temp_{temp}", "reset_error_pct"))
@@ -345,7 +368,7 @@ def main():
     error_line = ("", "Cutoff error before tuning (reset code 42, high range, against 1 GHz; tuning bench): " +
                   ", ".join(f"{corner} {temp} C {error:+.1f} %" for corner, temp, error in errors) + ".")
     if args.readme_only:
-        update_readme(results_markdown(rows, values, pending) + list(error_line), run)
+        update_readme(results_markdown(rows, values, pending, drawn) + list(error_line), run)
         print("make_datasheet: updated the results table in README.md")
         return
     report_path = os.path.join(build, "signoff", "gyrator", "report.json")
@@ -387,7 +410,7 @@ def main():
             "Each row of the specification and each of the project's own rows, with its worst figure over the corners, "
             "temperatures and samples that the sign-off ran. A row marked pending stands in signoff/pending with "
             "its reason.", ""]
-    out += rows_table(rows, values, pending)
+    out += rows_table(rows, values, pending, drawn)
     out += ["Cutoff error before tuning", "--------------------------", "",
             "Cutoff at the reset code (42, high range) against 1 GHz at both temperature ends, tuning bench, "
             "schematic core.", ""]
@@ -404,7 +427,7 @@ def main():
     out += ["The drawn gyrator core (made by layout/gyrator.py):", "", ".. image:: gyrator_layout.png", ""]
     with open(os.path.join(ROOT, "doc", "datasheet.rst"), "w") as handle:
         handle.write("\n".join(out))
-    update_readme(results_markdown(rows, values, pending) + list(error_line), run)
+    update_readme(results_markdown(rows, values, pending, drawn) + list(error_line), run)
     print("make_datasheet: wrote doc/datasheet.rst and", len(made), "plots")
 
 

@@ -115,7 +115,18 @@ def test_model_hd3_record(tmp_path):
         ds.read_model_hd3(str(tmp_path / "none.txt"))
 
 
-def test_source_names_model_and_logic_rows():
-    assert ds.source("model_cutoff", ["schematic"]) == "model against schematic"
-    assert ds.source("logic_bench", ["configured"]) == "RTL in Icarus"
-    assert ds.source("linearity", ["schematic", "layout", "schematic"]) == "layout, schematic"
+def test_source_names_model_logic_and_extracted_rows():
+    drawn = {"model", "linearity"}
+    assert ds.source({"name": "model_cutoff", "figure": "model.e"}, ["schematic"], drawn) == "model against extracted core"
+    assert ds.source({"name": "model_cutoff", "figure": "model.e"}, ["schematic"]) == "model against schematic"
+    assert ds.source({"name": "logic_bench", "figure": "logic.f"}, ["configured"], drawn) == "RTL in Icarus"
+    assert ds.source({"name": "linearity", "figure": "linearity.h"}, ["schematic"], drawn) == "extracted core"
+    assert ds.source({"name": "gin_hd3", "figure": "gin_hd3.h"}, ["schematic", "layout", "schematic"], drawn) \
+        == "layout, schematic"
+
+
+def test_drawn_benches():
+    config = {"cell": [{"name": "gyrator", "layout": "g.gds"}, {"name": "tuning"}],
+              "bench": [{"name": "a", "cell": ["tuning", "gyrator"]}, {"name": "b", "cell": "tuning"},
+                        {"name": "c", "deck": "x.sp"}]}
+    assert ds.drawn_benches(config) == {"a"}

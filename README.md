@@ -66,36 +66,36 @@ A low rst_n sets code 42 in the high range at once, without a clock edge. Its re
 
 ## Results
 
-Figures come from `signoff run signoff/cavel.toml`, whole, as CI runs it on a fresh clone, on transistors: the plain cells, Gin, the tuning block and the buffers are schematics with estimated wire loads, and both gyrators are the drawn core's extraction (capacitance only, `signoff extract`), so the rows that the specification marks extracted are judged on the extracted core. signoff's netlist column still reads schematic for these rows, because the other blocks of the same benches are schematics. In the filter benches the extracted core's gain-cell output pairs run without self-heating, as the schematic cells do, and its shorted dummies are dropped from the bench's copy (both in `signoff/pending`); the drawn core's own sign-off (below) keeps self-heating on every device. tt is 3.3 V and 27 C, slow is ss at 3.0 V and -40 C, fast is ff at 3.6 V and 85 C; the tuning rows run at both temperature ends of each corner and breakdown at 3.6 V at both ends. A row marked pending stands in `signoff/pending` with its reason. The table is written by doc/make_datasheet.py (`make datasheet`) from that run's spec/values.csv; [the datasheet](doc/datasheet.rst), written by the same generator, adds every row's worst corner, the cutoff error before tuning, power, area, ports and the main curves (`make curves`, transistors, and `make model_hd3`, the model).
+Figures come from `signoff run signoff/cavel.toml`, whole, as CI runs it on a fresh clone, on transistors: the plain cells, Gin, the tuning block and the buffers are schematics with estimated wire loads, and both gyrators are the drawn core's extraction (capacitance only, `signoff extract`), so the rows that the specification marks extracted are judged on the extracted core. The table's netlist column says extracted core for the rows of every bench that lists the drawn core; signoff's own values.csv reads schematic for them, because the other blocks of the same benches are schematics. In the filter benches the extracted core's gain-cell output pairs run without self-heating, as the schematic cells do, and its shorted dummies are dropped from the bench's copy (both in `signoff/pending`); the drawn core's own sign-off (below) keeps self-heating on every device. tt is 3.3 V and 27 C, slow is ss at 3.0 V and -40 C, fast is ff at 3.6 V and 85 C; the tuning rows run at both temperature ends of each corner and breakdown at 3.6 V at both ends. A row marked pending stands in `signoff/pending` with its reason. The table is written by doc/make_datasheet.py (`make datasheet`) from that run's spec/values.csv; [the datasheet](doc/datasheet.rst), written by the same generator, adds every row's worst corner, the cutoff error before tuning, power, area, ports and the main curves (`make curves`, transistors, and `make model_hd3`, the model).
 
 <!-- results: made by doc/make_datasheet.py from the sign-off run named above it -->
 
-Run: CI (.ci/run) on a fresh clone of commit 61f39dc, 2026-12-22, make test 1564 s on 8 cores shared with two helpers' simulations. Worst figure at each corner over its temperatures and samples.
+Run: CI (.ci/run) on a fresh clone of commit 16f81ae, 2026-12-22, make test 1795 s on 8 cores, extracted core in both gyrator positions. Worst figure at each corner over its temperatures and samples.
 
 | Row | Limit | tt | slow | fast | Netlist | State |
 |---|---|---|---|---|---|---|
-| tuning_low_bottom | <= 125 MHz | 77.48 | 66.57 | 94.21 | schematic | met |
-| tuning_low_top | >= 250 MHz | 317.8 | 265.2 | 393.9 | schematic | met |
-| tuning_high_bottom | <= 500 MHz | 299.8 | 264 | 354 | schematic | met |
-| tuning_high_top | >= 1000 MHz | 1238 | 1060 | 1489 | schematic | met |
-| selectivity_ripple | <= 1 dB | 1.713 | 0.9326 | 1.801 | schematic | missed, pending |
-| selectivity_rejection | >= 30 dB | 64.46 | 63.09 | 64.23 | schematic | met |
-| selectivity_ripple_mismatch | <= 1 dB | 2.521 |  |  | schematic | missed, pending |
-| selectivity_rejection_mismatch | >= 30 dB | 61.87 |  |  | schematic | met |
-| linearity | <= -40 dBc | -54.23 | -45.32 | -54.28 | schematic | met |
-| linearity_stretch | <= -46 dBc | -54.23 | -45.32 | -54.28 | schematic | missed, stretch |
-| breakdown | <= 1.5 V | 1.44 | 1.405 | 1.468 | schematic | met |
-| dynamic_range | >= 40 dB | 41.01 | 40.23 | 41.23 | schematic | met |
-| dynamic_range_stretch | >= 46 dB | 41.01 | 40.23 | 41.23 | schematic | missed, stretch |
-| stability_cmfb | >= 45 deg | 52.99 | 53.64 | 52.28 | schematic | met |
-| stability_voorman | >= 45 deg |  |  |  | - | no figure, pending |
-| stability_bias | >= 45 deg | 68.92 | 69.27 | 68.65 | schematic | met |
+| tuning_low_bottom | <= 125 MHz | 77.14 | 66.3 | 93.71 | extracted core | met |
+| tuning_low_top | >= 250 MHz | 316.9 | 264.8 | 391.9 | extracted core | met |
+| tuning_high_bottom | <= 500 MHz | 293.9 | 259 | 347.1 | extracted core | met |
+| tuning_high_top | >= 1000 MHz | 1213 | 1040 | 1457 | extracted core | met |
+| selectivity_ripple | <= 1 dB | 1.958 | 0.9296 | 1.852 | extracted core | missed, pending |
+| selectivity_rejection | >= 30 dB | 67.83 | 66.07 | 67.02 | extracted core | met |
+| selectivity_ripple_mismatch | <= 1 dB | 3.472 |  |  | extracted core | missed, pending |
+| selectivity_rejection_mismatch | >= 30 dB | 63.63 |  |  | extracted core | met |
+| linearity | <= -40 dBc | -53.4 | -57.05 | -57.71 | extracted core | met |
+| linearity_stretch | <= -46 dBc | -53.4 | -57.05 | -57.71 | extracted core | met, stretch |
+| breakdown | <= 1.5 V | 1.44 | 1.405 | 1.468 | extracted core | met |
+| dynamic_range | >= 40 dB | 41.24 | 41.11 | 41.46 | extracted core | met |
+| dynamic_range_stretch | >= 46 dB | 41.24 | 41.11 | 41.46 | extracted core | missed, stretch |
+| stability_cmfb | >= 45 deg | 52.43 | 53.35 | 51.52 | extracted core | met |
+| stability_voorman | >= 45 deg |  |  |  | extracted core | no figure, pending |
+| stability_bias | >= 45 deg | 68.92 | 69.27 | 68.65 | extracted core | met |
 | startup_time | <= 1000 ns | 197.8 | 228.8 | 205.2 | schematic | met |
 | startup_current | 0.98 to 1.02 | 1 | 1 | 1 | schematic | met |
-| power | <= 260 mW | 149.8 |  |  | schematic | met |
-| function_typical | >= 30 dB | 64.17 |  |  | schematic | met |
-| function_tuned | >= 30 dB | 64.12 | 63.23 | 64.09 | schematic | met |
-| model_cutoff | <= 5 % | 0.3273 | 1.07 | 0.7582 | model against schematic | met |
+| power | <= 260 mW | 152.1 |  |  | extracted core | met |
+| function_typical | >= 30 dB | 70.22 |  |  | extracted core | met |
+| function_tuned | >= 30 dB | 68.13 | 66.51 | 67.39 | extracted core | met |
+| model_cutoff | <= 5 % | 1.807 | 2.341 | 1.553 | model against extracted core | met |
 | logic_bench | <= 0 | 0 |  |  | RTL in Icarus | met |
 | logic_reset | <= 0 | 0 |  |  | RTL in Icarus | met |
 | flow_routing | <= 0 | 0 |  |  | RTL through the flow | met |
@@ -105,17 +105,17 @@ Run: CI (.ci/run) on a fresh clone of commit 61f39dc, 2026-12-22, make test 1564
 | flow_hold_fast | >= 0 ns | 0.1111 |  |  | RTL through the flow | met |
 | sense_cell_gm | -1 to 1 % | 0.02958 | 0.03713 | 0.02557 | schematic | met |
 | cell_output_conductance | >= 200 | 172.7 | 248.3 | 122.9 | schematic | missed, pending |
-| dynamic_range_vce | <= 1.5 V | 1.322 | 1.363 | 1.468 | schematic | met |
-| voorman_loop_gain | <= 0.5 | 0.2169 | 0.2443 | 0.2122 | schematic | met |
-| output_noise | <= 550 uV | 925 | 734.1 | 919.2 | schematic | missed, pending |
+| dynamic_range_vce | <= 1.5 V | 1.325 | 1.38 | 1.468 | extracted core | met |
+| voorman_loop_gain | <= 0.5 | 0.2169 | 0.2443 | 0.2122 | extracted core | met |
+| output_noise | <= 550 uV | 785.5 | 740.5 | 776.2 | extracted core | missed, pending |
 | lv_device_voltage | <= 1.32 V | 1.2 | 1.08 | 1.32003 | schematic | missed, pending |
-| output_buffer_flatness | <= 0.1 dB | 0.05496 | 0.02927 | 0.05055 | schematic | met |
-| output_common_mode | 0.21 to 0.29 V | 0.2521 | 0.2358 | 0.2663 | schematic | met |
-| gin_hd3 | <= -40 dBc | -50.74 | -42.44 | -56.43 | schematic | met |
+| output_buffer_flatness | <= 0.1 dB | 0.03781 | 0.03378 | 0.04588 | schematic | met |
+| output_common_mode | 0.21 to 0.29 V | 0.2519 | 0.2354 | 0.266 | schematic | met |
+| gin_hd3 | <= -40 dBc | -58.01 | -50.7 | -56.54 | schematic | met |
 | bank_switch_ron_c | <= 8 ps | 5.361 | 7.202 | 4.43 | schematic | met |
 | dac_dnl | <= 0.5 LSB | 0.02095 | 0.01865 | 0.02272 | schematic | met |
 
-Cutoff error before tuning (reset code 42, high range, against 1 GHz; tuning bench): tt -40 C +7.8 %, tt 85 C -4.8 %, slow -40 C -5.9 %, slow 85 C -19.2 %, fast -40 C +28.1 %, fast 85 C +14.5 %.
+Cutoff error before tuning (reset code 42, high range, against 1 GHz; tuning bench): tt -40 C +6.0 %, tt 85 C -6.6 %, slow -40 C -7.1 %, slow 85 C -20.6 %, fast -40 C +25.9 %, fast 85 C +11.9 %.
 
 <!-- end of results -->
 
