@@ -15,6 +15,9 @@ def source(*parts):
     return os.path.join(ROOT, *parts)
 
 
+# checks in benches/tune_ctrl_tb.sv: every one must run
+BENCH_CHECKS = 29
+
 # reset test: the RTL alone, inputs unknown until reset
 # self-checking bench: bus loads, then the model's step response at each code and range
 try:
@@ -22,7 +25,7 @@ try:
         [source("rtl", "tune_ctrl.sv"), source("benches", "tune_ctrl_reset_tb.sv")], folder, "tune_ctrl_reset"))
     failures = icarus.bench_failures(icarus.simulate(
         [source("benches", "step_response.sv"), source("rtl", "tune_ctrl.sv"), source("model", "cavel.sv"),
-         source("benches", "tune_ctrl_tb.sv")], folder, "tune_ctrl_bench"))
+         source("benches", "tune_ctrl_tb.sv")], folder, "tune_ctrl_bench"), expected_checks=BENCH_CHECKS)
 except (RuntimeError, ValueError) as error:
     raise SystemExit(f"logic bench failed: {error}")
 

@@ -88,7 +88,7 @@ def reset_unknowns(text):
     return total
 
 
-def bench_failures(text):
+def bench_failures(text, expected_checks=None):
     """Failed checks of the self-checking bench, from its output.
 
     Every line must be a pass or fail check, the closing 'checks N
@@ -115,4 +115,7 @@ def bench_failures(text):
     if checks != passed + failed or failures != failed:
         raise ValueError(f"totals {checks} checks, {failures} failures differ from the lines "
                          f"({passed + failed} checks, {failed} failures)")
+    # a bench that stopped short or skipped checks has not shown the logic working
+    if expected_checks is not None and checks != expected_checks:
+        raise ValueError(f"{checks} checks ran, the bench has {expected_checks}")
     return failures

@@ -36,7 +36,7 @@ xrun vcc pulln gnd rppd w=0.5u l=19.31u
 xq2p col2p shiftp outp gnd npn13G2 Nx=8 ; low emitter resistance, small self-heating step
 xq2n col2n shiftn outn gnd npn13G2 Nx=8
 xrc2p vcc col2p gnd rsil w=1u l=172u ; 2.0 ma at 3.3 v: at 1.5 ma (215.2 um) the shunt loop peaked 0.125 db at 2 ghz, ff and worst-case passives
-xrc2n vcc col2n gnd rsil w=1u l=172u
+xrc2n vcc col2n gnd rsil w=1u l=172u ; matches xrc2p
 xm2p outp col2p gnd gnd sg13_hv_nmos w=100u l=0.5u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u
 xm2n outn col2n gnd gnd sg13_hv_nmos w=100u l=0.5u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u
 

@@ -145,3 +145,9 @@ def test_half_time_of_a_known_step(tmp_path):
     assert 0.0 <= float(values["spread"]) < 1e-6
     assert float(values["flat"]) == -1.0
     assert float(values["short"]) == -1.0
+
+
+def test_bench_output_with_checks_missing_fails():
+    assert bench_failures(BENCH, expected_checks=3) == 1
+    with pytest.raises(ValueError):
+        bench_failures(BENCH, expected_checks=29)
