@@ -16,6 +16,9 @@ CELL_FIGURES = ("gm_s", "gm_1g_s", "gi_s", "go_s", "go_1g_s", "gterm_s", "go_sen
 # capacitances are read at 1 GHz, near the cutoff of the high range
 CAP_HZ = 1e9
 
+# the high range's top setting, where the ladder must hold its prototype's ratios
+TARGET_HZ = 1e9
+
 # model step response: 1 mV keeps the cubic term below 1e-6 of the linear one
 STEP_V = 1e-3
 STOP_PS = 150000.0
@@ -170,6 +173,22 @@ def main():
     figure("cutoff_low_transistor_mhz", fc_low_transistor / 1e6)
     figure("cutoff_low_error_pct", abs(100 * (fc_low_model / fc_low_transistor - 1)))
     figure("cutoff_error_pct", abs(100 * (fc_model / fc_transistor - 1)))
+
+    # every node's total a side against its prototype share at the gm of the 1 GHz setting, which the
+    # cutoff at the reset code gives because the cutoff follows gm
+    gm_1ghz = values["GM"] * TARGET_HZ / fc_transistor
+    shares = modelmeas.ladder_shares(gm_1ghz, TARGET_HZ)
+    deviation, worst = modelmeas.share_deviation({name: values[name] for name in shares}, shares)
+    figure("gm_1ghz_us", gm_1ghz * 1e6)
+    for name in shares:
+        figure(name.lower() + "_share_ff", shares[name] * 1e15)
+        figure(name.lower() + "_share_pct", deviation[name])
+    figure("share_deviation_max_pct", abs(deviation[worst]))
+
+    # the low range: each node with its bank on over its high-range total, four by design
+    for node, bank in (("C1", "CB1"), ("C2", "CB2"), ("C3", "CB3"), ("C4", "CB4"), ("C5", "CB5"), ("CF2", "CBF2"),
+                       ("CF4", "CBF4")):
+        figure(node.lower() + "_low_ratio", (values[node] + values[bank]) / values[node])
 
 
 if __name__ == "__main__":

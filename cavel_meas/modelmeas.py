@@ -229,3 +229,39 @@ def coherent_spectrum(t, v, f0, periods, points_per_period=200):
     samples = np.interp(grid, t, v)
     amplitude = 2 * np.abs(np.fft.rfft(samples - samples.mean())) / count
     return np.fft.rfftfreq(count, span / count), amplitude
+
+
+# doubly terminated 0.5 dB elliptic prototype, 1 ohm and a 1 rad/s passband edge, whose -3 dB point lies at
+# 1.040 times that edge; l2 and l4 become the internal nodes i2 and i4, scaled by the return cell's k
+PROTOTYPE = {"C1": 1.2605, "C2": 0.8119, "C3": 2.0196, "C4": 1.0687, "C5": 1.5368, "CF2": 0.5936, "CF4": 0.2081}
+PROTOTYPE_EDGE = 1.040
+INTERNAL_NODES = ("C2", "C4")
+
+
+def ladder_shares(gm, cutoff_hz, k_return=2.0):
+    """Capacitance a side that each ladder node needs for its prototype value at transconductance gm: a
+    differential capacitance of value times gm over the passband edge, twice that a side, and the internal
+    nodes k times more."""
+    if not (np.isfinite(gm) and gm > 0):
+        raise ValueError(f"gm must be positive, not {gm!r}")
+    if not (np.isfinite(cutoff_hz) and cutoff_hz > 0):
+        raise ValueError(f"cutoff must be positive, not {cutoff_hz!r}")
+    if not (np.isfinite(k_return) and k_return > 0):
+        raise ValueError(f"k must be positive, not {k_return!r}")
+    unit = gm / (2 * np.pi * cutoff_hz / PROTOTYPE_EDGE)
+    return {name: 2 * value * unit * (k_return if name in INTERNAL_NODES else 1.0)
+            for name, value in PROTOTYPE.items()}
+
+
+def share_deviation(totals, shares):
+    """Each node's total over its share less one, in percent, and the name with the largest magnitude."""
+    if set(totals) != set(shares):
+        raise ValueError(f"nodes differ: {sorted(set(totals) ^ set(shares))}")
+    deviation = {}
+    for name, share in shares.items():
+        total = totals[name]
+        if not (np.isfinite(total) and total > 0 and np.isfinite(share) and share > 0):
+            raise ValueError(f"{name}: total {total!r} or share {share!r} is not a positive number")
+        deviation[name] = 100.0 * (total / share - 1.0)
+    worst = max(deviation, key=lambda name: abs(deviation[name]))
+    return deviation, worst

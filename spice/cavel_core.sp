@@ -20,38 +20,38 @@ xgt5 v5p v5n v5n v5p s5n s5p vbn vbp vtail vcm vcc gnd voorman
 
 * high-range node capacitors, plan totals less the estimated device, wire and off-bank load,
 * all 10 % down so code 63 clears 1 ghz at slow, 85 c within the common-mode range of the cmfb
-xc1p v1p gnd cap_cmim w=12.96u l=12.96u
-xc1n v1n gnd cap_cmim w=12.96u l=12.96u
-xc2p i2p gnd cap_cmim w=17.32u l=17.32u
-xc2n i2n gnd cap_cmim w=17.32u l=17.32u
-xc3p v3p gnd cap_cmim w=18.97u l=18.97u
-xc3n v3n gnd cap_cmim w=18.97u l=18.97u
-xc4p i4p gnd cap_cmim w=20.49u l=20.49u
-xc4n i4n gnd cap_cmim w=20.49u l=20.49u
-xc5p v5p gnd cap_cmim w=15.49u l=15.49u
-xc5n v5n gnd cap_cmim w=15.49u l=15.49u
+xc1p v1p gnd cap_cmim w=2.77u l=2.77u
+xc1n v1n gnd cap_cmim w=2.77u l=2.77u
+xc2p i2p gnd cap_cmim w=18.25u l=18.25u
+xc2n i2n gnd cap_cmim w=18.25u l=18.25u
+xc3p v3p gnd cap_cmim w=15.04u l=15.04u
+xc3n v3n gnd cap_cmim w=15.04u l=15.04u
+xc4p i4p gnd cap_cmim w=21.82u l=21.82u
+xc4n i4n gnd cap_cmim w=21.82u l=21.82u
+xc5p v5p gnd cap_cmim w=13.77u l=13.77u
+xc5n v5n gnd cap_cmim w=13.77u l=13.77u
 
 * floating c2 and c4 across the gyrators
-xcf2p v1p v3p cap_cmim w=10.96u l=10.96u
-xcf2n v1n v3n cap_cmim w=10.96u l=10.96u
-xcf4p v3p v5p cap_cmim w=6.48u l=6.48u
-xcf4n v3n v5n cap_cmim w=6.48u l=6.48u
+xcf2p v1p v3p cap_cmim w=14.85u l=14.85u
+xcf2n v1n v3n cap_cmim w=14.85u l=14.85u
+xcf4p v3p v5p cap_cmim w=8.77u l=8.77u
+xcf4n v3n v5n cap_cmim w=8.77u l=8.77u
 
 * low-range banks, three times each node's total in the high range (device, wire and off-bank load included)
-xb1p v1p bank gnd cap_bank c=1.954p
-xb1n v1n bank gnd cap_bank c=1.954p
-xb2p i2p bank gnd cap_bank c=2.495p
-xb2n i2n bank gnd cap_bank c=2.495p
-xb3p v3p bank gnd cap_bank c=3.160p
-xb3n v3n bank gnd cap_bank c=3.160p
-xb4p i4p bank gnd cap_bank c=3.326p
-xb4n i4n bank gnd cap_bank c=3.326p
-xb5p v5p bank gnd cap_bank c=2.370p
-xb5n v5n bank gnd cap_bank c=2.370p
-xbf2p v1p v3p bank gnd cap_bank_float c=0.915p
-xbf2n v1n v3n bank gnd cap_bank_float c=0.915p
-xbf4p v3p v5p bank gnd cap_bank_float c=0.324p
-xbf4n v3n v5n bank gnd cap_bank_float c=0.324p
+xb1p v1p bank gnd cap_bank c=2.245p
+xb1n v1n bank gnd cap_bank c=2.245p
+xb2p i2p bank gnd cap_bank c=2.968p
+xb2n i2n bank gnd cap_bank c=2.968p
+xb3p v3p bank gnd cap_bank c=3.612p
+xb3n v3n bank gnd cap_bank c=3.612p
+xb4p i4p bank gnd cap_bank c=3.906p
+xb4n i4n bank gnd cap_bank c=3.906p
+xb5p v5p bank gnd cap_bank c=2.790p
+xb5n v5n bank gnd cap_bank c=2.790p
+xbf2p v1p v3p bank gnd cap_bank_float c=1.072p
+xbf2n v1n v3n bank gnd cap_bank_float c=1.072p
+xbf4p v3p v5p bank gnd cap_bank_float c=0.377p
+xbf4n v3n v5n bank gnd cap_bank_float c=0.377p
 
 * output buffer into the sampler
 xobuf v5p v5n outp outn vbn vbp vcc gnd output_buffer

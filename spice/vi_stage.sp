@@ -14,10 +14,10 @@ xq4 xa yb en gnd npn13G2 Nx=2
 
 * rv, two halves so the centre is a true virtual ground; each half is two parallel stripes, drawn
 * common-centroid, of the same resistance as one w=1u l=46u stripe
-xrvp ep mid gnd rsil w=0.5u l=46.9u
-xrvp2 ep mid gnd rsil w=0.5u l=46.9u
-xrvn mid en gnd rsil w=0.5u l=46.9u
-xrvn2 mid en gnd rsil w=0.5u l=46.9u
+xrvp ep mid gnd rsil w=0.5u l=41.7u
+xrvp2 ep mid gnd rsil w=0.5u l=41.7u
+xrvn mid en gnd rsil w=0.5u l=41.7u
+xrvn2 mid en gnd rsil w=0.5u l=41.7u
 
 * emitter sinks, 10 units: ii of 0.5 ma
 xm5p ep vbn gnd gnd sg13_hv_nmos w=50u l=1u ng=10 as=17p ad=17p ps=53.5u pd=53.5u

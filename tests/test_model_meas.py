@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from cavel_meas import modelmeas
 from cavel_meas.modelmeas import (capacitance_matrix, coherent_spectrum, cubic_fit, side_capacitors, step_cutoff, step_response,
                                   subckt_capacitors)
 
@@ -216,3 +217,36 @@ def test_coherent_spectrum_rejects_bad_input():
         coherent_spectrum(t, v, -100e6, 4)
     with pytest.raises(ValueError):
         coherent_spectrum(t, v, 100e6, 2.5)
+
+
+def test_ladder_shares_known_values():
+    shares = modelmeas.ladder_shares(1.515e-3, 1e9)
+    # 2 x 1.2605 x 1.515 ms / (2 pi 0.9615 ghz) = 632.2 ff a side
+    assert shares["C1"] == pytest.approx(632.2e-15, rel=1e-3)
+    assert shares["C2"] == pytest.approx(814.4e-15, rel=1e-3)
+    assert shares["CF4"] == pytest.approx(104.4e-15, rel=1e-3)
+    assert modelmeas.ladder_shares(1.515e-3, 1e9, k_return=1.0)["C4"] == pytest.approx(536.0e-15, rel=1e-3)
+
+
+def test_share_deviation_picks_the_largest_magnitude_in_both_orders():
+    shares = {"C1": 1.0, "C3": 2.0}
+    deviation, worst = modelmeas.share_deviation({"C1": 1.05, "C3": 1.8}, shares)
+    assert deviation["C1"] == pytest.approx(5.0) and deviation["C3"] == pytest.approx(-10.0)
+    assert worst == "C3"
+    deviation, worst = modelmeas.share_deviation({"C1": 0.9, "C3": 2.1}, shares)
+    assert worst == "C1" and deviation["C1"] == pytest.approx(-10.0)
+
+
+@pytest.mark.parametrize("gm, fc", [(0.0, 1e9), (-1e-3, 1e9), (1e-3, float("nan")), (1e-3, 0.0)])
+def test_ladder_shares_reject_bad_input(gm, fc):
+    with pytest.raises(ValueError):
+        modelmeas.ladder_shares(gm, fc)
+
+
+def test_share_deviation_rejects_missing_or_bad_nodes():
+    with pytest.raises(ValueError):
+        modelmeas.share_deviation({"C1": 1.0}, {"C1": 1.0, "C3": 2.0})
+    with pytest.raises(ValueError):
+        modelmeas.share_deviation({"C1": float("nan")}, {"C1": 1.0})
+    with pytest.raises(ValueError):
+        modelmeas.share_deviation({"C1": 1.0}, {"C1": 0.0})
