@@ -4,12 +4,9 @@ Voorman cells alone: gm, sense-cell gm, output conductance and excess phase
 .include $ROOT/spice/voorman_return.sp
 
 * bias from the tuning block at the reset code (42), high range
-vcc vcc 0 {vdd}
-vddd vddd 0 {vddd}
-rb1 vddd c1 1k
-rb3 vddd c3 1k
-rb5 vddd c5 1k
-xtune 0 c1 0 c3 0 c5 vddd bank vbn vbp vtail vcm refloop refloop vcc vddd 0 tuning
+.param code=42 range_hi=1
+.include $ROOT/benches/code_pins.inc
+xtune c0 c1 c2 c3 c4 c5 rh bank vbn vbp vtail vcm refloop refloop vcc vddd 0 tuning
 
 * outputs held at the ladder level through ammeters
 vhold hold 0 {vdd-0.8}
@@ -88,5 +85,43 @@ echo "excess_1g_deg = $&excess_1g_deg"
 echo "excess_16g_deg = $&excess_16g_deg"
 echo "sense_excess_1g_deg = $&sense_excess_1g_deg"
 echo "return_excess_1g_deg = $&return_excess_1g_deg"
+set sense42 = "$&sense_phase_1g"
+set return42 = "$&return_phase_1g"
+
+* gyrator cells again at the codes that set 1 ghz at fast (35) and slow (47) in the selectivity bench,
+* so the phase rows hold wherever a corner and temperature put the 1 ghz code
+alterparam code=35
+reset
+ac lin 3 0.999e9 1.001e9
+let gs_deg = 180/pi*cph((i(vosp)-i(vosn))/2)
+let gr_deg = 180/pi*cph((i(vo1p)-i(vo1n))/4)
+meas ac sense_phase_c35 find gs_deg at=1e9
+meas ac return_phase_c35 find gr_deg at=1e9
+echo "sense_excess_c35_deg = $&sense_phase_c35"
+echo "return_excess_c35_deg = $&return_phase_c35"
+set sense35 = "$&sense_phase_c35"
+set return35 = "$&return_phase_c35"
+alterparam code=47
+reset
+ac lin 3 0.999e9 1.001e9
+let gs_deg = 180/pi*cph((i(vosp)-i(vosn))/2)
+let gr_deg = 180/pi*cph((i(vo1p)-i(vo1n))/4)
+meas ac sense_phase_c47 find gs_deg at=1e9
+meas ac return_phase_c47 find gr_deg at=1e9
+echo "sense_excess_c47_deg = $&sense_phase_c47"
+echo "return_excess_c47_deg = $&return_phase_c47"
+
+* worst lead and worst lag of the sense and return cells over the three codes
+let phases = vector(6)
+let phases[0] = $sense42
+let phases[1] = $return42
+let phases[2] = $sense35
+let phases[3] = $return35
+let phases[4] = sense_phase_c47
+let phases[5] = return_phase_c47
+let gyrator_phase_max_deg = vecmax(phases)
+let gyrator_phase_min_deg = vecmin(phases)
+echo "gyrator_phase_max_deg = $&gyrator_phase_max_deg"
+echo "gyrator_phase_min_deg = $&gyrator_phase_min_deg"
 .endc
 .end

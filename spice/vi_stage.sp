@@ -1,27 +1,28 @@
-.subckt vi_stage inp inn ap an xa ya xb yb ep en vbn vcc gnd incm=0.8
+.subckt vi_stage inp inn ap an xa ya xb yb ep en vbn vcc gnd incm=0.8 units=10 rvl=46.9u qnx=2
 
 * input followers; each carries the current of the opposite cross device, and their collectors feed the
 * gain-cell diodes crossed so that the cell is non-inverting
-xq1 an inp ya gnd npn13G2 Nx=2
-xq2 ap inn yb gnd npn13G2 Nx=2
+xq1 an inp ya gnd npn13G2 Nx={qnx}
+xq2 ap inn yb gnd npn13G2 Nx={qnx}
 
 * cross devices; with q1 carrying the current of q4 and q2 that of q3, the four vbe cancel in pairs
 * and the whole input voltage lands across rv
-xq3 xb ya ep gnd npn13G2 Nx=2
-xq4 xa yb en gnd npn13G2 Nx=2
+xq3 xb ya ep gnd npn13G2 Nx={qnx}
+xq4 xa yb en gnd npn13G2 Nx={qnx}
 
 * the cross feedback is closed one level up (xa to ya, xb to yb) so a bench can break it
 
 * rv, two halves so the centre is a true virtual ground; each half is two parallel stripes, drawn
-* common-centroid, of the same resistance as one w=1u l=46u stripe
-xrvp ep mid gnd rsil w=0.5u l=46.9u
-xrvp2 ep mid gnd rsil w=0.5u l=46.9u
-xrvn mid en gnd rsil w=0.5u l=46.9u
-xrvn2 mid en gnd rsil w=0.5u l=46.9u
+* common-centroid, of the same resistance as one w=1u l=46u stripe at the plain rvl; a cell that runs
+* the stage at more current shortens rvl so that ii rv stays the same
+xrvp ep mid gnd rsil w=0.5u l={rvl}
+xrvp2 ep mid gnd rsil w=0.5u l={rvl}
+xrvn mid en gnd rsil w=0.5u l={rvl}
+xrvn2 mid en gnd rsil w=0.5u l={rvl}
 
-* emitter sinks, 10 units: ii of 0.5 ma
-xm5p ep vbn gnd gnd sg13_hv_nmos w=50u l=1u ng=10 as=17p ad=17p ps=53.5u pd=53.5u
-xm5n en vbn gnd gnd sg13_hv_nmos w=50u l=1u ng=10 as=17p ad=17p ps=53.5u pd=53.5u
+* emitter sinks of 50 ua units, 10 in a plain stage: ii of 0.5 ma
+xm5p ep vbn gnd gnd sg13_hv_nmos w={units*5u} l=1u ng={units} as={units*1.7p} ad={units*1.7p} ps={units*5.35u} pd={units*5.35u}
+xm5n en vbn gnd gnd sg13_hv_nmos w={units*5u} l=1u ng={units} as={units*1.7p} ad={units*1.7p} ps={units*5.35u} pd={units*5.35u}
 
 * starting point for the operating point; incm is the input common mode below vcc
 .nodeset v(ya)={vdd-incm-0.85} v(yb)={vdd-incm-0.85} v(ep)={vdd-incm-1.7} v(en)={vdd-incm-1.7} v(ap)={vdd-0.85} v(an)={vdd-0.85}
