@@ -219,3 +219,45 @@ Extracted core in the filter, third try
 
   The filter benches now list the gyrator with its layout. The linearity bench's sink_margin_v finds the ladder sinks through vi_stage instances, so with the flat extraction it reads Gt1 and Gt5 only. Not run with the extraction on this branch: tuning, dynamic_range, noise, power, function, function_tuned, model, powerup and the curves, and the whole sign-off.
 
+
+Excess phase of the gyrator cells at 1 GHz (review findings 24, 31 and 32)
+  Before this change, voorman_cell (signoff sim, commit beaacfb, code 42) read the return cell at -1.01, -1.99 and -3.15 deg at tt and -40, 27 and 85 C, -1.05 and -4.23 deg at slow and -0.62 and -2.16 deg at fast (-40 and 85 C), and the sense cell at -0.01, -0.51 and -1.16 deg at tt, +0.26 and -1.70 deg at slow and +0.12 and -0.65 deg at fast. The schematic core in the selectivity bench (scratch configuration without the core's layout, same commit) read 0.84 dB of ripple at tt, -40 C (code 37) and 3.51 dB at tt, 85 C (code 45).
+
+  A copy of the deck with ammeters between the V-I collectors and the diode nodes (scratch run, build/, same commit; code 42 at tt, 47 at slow, 35 at fast) splits each cell's phase at 1 GHz into the V-I current into the diode node, the diode-node voltage over that current, and the output current over the diode-node voltage:
+
+  ==================  ======  ======  ======  ======  ======  ======  ======
+  part (deg)          tt -40  tt 27   tt 85   ss -40  ss 85   ff -40  ff 85
+  ==================  ======  ======  ======  ======  ======  ======  ======
+  V-I, held node      +0.92   +0.73   +0.44   +1.42   +0.33   +0.88   +0.59
+  V-I, return node    +0.84   +0.61   +0.26   +1.31   +0.11   +0.82   +0.46
+  return diode node   -1.50   -2.21   -2.97   -1.94   -3.80   -1.15   -2.23
+  return output pair  -0.34   -0.40   -0.45   -0.43   -0.55   -0.27   -0.36
+  return cell         -1.01   -1.99   -3.15   -1.05   -4.24   -0.60   -2.14
+  sense diode node    -0.55   -0.78   -1.05   -0.67   -1.34   -0.45   -0.81
+  sense cell          -0.01   -0.51   -1.16   +0.27   -1.69   +0.12   -0.65
+  ==================  ======  ======  ======  ======  ======  ======  ======
+
+  The return cell's diode node holds 98 fF a side at tt (97 to 110 fF over the conditions) against a conductance of 23.2, 15.9 and 11.9 mS at tt and -40, 27 and 85 C, and the sense cell's 69 fF against 46.3, 31.6 and 23.6 mS. The capacitance stays and the conductance follows Ii/Vt, which falls as absolute temperature times rsil rises, so the lag C Vt/Ii grows by a factor of two from -40 to 85 C. Fitted over the sense cell, the return cell and a return cell at twice the V-I current, a diode emitter adds about 2.6 fF, an output-pair emitter's base 5.3 fF and a V-I collector 3.0 fF: the return cell's 16 output emitters carry 84 of its 98 fF. The V-I stage is a lead of a few degrees from the capacitance at ep and en (10 fF more at each added +0.91, +1.15 and +1.35 deg at tt and -40, 27 and 85 C, growing with rsil) less the quad's own lags, which scale with Vt/Ii like the diode node; the net lead falls with temperature. At slow, -40 C (3.0 V) the sinks sit in the knee and add about 0.5 deg of lead to every stage (1.42 deg held against 0.92 at tt); with the input common mode 0.15 V higher there, a stage at twice the current went from 2.88 to 2.17 deg. The code moves each cell by under 0.03 deg between 35 and 47.
+
+  So every lag that matters scales with Vt/Ii, proportional to T rsil, and every lead on offer (a capacitor across rv or on ep and en) scales with rsil alone. With leads and lags of L and G degrees at 27 C, the phase is flat from -40 to 85 C only near L = 2 G, and it then sits near G less the output pair's constant part, about 1.3 to 1.6 deg for this V-I stage. No attempt below holds every condition within 0.25 deg.
+
+  Attempts, each with the phases at tt (-40, 27, 85 C), slow (-40, 85 C) and fast (-40, 85 C), return cell first (scratch runs of the decomposition deck unless named):
+
+  1. A capacitor pair across rv alone: the return cell with 2 x 4 fF reads +0.45, -0.16, -0.99; +0.71, -1.58; +0.54, -0.43, and the sense cell with the smallest pair (2 x 2.15 fF) in each stage +0.77, +0.47, +0.01; +1.21, -0.26; +0.73, +0.26. Each fF of the return pair adds 0.14 to 0.33 deg, more where rsil is high, so the spread over the conditions stays at 2.3 deg.
+  2. Twice the V-I current at the same Ii Rv (20 sink units, rv halves of 22.8 um, diodes at the plain density) with the quad at Nx=2, twice its density, in both cells, no capacitors: return +0.57, +0.18, -0.34; +1.24, -0.60; +0.58, -0.01; sense +1.08, +0.93, +0.68; +1.92, +0.72; +0.95, +0.75. The denser quad puts ep about 35 mV lower, so at slow, -40 C the sinks sit deeper in the knee: sense gm +2.77 % against the plain cell there.
+  3. Four times the return cell's V-I current (rv halves of 11.6 um, gm not trimmed, -5.5 %) with the quad at Nx=2: +1.77, +1.65, +1.46; +3.24, +1.70; +1.54, +1.45. This is the flattest over temperature, but the lead of the sinks' capacitance over rv, which does not fall with the current, leaves it 1.5 deg ahead, and no lead can be taken away. With the quad at Nx=4: +1.27, +0.98, +0.59; +2.12, +0.49; +1.20, +0.79.
+  4. Return cell at twice the current with the quad at Nx=3 and 2 x 2.17 fF across rv, sense cell at twice the current with the quad at Nx=4 (plain density) and the smallest pairs: return +0.50, +0.02, -0.61; +0.97, -1.01; +0.54, -0.20; sense +0.55, +0.13, -0.44; +0.99, -0.78; +0.57, -0.09.
+  5. Commit 9d63d17: return cell at twice the current (vi_stage units=20, rvl=22.9u, qnx=3; gain cells ii=1) with 2 x 3.5 fF across rv, sense cell unchanged but for the smallest pair across each stage's rv. voorman_cell (signoff sim, --at temp=-40,27,85) reads the return cell at +0.76, +0.34, -0.22; +1.29, -0.54 (+0.34 at 27 C); +0.75, +0.10 (+0.50 at 27 C), and the sense cell at +0.78, +0.48, +0.01; +1.21, -0.26 (+0.49); +0.74, +0.28 (+0.59). The schematic core in the selectivity bench (scratch configuration) rippled 1.85 and 1.05 dB at tt, 2.38 and 0.95 dB at slow and 1.79 and 1.37 dB at fast (-40 and 85 C).
+  6. Applied: the same with the smallest pair (2 x 2.17 fF, 1.15 um squares) across the return cell's rv too, so every lead capacitor in the core is one size. voorman_cell (signoff sim, --at temp=-40,27,85) reads the return cell at +0.52, +0.03, -0.59; +0.99, -0.99 (-0.03 at 27 C); +0.56, -0.19 (+0.26 at 27 C), the sense cell as in attempt 5. sense_error_pct stays within -0.18 to -0.43 % and return_error_pct within -0.62 to +0.85 % over the nine conditions. Over the sense and return cells and codes 35, 42 and 47 the worst lead is +1.22 deg (sense, slow, -40 C) and the worst lag -0.99 deg (return, slow, 85 C), so gyrator_cell_lead and gyrator_cell_lag miss. The extra V-I current is 0.5 mA a side in each return cell, 2 mA in the filter.
+
+  Ripple of the schematic core (selectivity, scratch configuration without the core's layout, signoff sim one corner at a time, code searched at each condition):
+
+  =====================  ======  ======  ======  ======  ======  ======  ======
+  ripple (dB)            tt -40  tt 27   tt 85   ss -40  ss 85   ff -40  ff 85
+  =====================  ======  ======  ======  ======  ======  ======  ======
+  before (beaacfb)       0.84            3.51    0.92    5.20    0.94    1.79
+  attempt 5 (9d63d17)    1.85            1.05    2.38    0.95    1.79    1.37
+  attempt 6, applied     1.71    1.29    0.94    2.25    0.82    1.71    1.15
+  =====================  ======  ======  ======  ======  ======  ======  ======
+
+  With today's node capacitors, which are not in the prototype's ratios (review finding 23), the ripple is lowest with the return cell lagging by about 0.5 to 1 deg: before the change, the three -40 C conditions (return cell -0.6 to -1.05 deg, sense cell 0 to +0.26 deg) read 0.84 to 0.94 dB, while the leads of this change at -40 C cost 0.8 to 1.5 dB there. The centring of the lead should be set again once the node capacitors follow the prototype. What is left against the 0.25 deg budget is the temperature slope, about 1 deg from -40 to 85 C in both cells, and the knee of the sinks at slow, -40 C.

@@ -6,10 +6,12 @@
 * times the plain density, which shortens the quad's own lag without taking the sinks deeper into the knee
 xvi inp inn dp dn xa xa xb xb ep en vbn vcc gnd vi_stage units=20 rvl=22.9u qnx=3
 
-* lead across rv, one cap_cmim each way so both plates load ep and en alike; 2 x 3.5 fF sets the cell's
-* phase at 1 ghz to +0.35 deg at tt (+0.76 and -0.22 deg at -40 and 85 c)
-xcl1 ep en cap_cmim w=1.48u l=1.48u
-xcl2 en ep cap_cmim w=1.48u l=1.48u
+* lead across rv, one cap_cmim each way so both plates load ep and en alike; the smallest cap_cmim
+* (1.15 um square, 2.2 fF; 1.14 um and 1.3 um2 are the rule minimums) sets the cell's phase at 1 ghz to
+* +0.03 deg at tt (+0.52 and -0.59 deg at -40 and 85 c); 2 x 3.5 fF read +0.34 deg at tt and rippled
+* 0.1 to 0.15 dB more at tt, -40 and 85 c (selectivity, schematic core)
+xcl1 ep en cap_cmim w=1.15u l=1.15u
+xcl2 en ep cap_cmim w=1.15u l=1.15u
 
 * each gain cell's diodes carry half of the doubled v-i current: four emitters a side at the plain density
 xgc1 dp dn out1p out1n tail1 vtail vcmfb1 vcc gnd gain_cell units=8 ii=1
