@@ -20,16 +20,16 @@ xgt5 v5p v5n v5n v5p s5n s5p vbn vbp vtail vcm vcc gnd voorman
 
 * high-range node capacitors, plan totals less the estimated device, wire and off-bank load,
 * all 10 % down so code 63 clears 1 ghz at slow, 85 c within the common-mode range of the cmfb
-xc1p v1p gnd cap_cmim w=2.77u l=2.77u
-xc1n v1n gnd cap_cmim w=2.77u l=2.77u
+xc1p v1p gnd cap_cmim w=4.20u l=4.20u
+xc1n v1n gnd cap_cmim w=4.20u l=4.20u
 xc2p i2p gnd cap_cmim w=18.25u l=18.25u
 xc2n i2n gnd cap_cmim w=18.25u l=18.25u
-xc3p v3p gnd cap_cmim w=15.04u l=15.04u
-xc3n v3n gnd cap_cmim w=15.04u l=15.04u
+xc3p v3p gnd cap_cmim w=15.67u l=15.67u
+xc3n v3n gnd cap_cmim w=15.67u l=15.67u
 xc4p i4p gnd cap_cmim w=21.82u l=21.82u
 xc4n i4n gnd cap_cmim w=21.82u l=21.82u
-xc5p v5p gnd cap_cmim w=13.77u l=13.77u
-xc5n v5n gnd cap_cmim w=13.77u l=13.77u
+xc5p v5p gnd cap_cmim w=14.11u l=14.11u
+xc5n v5n gnd cap_cmim w=14.11u l=14.11u
 
 * floating c2 and c4 across the gyrators
 xcf2p v1p v3p cap_cmim w=14.85u l=14.85u
