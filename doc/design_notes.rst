@@ -250,6 +250,10 @@ Excess phase of the gyrator cells at 1 GHz (review findings 24, 31 and 32)
   5. Commit 9d63d17: return cell at twice the current (vi_stage units=20, rvl=22.9u, qnx=3; gain cells ii=1) with 2 x 3.5 fF across rv, sense cell unchanged but for the smallest pair across each stage's rv. voorman_cell (signoff sim, --at temp=-40,27,85) reads the return cell at +0.76, +0.34, -0.22; +1.29, -0.54 (+0.34 at 27 C); +0.75, +0.10 (+0.50 at 27 C), and the sense cell at +0.78, +0.48, +0.01; +1.21, -0.26 (+0.49); +0.74, +0.28 (+0.59). The schematic core in the selectivity bench (scratch configuration) rippled 1.85 and 1.05 dB at tt, 2.38 and 0.95 dB at slow and 1.79 and 1.37 dB at fast (-40 and 85 C).
   6. Applied: the same with the smallest pair (2 x 2.17 fF, 1.15 um squares) across the return cell's rv too, so every lead capacitor in the core is one size. voorman_cell (signoff sim, --at temp=-40,27,85) reads the return cell at +0.52, +0.03, -0.59; +0.99, -0.99 (-0.03 at 27 C); +0.56, -0.19 (+0.26 at 27 C), the sense cell as in attempt 5. sense_error_pct stays within -0.18 to -0.43 % and return_error_pct within -0.62 to +0.85 % over the nine conditions. Over the sense and return cells and codes 35, 42 and 47 the worst lead is +1.22 deg (sense, slow, -40 C) and the worst lag -0.99 deg (return, slow, 85 C), so gyrator_cell_lead and gyrator_cell_lag miss. The extra V-I current is 0.5 mA a side in each return cell, 2 mA in the filter.
 
+  7. Not kept: attempt 6 without the sense cell's lead pairs (scratch copy of the tree), to see what the sense cell's lead costs: 1.26 and 1.01 dB at tt and 1.79 and 1.73 dB at slow (-40 and 85 C), where attempt 6 reads 1.71, 0.94, 2.25 and 0.82 dB. The sense cell's lag at 85 C (-1.70 deg at slow) costs as much as its lead at -40 C.
+
+  The power bench on the schematic core (scratch configuration, tt) reads 158.6 mW and 48.06 mA from vcc against 152.1 mW and 46.09 mA at commit beaacfb.
+
   Ripple of the schematic core (selectivity, scratch configuration without the core's layout, signoff sim one corner at a time, code searched at each condition):
 
   =====================  ======  ======  ======  ======  ======  ======  ======
@@ -260,4 +264,8 @@ Excess phase of the gyrator cells at 1 GHz (review findings 24, 31 and 32)
   attempt 6, applied     1.71    1.29    0.94    2.25    0.82    1.71    1.15
   =====================  ======  ======  ======  ======  ======  ======  ======
 
+  The local loop of the quad with the lead pair across rv, read as benches/vi_loop.sp reads it (scratch copies at tt, 27 C and at -40 and 85 C at each corner), stays below unity: largest gain 0.28 to 0.31 for a sense-cell stage and 0.26 to 0.31 for the return cell's stage at twice the current with both its gain cells, against 0.21 to 0.24 for a plain stage, within the 0.5 of voorman_loop_gain.
+
   With today's node capacitors, which are not in the prototype's ratios (review finding 23), the ripple is lowest with the return cell lagging by about 0.5 to 1 deg: before the change, the three -40 C conditions (return cell -0.6 to -1.05 deg, sense cell 0 to +0.26 deg) read 0.84 to 0.94 dB, while the leads of this change at -40 C cost 0.8 to 1.5 dB there. The centring of the lead should be set again once the node capacitors follow the prototype. What is left against the 0.25 deg budget is the temperature slope, about 1 deg from -40 to 85 C in both cells, and the knee of the sinks at slow, -40 C.
+
+  The drawn core does not yet hold this change (the return cell's 20 sink units, rv halves of 22.9 um, quad devices of three emitters, gain-cell diodes of four emitters, and the lead pairs in both cells), so LVS no longer matches it, the extraction's inner nets lose the schematic's names, and every filter bench that lists the core stops where it sets the schematic's selft on the extracted output pairs (reset_ac at tt: no extracted npn13g2 on ip xsense_dp xsense_tail). The same bench with the same core at commit beaacfb reads code 42, 982.2 MHz, 2.15 dB ripple and 67.9 dB rejection. The ripple figures above are on the schematic core.
