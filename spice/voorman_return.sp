@@ -1,19 +1,18 @@
 .subckt voorman_return inp inn out1p out1n out2p out2n sense1p sense1n sense2p sense2n vbn vbp vtail vcm vcc gnd
 * two output pairs at twice the cell gm, one into each ladder node
-* the v-i stage runs at twice a plain stage's current (20 sink units) with rv halves of half the resistance,
-* so ii rv and the cell gm stay, and the diode node's lag c vt / ii halves; rvl 22.9u puts the return gm
-* within 0.2 % of twice a plain cell's at tt (voorman_cell); three emitters a quad device run it at 1.33
-* times the plain density, which shortens the quad's own lag without taking the sinks deeper into the knee
+* v-i stage at twice the plain current with rv of half the value: ii rv and gm stay, the diode node's
+* lag c vt / ii halves; rvl 22.9u sets the return gm -0.19 % from twice the plain gm (voorman_cell, tt,
+* commit 28236e9); three emitters a quad device, 1.33 times the plain density, shorten the quad's own lag
+* and keep ep within 8 mv of a plain stage's, clear of the sinks' knee
 xvi inp inn dp dn xa xa xb xb ep en vbn vcc gnd vi_stage units=20 rvl=22.9u qnx=3
 
-* lead across rv, one cap_cmim each way so both plates load ep and en alike; the smallest cap_cmim
-* (1.15 um square, 2.2 fF; 1.14 um and 1.3 um2 are the rule minimums) sets the cell's phase at 1 ghz to
-* +0.03 deg at tt (+0.52 and -0.59 deg at -40 and 85 c); 2 x 3.5 fF read +0.34 deg at tt and rippled
-* 0.1 to 0.15 dB more at tt, -40 and 85 c (selectivity, schematic core)
+* lead across rv, one each way so both plates load ep and en alike; smallest cap_cmim (rules: 1.14 um,
+* 1.3 um2), 2.2 fF: +0.03 deg at 1 ghz at tt (voorman_cell, commit 28236e9); 3.5 fF read +0.34 deg and
+* rippled 0.1 dB more at tt (selectivity, schematic core, commit 9d63d17)
 xcl1 ep en cap_cmim w=1.15u l=1.15u
 xcl2 en ep cap_cmim w=1.15u l=1.15u
 
-* each gain cell's diodes carry half of the doubled v-i current: four emitters a side at the plain density
+* diodes of each gain cell carry half the doubled v-i current, four emitters a side at the plain density
 xgc1 dp dn out1p out1n tail1 vtail vcmfb1 vcc gnd gain_cell units=8 ii=1
 xgc2 dp dn out2p out2n tail2 vtail vcmfb2 vcc gnd gain_cell units=8 ii=1
 xcm1 sense1p sense1n mid1 vcm vcmfb1 vtail vcc gnd cmfb units=2

@@ -3,9 +3,8 @@
 xvia ap_in an_in dp dn xaa xaa xab xab epa ena vbn vcc gnd vi_stage
 xvib bn_in bp_in dp dn xba xba xbb xbb epb enb vbn vcc gnd vi_stage
 
-* lead across each stage's rv, one cap_cmim each way so both plates load ep and en alike; the smallest
-* cap_cmim (1.15 um square, 2.2 fF; 1.14 um and 1.3 um2 are the rule minimums) already sets the cell's
-* phase at 1 ghz to +0.48 deg at tt (+0.78 and +0.01 deg at -40 and 85 c)
+* lead across each stage's rv, one each way so both plates load ep and en alike; smallest cap_cmim
+* (rules: 1.14 um, 1.3 um2), 2.2 fF: +0.48 deg at 1 ghz at tt (voorman_cell, commit 28236e9)
 xcla1 epa ena cap_cmim w=1.15u l=1.15u
 xcla2 ena epa cap_cmim w=1.15u l=1.15u
 xclb1 epb enb cap_cmim w=1.15u l=1.15u
