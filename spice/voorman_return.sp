@@ -3,7 +3,7 @@
 * v-i stage at twice the plain current with rv of half the value: ii rv and gm stay, the diode node's
 * lag c vt / ii halves; rvl 22.9u sets the return gm -0.19 % from twice the plain gm (voorman_cell, tt,
 * commit 28236e9); three emitters a quad device, 1.33 times the plain density, shorten the quad's own lag
-* and keep ep within 8 mv of a plain stage's, clear of the sinks' knee
+* and keep ep within 8 mv of a plain stage's, so its sinks go no deeper into the knee at slow, -40 c
 xvi inp inn dp dn xa xa xb xb ep en vbn vcc gnd vi_stage units=20 rvl=22.9u qnx=3
 
 * lead across rv, one each way so both plates load ep and en alike; smallest cap_cmim (rules: 1.14 um,
