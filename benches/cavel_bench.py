@@ -278,10 +278,38 @@ def simulate(name, template, params, env, control=None, stop=None, before=None, 
 POWERUP_STATES = {}
 
 
-def response(code, range_hi, env, tag=""):
-    workdir, _ = simulate(f"ac_{code}_{range_hi}{tag}", "filter_ac.sp", {"code": code, "range_hi": range_hi}, env)
+# the dense AC segment around the band edge, in points a decade and in times the cutoff of the coarse sweep
+DENSE_PER_DECADE = 1000
+DENSE_BAND = (0.45, 1.15)
+
+
+def response(code, range_hi, env, tag="", dense=None):
+    """The filter's AC response at one code. dense=(lo, hi) adds a segment of DENSE_PER_DECADE points a decade
+    from lo to hi Hz in the same run, merged into the coarse sweep."""
+    params = {"code": code, "range_hi": range_hi}
+    if dense is None:
+        workdir, _ = simulate(f"ac_{code}_{range_hi}{tag}", "filter_ac.sp", params, env)
+    else:
+        control = [f"ac dec {DENSE_PER_DECADE} {dense[0]:.6g} {dense[1]:.6g}", "let hd = v(outp)-v(outn)",
+                   "wrdata filter_ac_dense.txt hd"]
+        workdir, _ = simulate(f"ac_{code}_{range_hi}{tag}_dense", "filter_ac.sp", params, env, control=control)
     frequency, values = rawfile.read_wrdata(os.path.join(workdir, "filter_ac.txt"), 1, is_complex=True)
-    return frequency, values[:, 0]
+    if dense is None:
+        return frequency, values[:, 0]
+    dense_frequency, dense_values = rawfile.read_wrdata(os.path.join(workdir, "filter_ac_dense.txt"), 1,
+                                                        is_complex=True)
+    return acmeas.merged(frequency, values[:, 0], dense_frequency, dense_values[:, 0])
+
+
+def dense_band(*cutoffs):
+    return DENSE_BAND[0] * min(cutoffs), DENSE_BAND[1] * max(cutoffs)
+
+
+def passband(code, range_hi, env, fc_coarse):
+    """Cutoff, ripple and rejection at one code, read with the dense segment around the coarse cutoff."""
+    frequency, gain = response(code, range_hi, env, dense=dense_band(fc_coarse))
+    fc = acmeas.cutoff_hz(frequency, gain)
+    return fc, acmeas.passband_ripple_db(frequency, gain, fc), acmeas.rejection_db(frequency, gain, fc)
 
 
 def cutoff(code, range_hi, env):
@@ -299,12 +327,12 @@ def figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def tuned_code(env, target_hz=1e9):
-    """Code whose high-range cutoff lies nearest the target, with that code's response."""
+def tuned_code(env, target_hz=1e9, range_hi=1):
+    """Code whose cutoff lies nearest the target in the range, with that code's coarse response."""
     responses = {}
 
     def cutoff_of(code):
-        responses[code] = response(code, 1, env)
+        responses[code] = response(code, range_hi, env)
         return acmeas.cutoff_hz(*responses[code])
 
     code, fc, _ = search.nearest_code(cutoff_of, target_hz)

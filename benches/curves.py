@@ -1,6 +1,6 @@
 """Datasheet curves, outside the rows: `make curves` runs each mode through signoff sim at every corner.
 
-    python3 benches/curves.py response   AC response at the code tuned to 1 GHz (and at the reset code)
+    python3 benches/curves.py response   AC response at the code tuned to 1 GHz (and at the reset code), dense at the band edge
     python3 benches/curves.py tuning     cutoff against code in both ranges
     python3 benches/curves.py hd3        HD3 against output amplitude at the code tuned to 1 GHz, 100 MHz tone
     python3 benches/curves.py noise      output noise density at the code tuned to 1 GHz
@@ -11,7 +11,7 @@ import math
 import os
 import sys
 
-from cavel_bench import RESET_CODE, environment, figure, response, simulate, transient, tuned_code
+from cavel_bench import RESET_CODE, dense_band, environment, figure, response, simulate, transient, tuned_code
 from cavel_meas import acmeas, rawfile, spectrum
 
 TUNING_CODES = (0, 14, 28, 42, 56, 63)
@@ -36,13 +36,21 @@ def gain_db(values):
 
 
 def mode_response(env):
-    code, fc, (frequency, gain) = tuned_code(env)
-    reset_frequency, reset_gain = response(RESET_CODE, 1, env)
+    code, fc_coarse, _ = tuned_code(env)
+    reset_fc_coarse = acmeas.cutoff_hz(*response(RESET_CODE, 1, env))
+    # one dense segment over both cutoffs, so both curves share a grid
+    band = dense_band(fc_coarse, reset_fc_coarse)
+    frequency, gain = response(code, 1, env, dense=band)
+    reset_frequency, reset_gain = response(RESET_CODE, 1, env, dense=band)
     if len(reset_frequency) != len(frequency) or any(a != b for a, b in zip(frequency, reset_frequency)):
         raise SystemExit("the tuned and reset responses have different frequency grids")
+    fc = acmeas.cutoff_hz(frequency, gain)
+    reset_fc = acmeas.cutoff_hz(reset_frequency, reset_gain)
     figure("code", code)
     figure("cutoff_mhz", fc / 1e6)
-    figure("reset_cutoff_mhz", acmeas.cutoff_hz(reset_frequency, reset_gain) / 1e6)
+    figure("ripple_db", acmeas.passband_ripple_db(frequency, gain, fc))
+    figure("reset_cutoff_mhz", reset_fc / 1e6)
+    figure("reset_ripple_db", acmeas.passband_ripple_db(reset_frequency, reset_gain, reset_fc))
     write(env, "response", ["frequency_hz", f"gain_db_code_{code}", f"gain_db_code_{RESET_CODE}"],
           zip(frequency, gain_db(gain), gain_db(reset_gain)))
 

@@ -1,9 +1,9 @@
-from cavel_bench import environment, figure, tuned_code
-from cavel_meas import acmeas
+from cavel_bench import environment, figure, passband, tuned_code
 
 env = environment()
-code, fc, (frequency, gain) = tuned_code(env)
+code, fc_coarse, _ = tuned_code(env)
+fc, ripple, rejection = passband(code, 1, env, fc_coarse)
 figure("code", code)
 figure("cutoff_mhz", fc / 1e6)
-figure("ripple_db", acmeas.ripple_db(frequency, gain, 10e6, 0.95 * fc))
-figure("rejection_db", acmeas.rejection_db(frequency, gain, fc))
+figure("ripple_db", ripple)
+figure("rejection_db", rejection)

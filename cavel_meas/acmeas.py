@@ -62,3 +62,46 @@ def rejection_db(f, H, fc, ref_hz=10e6):
     if not np.isfinite(fc) or fc <= 0:
         raise ValueError(f"cutoff must be positive, not {fc!r}")
     return _at(f, gain, ref_hz) - _at(f, gain, 2.0 * fc)
+
+
+def merged(f_coarse, H_coarse, f_dense, H_dense):
+    """One response from a coarse sweep and a dense segment of it: inside the segment only its own points stay."""
+    f_coarse, gain_coarse = _gain(f_coarse, H_coarse)
+    f_dense, gain_dense = _gain(f_dense, H_dense)
+    if f_dense[0] < f_coarse[0] or f_dense[-1] > f_coarse[-1]:
+        raise ValueError(f"dense segment {f_dense[0]:g} to {f_dense[-1]:g} Hz lies outside the coarse sweep")
+    outside = (f_coarse < f_dense[0]) | (f_coarse > f_dense[-1])
+    f = np.concatenate((f_coarse[outside], f_dense))
+    H = np.concatenate((np.asarray(H_coarse, dtype=complex)[outside], np.asarray(H_dense, dtype=complex)))
+    order = np.argsort(f, kind="stable")
+    return f[order], H[order]
+
+
+def check_density(f, lo, hi, per_decade):
+    """Fail unless the sweep reaches from lo to hi with no step wider than 1/per_decade of a decade."""
+    f = np.asarray(f, dtype=float)
+    if not 0 < lo < hi:
+        raise ValueError(f"band {lo!r} to {hi!r} Hz is empty")
+    if f.size < 2 or f[0] > lo or f[-1] < hi:
+        raise ValueError(f"sweep does not reach from {lo:g} to {hi:g} Hz")
+    first = np.searchsorted(f, lo, side="right") - 1
+    last = np.searchsorted(f, hi, side="left")
+    steps = np.diff(np.log10(f[first:last + 1]))
+    # ngspice rounds its sweep points, so a step may exceed its nominal width by a little
+    widest = float(steps.max())
+    if widest > 1.01 / per_decade:
+        raise ValueError(f"sweep has {1 / widest:.0f} points a decade between {lo:g} and {hi:g} Hz, "
+                         f"at least {per_decade} needed")
+
+
+# the band edge peak of the elliptic response is narrower than a 50-point step (4.7 %), so the ripple is read
+# only where the sweep holds this many points a decade from 0.5 to 1.1 times the cutoff
+RIPPLE_PER_DECADE = 500
+
+
+def passband_ripple_db(f, H, fc, ref_hz=10e6, edge=0.95):
+    """Ripple from ref_hz to edge times fc, from a sweep dense enough around the band edge."""
+    if not np.isfinite(fc) or fc <= 0:
+        raise ValueError(f"cutoff must be positive, not {fc!r}")
+    check_density(f, 0.5 * fc, 1.1 * fc, RIPPLE_PER_DECADE)
+    return ripple_db(f, H, ref_hz, edge * fc)

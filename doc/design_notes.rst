@@ -219,3 +219,6 @@ Extracted core in the filter, third try
 
   The filter benches now list the gyrator with its layout. The linearity bench's sink_margin_v finds the ladder sinks through vi_stage instances, so with the flat extraction it reads Gt1 and Gt5 only. Not run with the extraction on this branch: tuning, dynamic_range, noise, power, function, function_tuned, model, powerup and the curves, and the whole sign-off.
 
+
+Ripple read at the band edge (review finding 27)
+  The ripple was read from the 50-point-a-decade AC sweep, whose 4.7 % step is wider than the elliptic band-edge peak, so it under-read the ripple. selectivity, reset_ac and the response curve now find the code on the coarse sweep and then run the chosen code once more with a second AC segment of 1000 points a decade from 0.45 to 1.15 times the coarse cutoff, merged into the coarse sweep; the ripple is refused unless the sweep holds at least 500 points a decade from 0.5 to 1.1 times the cutoff. signoff sim selectivity at tt (extracted core, commit beaacfb against this change): code 38 at -40 C, 0.924 dB before and 1.065 dB after; code 47 at 85 C, 3.543 dB before and 4.088 dB after; rejection 65.04 and 69.61 dB before, 65.05 and 69.60 dB after (the cutoff moves by under 0.1 %). reset_ac at tt (code 42): 2.151 dB before, 2.180 dB after, cutoff 982.2 against 984.0 MHz. The dense run adds about 17 s to the two selectivity runs.

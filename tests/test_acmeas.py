@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from cavel_meas.acmeas import cutoff_hz, gain_db_at, rejection_db, ripple_db
+from cavel_meas.acmeas import check_density, cutoff_hz, gain_db_at, merged, passband_ripple_db, rejection_db, ripple_db
 
 F = np.logspace(6, 10, 201)
 FC = 1e9
@@ -140,3 +140,75 @@ def test_short_or_unsorted_data_fails():
         gain_db_at(F[::-1], butterworth(F), 1e8)
     with pytest.raises(ValueError, match="empty"):
         ripple_db(F, butterworth(F), 1e9, 1e7)
+
+
+# a peaking biquad: poles and zeros at one frequency, so its gain peaks at exactly Qp / Qz there and is 1 far from it
+PEAK_HZ = 10 ** 8.91
+PEAK_QP, PEAK_QZ = 20.0, 18.0
+
+
+def peaking(f):
+    s = 1j * np.asarray(f) / PEAK_HZ
+    return (s * s + s / PEAK_QZ + 1) / (s * s + s / PEAK_QP + 1)
+
+
+def peak_ripple():
+    return 20 * math.log10(PEAK_QP / PEAK_QZ) - 20 * math.log10(abs(peaking(np.array([10e6]))[0]))
+
+
+def dense_segment(per_decade, lo=0.45 * FC, hi=1.15 * FC):
+    return np.logspace(math.log10(lo), math.log10(hi), int(round(per_decade * math.log10(hi / lo))) + 1)
+
+
+def test_peaking_formula_is_right():
+    assert abs(peaking(np.array([PEAK_HZ]))[0]) == pytest.approx(PEAK_QP / PEAK_QZ, rel=1e-12)
+    near = PEAK_HZ * np.array([0.999, 1.001])
+    assert np.all(np.abs(peaking(near)) < PEAK_QP / PEAK_QZ)
+
+
+def test_coarse_sweep_under_reads_a_narrow_edge_peak():
+    # the peak lies midway between two points of the 50-point grid
+    coarse = ripple_db(F, peaking(F), 10e6, 0.95 * FC)
+    assert coarse < peak_ripple() - 0.3
+
+
+def test_dense_read_gets_the_narrow_edge_peak():
+    dense = dense_segment(1000)
+    f, H = merged(F, peaking(F), dense, peaking(dense))
+    assert passband_ripple_db(f, H, FC) == pytest.approx(peak_ripple(), abs=0.003)
+
+
+def test_dense_read_refuses_a_coarse_sweep():
+    with pytest.raises(ValueError, match="points a decade"):
+        passband_ripple_db(F, peaking(F), FC)
+    thin = dense_segment(400)
+    f, H = merged(F, peaking(F), thin, peaking(thin))
+    with pytest.raises(ValueError, match="points a decade"):
+        passband_ripple_db(f, H, FC)
+
+
+def test_dense_read_refuses_a_segment_short_of_the_band():
+    # dense from 0.6 fc only, so the coarse steps below it are still inside 0.5 to 1.1 fc
+    short = dense_segment(1000, lo=0.6 * FC)
+    f, H = merged(F, peaking(F), short, peaking(short))
+    with pytest.raises(ValueError, match="points a decade"):
+        passband_ripple_db(f, H, FC)
+    with pytest.raises(ValueError, match="does not reach"):
+        check_density(short, 0.5 * FC, 1.1 * FC, 500)
+
+
+def test_merged_keeps_only_the_dense_points_inside_the_segment():
+    dense = dense_segment(1000)
+    f, H = merged(F, np.ones(F.size), dense, 2 * np.ones(dense.size))
+    assert np.all(np.diff(f) > 0)
+    inside = (f >= dense[0]) & (f <= dense[-1])
+    assert np.all(H[inside] == 2) and np.all(H[~inside] == 1)
+    assert np.count_nonzero(inside) == dense.size
+
+
+def test_merged_segment_outside_the_sweep_fails():
+    with pytest.raises(ValueError, match="outside the coarse sweep"):
+        merged(F, peaking(F), np.array([1e9, 2e10]), np.ones(2))
+    with pytest.raises(ValueError, match="NaN"):
+        dense = dense_segment(1000)
+        merged(F, peaking(F), dense, np.full(dense.size, np.nan))
