@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import sys
@@ -69,6 +70,55 @@ POWERUP_RUN = ("tran 0.2n 2u 0 0.2n uic\nwrite powerup.raw", "tran 0.2n 2u 1.99u
 
 # gear integration keeps the power-up going at -40 c, where trapezoidal steps drove a thermal node to nan
 POWERUP_OPTIONS = ".option rshunt=1e12 method=gear"
+
+
+# largest differential dc at a ladder node or the output that an operating point may show: a cell's V-I stage is
+# linear over about Ii Rv = 0.33 V, so a node held beyond that with no input has a cell out of its linear range,
+# a latched state rather than an offset. The project row offset_max_mv holds the offset itself to what that range
+# leaves beside the signal
+LADDER_DM_LIMIT = 0.33
+
+# the ladder nodes and the output, in the order that the decks print their differential dc
+DM_NODES = ("v1", "i2", "v3", "i4", "v5", "out")
+
+
+def ladder_dm_offsets(log):
+    """Differential dc at V1, I2, V3, I4, V5 and the output, as the deck printed it; None where it printed none."""
+    found = [line for line in log.splitlines() if line.startswith("ladder_dm_offsets = ")]
+    if not found:
+        return None
+    if len(found) > 1:
+        raise ValueError("ladder differential offsets printed more than once")
+    try:
+        offsets = [float(word) for word in found[0].split("=", 1)[1].split()]
+    except ValueError:
+        raise ValueError(f"garbled ladder differential offsets: {found[0]}") from None
+    if len(offsets) != len(DM_NODES) or not all(math.isfinite(value) for value in offsets):
+        raise ValueError(f"garbled ladder differential offsets: {found[0]}")
+    return offsets
+
+
+def ladder_balance_ok(log):
+    """False where the operating point holds a differential dc beyond LADDER_DM_LIMIT at a ladder node or the output."""
+    offsets = ladder_dm_offsets(log)
+    if offsets is None:
+        return None
+    return max(abs(value) for value in offsets) <= LADDER_DM_LIMIT
+
+
+def operating_point_ok(name, log, template):
+    """False where a whole-filter deck's operating point lies off the ladder level or off balance; a ladder deck
+    that printed either line fails."""
+    level = ladder_level_ok(log)
+    balance = ladder_balance_ok(log)
+    if template in LADDER_DECKS:
+        if level is None:
+            raise RuntimeError(f"{name}: the deck printed no ladder common-mode offsets")
+        if balance is None:
+            raise RuntimeError(f"{name}: the deck printed no ladder differential offsets")
+    if balance is False:
+        print(f"{name}: differential dc beyond {LADDER_DM_LIMIT} V: {ladder_dm_offsets(log)}", file=sys.stderr)
+    return level is not False and balance is not False
 
 
 def ladder_level_ok(log):
@@ -243,12 +293,9 @@ def simulate(name, template, params, env, control=None, stop=None, before=None, 
             print(f"{name}: operating point failed ({str(error).splitlines()[0]}); starting from a power-up",
                   file=sys.stderr)
         else:
-            level = ladder_level_ok(log)
-            if level is None and template in LADDER_DECKS:
-                raise RuntimeError(f"{name}: the deck printed no ladder common-mode offsets")
-            if level is not False:
+            if operating_point_ok(name, log, template):
                 return workdir, log
-            print(f"{name}: operating point off the ladder level; starting from a power-up", file=sys.stderr)
+            print(f"{name}: operating point off the ladder level or balance; starting from a power-up", file=sys.stderr)
 
     rename = POWERUP_DECKS[template]
     starts = ([POWERUP_STATES[key]] if key in POWERUP_STATES else []) + [None]
@@ -264,13 +311,10 @@ def simulate(name, template, params, env, control=None, stop=None, before=None, 
             failure = error
             print(f"{name}: operating point failed from the power-up state", file=sys.stderr)
             continue
-        level = ladder_level_ok(log)
-        if level is None and template in LADDER_DECKS:
-            raise RuntimeError(f"{name}: the deck printed no ladder common-mode offsets")
-        if level is not False:
+        if operating_point_ok(name, log, template):
             return workdir, log
-        failure = RuntimeError(f"{name}: operating point off the ladder level after a power-up start")
-        print(f"{name}: operating point off the ladder level from the power-up state", file=sys.stderr)
+        failure = RuntimeError(f"{name}: operating point off the ladder level or balance after a power-up start")
+        print(f"{name}: operating point off the ladder level or balance from the power-up state", file=sys.stderr)
     raise failure
 
 
@@ -286,19 +330,25 @@ DENSE_BAND = (0.45, 1.15)
 def response(code, range_hi, env, tag="", dense=None):
     """The filter's AC response at one code. dense=(lo, hi) adds a segment of DENSE_PER_DECADE points a decade
     from lo to hi Hz in the same run, merged into the coarse sweep."""
+    frequency, gain, _ = ac_run(code, range_hi, env, tag, dense)
+    return frequency, gain
+
+
+def ac_run(code, range_hi, env, tag="", dense=None):
+    """response() with the run's log."""
     params = {"code": code, "range_hi": range_hi}
     if dense is None:
-        workdir, _ = simulate(f"ac_{code}_{range_hi}{tag}", "filter_ac.sp", params, env)
+        workdir, log = simulate(f"ac_{code}_{range_hi}{tag}", "filter_ac.sp", params, env)
     else:
         control = [f"ac dec {DENSE_PER_DECADE} {dense[0]:.6g} {dense[1]:.6g}", "let hd = v(outp)-v(outn)",
                    "wrdata filter_ac_dense.txt hd"]
-        workdir, _ = simulate(f"ac_{code}_{range_hi}{tag}_dense", "filter_ac.sp", params, env, control=control)
+        workdir, log = simulate(f"ac_{code}_{range_hi}{tag}_dense", "filter_ac.sp", params, env, control=control)
     frequency, values = rawfile.read_wrdata(os.path.join(workdir, "filter_ac.txt"), 1, is_complex=True)
     if dense is None:
-        return frequency, values[:, 0]
+        return frequency, values[:, 0], log
     dense_frequency, dense_values = rawfile.read_wrdata(os.path.join(workdir, "filter_ac_dense.txt"), 1,
                                                         is_complex=True)
-    return acmeas.merged(frequency, values[:, 0], dense_frequency, dense_values[:, 0])
+    return (*acmeas.merged(frequency, values[:, 0], dense_frequency, dense_values[:, 0]), log)
 
 
 def dense_band(*cutoffs):
@@ -306,10 +356,14 @@ def dense_band(*cutoffs):
 
 
 def passband(code, range_hi, env, fc_coarse):
-    """Cutoff, ripple and rejection at one code, read with the dense segment around the coarse cutoff."""
-    frequency, gain = response(code, range_hi, env, dense=dense_band(fc_coarse))
+    """Cutoff, ripple, rejection and the differential dc at V1 to V5 and the output (V) at one code, read with
+    the dense segment around the coarse cutoff."""
+    frequency, gain, log = ac_run(code, range_hi, env, dense=dense_band(fc_coarse))
+    offsets = ladder_dm_offsets(log)
+    if offsets is None:
+        raise RuntimeError(f"code {code}: the AC deck printed no ladder differential offsets")
     fc = acmeas.cutoff_hz(frequency, gain)
-    return fc, acmeas.passband_ripple_db(frequency, gain, fc), acmeas.rejection_db(frequency, gain, fc)
+    return fc, acmeas.passband_ripple_db(frequency, gain, fc), acmeas.rejection_db(frequency, gain, fc), offsets
 
 
 def cutoff(code, range_hi, env):

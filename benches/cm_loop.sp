@@ -62,6 +62,14 @@ let cm_v3 = (v(v3p)+v(v3n))/2 - v(xdut.vcm)
 let cm_i4 = (v(i4p)+v(i4n))/2 - v(xdut.vcm)
 let cm_v5 = (v(v5p)+v(v5n))/2 - v(xdut.vcm)
 echo "ladder_cm_offsets = $&cm_v1 $&cm_i2 $&cm_v3 $&cm_i4 $&cm_v5"
+* differential dc at every ladder node and the output, checked by the bench scripts
+let dm_v1 = v(v1p)-v(v1n)
+let dm_i2 = v(i2p)-v(i2n)
+let dm_v3 = v(v3p)-v(v3n)
+let dm_i4 = v(i4p)-v(i4n)
+let dm_v5 = v(v5p)-v(v5n)
+let dm_out = v(outp)-v(outn)
+echo "ladder_dm_offsets = $&dm_v1 $&dm_i2 $&dm_v3 $&dm_i4 $&dm_v5 $&dm_out"
 * voltage injection at the selected node
 ac dec 20 1e5 1e11
 let x1 = v(v1p)+v(v1n)

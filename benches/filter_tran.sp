@@ -33,6 +33,14 @@ let cm_v3 = (v(xdut.v3p)+v(xdut.v3n))/2 - v(xdut.xcore.vcm)
 let cm_i4 = (v(xdut.i4p)+v(xdut.i4n))/2 - v(xdut.xcore.vcm)
 let cm_v5 = (v(xdut.v5p)+v(xdut.v5n))/2 - v(xdut.xcore.vcm)
 echo "ladder_cm_offsets = $&cm_v1 $&cm_i2 $&cm_v3 $&cm_i4 $&cm_v5"
+* differential dc at every ladder node and the output, checked by the bench scripts
+let dm_v1 = v(xdut.v1p)-v(xdut.v1n)
+let dm_i2 = v(xdut.i2p)-v(xdut.i2n)
+let dm_v3 = v(xdut.v3p)-v(xdut.v3n)
+let dm_i4 = v(xdut.i4p)-v(xdut.i4n)
+let dm_v5 = v(xdut.v5p)-v(xdut.v5n)
+let dm_out = v(outp)-v(outn)
+echo "ladder_dm_offsets = $&dm_v1 $&dm_i2 $&dm_v3 $&dm_i4 $&dm_v5 $&dm_out"
 tran 5p 70n 0 5p
 let out = v(outp)-v(outn)
 wrdata filter_tran.txt out

@@ -67,6 +67,14 @@ let cm_v3 = (v(xdut.v3p)[0]+v(xdut.v3n)[0])/2 - v(xdut.xcore.vcm)[0]
 let cm_i4 = (v(xdut.i4p)[0]+v(xdut.i4n)[0])/2 - v(xdut.xcore.vcm)[0]
 let cm_v5 = (v(xdut.v5p)[0]+v(xdut.v5n)[0])/2 - v(xdut.xcore.vcm)[0]
 echo "ladder_cm_offsets = $&cm_v1 $&cm_i2 $&cm_v3 $&cm_i4 $&cm_v5"
+* differential dc at every ladder node and the output, checked by the bench scripts
+let dm_v1 = v(xdut.v1p)[0]-v(xdut.v1n)[0]
+let dm_i2 = v(xdut.i2p)[0]-v(xdut.i2n)[0]
+let dm_v3 = v(xdut.v3p)[0]-v(xdut.v3n)[0]
+let dm_i4 = v(xdut.i4p)[0]-v(xdut.i4n)[0]
+let dm_v5 = v(xdut.v5p)[0]-v(xdut.v5n)[0]
+let dm_out = v(outp)[0]-v(outn)[0]
+echo "ladder_dm_offsets = $&dm_v1 $&dm_i2 $&dm_v3 $&dm_i4 $&dm_v5 $&dm_out"
 
 * pin levels driven by the logic, from 1 ns to the end
 meas tran code0_min min v(c0) from=1n

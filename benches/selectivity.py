@@ -2,7 +2,7 @@ from cavel_bench import environment, figure, passband, tuned_code
 
 env = environment()
 code, fc_coarse, _ = tuned_code(env)
-fc, ripple, rejection = passband(code, 1, env, fc_coarse)
+fc, ripple, rejection, _ = passband(code, 1, env, fc_coarse)
 figure("code", code)
 figure("cutoff_mhz", fc / 1e6)
 figure("ripple_db", ripple)

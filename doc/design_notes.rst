@@ -222,3 +222,6 @@ Extracted core in the filter, third try
 
 Ripple read at the band edge (review finding 27)
   The ripple was read from the 50-point-a-decade AC sweep, whose 4.7 % step is wider than the elliptic band-edge peak, so it under-read the ripple. selectivity, reset_ac and the response curve now find the code on the coarse sweep and then run the chosen code once more with a second AC segment of 1000 points a decade from 0.45 to 1.15 times the coarse cutoff, merged into the coarse sweep; the ripple is refused unless the sweep holds at least 500 points a decade from 0.5 to 1.1 times the cutoff. signoff sim selectivity at tt (extracted core, commit beaacfb against this change): code 38 at -40 C, 0.924 dB before and 1.065 dB after; code 47 at 85 C, 3.543 dB before and 4.088 dB after; rejection 65.04 and 69.61 dB before, 65.05 and 69.60 dB after (the cutoff moves by under 0.1 %). reset_ac at tt (code 42): 2.151 dB before, 2.180 dB after, cutoff 982.2 against 984.0 MHz. The dense run adds about 17 s to the two selectivity runs.
+
+Differential DC of the ladder (review findings 25 and 26)
+  Every whole-filter deck (filter_ac, filter_tran, function_logic, cm_loop) prints the differential DC at V1, I2, V3, I4, V5 and the output beside the common-mode offsets, and cavel_bench refuses an operating point with more than 0.33 V at any of them, a cell's linear range Ii Rv: beyond it a V-I stage is out of its linear range with no input, which is a latched state rather than an offset. Such a deck is run again from a power-up state, as one off the ladder level is, and fails if it still lands there; a deck that prints no such line, or a garbled one, fails. With no mismatch the extracted core reads +26.9, -7.9, +23.0, +4.1 and +19.9 mV at V1 to V5 and +18.9 mV at the output at tt, code 42 (reset_ac and function, signoff sim at tt on this branch), and +30.0, -8.5, +25.8, +4.9, +22.6 and +21.4 mV at code 0 (stability's common-mode decks, tt), the electrothermal state of finding 26; the schematic core settled balanced.
