@@ -225,3 +225,6 @@ Ripple read at the band edge (review finding 27)
 
 Differential DC of the ladder (review findings 25 and 26)
   Every whole-filter deck (filter_ac, filter_tran, function_logic, cm_loop) prints the differential DC at V1, I2, V3, I4, V5 and the output beside the common-mode offsets, and cavel_bench refuses an operating point with more than 0.33 V at any of them, a cell's linear range Ii Rv: beyond it a V-I stage is out of its linear range with no input, which is a latched state rather than an offset. Such a deck is run again from a power-up state, as one off the ladder level is, and fails if it still lands there; a deck that prints no such line, or a garbled one, fails. With no mismatch the extracted core reads +26.9, -7.9, +23.0, +4.1 and +19.9 mV at V1 to V5 and +18.9 mV at the output at tt, code 42 (reset_ac and function, signoff sim at tt on this branch), and +30.0, -8.5, +25.8, +4.9, +22.6 and +21.4 mV at code 0 (stability's common-mode decks, tt), the electrothermal state of finding 26; the schematic core settled balanced.
+
+Differential DC under mismatch (project row ladder_offset_mismatch)
+  selectivity prints the differential DC at V1 to V5 and the output at the chosen code, with no input, and its largest magnitude (offset_max_mv), which the project row holds to 150 mV over the ten mismatch seeds of selectivity_ripple_mismatch: a cell's linear range of about 0.33 V less I2's peak (1.75 times the 100 mV output peak of the 200 mVpp linearity row). signoff sim selectivity at tt with ten samples (commit 1987d98, gain-cell output pairs without self-heating): 85.5, 65.0, 91.4, 64.7, 41.6, 69.6, 42.0, 143.1, 116.0 and 73.4 mV in samples 1 to 10 (spread 41.6 to 143.1 mV, sigma 31.6 mV; the worst is the output of sample 8, V1 reaches -116.0 mV in sample 9), so the row is met with 7 mV to spare; the same samples ripple 2.00 to 3.80 dB (dense read). The nominal runs read 33.7 mV at V1 at -40 C and 22.9 mV at 85 C, the state of finding 26.
