@@ -144,11 +144,46 @@ def bare_netlist(env):
 # the drawn core, which the netlist holds as a flat extraction where the configuration lists its layout
 EXTRACTED_CELL = "gyrator"
 
-# simulation parameters of the schematic's devices that the layout can't carry, set on the extraction in decks of
-# the whole filter: the gain-cell output pairs run without self-heating in the schematic (design review finding
-# 19), and with it on in the extraction alone the whole filter's operating point failed from a settled power-up
-# state (mismatch sample 3 at tt); the drawn core alone keeps it on every device
-EXTRACTED_DEVICE_PARAMETERS = ("selft",)
+
+# local loop decks of the stability bench, whose gain cell's output pair runs without self-heating: with it on,
+# their operating point at tt found no solution (a NaN in the hbt thermal limiting function, then gmin and
+# source stepping and a transient operating point failed, also from the converged state of the same deck without
+# it). The quad under test and the diodes keep theirs
+LOOP_DECKS = ("vi_loop.sp", "gin_loop.sp")
+LOOP_COOL_DEVICES = ("gain_cell", ("xq5", "xq6"), "selft=0")
+
+
+def with_device_setting(text, cell, devices, setting):
+    """The netlist text with setting appended to each named device line of the subcircuit cell."""
+    key = setting.split("=", 1)[0].lower()
+    lines = text.split("\n")
+    inside, found, cells = False, [], 0
+    for index, line in enumerate(lines):
+        words = line.lower().split()
+        if words[:2] == [".subckt", cell.lower()]:
+            inside, cells = True, cells + 1
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and words and words[0] in devices:
+            if any(word.split("=", 1)[0] == key for word in words[1:]):
+                raise ValueError(f"{cell}.{words[0]} already sets {key}")
+            lines[index] = line.rstrip() + " " + setting
+            found.append(words[0])
+    if cells != 1:
+        raise ValueError(f"{cells} subcircuits {cell} in the netlist, one expected")
+    if sorted(found) != sorted(devices):
+        raise ValueError(f"{cell}: devices {sorted(set(devices) - set(found))} not found once")
+    return "\n".join(lines)
+
+
+def loop_netlist(env):
+    path = os.path.join(env["dir"], "cells_loop.spice")
+    if not os.path.isfile(path):
+        with open(env["netlist"]) as handle:
+            text = with_device_setting(handle.read(), *LOOP_COOL_DEVICES)
+        with open(path, "w") as copy:
+            copy.write(text)
+    return path
 
 
 def schematic_text(cell):
@@ -173,16 +208,14 @@ def holds_extraction(env):
 
 
 def extracted_settings(env):
-    """The netlist with the schematic's simulation parameters on the extracted core's devices and without its
-    shorted dummies, where the netlist holds the extraction; the netlist itself otherwise."""
+    """The netlist without the extracted core's shorted dummies, where the netlist holds the extraction; the
+    netlist itself otherwise."""
     if not holds_extraction(env):
         return env["netlist"]
     path = os.path.join(env["dir"], "cells_extracted.spice")
     if not os.path.isfile(path):
         with open(env["netlist"]) as handle:
             text = handle.read()
-        text, _ = startvalues.extracted_device_parameters(schematic_text(EXTRACTED_CELL), text, EXTRACTED_CELL,
-                                                          EXTRACTED_DEVICE_PARAMETERS)
         # the drawn dummies, every terminal on ground, left the matrix singular at their inner base in a
         # mismatch sample (tt, sample 3)
         text, _ = startvalues.without_shorted_devices(text, EXTRACTED_CELL)
@@ -279,6 +312,8 @@ def simulate(name, template, params, env, control=None, stop=None, before=None, 
     os.makedirs(workdir, exist_ok=True)
     if template in POWERUP_DECKS:
         env = dict(env, netlist=extracted_settings(env))
+    if template in LOOP_DECKS:
+        env = dict(env, netlist=loop_netlist(env))
     setting = params if powerup_setting is None else powerup_setting
     key = (env["dir"], setting.get("range_hi"))
     if template not in POWERUP_DECKS or key not in POWERUP_STATES:

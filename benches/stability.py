@@ -35,13 +35,18 @@ frequency, gain = loop_gain("bias", "tuning_ref.sp", {}, "tuning_ref_loop.txt", 
 figure("bias_pm_deg", loop.phase_margin(frequency, gain))
 
 # local voorman loops: a loop that reaches unity gain gives a phase margin, one that stays below it
-# can't oscillate and is held to its largest gain instead
+# can't oscillate and is held to its largest gain instead. The sweep starts at 100 khz, below the hbt thermal
+# band (about 5 ns at nx=4), with self-heating on in the quad
 LOCAL = (("vi_ladder", "vi_loop.sp", {"incm": 0.8}, "vi_loop.txt"),
          ("gin", "gin_loop.sp", {"incm": 0.3}, "gin_loop.txt"),
          ("gin_low_cm", "gin_loop.sp", {"incm": 0.4}, "gin_loop.txt"))
 margins, below = [], []
 for name, template, params, filename in LOCAL:
     frequency, gain = loop_gain(name, template, params, filename, 2, lambda v: loop.middlebrook(v[:, 0], v[:, 1]))
+    magnitude = abs(gain)
+    figure(f"{name}_loop_gain_low", magnitude[0])
+    figure(f"{name}_loop_gain_peak", magnitude.max())
+    figure(f"{name}_loop_peak_mhz", frequency[magnitude.argmax()] / 1e6)
     if loop.reaches_unity(frequency, gain):
         margins.append(loop.phase_margin(frequency, gain))
         print(f"local loop {name}: {margins[-1]:.1f} deg")

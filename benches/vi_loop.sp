@@ -28,11 +28,11 @@ iinj 0 j dc 0 ac {iac}
 set num_threads=1
 set wr_singlescale
 op
-ac dec 20 1e6 1e12
+ac dec 20 1e5 1e12
 let tv = -v(xa)/v(ya)
 alter vsx acmag=0
 alter iinj acmag=1
-ac dec 20 1e6 1e12
+ac dec 20 1e5 1e12
 let ti = -i(vsx)/i(vsy)
 let tv = ac1.tv
 wrdata vi_loop.txt tv ti

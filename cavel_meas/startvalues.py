@@ -139,42 +139,6 @@ def _matching(extracted, kind, flat_nets, terminals):
     return matches
 
 
-def extracted_device_parameters(schematic_text, netlist_text, cell, names, terminals=3):
-    """The netlist with simulation parameters that a layout can't hold (such as selft, an HBT's self-heating
-    switch) set on the extracted devices, as the schematic sets them on the device with the same model and
-    first terminals. Returns (netlist text, names of the devices changed)."""
-    names = [name.lower() for name in names]
-    _, _, kits = _flatten(schematic_text, cell)
-    extracted = extracted_cell(netlist_text, cell)
-    settings = {}
-    for kind, flat_nets, params in kits:
-        wanted = {key: value for key, value in params.items() if key in names}
-        if not wanted:
-            continue
-        for device in _matching(extracted, kind, flat_nets, terminals):
-            for key, value in wanted.items():
-                if settings.setdefault(device, {}).get(key, value) != value:
-                    raise ValueError(f"{device}: {key} set to {settings[device][key]} and {value}")
-                settings[device][key] = value
-    lines = netlist_text.split("\n")
-    inside, changed = False, []
-    for index, line in enumerate(lines):
-        words = line.split()
-        lowered = [word.lower() for word in words]
-        if lowered[:2] == [".subckt", cell.lower()]:
-            inside = True
-        elif lowered[:1] == [".ends"]:
-            inside = False
-        elif inside and lowered and lowered[0] in settings:
-            if any(word.split("=", 1)[0] in settings[lowered[0]] for word in lowered if "=" in word):
-                raise ValueError(f"{words[0]} already sets one of {sorted(settings[lowered[0]])}")
-            lines[index] = line.rstrip() + "".join(f" {key}={value}" for key, value in sorted(settings[lowered[0]].items()))
-            changed.append(lowered[0])
-    if sorted(changed) != sorted(settings):
-        raise ValueError(f"devices not found on one line: {sorted(set(settings) - set(changed))}")
-    return "\n".join(lines), sorted(changed)
-
-
 def extracted_cell(netlist_text, cell):
     """Ports, nets and kit instances of a flat extracted subcircuit in a netlist text."""
     cell = cell.lower()

@@ -228,3 +228,16 @@ Differential DC of the ladder (review findings 25 and 26)
 
 Differential DC under mismatch (project row ladder_offset_mismatch)
   selectivity prints the differential DC at V1 to V5 and the output at the chosen code, with no input, and its largest magnitude (offset_max_mv), which the project row holds to 150 mV over the ten mismatch seeds of selectivity_ripple_mismatch: a cell's linear range of about 0.33 V less I2's peak (1.75 times the 100 mV output peak of the 200 mVpp linearity row). signoff sim selectivity at tt with ten samples (commit 1987d98, gain-cell output pairs without self-heating): 85.5, 65.0, 91.4, 64.7, 41.6, 69.6, 42.0, 143.1, 116.0 and 73.4 mV in samples 1 to 10 (spread 41.6 to 143.1 mV, sigma 31.6 mV; the worst is the output of sample 8, V1 reaches -116.0 mV in sample 9), so the row is met with 7 mV to spare; the same samples ripple 2.00 to 3.80 dB (dense read). The nominal runs read 33.7 mV at V1 at -40 C and 22.9 mV at 85 C, the state of finding 26.
+
+Local loops read from 100 kHz (review findings 26 and 29)
+  The stability bench's local loop decks (vi_loop, gin_loop) sweep from 100 kHz in place of 1 MHz, below the HBT thermal band, with self-heating on in the quad under test, and print each loop's gain at 100 kHz, its largest gain and where it lies. signoff sim stability at tt on this branch: the ladder quad reads 0.107 at 100 kHz, 0.098 at 100 MHz and at most 0.217 (near 89 GHz), Gin's quad 0.116 at 100 kHz and at most 0.158 (0.118 and 0.158 at the lower input common mode). The thermal band lifts the loop gain by about 8 % below 30 MHz, and no local loop comes near unity gain, so none has a phase margin; stability_voorman has no finite figure to print and voorman_loop_gain (0.217, at most 0.5) holds these loops. Common-mode margin 52.4 deg and reference loop 68.9 deg, as before.
+
+Self-heating in the gain-cell output pairs (review findings 19 and 28)
+  The output pairs of every gain cell (Gin, Gt1, Gt5 and, in the extraction, the sense and return cells) ran with selft=0, and cavel_bench put the same setting on the extracted core's six output devices. Both are removed, so every HBT of the filter benches self-heats except the reference core's two diodes. Runs of this change (signoff sim in a scratch copy under build/, one bench and corner at a time, on one core):
+
+  1. reset_ac at tt converged directly in 29 s: code 42, 982.1 MHz, -5.94 dB at 10 MHz (-6.32 dB without self-heating), ripple 2.05 dB (2.18), rejection 67.9 dB (68.1). The differential DC of finding 26 vanished: every ladder node and the output read under 1e-10 V against +26.9 mV at V1 without it, so that state came from the output pairs running cold while the diodes heat.
+  2. reset_ac at fast converged in 2 min 44 s through gmin stepping (1118.3 MHz, 2.11 dB, 68.9 dB); at slow, -40 C, directly in 31 s (929.1 MHz, 1.06 dB, 65.8 dB).
+  3. selectivity at tt: -40 C code 38, 999.0 MHz, ripple 1.08 dB (1.07 without), rejection 64.9 dB; 85 C code 47, 1002.0 MHz, 3.95 dB (4.09 without), 69.8 dB; 7.0 min. At fast: -40 C code 29, 1011.9 MHz, 1.22 dB, 64.1 dB; 85 C code 35, 996.9 MHz, 1.95 dB, 67.0 dB, where the first direct operating point (code 39) failed and a power-up start gave it; 6.0 min. At slow: -40 C code 48, 1004.5 MHz, 1.11 dB, 66.2 dB; 85 C code 60, 1001.8 MHz, 6.95 dB, 66.6 dB; 9.5 min. Every operating point converged, at -40 C too, and every differential DC read under 2e-6 mV.
+  4. stability at tt failed in the local loop deck vi_loop: with the deck's plain gain cell's output pair self-heating, the operating point found no solution (a NaN in the thermal limiting function on the first Newton step, then dynamic and true gmin stepping and source stepping failed). Scratch copies of that deck failed the same way with the pair's thermal nodes seeded at 0, 0.5, 1, 2 and 4 K, with every node seeded from the converged deck without self-heating, with rshunt at 1 Gohm, with 50 gmin and source steps, and with a transient operating point (1 ns steps over 2 us, 'timestep too small'). The two local loop decks therefore take a copy of the netlist with selft=0 on the gain cell's output pair alone (cavel_bench, LOOP_DECKS); the quad under test and the diodes keep their self-heating. stability at tt then reads as above in 3.6 min.
+
+  The change is kept in every filter bench; it holds at -40 C, so no temperature runs without it. Not run with it on this branch: tuning, linearity, dynamic_range, noise, power, function, function_tuned, model, powerup and the curves.

@@ -7,11 +7,8 @@ xqdn vcc vcc an gnd npn13G2 Nx={4*ii}
 
 * output pair, one emitter per dac unit of the tail: every cell runs at the plain cell's density,
 * so the ohmic drops track the diodes' in every cell and the sense and return gm follow the plain one
-* self-heating is off here in the schematic cells (gin, gt1, gt5): with it on, the whole filter's operating
-* point and its power-up both fail at -40 c; the filter benches give the drawn core's extracted output
-* pairs the same selft=0 (benches/cavel_bench.py); its own sign-off, signoff/gyrator.toml, keeps it on
-xq5 outp ap tail gnd npn13G2 Nx={units} selft=0
-xq6 outn an tail gnd npn13G2 Nx={units} selft=0
+xq5 outp ap tail gnd npn13G2 Nx={units}
+xq6 outn an tail gnd npn13G2 Nx={units}
 
 * tail of dac units, 4 for io and 8 for 2 io; l=2u so every tail follows idac at its own drain level
 xmt tail vtail gnd gnd sg13_hv_nmos w={units*40u} l=2u ng={2*units} as={units*6.8p} ad={units*6.8p} ps={units*42.8u} pd={units*42.8u}

@@ -1,6 +1,6 @@
 import pytest
 
-from cavel_meas.startvalues import (extracted_device_parameters, extracted_start_values, extracted_state,
+from cavel_meas.startvalues import (extracted_start_values, extracted_state,
                                      schematic_start_values, with_start_values, without_shorted_devices)
 
 SCHEMATIC = """\
@@ -99,32 +99,6 @@ def test_lines_go_inside_the_extracted_subcircuit_once():
     assert text.count(".nodeset") == 1
     with pytest.raises(ValueError, match="no single"):
         with_start_values(EXTRACTED + EXTRACTED, "core", [".nodeset v(outp)=2.5"])
-
-
-def test_schematic_device_parameters_go_onto_the_matching_extracted_devices():
-    schematic = SCHEMATIC.replace("xq2 vcc vcc out gnd npn13G2 Nx=2", "xq2 vcc vcc out gnd npn13G2 Nx=2 selft=0")
-    text, changed = extracted_device_parameters(schematic, EXTRACTED, "core", ["selft"])
-    assert changed == ["x8", "x9"]
-    assert "X8 vcc vcc outp gnd npn13g2 nx=2 selft=0\n" in text
-    assert "X9 vcc vcc outn gnd npn13g2 nx=2 selft=0\n" in text
-    assert "Xcell_xa_xq1 outp inp xcell_tail gnd npn13g2 nx=2\n" in text
-    assert text.count("selft") == 2
-    # nothing asked for, nothing changed
-    assert extracted_device_parameters(SCHEMATIC, EXTRACTED, "core", ["selft"]) == (EXTRACTED, [])
-
-
-def test_device_parameters_that_fail():
-    schematic = SCHEMATIC.replace("xq2 vcc vcc out gnd npn13G2 Nx=2", "xq2 vcc vcc out gnd npn13G2 Nx=2 selft=0")
-    with pytest.raises(ValueError, match="no extracted npn13g2"):
-        extracted_device_parameters(schematic, EXTRACTED.replace("X9 vcc vcc outn", "X9 vcc outn vcc"), "core", ["selft"])
-    with pytest.raises(ValueError, match="already sets"):
-        extracted_device_parameters(schematic, EXTRACTED.replace("outp gnd npn13g2 nx=2", "outp gnd npn13g2 nx=2 selft=1"),
-                                    "core", ["selft"])
-    # the two leaves disagree on one extracted device
-    clash = schematic.replace("xb an outn tail vcc gnd leaf", "xb an outp tail vcc gnd leaf")
-    clash = clash.replace("xq2 vcc vcc out gnd npn13G2 Nx=2 selft=0", "xq2 vcc vcc out gnd npn13G2 Nx=2 selft={incm}")
-    with pytest.raises(ValueError, match="set to"):
-        extracted_device_parameters(clash, EXTRACTED, "core", ["selft"])
 
 
 def test_schematic_state_renamed_onto_the_extraction():

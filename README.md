@@ -66,7 +66,7 @@ A low rst_n sets code 42 in the high range at once, without a clock edge. Its re
 
 ## Results
 
-Figures come from `signoff run signoff/cavel.toml`, whole, as CI runs it on a fresh clone, on transistors: the plain cells, Gin, the tuning block and the buffers are schematics with estimated wire loads, and both gyrators are the drawn core's extraction (capacitance only, `signoff extract`), so the rows that the specification marks extracted are judged on the extracted core. The table's netlist column says extracted core for the rows of every bench that lists the drawn core; signoff's own values.csv reads schematic for them, because the other blocks of the same benches are schematics. In the filter benches the extracted core's gain-cell output pairs run without self-heating, as the schematic cells do, and its shorted dummies are dropped from the bench's copy (both in `signoff/pending`); the drawn core's own sign-off (below) keeps self-heating on every device. tt is 3.3 V and 27 C, slow is ss at 3.0 V and -40 C, fast is ff at 3.6 V and 85 C; the tuning rows run at both temperature ends of each corner and breakdown at 3.6 V at both ends. A row marked pending stands in `signoff/pending` with its reason. The table is written by doc/make_datasheet.py (`make datasheet`) from that run's spec/values.csv; [the datasheet](doc/datasheet.rst), written by the same generator, adds every row's worst corner, the cutoff error before tuning, power, area, ports and the main curves (`make curves`, transistors, and `make model_hd3`, the model).
+Figures come from `signoff run signoff/cavel.toml`, whole, as CI runs it on a fresh clone, on transistors: the plain cells, Gin, the tuning block and the buffers are schematics with estimated wire loads, and both gyrators are the drawn core's extraction (capacitance only, `signoff extract`), so the rows that the specification marks extracted are judged on the extracted core. The table's netlist column says extracted core for the rows of every bench that lists the drawn core; signoff's own values.csv reads schematic for them, because the other blocks of the same benches are schematics. In the filter benches every gain-cell output pair self-heats, in the schematic cells and in the extraction, except in the stability bench's two local-loop decks, and the extraction's shorted dummies are dropped from the bench's copy (both in `signoff/pending`); the drawn core's own sign-off (below) keeps self-heating on every device. tt is 3.3 V and 27 C, slow is ss at 3.0 V and -40 C, fast is ff at 3.6 V and 85 C; the tuning rows run at both temperature ends of each corner and breakdown at 3.6 V at both ends. A row marked pending stands in `signoff/pending` with its reason. The table is written by doc/make_datasheet.py (`make datasheet`) from that run's spec/values.csv; [the datasheet](doc/datasheet.rst), written by the same generator, adds every row's worst corner, the cutoff error before tuning, power, area, ports and the main curves (`make curves`, transistors, and `make model_hd3`, the model).
 
 <!-- results: made by doc/make_datasheet.py from the sign-off run named above it -->
 
