@@ -3,7 +3,7 @@ CORNER ?= tt
 PYTHON ?= python3
 SIM = signoff sim $(CONFIG)
 
-BENCHES := tuning noise selectivity linearity dynamic_range stability power startup function function_tuned model \
+BENCHES := tuning noise selectivity selectivity_low linearity dynamic_range stability power startup function function_tuned model \
 	reset_ac voorman_cell cell_gm_temp gin_hd3 cap_bank output_buffer input_buffer dac_law logic flow
 
 .PHONY: run test unit signoff crossings pending $(BENCHES) powerup layout curves datasheet clean model_hd3 model_spectrum

@@ -1,8 +1,15 @@
+import sys
+
 from cavel_bench import DM_NODES, environment, figure, passband, tuned_code
 
+# the high range at 1 ghz, or with --low the low range at 250 mhz
+if sys.argv[1:] not in ([], ["--low"]):
+    raise SystemExit("usage: selectivity.py [--low]")
+range_hi, target_hz = (0, 250e6) if sys.argv[1:] == ["--low"] else (1, 1e9)
+
 env = environment()
-code, fc_coarse, _ = tuned_code(env)
-fc, ripple, rejection, offsets = passband(code, 1, env, fc_coarse)
+code, fc_coarse, _ = tuned_code(env, target_hz, range_hi)
+fc, ripple, rejection, offsets = passband(code, range_hi, env, fc_coarse)
 figure("code", code)
 figure("cutoff_mhz", fc / 1e6)
 figure("ripple_db", ripple)

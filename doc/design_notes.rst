@@ -241,3 +241,6 @@ Self-heating in the gain-cell output pairs (review findings 19 and 28)
   4. stability at tt failed in the local loop deck vi_loop: with the deck's plain gain cell's output pair self-heating, the operating point found no solution (a NaN in the thermal limiting function on the first Newton step, then dynamic and true gmin stepping and source stepping failed). Scratch copies of that deck failed the same way with the pair's thermal nodes seeded at 0, 0.5, 1, 2 and 4 K, with every node seeded from the converged deck without self-heating, with rshunt at 1 Gohm, with 50 gmin and source steps, and with a transient operating point (1 ns steps over 2 us, 'timestep too small'). The two local loop decks therefore take a copy of the netlist with selft=0 on the gain cell's output pair alone (cavel_bench, LOOP_DECKS); the quad under test and the diodes keep their self-heating. stability at tt then reads as above in 3.6 min.
 
   The change is kept in every filter bench; it holds at -40 C, so no temperature runs without it. Not run with it on this branch: tuning, linearity, dynamic_range, noise, power, function, function_tuned, model, powerup and the curves.
+
+Low range at 250 MHz (review finding 30)
+  The bench selectivity_low (selectivity.py --low) searches the low range for the code whose cutoff lies nearest 250 MHz and reads its ripple (dense segment, as in the high range) and its rejection at twice the cutoff; two project rows hold them to 1 dB and 30 dB at every corner. signoff sim selectivity_low, self-heating on in every gain-cell output pair (commit 822c956 with the bench): tt code 41, 249.8 MHz, ripple 0.89 dB, rejection 63.8 dB (1.2 min); slow code 47, 250.2 MHz, 1.10 dB, 62.1 dB (1.6 min); fast code 32, 251.6 MHz, 0.79 dB, 64.3 dB (4.5 min, one power-up start). The ripple row is missed at slow by 0.10 dB (pending). Against the review's single runs (0.60, 0.64 and 0.60 dB at tt, slow and fast) the low range lost its margin with the node capacitors and the return cell as they stand; its banks still give 3.0 to 3.9 times each node's high-range total rather than four (low-range-capacitance).
