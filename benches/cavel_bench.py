@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import sys
@@ -71,6 +72,55 @@ POWERUP_RUN = ("tran 0.2n 2u 0 0.2n uic\nwrite powerup.raw", "tran 0.2n 2u 1.99u
 POWERUP_OPTIONS = ".option rshunt=1e12 method=gear"
 
 
+# largest differential dc at a ladder node or the output that an operating point may show: a cell's V-I stage is
+# linear over about Ii Rv = 0.33 V, so a node held beyond that with no input has a cell out of its linear range,
+# a latched state rather than an offset. The project row offset_max_mv holds the offset itself to what that range
+# leaves beside the signal
+LADDER_DM_LIMIT = 0.33
+
+# the ladder nodes and the output, in the order that the decks print their differential dc
+DM_NODES = ("v1", "i2", "v3", "i4", "v5", "out")
+
+
+def ladder_dm_offsets(log):
+    """Differential dc at V1, I2, V3, I4, V5 and the output, as the deck printed it; None where it printed none."""
+    found = [line for line in log.splitlines() if line.startswith("ladder_dm_offsets = ")]
+    if not found:
+        return None
+    if len(found) > 1:
+        raise ValueError("ladder differential offsets printed more than once")
+    try:
+        offsets = [float(word) for word in found[0].split("=", 1)[1].split()]
+    except ValueError:
+        raise ValueError(f"garbled ladder differential offsets: {found[0]}") from None
+    if len(offsets) != len(DM_NODES) or not all(math.isfinite(value) for value in offsets):
+        raise ValueError(f"garbled ladder differential offsets: {found[0]}")
+    return offsets
+
+
+def ladder_balance_ok(log):
+    """False where the operating point holds a differential dc beyond LADDER_DM_LIMIT at a ladder node or the output."""
+    offsets = ladder_dm_offsets(log)
+    if offsets is None:
+        return None
+    return max(abs(value) for value in offsets) <= LADDER_DM_LIMIT
+
+
+def operating_point_ok(name, log, template):
+    """False where a whole-filter deck's operating point lies off the ladder level or off balance; a ladder deck
+    that printed either line fails."""
+    level = ladder_level_ok(log)
+    balance = ladder_balance_ok(log)
+    if template in LADDER_DECKS:
+        if level is None:
+            raise RuntimeError(f"{name}: the deck printed no ladder common-mode offsets")
+        if balance is None:
+            raise RuntimeError(f"{name}: the deck printed no ladder differential offsets")
+    if balance is False:
+        print(f"{name}: differential dc beyond {LADDER_DM_LIMIT} V: {ladder_dm_offsets(log)}", file=sys.stderr)
+    return level is not False and balance is not False
+
+
 def ladder_level_ok(log):
     """False where the filter's operating point sits off the ladder level (a second DC solution)."""
     for line in log.splitlines():
@@ -94,11 +144,46 @@ def bare_netlist(env):
 # the drawn core, which the netlist holds as a flat extraction where the configuration lists its layout
 EXTRACTED_CELL = "gyrator"
 
-# simulation parameters of the schematic's devices that the layout can't carry, set on the extraction in decks of
-# the whole filter: the gain-cell output pairs run without self-heating in the schematic (design review finding
-# 19), and with it on in the extraction alone the whole filter's operating point failed from a settled power-up
-# state (mismatch sample 3 at tt); the drawn core alone keeps it on every device
-EXTRACTED_DEVICE_PARAMETERS = ("selft",)
+
+# local loop decks of the stability bench, whose gain cell's output pair runs without self-heating: with it on,
+# their operating point at tt found no solution (a NaN in the hbt thermal limiting function, then gmin and
+# source stepping and a transient operating point failed, also from the converged state of the same deck without
+# it). The quad under test and the diodes keep theirs
+LOOP_DECKS = ("vi_loop.sp", "gin_loop.sp")
+LOOP_COOL_DEVICES = ("gain_cell", ("xq5", "xq6"), "selft=0")
+
+
+def with_device_setting(text, cell, devices, setting):
+    """The netlist text with setting appended to each named device line of the subcircuit cell."""
+    key = setting.split("=", 1)[0].lower()
+    lines = text.split("\n")
+    inside, found, cells = False, [], 0
+    for index, line in enumerate(lines):
+        words = line.lower().split()
+        if words[:2] == [".subckt", cell.lower()]:
+            inside, cells = True, cells + 1
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and words and words[0] in devices:
+            if any(word.split("=", 1)[0] == key for word in words[1:]):
+                raise ValueError(f"{cell}.{words[0]} already sets {key}")
+            lines[index] = line.rstrip() + " " + setting
+            found.append(words[0])
+    if cells != 1:
+        raise ValueError(f"{cells} subcircuits {cell} in the netlist, one expected")
+    if sorted(found) != sorted(devices):
+        raise ValueError(f"{cell}: devices {sorted(set(devices) - set(found))} not found once")
+    return "\n".join(lines)
+
+
+def loop_netlist(env):
+    path = os.path.join(env["dir"], "cells_loop.spice")
+    if not os.path.isfile(path):
+        with open(env["netlist"]) as handle:
+            text = with_device_setting(handle.read(), *LOOP_COOL_DEVICES)
+        with open(path, "w") as copy:
+            copy.write(text)
+    return path
 
 
 def schematic_text(cell):
@@ -123,16 +208,14 @@ def holds_extraction(env):
 
 
 def extracted_settings(env):
-    """The netlist with the schematic's simulation parameters on the extracted core's devices and without its
-    shorted dummies, where the netlist holds the extraction; the netlist itself otherwise."""
+    """The netlist without the extracted core's shorted dummies, where the netlist holds the extraction; the
+    netlist itself otherwise."""
     if not holds_extraction(env):
         return env["netlist"]
     path = os.path.join(env["dir"], "cells_extracted.spice")
     if not os.path.isfile(path):
         with open(env["netlist"]) as handle:
             text = handle.read()
-        text, _ = startvalues.extracted_device_parameters(schematic_text(EXTRACTED_CELL), text, EXTRACTED_CELL,
-                                                          EXTRACTED_DEVICE_PARAMETERS)
         # the drawn dummies, every terminal on ground, left the matrix singular at their inner base in a
         # mismatch sample (tt, sample 3)
         text, _ = startvalues.without_shorted_devices(text, EXTRACTED_CELL)
@@ -229,6 +312,8 @@ def simulate(name, template, params, env, control=None, stop=None, before=None, 
     os.makedirs(workdir, exist_ok=True)
     if template in POWERUP_DECKS:
         env = dict(env, netlist=extracted_settings(env))
+    if template in LOOP_DECKS:
+        env = dict(env, netlist=loop_netlist(env))
     setting = params if powerup_setting is None else powerup_setting
     key = (env["dir"], setting.get("range_hi"))
     if template not in POWERUP_DECKS or key not in POWERUP_STATES:
@@ -243,12 +328,9 @@ def simulate(name, template, params, env, control=None, stop=None, before=None, 
             print(f"{name}: operating point failed ({str(error).splitlines()[0]}); starting from a power-up",
                   file=sys.stderr)
         else:
-            level = ladder_level_ok(log)
-            if level is None and template in LADDER_DECKS:
-                raise RuntimeError(f"{name}: the deck printed no ladder common-mode offsets")
-            if level is not False:
+            if operating_point_ok(name, log, template):
                 return workdir, log
-            print(f"{name}: operating point off the ladder level; starting from a power-up", file=sys.stderr)
+            print(f"{name}: operating point off the ladder level or balance; starting from a power-up", file=sys.stderr)
 
     rename = POWERUP_DECKS[template]
     starts = ([POWERUP_STATES[key]] if key in POWERUP_STATES else []) + [None]
@@ -264,13 +346,10 @@ def simulate(name, template, params, env, control=None, stop=None, before=None, 
             failure = error
             print(f"{name}: operating point failed from the power-up state", file=sys.stderr)
             continue
-        level = ladder_level_ok(log)
-        if level is None and template in LADDER_DECKS:
-            raise RuntimeError(f"{name}: the deck printed no ladder common-mode offsets")
-        if level is not False:
+        if operating_point_ok(name, log, template):
             return workdir, log
-        failure = RuntimeError(f"{name}: operating point off the ladder level after a power-up start")
-        print(f"{name}: operating point off the ladder level from the power-up state", file=sys.stderr)
+        failure = RuntimeError(f"{name}: operating point off the ladder level or balance after a power-up start")
+        print(f"{name}: operating point off the ladder level or balance from the power-up state", file=sys.stderr)
     raise failure
 
 
@@ -278,10 +357,48 @@ def simulate(name, template, params, env, control=None, stop=None, before=None, 
 POWERUP_STATES = {}
 
 
-def response(code, range_hi, env, tag=""):
-    workdir, _ = simulate(f"ac_{code}_{range_hi}{tag}", "filter_ac.sp", {"code": code, "range_hi": range_hi}, env)
+# the dense AC segment around the band edge, in points a decade and in times the cutoff of the coarse sweep
+DENSE_PER_DECADE = 1000
+DENSE_BAND = (0.45, 1.15)
+
+
+def response(code, range_hi, env, tag="", dense=None):
+    """The filter's AC response at one code. dense=(lo, hi) adds a segment of DENSE_PER_DECADE points a decade
+    from lo to hi Hz in the same run, merged into the coarse sweep."""
+    frequency, gain, _ = ac_run(code, range_hi, env, tag, dense)
+    return frequency, gain
+
+
+def ac_run(code, range_hi, env, tag="", dense=None):
+    """response() with the run's log."""
+    params = {"code": code, "range_hi": range_hi}
+    if dense is None:
+        workdir, log = simulate(f"ac_{code}_{range_hi}{tag}", "filter_ac.sp", params, env)
+    else:
+        control = [f"ac dec {DENSE_PER_DECADE} {dense[0]:.6g} {dense[1]:.6g}", "let hd = v(outp)-v(outn)",
+                   "wrdata filter_ac_dense.txt hd"]
+        workdir, log = simulate(f"ac_{code}_{range_hi}{tag}_dense", "filter_ac.sp", params, env, control=control)
     frequency, values = rawfile.read_wrdata(os.path.join(workdir, "filter_ac.txt"), 1, is_complex=True)
-    return frequency, values[:, 0]
+    if dense is None:
+        return frequency, values[:, 0], log
+    dense_frequency, dense_values = rawfile.read_wrdata(os.path.join(workdir, "filter_ac_dense.txt"), 1,
+                                                        is_complex=True)
+    return (*acmeas.merged(frequency, values[:, 0], dense_frequency, dense_values[:, 0]), log)
+
+
+def dense_band(*cutoffs):
+    return DENSE_BAND[0] * min(cutoffs), DENSE_BAND[1] * max(cutoffs)
+
+
+def passband(code, range_hi, env, fc_coarse):
+    """Cutoff, ripple, rejection and the differential dc at V1 to V5 and the output (V) at one code, read with
+    the dense segment around the coarse cutoff."""
+    frequency, gain, log = ac_run(code, range_hi, env, dense=dense_band(fc_coarse))
+    offsets = ladder_dm_offsets(log)
+    if offsets is None:
+        raise RuntimeError(f"code {code}: the AC deck printed no ladder differential offsets")
+    fc = acmeas.cutoff_hz(frequency, gain)
+    return fc, acmeas.passband_ripple_db(frequency, gain, fc), acmeas.rejection_db(frequency, gain, fc), offsets
 
 
 def cutoff(code, range_hi, env):
@@ -299,12 +416,12 @@ def figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def tuned_code(env, target_hz=1e9):
-    """Code whose high-range cutoff lies nearest the target, with that code's response."""
+def tuned_code(env, target_hz=1e9, range_hi=1):
+    """Code whose cutoff lies nearest the target in the range, with that code's coarse response."""
     responses = {}
 
     def cutoff_of(code):
-        responses[code] = response(code, 1, env)
+        responses[code] = response(code, range_hi, env)
         return acmeas.cutoff_hz(*responses[code])
 
     code, fc, _ = search.nearest_code(cutoff_of, target_hz)

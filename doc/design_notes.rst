@@ -269,3 +269,28 @@ Excess phase of the gyrator cells at 1 GHz (review findings 24, 31 and 32)
   With today's node capacitors, which are not in the prototype's ratios (review finding 23), the ripple is lowest with the return cell lagging by about 0.5 to 1 deg: before the change, the three -40 C conditions (return cell -0.6 to -1.05 deg, sense cell 0 to +0.26 deg) read 0.84 to 0.94 dB, while the leads of this change at -40 C cost 0.8 to 1.5 dB there. The centring of the lead should be set again once the node capacitors follow the prototype. What is left against the 0.25 deg budget is the temperature slope, about 1 deg from -40 to 85 C in both cells, and the knee of the sinks at slow, -40 C.
 
   The drawn core does not yet hold this change (the return cell's 20 sink units, rv halves of 22.9 um, quad devices of three emitters, gain-cell diodes of four emitters, and the lead pairs in both cells), so LVS no longer matches it, the extraction's inner nets lose the schematic's names, and every filter bench that lists the core stops where it sets the schematic's selft on the extracted output pairs (reset_ac at tt: no extracted npn13g2 on ip xsense_dp xsense_tail). The same bench with the same core at commit beaacfb reads code 42, 982.2 MHz, 2.15 dB ripple and 67.9 dB rejection. The ripple figures above are on the schematic core.
+
+Ripple read at the band edge (review finding 27)
+  The ripple was read from the 50-point-a-decade AC sweep, whose 4.7 % step is wider than the elliptic band-edge peak, so it under-read the ripple. selectivity, reset_ac and the response curve now find the code on the coarse sweep and then run the chosen code once more with a second AC segment of 1000 points a decade from 0.45 to 1.15 times the coarse cutoff, merged into the coarse sweep; the ripple is refused unless the sweep holds at least 500 points a decade from 0.5 to 1.1 times the cutoff. signoff sim selectivity at tt (extracted core, commit beaacfb against this change): code 38 at -40 C, 0.924 dB before and 1.065 dB after; code 47 at 85 C, 3.543 dB before and 4.088 dB after; rejection 65.04 and 69.61 dB before, 65.05 and 69.60 dB after (the cutoff moves by under 0.1 %). reset_ac at tt (code 42): 2.151 dB before, 2.180 dB after, cutoff 982.2 against 984.0 MHz. The dense run adds about 17 s to the two selectivity runs.
+
+Differential DC of the ladder (review findings 25 and 26)
+  Every whole-filter deck (filter_ac, filter_tran, function_logic, cm_loop) prints the differential DC at V1, I2, V3, I4, V5 and the output beside the common-mode offsets, and cavel_bench refuses an operating point with more than 0.33 V at any of them, a cell's linear range Ii Rv: beyond it a V-I stage is out of its linear range with no input, which is a latched state rather than an offset. Such a deck is run again from a power-up state, as one off the ladder level is, and fails if it still lands there; a deck that prints no such line, or a garbled one, fails. With no mismatch the extracted core reads +26.9, -7.9, +23.0, +4.1 and +19.9 mV at V1 to V5 and +18.9 mV at the output at tt, code 42 (reset_ac and function, signoff sim at tt on this branch), and +30.0, -8.5, +25.8, +4.9, +22.6 and +21.4 mV at code 0 (stability's common-mode decks, tt), the electrothermal state of finding 26; the schematic core settled balanced.
+
+Differential DC under mismatch (project row ladder_offset_mismatch)
+  selectivity prints the differential DC at V1 to V5 and the output at the chosen code, with no input, and its largest magnitude (offset_max_mv), which the project row holds to 150 mV over the ten mismatch seeds of selectivity_ripple_mismatch: a cell's linear range of about 0.33 V less I2's peak (1.75 times the 100 mV output peak of the 200 mVpp linearity row). signoff sim selectivity at tt with ten samples (commit 1987d98, gain-cell output pairs without self-heating): 85.5, 65.0, 91.4, 64.7, 41.6, 69.6, 42.0, 143.1, 116.0 and 73.4 mV in samples 1 to 10 (spread 41.6 to 143.1 mV, sigma 31.6 mV; the worst is the output of sample 8, V1 reaches -116.0 mV in sample 9), so the row is met with 7 mV to spare; the same samples ripple 2.00 to 3.80 dB (dense read). The nominal runs read 33.7 mV at V1 at -40 C and 22.9 mV at 85 C, the state of finding 26.
+
+Local loops read from 100 kHz (review findings 26 and 29)
+  The stability bench's local loop decks (vi_loop, gin_loop) sweep from 100 kHz in place of 1 MHz, below the HBT thermal band, with self-heating on in the quad under test, and print each loop's gain at 100 kHz, its largest gain and where it lies. signoff sim stability at tt on this branch: the ladder quad reads 0.107 at 100 kHz, 0.098 at 100 MHz and at most 0.217 (near 89 GHz), Gin's quad 0.116 at 100 kHz and at most 0.158 (0.118 and 0.158 at the lower input common mode). The thermal band lifts the loop gain by about 8 % below 30 MHz, and no local loop comes near unity gain, so none has a phase margin; stability_voorman has no finite figure to print and voorman_loop_gain (0.217, at most 0.5) holds these loops. Common-mode margin 52.4 deg and reference loop 68.9 deg, as before.
+
+Self-heating in the gain-cell output pairs (review findings 19 and 28)
+  The output pairs of every gain cell (Gin, Gt1, Gt5 and, in the extraction, the sense and return cells) ran with selft=0, and cavel_bench put the same setting on the extracted core's six output devices. Both are removed, so every HBT of the filter benches self-heats except the reference core's two diodes. Runs of this change (signoff sim in a scratch copy under build/, one bench and corner at a time, on one core):
+
+  1. reset_ac at tt converged directly in 29 s: code 42, 982.1 MHz, -5.94 dB at 10 MHz (-6.32 dB without self-heating), ripple 2.05 dB (2.18), rejection 67.9 dB (68.1). The differential DC of finding 26 vanished: every ladder node and the output read under 1e-10 V against +26.9 mV at V1 without it, so that state came from the output pairs running cold while the diodes heat.
+  2. reset_ac at fast converged in 2 min 44 s through gmin stepping (1118.3 MHz, 2.11 dB, 68.9 dB); at slow, -40 C, directly in 31 s (929.1 MHz, 1.06 dB, 65.8 dB).
+  3. selectivity at tt: -40 C code 38, 999.0 MHz, ripple 1.08 dB (1.07 without), rejection 64.9 dB; 85 C code 47, 1002.0 MHz, 3.95 dB (4.09 without), 69.8 dB; 7.0 min. At fast: -40 C code 29, 1011.9 MHz, 1.22 dB, 64.1 dB; 85 C code 35, 996.9 MHz, 1.95 dB, 67.0 dB, where the first direct operating point (code 39) failed and a power-up start gave it; 6.0 min. At slow: -40 C code 48, 1004.5 MHz, 1.11 dB, 66.2 dB; 85 C code 60, 1001.8 MHz, 6.95 dB, 66.6 dB; 9.5 min. Every operating point converged, at -40 C too, and every differential DC read under 2e-6 mV.
+  4. stability at tt failed in the local loop deck vi_loop: with the deck's plain gain cell's output pair self-heating, the operating point found no solution (a NaN in the thermal limiting function on the first Newton step, then dynamic and true gmin stepping and source stepping failed). Scratch copies of that deck failed the same way with the pair's thermal nodes seeded at 0, 0.5, 1, 2 and 4 K, with every node seeded from the converged deck without self-heating, with rshunt at 1 Gohm, with 50 gmin and source steps, and with a transient operating point (1 ns steps over 2 us, 'timestep too small'). The two local loop decks therefore take a copy of the netlist with selft=0 on the gain cell's output pair alone (cavel_bench, LOOP_DECKS); the quad under test and the diodes keep their self-heating. stability at tt then reads as above in 3.6 min.
+
+  The change is kept in every filter bench; it holds at -40 C, so no temperature runs without it. Not run with it on this branch: tuning, linearity, dynamic_range, noise, power, function, function_tuned, model, powerup and the curves.
+
+Low range at 250 MHz (review finding 30)
+  The bench selectivity_low (selectivity.py --low) searches the low range for the code whose cutoff lies nearest 250 MHz and reads its ripple (dense segment, as in the high range) and its rejection at twice the cutoff; two project rows hold them to 1 dB and 30 dB at every corner. signoff sim selectivity_low, self-heating on in every gain-cell output pair (commit 822c956 with the bench): tt code 41, 249.8 MHz, ripple 0.89 dB, rejection 63.8 dB (1.2 min); slow code 47, 250.2 MHz, 1.10 dB, 62.1 dB (1.6 min); fast code 32, 251.6 MHz, 0.79 dB, 64.3 dB (4.5 min, one power-up start). The ripple row is missed at slow by 0.10 dB (pending). Against the review's single runs (0.60, 0.64 and 0.60 dB at tt, slow and fast) the low range lost its margin with the node capacitors and the return cell as they stand; its banks still give 3.0 to 3.9 times each node's high-range total rather than four (low-range-capacitance).
