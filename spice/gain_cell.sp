@@ -1,17 +1,27 @@
 .subckt gain_cell ap an outp outn tail vtail vcmfb vcc gnd units=4 ii=1
 
 * diode pair, carries ii v-i currents (2 in a sense cell, 1/2 in each half of a return cell)
-* four emitters per v-i current, so every diode runs at the plain cell's density
-xqdp vcc vcc ap gnd npn13G2 Nx={4*ii}
-xqdn vcc vcc an gnd npn13G2 Nx={4*ii}
+* four emitters per v-i current, so every diode runs at the plain cell's density; two instances a side,
+* as drawn, each its own mismatch (ceil and floor split gin's five emitters 3 + 2)
+xqdp1 vcc vcc ap gnd npn13G2 Nx={ceil(2*ii)}
+xqdp2 vcc vcc ap gnd npn13G2 Nx={floor(2*ii)}
+xqdn1 vcc vcc an gnd npn13G2 Nx={ceil(2*ii)}
+xqdn2 vcc vcc an gnd npn13G2 Nx={floor(2*ii)}
 
 * output pair, one emitter per dac unit of the tail: every cell runs at the plain cell's density,
 * so the ohmic drops track the diodes' in every cell and the sense and return gm follow the plain one
 * self-heating is off here in the schematic cells (gin, gt1, gt5): with it on, the whole filter's operating
 * point and its power-up both fail at -40 c; the filter benches give the drawn core's extracted output
 * pairs the same selft=0 (benches/cavel_bench.py); its own sign-off, signoff/gyrator.toml, keeps it on
-xq5 outp ap tail gnd npn13G2 Nx={units} selft=0
-xq6 outn an tail gnd npn13G2 Nx={units} selft=0
+* four instances a side, as drawn, each its own mismatch
+xq5a outp ap tail gnd npn13G2 Nx={units/4} selft=0
+xq5b outp ap tail gnd npn13G2 Nx={units/4} selft=0
+xq5c outp ap tail gnd npn13G2 Nx={units/4} selft=0
+xq5d outp ap tail gnd npn13G2 Nx={units/4} selft=0
+xq6a outn an tail gnd npn13G2 Nx={units/4} selft=0
+xq6b outn an tail gnd npn13G2 Nx={units/4} selft=0
+xq6c outn an tail gnd npn13G2 Nx={units/4} selft=0
+xq6d outn an tail gnd npn13G2 Nx={units/4} selft=0
 
 * tail of dac units, 4 for io and 8 for 2 io; l=2u so every tail follows idac at its own drain level
 xmt tail vtail gnd gnd sg13_hv_nmos w={units*40u} l=2u ng={2*units} as={units*6.8p} ad={units*6.8p} ps={units*42.8u} pd={units*42.8u}
@@ -22,5 +32,5 @@ xmln outn vcmfb vcc vcc sg13_hv_pmos w={units*20u} l=1u ng={units} as={units*6.8
 
 .nodeset v(tail)={vdd-1.6} v(outp)={vdd-0.8} v(outn)={vdd-0.8} v(vcmfb)={vdd-1.2}
 * thermal nodes, temperature rise in k from a plain cell's operating point at tt, code 57 (the old reset code)
-.nodeset v(xqdp.t)=1.3 v(xqdn.t)=1.3
+.nodeset v(xqdp1.t)=1.3 v(xqdp2.t)=1.3 v(xqdn1.t)=1.3 v(xqdn2.t)=1.3
 .ends gain_cell

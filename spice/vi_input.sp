@@ -3,15 +3,19 @@
 * lower half of a cross quad whose followers are the input buffer's (bp, bn are their emitters), so only
 * one vbe lies between the follower emitter and rv; each follower carries the current of the opposite
 * cross device, and the four vbe cancel in pairs as in vi_stage
-xq3 xb bp ep gnd npn13G2 Nx=2 ; density of the buffer's nx=2 followers
-xq4 xa bn en gnd npn13G2 Nx=2
+xq3a xb bp ep gnd npn13G2 Nx=1 ; two nx=1 a device, each its own mismatch; density of the buffer's followers
+xq3b xb bp ep gnd npn13G2 Nx=1
+xq4a xa bn en gnd npn13G2 Nx=1
+xq4b xa bn en gnd npn13G2 Nx=1
 
 * the cross feedback is closed one level up (xa to bp, xb to bn) so a bench can break it
 
 * output devices beside the cross devices, same size: half of each emitter current, 0.55 ma, into the
 * gain-cell diodes
-xq5 ap bp ep gnd npn13G2 Nx=2
-xq6 an bn en gnd npn13G2 Nx=2
+xq5a ap bp ep gnd npn13G2 Nx=1
+xq5b ap bp ep gnd npn13G2 Nx=1
+xq6a an bn en gnd npn13G2 Nx=1
+xq6b an bn en gnd npn13G2 Nx=1
 
 * rv, two 38.8 um halves in parallel a side (ladder: one 46 um half): with the 1.1 ma sinks below and
 * gin's nx=5 diodes, small-signal gm stays at the 3.20 ms that 40.5 um halves gave with nx=4 diodes at tt
@@ -29,5 +33,6 @@ xm5n en vbn gnd gnd sg13_hv_nmos w=110u l=1u ng=22 as=22.4p ad=20.9p ps=128.96u 
 * starting point for the operating point, input at vcc - 0.3 v
 .nodeset v(ep)={vdd-2.0} v(en)={vdd-2.0} v(ap)={vdd-0.85} v(an)={vdd-0.85}
 * thermal nodes start cold; without this the operating point diverges
-.nodeset v(xq3.t)=0 v(xq4.t)=0 v(xq5.t)=0 v(xq6.t)=0
+.nodeset v(xq3a.t)=0 v(xq3b.t)=0 v(xq4a.t)=0 v(xq4b.t)=0
+.nodeset v(xq5a.t)=0 v(xq5b.t)=0 v(xq6a.t)=0 v(xq6b.t)=0
 .ends vi_input

@@ -2,13 +2,18 @@
 
 * input followers; each carries the current of the opposite cross device, and their collectors feed the
 * gain-cell diodes crossed so that the cell is non-inverting
-xq1 an inp ya gnd npn13G2 Nx=2
-xq2 ap inn yb gnd npn13G2 Nx=2
+* each quad device is two nx=1 instances, as drawn, so each emitter draws its own area mismatch
+xq1a an inp ya gnd npn13G2 Nx=1
+xq1b an inp ya gnd npn13G2 Nx=1
+xq2a ap inn yb gnd npn13G2 Nx=1
+xq2b ap inn yb gnd npn13G2 Nx=1
 
 * cross devices; with q1 carrying the current of q4 and q2 that of q3, the four vbe cancel in pairs
 * and the whole input voltage lands across rv
-xq3 xb ya ep gnd npn13G2 Nx=2
-xq4 xa yb en gnd npn13G2 Nx=2
+xq3a xb ya ep gnd npn13G2 Nx=1
+xq3b xb ya ep gnd npn13G2 Nx=1
+xq4a xa yb en gnd npn13G2 Nx=1
+xq4b xa yb en gnd npn13G2 Nx=1
 
 * the cross feedback is closed one level up (xa to ya, xb to yb) so a bench can break it
 
@@ -26,5 +31,6 @@ xm5n en vbn gnd gnd sg13_hv_nmos w=50u l=1u ng=10 as=17p ad=17p ps=53.5u pd=53.5
 * starting point for the operating point; incm is the input common mode below vcc
 .nodeset v(ya)={vdd-incm-0.85} v(yb)={vdd-incm-0.85} v(ep)={vdd-incm-1.7} v(en)={vdd-incm-1.7} v(ap)={vdd-0.85} v(an)={vdd-0.85}
 * thermal nodes, temperature rise in k from a plain cell's operating point at tt, code 57 (the old reset code)
-.nodeset v(xq1.t)=2.4 v(xq2.t)=2.4 v(xq3.t)=2.4 v(xq4.t)=2.4
+.nodeset v(xq1a.t)=2.4 v(xq1b.t)=2.4 v(xq2a.t)=2.4 v(xq2b.t)=2.4
+.nodeset v(xq3a.t)=2.4 v(xq3b.t)=2.4 v(xq4a.t)=2.4 v(xq4b.t)=2.4
 .ends vi_stage
