@@ -9,14 +9,22 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
+# side of each square lead cap_cmim across a v-i stage's rv (spice/voorman_sense.sp and voorman_return.sp,
+# parameter lead); 1.15u is the kit's smallest (mim.a 1.14 um, mim.f 1.30 um2)
+LEAD = {"sense": "1.15u", "return": "1.15u"}
+
 # every device size of the core: spice/vi_stage.sp, gain_cell.sp (units=8; ii=2 sense, ii=0.5 return), cmfb.sp (units=2)
 SIZES = {
-    "vi_q": {"Nx": 2},                                 # input followers and cross devices
+    "vi_q": {"Nx": 1},                                 # quad: two nx=1 instances a device
     "vi_rv": {"w": "0.5u", "l": "46.9u"},             # two in parallel make one rv half, 326 ohm
     "vi_sink": {"w": "50u", "l": "1u", "ng": "10"},   # 0.5 ma emitter sinks
-    "gc_diode_s": {"Nx": 8},                           # sense diodes, 4 ii emitters
-    "gc_diode_r": {"Nx": 2},                           # return diodes, one pair in each half
-    "gc_out": {"Nx": 8},                               # output pairs, one emitter a dac unit
+    "vi_rv_r": {"w": "0.5u", "l": "46.9u"},           # the return cell's rv and sinks, today the same
+    "vi_sink_r": {"w": "50u", "l": "1u", "ng": "10"},
+    "lead_s": {"w": LEAD["sense"], "l": LEAD["sense"]},
+    "lead_r": {"w": LEAD["return"], "l": LEAD["return"]},
+    "gc_diode_s": {"Nx": 4},                           # sense diodes, two a side of 2 ii emitters
+    "gc_diode_r": {"Nx": 1},                           # return diodes, two a side in each half
+    "gc_out": {"Nx": 2},                               # output pairs, four a side of units/4 emitters
     "gc_tail": {"w": "320u", "l": "2u", "ng": "16"},  # 8 dac units
     "gc_load": {"w": "160u", "l": "1u", "ng": "8"},   # output loads
     "cm_rs": {"w": "0.5u", "l": "33.3u", "b": "3"},   # 400k sense, 136u in four stripes
@@ -24,7 +32,8 @@ SIZES = {
     "cm_pair": {"w": "24u", "l": "2u", "ng": "4"},    # error pair, two 6 um fingers a unit
     "cm_tail": {"w": "160u", "l": "2u", "ng": "8"},   # cmfb tail, two dac units a unit
     "cm_diode": {"w": "80u", "l": "1u", "ng": "4"},   # load reference diode, half an output load
-    "dummy_q": {"Nx": 2},                              # end dummies of every emitter array
+    "dummy_q": {"Nx": 2},                              # end dummies of the gain-cell arrays
+    "dummy_q1": {"Nx": 1},                             # end dummies of arrays that end in nx=1 devices
     "tap": {"w": "1u", "l": "1u"},                     # ntap1 1 um wide for nbl.a
 }
 
@@ -106,6 +115,10 @@ def extent(name, params):
     return box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000
 
 
+# nx=1: the strips are too short for six stubs, so each terminal jogs on metal2 to its own slot, 0.65 um apart
+SLOTS = {False: (-1.625, -0.325, 0.975), True: (-0.975, 0.325, 1.625)}   # far and near row: b, e, c
+
+
 def npn(size, x, y, c, b, e, near):
     """npn13G2 with its origin at (x, y), in the lower band; near: the row next to the channel, whose stubs
     sit 0.65 um right of the far row's so that the far row's stubs pass it."""
@@ -114,6 +127,24 @@ def npn(size, x, y, c, b, e, near):
     base = min(strips, key=lambda r: r[1])
     collector = max(strips, key=lambda r: r[3])
     width = base[2] - base[0]
+    if SIZES[size]["Nx"] == 1:
+        xb, xe, xc = (x + slot for slot in SLOTS[near])
+        # b: via on the strip, metal2 out to the slot below the emitter plate
+        vb = base[0] + 0.2
+        cut("v1", vb, base[1] + 0.12)
+        rect("m2", min(vb, xb) - WIRE / 2, base[1] - 0.18, max(vb, xb) + WIRE / 2, base[1] + 0.22, b)
+        cut("v2", xb, base[1] + 0.02)
+        pad("m3", xb, base[1] + 0.02, b)
+        terminal(xb, base[1] + 0.02, b, "lo")
+        lift(xe, y, e, "m2", "lo")
+        # c: via on the strip, metal2 out to the slot, 0.22 um above the emitter plate
+        vc, yc = collector[2] - 0.225, (collector[1] + collector[3]) / 2
+        cut("v1", vc, yc)
+        rect("m2", min(vc, xc) - WIRE / 2, collector[1] - 0.02, max(vc, xc) + WIRE / 2, collector[1] + 0.42, c)
+        cut("v2", xc, collector[1] + 0.2)
+        pad("m3", xc, collector[1] + 0.2, c)
+        terminal(xc, collector[1] + 0.2, c, "lo")
+        return strips
     shift = 0.65 if near else 0.0
     xb, xe, xc = base[0] + 0.2 + shift, base[0] + 0.4 * width + shift, base[0] + 0.75 * width + shift
     # b: the strip is too close to the emitter for an m2 pad around the via, so the pad hangs below it
@@ -146,11 +177,15 @@ def jumper(net, metal, trunk, exit=False):
 
 
 def npn_array(x, top_y, rows, pitch_y=8.0, gap=0.6):
-    """rows of (size, c, b, e) left to right, far row first; the near row's top lies at top_y."""
+    """rows of (size, c, b, e) left to right, far row first; the near row's top lies at top_y. Every column holds
+    one size."""
     widths = []
     for column in range(len(rows[0])):
-        widths.append(max(extent("npn13G2", SIZES[row[column][0]])[2] - extent("npn13G2", SIZES[row[column][0]])[0]
-                          for row in rows))
+        sizes = {row[column][0] for row in rows}
+        if len({SIZES[size]["Nx"] for size in sizes}) != 1:
+            raise SystemExit(f"column {column} mixes sizes {sorted(sizes)}")
+        own = extent("npn13G2", SIZES[sizes.pop()])
+        widths.append(own[2] - own[0])
     box = extent("npn13G2", SIZES[rows[0][0][0]])
     for index, row in enumerate(rows):
         near = index == len(rows) - 1
@@ -158,9 +193,14 @@ def npn_array(x, top_y, rows, pitch_y=8.0, gap=0.6):
         cx = x
         for (size, c, b, e), width in zip(row, widths):
             own = extent("npn13G2", SIZES[size])
-            npn(size, cx - own[0] + (width - (own[2] - own[0])) / 2, y, c, b, e, near)
+            npn(size, cx - own[0], y, c, b, e, near)
             cx += width + gap
     return cx
+
+
+def below(nets, depth=1.0):
+    """a trunk depth um below the lowest pad of the nets, clear of every row of the array."""
+    return min(y for net in nets for _, y, _ in local[net]) - WIRE / 2 - depth
 
 
 def mos(kind, size, x, band, d, g, s, bulk=None, ref=0.0):
@@ -343,24 +383,31 @@ def label(centre, ports):
 PORTS = "ap an bp bn ip in asp asn bsp bsn isp isn vbn vbp vtail vcm vcc gnd".split()
 
 
-def vi_stage(x, p, inp, inn, ap, an):
-    """quad 2 x 2 with diagonal pairs (q1 q2 followers, q3 q4 cross devices) between dummies; rv halves as
-    two parallel stripes each, d a1 b1 b2 a2 d; sinks and rv above the channel."""
+def vi_stage(x, p, inp, inn, ap, an, cell):
+    """quad of eight nx=1 instances, each device's two on point-symmetric places about the array's centre,
+    between dummies; rv halves as two parallel stripes each, d a1 b1 b2 a2 d; the lead pair, sinks and rv
+    above the channel. cell: "s" or "r", whose rv, sinks and lead it takes."""
     xa, xb, ep, en, mid = p + "xa", p + "xb", p + "ep", p + "en", p + "mid"
-    d = ("dummy_q", "gnd", "gnd", "gnd")
-    far = [d, ("vi_q", an, inp, xa), ("vi_q", xb, xa, ep), d]     # q1 (ya = xa), q3
-    near = [d, ("vi_q", xa, xb, en), ("vi_q", ap, inn, xb), d]   # q4, q2 (yb = xb)
-    # the cross nets stay inside the quad, xa on metal4 along the far row, xb on metal5 along the near row
+    rv, sink, lead = ("vi_rv", "vi_sink", "lead_s") if cell == "s" else ("vi_rv_r", "vi_sink_r", "lead_r")
+    d = ("dummy_q1", "gnd", "gnd", "gnd")
+    q1, q2 = ("vi_q", an, inp, xa), ("vi_q", ap, inn, xb)     # followers (ya = xa, yb = xb)
+    q3, q4 = ("vi_q", xb, xa, ep), ("vi_q", xa, xb, en)      # cross devices
+    far = [d, q1, q3, q4, q2, d]
+    near = [d, q2, q4, q3, q1, d]
+    # the cross nets stay inside the quad, xa on metal4 and xb on metal5, each on a trunk below the far row
     local[xa], local[xb] = [], []
     lo = npn_array(x, -GAP, [far, near])
-    jumper(xa, "m4", sorted(y for _, y, _ in local[xa])[1])
-    jumper(xb, "m5", sorted(y for _, y, _ in local[xb])[1])
+    jumper(xa, "m4", below([xa, xb]))
+    jumper(xb, "m5", below([xb]) - 1.0)
     hx = x
     for near_net, far_net in (("gnd", "gnd"), (ep, mid), (en, mid), (en, mid), (ep, mid), ("gnd", "gnd")):
-        hx = resistor("rsil", "vi_rv", hx, 0, near_net, far_net) + 0.6
+        hx = resistor("rsil", rv, hx, 0, near_net, far_net) + 0.6
+    if SIZES[lead]["w"]:
+        hx = cmim(lead, hx, 0, ep, en) + 1.0
+        hx = cmim(lead, hx, 0, en, ep) + 1.0
     hx = ptap(hx + 1.0, "hi", 0) + 1.5
-    hx = mos("n", "vi_sink", hx, "hi", ep, "vbn", "gnd") + 1.0
-    hx = mos("n", "vi_sink", hx, "hi", en, "vbn", "gnd") + 1.0
+    hx = mos("n", sink, hx, "hi", ep, "vbn", "gnd") + 1.0
+    hx = mos("n", sink, hx, "hi", en, "vbn", "gnd") + 1.0
     return max(lo, hx) + 2.0
 
 
@@ -387,16 +434,19 @@ def cmfb(x, p, outp, outn, vcmfb):
 
 
 def gain_sense(x, dp, dn, outp, outn, vcmfb):
-    """diodes and output pair on the diagonals of a 2 x 2 array between dummies."""
+    """two diodes (nx=4) and four output devices (nx=2) a side, each device on point-symmetric places about the
+    array's centre, between dummies."""
     tail = "s_tail"
     d = ("dummy_q", "gnd", "gnd", "gnd")
-    far = [d, ("gc_diode_s", "vcc", "vcc", dp), ("gc_out", outp, dp, tail), d]
-    near = [d, ("gc_out", outn, dn, tail), ("gc_diode_s", "vcc", "vcc", dn), d]
-    # diode nodes joined inside the array (dp on metal4 along the far row, dn on metal5 along the near row)
+    dip, din = ("gc_diode_s", "vcc", "vcc", dp), ("gc_diode_s", "vcc", "vcc", dn)
+    op, on = ("gc_out", outp, dp, tail), ("gc_out", outn, dn, tail)
+    far = [d, dip, op, on, op, on, din, d]
+    near = [d, din, on, op, on, op, dip, d]
+    # diode nodes joined inside the array, dp on metal4 and dn on metal5, on trunks below the far row
     local[dp], local[dn] = [], []
     lo = npn_array(x, -GAP, [far, near])
-    jumper(dp, "m4", max(y for _, y, _ in local[dp]), exit=True)
-    jumper(dn, "m5", max(y for _, y, _ in local[dn]), exit=True)
+    jumper(dp, "m4", below([dp, dn]), exit=True)
+    jumper(dn, "m5", below([dn]) - 1.0, exit=True)
     hx = ptap(x, "hi", 0) + 1.5
     hx = mos("n", "gc_tail", hx, "hi", tail, "vtail", "gnd") + 1.0
     hx = mos("p", "gc_load", hx + 0.6, "hi", outp, vcmfb, "vcc", "vcc") + 1.0
@@ -405,18 +455,20 @@ def gain_sense(x, dp, dn, outp, outn, vcmfb):
 
 
 def gain_return(x, dp, dn, out1p, out1n, out2p, out2n, vcmfb1, vcmfb2):
-    """both halves in one 2 x 4 array: every pair (two diode pairs, two output pairs) sits on point-symmetric
-    places about one centre, so the two output pairs are matched to each other."""
+    """both halves in one 2 x 12 array: four diodes (nx=1) a side, four output devices (nx=2) a side in each
+    output pair, every device on point-symmetric places about one centre, so the two output pairs are matched
+    to each other."""
     t1, t2 = "r_tail1", "r_tail2"
-    d = ("dummy_q", "gnd", "gnd", "gnd")
-    far = [d, ("gc_diode_r", "vcc", "vcc", dp), ("gc_out", out1p, dp, t1), ("gc_out", out2p, dp, t2),
-           ("gc_diode_r", "vcc", "vcc", dp), d]
-    near = [d, ("gc_diode_r", "vcc", "vcc", dn), ("gc_out", out2n, dn, t2), ("gc_out", out1n, dn, t1),
-            ("gc_diode_r", "vcc", "vcc", dn), d]
+    d = ("dummy_q1", "gnd", "gnd", "gnd")
+    dip, din = ("gc_diode_r", "vcc", "vcc", dp), ("gc_diode_r", "vcc", "vcc", dn)
+    o1p, o1n = ("gc_out", out1p, dp, t1), ("gc_out", out1n, dn, t1)
+    o2p, o2n = ("gc_out", out2p, dp, t2), ("gc_out", out2n, dn, t2)
+    far = [d, dip, o1p, o2p, o1n, o2n, din, dip, o2n, o1n, o2p, o1p, din, d]
+    near = [d, din, o1p, o2p, o1n, o2n, dip, din, o2n, o1n, o2p, o1p, dip, d]
     local[dp], local[dn] = [], []
     lo = npn_array(x, -GAP, [far, near])
-    jumper(dp, "m4", max(y for _, y, _ in local[dp]), exit=True)
-    jumper(dn, "m5", max(y for _, y, _ in local[dn]), exit=True)
+    jumper(dp, "m4", below([dp, dn]), exit=True)
+    jumper(dn, "m5", below([dn]) - 1.0, exit=True)
     lo = mos("n", "gc_tail", lo + 1.0, "lo", t1, "vtail", "gnd", ref=0) + 1.0
     lo = ptap(lo, "lo", 0) + 1.5
     hx = mos("n", "gc_tail", x, "hi", t2, "vtail", "gnd") + 1.0
@@ -434,10 +486,10 @@ def devices():
     # ordered so that the diode nodes of each gain cell stay short (their capacitance lags the cell's gm),
     # then the ladder nodes
     x = cmfb(x, "s_", "isp", "isn", "s_vcmfb")
-    x = vi_stage(x, "a_", "ap", "an", "s_dp", "s_dn")
+    x = vi_stage(x, "a_", "ap", "an", "s_dp", "s_dn", "s")
     x = gain_sense(x, "s_dp", "s_dn", "ip", "in", "s_vcmfb")
-    x = vi_stage(x, "b_", "bn", "bp", "s_dp", "s_dn")
-    x = vi_stage(x, "r_", "ip", "in", "r_dp", "r_dn")
+    x = vi_stage(x, "b_", "bn", "bp", "s_dp", "s_dn", "s")
+    x = vi_stage(x, "r_", "ip", "in", "r_dp", "r_dn", "r")
     x = gain_return(x, "r_dp", "r_dn", "an", "ap", "bp", "bn", "r_vcmfb1", "r_vcmfb2")
     x = cmfb(x, "r1_", "asn", "asp", "r_vcmfb1")
     x = cmfb(x, "r2_", "bsp", "bsn", "r_vcmfb2")
