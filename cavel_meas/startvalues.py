@@ -252,14 +252,16 @@ def extracted_state(node_state, paths, schematic_text, netlist_text, cell, termi
 
     Nets inside an instance take their flat names (x1.n becomes x1_n) and a device's inner node (a thermal
     node) goes to the extracted device of the same name or, failing that, to every extracted device of the
-    same model on the same first terminals. Nodes that the extraction lacks (nets it leaves unnamed, inner
-    nodes of devices it numbers) are left out. Returns (state, number of nodes left out).
+    same model on the same first terminals. Parallel devices on the same terminals (an emitter array drawn as
+    several instances) give each of their extracted devices the mean of their values, whatever their order.
+    Nodes that the extraction lacks (nets it leaves unnamed, inner nodes of devices it numbers) are left out.
+    Returns (state, number of nodes left out).
     """
     _, _, kits = _flatten(schematic_text, cell, names=True)
     extracted = extracted_cell(netlist_text, cell)
     names = {name for name, _, _ in extracted["instances"]}
     by_path = {path: (kind, flat_nets) for path, kind, flat_nets in kits}
-    renamed, left_out = {}, 0
+    renamed, inner_values, left_out = {}, {}, 0
     prefixes = [path.lower() + "." for path in paths]
     if not prefixes:
         raise ValueError(f"no instance of {cell} given")
@@ -288,7 +290,9 @@ def extracted_state(node_state, paths, schematic_text, netlist_text, cell, termi
         if not targets:
             left_out += 1
         for target in targets:
-            renamed[f"{prefix}{target}.{inner}"] = value
+            inner_values.setdefault(f"{prefix}{target}.{inner}", []).append(value)
+    for node, values in inner_values.items():
+        renamed[node] = sum(values) / len(values)
     return renamed, left_out
 
 

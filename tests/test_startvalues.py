@@ -138,6 +138,42 @@ def test_schematic_state_renamed_onto_the_extraction():
     assert left_out == 1
 
 
+# an emitter array drawn as two instances on the same nets, which the extraction numbers
+PARALLEL = """\
+.subckt arr inp out tail gnd
+xq1a out inp tail gnd npn13G2 Nx=1
+xq1b out inp tail gnd npn13G2 Nx=1
+xq2 tail inp gnd gnd npn13G2 Nx=1
+.nodeset v(xq1a.t)=2.4 v(xq1b.t)=2.4
+.ends arr
+"""
+PARALLEL_EXTRACTED = """\
+.subckt arr inp out tail gnd
+X11 out inp tail gnd npn13g2 nx=1
+X12 out inp tail gnd npn13g2 nx=1
+X13 tail inp gnd gnd npn13g2 nx=1
+.ends arr
+"""
+
+
+def test_parallel_instances_map_onto_every_parallel_extracted_device():
+    assert extracted_start_values(PARALLEL, PARALLEL_EXTRACTED, "arr") == [
+        ".nodeset v(x11.t)=2.4", ".nodeset v(x12.t)=2.4"]
+    with pytest.raises(ValueError, match="disagree"):
+        extracted_start_values(PARALLEL.replace("v(xq1b.t)=2.4", "v(xq1b.t)=1.2"), PARALLEL_EXTRACTED, "arr")
+    schematic = PARALLEL.replace("Nx=1\nxq1b", "Nx=1 selft=0\nxq1b").replace("Nx=1\nxq2", "Nx=1 selft=0\nxq2")
+    text, changed = extracted_device_parameters(schematic, PARALLEL_EXTRACTED, "arr", ["selft"])
+    assert changed == ["x11", "x12"] and "X13 tail inp gnd gnd npn13g2 nx=1\n" in text
+
+
+def test_parallel_instances_give_their_mean_state_in_either_order():
+    items = [("xdut.x1.xq1a.t", 2.0), ("xdut.x1.xq1b.t", 3.0), ("xdut.x1.xq2.t", 0.5), ("xdut.x1.out", 1.7)]
+    expected = {"xdut.x1.x11.t": 2.5, "xdut.x1.x12.t": 2.5, "xdut.x1.x13.t": 0.5, "xdut.x1.out": 1.7}
+    for order in (items, items[::-1]):
+        renamed, left_out = extracted_state(dict(order), ["xdut.x1"], PARALLEL, PARALLEL_EXTRACTED, "arr")
+        assert renamed == expected and left_out == 0
+
+
 def test_schematic_state_with_no_instance_fails():
     with pytest.raises(ValueError, match="no instance"):
         extracted_state({"xdut.outp": 2.5}, [], SCHEMATIC, EXTRACTED, "core")
