@@ -115,55 +115,60 @@ def extent(name, params):
     return box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000
 
 
-# nx=1: the strips are too short for six stubs, so each terminal jogs on metal2 to its own slot, 0.65 um apart
-SLOTS = {False: (-1.625, -0.325, 0.975), True: (-0.975, 0.325, 1.625)}   # far and near row: b, e, c
+def slots(size, base):
+    """x of the six stubs of a column, far row then near row, so that the collectors of the two rows (the two
+    sides of a pair) lie at the column's two ends and every collector's neighbour is a terminal wired inside
+    the array: nx=1 (v-i quads, whose emitters stay local) c e b b e c, wider devices (gain-cell outputs, whose
+    bases stay local) c b e e b c. An nx=1 device's strips are too short for six, so its terminals jog on
+    metal2 to slots 1.2 um apart."""
+    if SIZES[size]["Nx"] == 1:
+        xs = [-3.0 + 1.2 * index for index in range(6)]
+        return {False: (xs[2], xs[1], xs[0]), True: (xs[3], xs[4], xs[5])}    # b, e, c of the far and near row
+    pitch = min(1.2, (base[2] - base[0] - 0.5) / 5)
+    xs = [base[0] + 0.25 + index * pitch for index in range(6)]
+    return {False: (xs[1], xs[2], xs[0]), True: (xs[4], xs[3], xs[5])}
 
 
 def npn(size, x, y, c, b, e, near):
-    """npn13G2 with its origin at (x, y), in the lower band; near: the row next to the channel, whose stubs
-    sit 0.65 um right of the far row's so that the far row's stubs pass it."""
+    """npn13G2 with its origin at (x, y), in the lower band; near: the row next to the channel, whose stubs the
+    far row's pass."""
     cell = place("npn13G2", SIZES[size], x, y)
     strips = boxes(cell, "m1", x, y)
     base = min(strips, key=lambda r: r[1])
     collector = max(strips, key=lambda r: r[3])
-    width = base[2] - base[0]
+    xb, xe, xc = (x + slot for slot in slots(size, (base[0] - x, 0, base[2] - x))[near])
+    # b: the strip is too close to the emitter for an m2 pad around the via, so the pad hangs below it, and
+    # on an nx=1 device runs out to the slot
+    vb = min(max(xb, base[0] + 0.2), base[2] - 0.2)
+    cut("v1", vb, base[1] + 0.12)
+    rect("m2", min(vb, xb) - WIRE / 2, base[1] - 0.18, max(vb, xb) + WIRE / 2, base[1] + 0.22, b)
+    cut("v2", xb, base[1] + 0.02)
+    pad("m3", xb, base[1] + 0.02, b)
+    terminal(xb, base[1] + 0.02, b, "lo")
     if SIZES[size]["Nx"] == 1:
-        xb, xe, xc = (x + slot for slot in SLOTS[near])
-        # b: via on the strip, metal2 out to the slot below the emitter plate
-        vb = base[0] + 0.2
-        cut("v1", vb, base[1] + 0.12)
-        rect("m2", min(vb, xb) - WIRE / 2, base[1] - 0.18, max(vb, xb) + WIRE / 2, base[1] + 0.22, b)
-        cut("v2", xb, base[1] + 0.02)
-        pad("m3", xb, base[1] + 0.02, b)
-        terminal(xb, base[1] + 0.02, b, "lo")
-        lift(xe, y, e, "m2", "lo")
+        # e: the emitter plate's metal2 widened out to the slot
+        plate = boxes(cell, "m2", x, y)[0]
+        rect("m2", min(plate[0], xe - WIRE / 2), y - WIRE / 2, max(plate[2], xe + WIRE / 2), y + WIRE / 2, e)
+    lift(xe, y, e, "m2", "lo")
+    if SIZES[size]["Nx"] == 1:
         # c: via on the strip, metal2 out to the slot, 0.22 um above the emitter plate
-        vc, yc = collector[2] - 0.225, (collector[1] + collector[3]) / 2
+        vc, yc = min(max(xc, collector[0] + 0.225), collector[2] - 0.225), (collector[1] + collector[3]) / 2
         cut("v1", vc, yc)
         rect("m2", min(vc, xc) - WIRE / 2, collector[1] - 0.02, max(vc, xc) + WIRE / 2, collector[1] + 0.42, c)
         cut("v2", xc, collector[1] + 0.2)
         pad("m3", xc, collector[1] + 0.2, c)
         terminal(xc, collector[1] + 0.2, c, "lo")
-        return strips
-    shift = 0.65 if near else 0.0
-    xb, xe, xc = base[0] + 0.2 + shift, base[0] + 0.4 * width + shift, base[0] + 0.75 * width + shift
-    # b: the strip is too close to the emitter for an m2 pad around the via, so the pad hangs below it
-    cut("v1", xb, base[1] + 0.12)
-    rect("m2", xb - WIRE / 2, base[1] - 0.18, xb + WIRE / 2, base[1] + 0.22, b)
-    cut("v2", xb, base[1] + 0.02)
-    pad("m3", xb, base[1] + 0.02, b)
-    terminal(xb, base[1] + 0.02, b, "lo")
-    lift(xe, y, e, "m2", "lo")
-    lift(xc, (collector[1] + collector[3]) / 2, c, "m1", "lo")
-    return boxes(cell, "m1", x, y)
+    else:
+        lift(xc, (collector[1] + collector[3]) / 2, c, "m1", "lo")
+    return strips
 
 
-def jumper(net, metal, trunk, exit=False):
+def jumper(net, metal, trunk, exit=None):
     """a net wired inside one block: from each of its m3 pads up to metal, then straight to a trunk at y.
-    exit: the first pad also rises to the net's track, for the devices of other blocks."""
+    exit: the first (0) or last (-1) pad also rises to the net's track, for the devices of other blocks."""
     points = local.pop(net)
-    if exit:
-        stubs.append((points[0][0], points[0][1], net, "lo"))
+    if exit is not None:
+        stubs.append((points[exit][0], points[exit][1], net, "lo"))
     for x, y, m3 in points:
         if m3:
             cut("v3", x, y)
@@ -196,6 +201,21 @@ def npn_array(x, top_y, rows, pitch_y=8.0, gap=0.6):
             npn(size, cx - own[0], y, c, b, e, near)
             cx += width + gap
     return cx
+
+
+def collect(nets, rise=1.0):
+    """nets with many collectors in one row of an array: each pad's metal3 stub rises only to a metal4 trunk
+    rise um above the row's highest pad (0.9 um apart, one a net), and one stub goes on to the channel, so
+    a net gets one long stub in place of one a device."""
+    top = max(y for net in nets for _, y, _ in local[net]) + WIRE / 2 + rise
+    for index, net in enumerate(nets):
+        points, y = local.pop(net), top + index * 0.9
+        for x, py, _ in points:
+            rect("m3", x - WIRE / 2, py - WIRE / 2, x + WIRE / 2, y + WIRE / 2, net)
+            cut("v3", x, y)
+        xs = [x for x, _, _ in points]
+        rect("m4", min(xs) - WIRE / 2, y - WIRE / 2, max(xs) + WIRE / 2, y + WIRE / 2, net)
+        stubs.append((points[0][0], y, net, "lo"))
 
 
 def below(nets, depth=1.0):
@@ -434,19 +454,23 @@ def cmfb(x, p, outp, outn, vcmfb):
 
 
 def gain_sense(x, dp, dn, outp, outn, vcmfb):
-    """two diodes (nx=4) and four output devices (nx=2) a side, each device on point-symmetric places about the
-    array's centre, between dummies."""
+    """two diodes (nx=4) and four output devices (nx=2) a side between dummies, the p side in the far row and the
+    n side in the near row, each mirrored about the array's centre, so that each pair shares its centre line and
+    the two diode nodes never run side by side."""
     tail = "s_tail"
     d = ("dummy_q", "gnd", "gnd", "gnd")
     dip, din = ("gc_diode_s", "vcc", "vcc", dp), ("gc_diode_s", "vcc", "vcc", dn)
     op, on = ("gc_out", outp, dp, tail), ("gc_out", outn, dn, tail)
-    far = [d, dip, op, on, op, on, din, d]
-    near = [d, din, on, op, on, op, dip, d]
-    # diode nodes joined inside the array, dp on metal4 and dn on metal5, on trunks below the far row
-    local[dp], local[dn] = [], []
+    far = [d, dip, op, op, op, op, dip, d]
+    near = [d, din, on, on, on, on, din, d]
+    # diode nodes joined inside each row, dp on metal4 below the far row, dn on metal5 between the rows;
+    # the collectors of each row on a metal4 trunk above it
+    local[dp], local[dn], local[outp], local[outn] = [], [], [], []
     lo = npn_array(x, -GAP, [far, near])
-    jumper(dp, "m4", below([dp, dn]), exit=True)
-    jumper(dn, "m5", below([dn]) - 1.0, exit=True)
+    jumper(dp, "m4", below([dp]), exit=0)
+    jumper(dn, "m5", below([dn]), exit=-1)     # the two exits at opposite ends of the array
+    collect([outp])
+    collect([outn])
     hx = ptap(x, "hi", 0) + 1.5
     hx = mos("n", "gc_tail", hx, "hi", tail, "vtail", "gnd") + 1.0
     hx = mos("p", "gc_load", hx + 0.6, "hi", outp, vcmfb, "vcc", "vcc") + 1.0
@@ -456,19 +480,21 @@ def gain_sense(x, dp, dn, outp, outn, vcmfb):
 
 def gain_return(x, dp, dn, out1p, out1n, out2p, out2n, vcmfb1, vcmfb2):
     """both halves in one 2 x 12 array: four diodes (nx=1) a side, four output devices (nx=2) a side in each
-    output pair, every device on point-symmetric places about one centre, so the two output pairs are matched
-    to each other."""
+    output pair, the p side in the far row and the n side in the near row, every device mirrored about one
+    centre line, so the two output pairs are interleaved and matched to each other."""
     t1, t2 = "r_tail1", "r_tail2"
     d = ("dummy_q1", "gnd", "gnd", "gnd")
     dip, din = ("gc_diode_r", "vcc", "vcc", dp), ("gc_diode_r", "vcc", "vcc", dn)
     o1p, o1n = ("gc_out", out1p, dp, t1), ("gc_out", out1n, dn, t1)
     o2p, o2n = ("gc_out", out2p, dp, t2), ("gc_out", out2n, dn, t2)
-    far = [d, dip, o1p, o2p, o1n, o2n, din, dip, o2n, o1n, o2p, o1p, din, d]
-    near = [d, din, o1p, o2p, o1n, o2n, dip, din, o2n, o1n, o2p, o1p, dip, d]
-    local[dp], local[dn] = [], []
+    far = [d, dip, o1p, o2p, o1p, o2p, dip, dip, o2p, o1p, o2p, o1p, dip, d]
+    near = [d, din, o1n, o2n, o1n, o2n, din, din, o2n, o1n, o2n, o1n, din, d]
+    local[dp], local[dn], local[out1p], local[out2p], local[out1n], local[out2n] = [], [], [], [], [], []
     lo = npn_array(x, -GAP, [far, near])
-    jumper(dp, "m4", below([dp, dn]), exit=True)
-    jumper(dn, "m5", below([dn]) - 1.0, exit=True)
+    jumper(dp, "m4", below([dp]), exit=0)
+    jumper(dn, "m5", below([dn]), exit=-1)     # the two exits at opposite ends of the array
+    collect([out1p, out2p])
+    collect([out1n, out2n], rise=0.8)
     lo = mos("n", "gc_tail", lo + 1.0, "lo", t1, "vtail", "gnd", ref=0) + 1.0
     lo = ptap(lo, "lo", 0) + 1.5
     hx = mos("n", "gc_tail", x, "hi", t2, "vtail", "gnd") + 1.0
