@@ -10,7 +10,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # side of each square lead cap_cmim across a v-i stage's rv (spice/voorman_sense.sp and voorman_return.sp,
-# parameter lead); 1.15u is the kit's smallest (mim.a 1.14 um, mim.f 1.30 um2)
+# parameter lead); 1.15u is the kit's smallest (mim.a 1.14 um, mim.f 1.30 um2), about 2 ff each; None draws none
 LEAD = {"sense": "1.15u", "return": "1.15u"}
 
 # every device size of the core: spice/vi_stage.sp, gain_cell.sp (units=8; ii=2 sense, ii=0.5 return), cmfb.sp (units=2)

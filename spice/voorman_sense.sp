@@ -2,7 +2,8 @@
 * output follows a minus b; the b stage is wired crossed, and the doubled tail keeps gm equal to one cell
 xvia ap_in an_in dp dn xaa xaa xab xab epa ena vbn vcc gnd vi_stage
 xvib bn_in bp_in dp dn xba xba xbb xbb epb enb vbn vcc gnd vi_stage
-* lead across each stage's rv, a symmetric pair; lead is the side of each square cap_cmim, 1.15u the kit's smallest (mim.f)
+* lead across each stage's rv, a symmetric pair; lead is the side of each square cap_cmim, 1.15u the kit's
+* smallest (mim.a, mim.f): about 2 ff each at 1.5 ff/um2, 4 ff across rv
 xcla1 epa ena cap_cmim w={lead} l={lead}
 xcla2 ena epa cap_cmim w={lead} l={lead}
 xclb1 epb enb cap_cmim w={lead} l={lead}
