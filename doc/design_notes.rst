@@ -219,3 +219,19 @@ Extracted core in the filter, third try
 
   The filter benches now list the gyrator with its layout. The linearity bench's sink_margin_v finds the ladder sinks through vi_stage instances, so with the flat extraction it reads Gt1 and Gt5 only. Not run with the extraction on this branch: tuning, dynamic_range, noise, power, function, function_tuned, model, powerup and the curves, and the whole sign-off.
 
+
+Emitter arrays as parallel instances (review finding 25)
+  The kit draws one emitter-area factor per npn13G2 instance whatever its Nx, so every quad device, gain-cell diode and output device is now written as the layout draws it: two nx=1 instances for each quad device of vi_stage, vi_input and the input buffer's followers, two diode instances a side in gain_cell (Nx ceil and floor of 2 ii, so Gin's five emitters split 3 + 2) and four output instances a side of Nx units/4. Each keeps its selft, and every self-heating instance keeps its thermal .nodeset (the values still match an operating point: 1.35 K on the plain cell's diodes and 2.46 to 2.58 K on its quad at slow, code 63, scratch run). voorman_cell at tt (signoff sim, commit 3255927): gm 1.5128 mS against 1.5146 mS, sense_error_pct 0.13 % against 0.03 %, excess phase at 1 GHz of the plain, sense and return cells -0.18, -0.58 and -2.06 deg against -0.13, -0.51 and -1.99 deg (the split alone, a scratch run without the lead pairs below); the model's junction and substrate terms scale with Nx to powers below one, so two nx=1 devices carry a little more capacitance than one nx=2. With the lead pairs the sense and return cells read +0.42 and -1.06 deg. reset_ac at tt on the schematic core (a scratch configuration without the gyrator's layout): code 42, 981.4 MHz, ripple 0.93 dB, rejection 63.5 dB.
+
+Lead capacitors in the gyrator cells
+  Each V-I stage of the sense and return cells carries a symmetric pair of cap_cmim across ep and en (one top plate on each), 1.15 um square, the smallest that the kit's deck allows (MIM.a 1.14 um, MIM.f 1.30 um2), about 2 fF each and 4 fF across rv. Its size is the parameter lead of voorman_sense and voorman_return and one constant, LEAD, at the top of layout/gyrator.py; None there draws none. The pair moved the sense and return cells' phase at 1 GHz by +0.99 and +1.00 deg at tt (voorman_cell, schematic); the final value is not settled here.
+
+Drawn emitter arrays
+  layout/gyrator.py draws the same partition, instance for instance. Attempts, each read on the extraction of a scratch copy (build/, DRC and LVS clean each time), against the previous core (return diode nodes 26.8 and 29.0 fF, sense 30.9 and 35.5 fF, ladder nodes 33 to 50 fF):
+
+  1. Every device's instances on point-symmetric places of a 2-row array, p and n sides in both rows, each row's stubs 0.65 um right of the other's: return diode nodes 53.2 and 47.8 fF, sense 62.6 and 63.1 fF, 13.5 and 25.7 fF of it between dp and dn.
+  2. The gain-cell arrays with the p side in the far row and the n side in the near row (each device mirrored about the centre line; the old core had one device a side on the diagonals), diode trunks below the far row and between the rows, the two exits at opposite ends: the sense dp to dn coupling stayed at 28 fF. It came from the V-I quads of the sense cell: a column holds q1 over q2, and their collectors (dn and dp) ran 0.25 um apart for about 25 um up to the channel.
+  3. Stubs placed per column so that the two collectors lie at its ends, c e b | b e c, on 1.2 um slots that nx=1 terminals reach over metal2: dp to dn 1.6 fF, but the sense output collectors now ran beside their tails (ip to the sense tail 20 fF).
+  4. Wider devices c b e | e b c, so that each output collector's neighbour is its base, wired inside the array, and each row's output collectors joined on a metal4 trunk above the row with one stub to the channel. Final figures: return diode nodes 30.5 and 41.7 fF, sense 39.0 and 43.1 fF, quad cross nets 8.5 to 9.0 fF (4.4), V-I emitters 29 to 35 fF with the lead pair's plates (19 to 24 fF), ladder nodes ip and in 45.5 and 43.9 fF (33.4, 36.9), ap and an 68.9 and 66.4 fF (49.4, 49.8), bp and bn 59.1 and 58.1 fF (38.8, 42.6); 2026 fF of wiring over the core (1.8 pF before). The core grew from 572.1 by 105.3 um to 662.7 by 107.3 um. Each ladder node carries more stubs than before (two quad inputs where there was one, four output devices), and their tracks run longer.
+
+  A first version of attempt 3 drew an nx=1 emitter's stub beside its plate without joining them; check_shorts passed it and LVS refused it. The layout fault tests/faults/open_return_emitter.patch was written again against this script (one output device of the return cell, far row, first column, with its emitter on a mistyped net) and LVS still refuses it.
