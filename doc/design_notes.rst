@@ -240,4 +240,4 @@ Extracted core with the drawn arrays in the filter
   Single runs with the gyrator listed with its layout (signoff sim, layout of commit 1055b7a): reset_ac at tt code 42, 935.0 MHz, ripple 1.21 dB, rejection 63.2 dB, direct operating point in 30 s (the core before: 980.4 MHz and 2.01 dB). selectivity at tt (24.6 min on two cores; in ten of its twelve runs, both temperatures and eight of the ten samples, a direct operating point failed and the run went on from the schematic-core power-up, against 6.8 min on four cores with direct operating points in the note on the sign-off beyond its time): code 42 at -40 C, 1006.9 MHz, ripple 1.60 dB, rejection 62.5 dB; code 50 at 85 C, 1000.9 MHz, 0.77 dB, 65.0 dB; ten mismatch samples at codes 45 to 48, ripple 0.94 to 1.27 dB (sigma 0.12 dB) and rejection 62.1 to 64.3 dB, against 1.76 to 3.47 dB of ripple with single-device arrays in the CI run of 16f81ae. The lower cutoff at the reset code is the added wiring on the ladder nodes (above); the start values map onto the extraction by model and terminal nets (70 values, 36 of them thermal nodes), parallel instances onto every parallel extracted device.
 
 gyrator_loops at slow with the split plain cells
-  signoff run signoff/gyrator.toml (commit 0c47a33): DRC, LVS, extraction and the planted open emitter pass; gyrator_stability reads 50.5 deg at tt and 47.5 deg at fast (the core before: 50.3 and 46.6 deg), but at slow the operating point of the code 63 decks fails (an earlier layout failed the code 0, high-range deck instead), so the row has no slow figure. Each of these decks, with the old cells too, starts with a NaN in the HBT thermal limiting function on the first Newton step and then depends on gmin stepping; the bench seeds nothing in the extracted core and has no power-up start. Scratch copies of the four slow operating points (codes 0 and 63, both ranges): the old leaf cells pass all four with the old and with the new extraction; with the split leaf cells in the two plain terminations every variant tried fails two of them, always one code in both ranges: today's start values (code 63 fails), thermal start values on the diodes left out (code 0), 0 on the diodes (code 63), 0 on every thermal node (all four), 1.35 K and 2.5 to 2.6 K as read at the operating point (code 0), seeds on the extracted core's nets and thermal nodes (three), its shorted dummies dropped (three), one output device a side or one diode a side in the plain cells (code 0). No change of start values is kept; the bench needs the seeds and the power-up start that the filter benches have.
+  signoff run signoff/gyrator.toml (commits 0c47a33 and 54a3766): DRC, LVS, extraction and the planted open emitter pass; gyrator_stability reads 50.5 deg at tt and 47.5 deg at fast (the core before: 50.3 and 46.6 deg), but at slow the operating point of the code 63 decks fails (an earlier layout failed the code 0, high-range deck instead), so the row has no slow figure. Each of these decks, with the old cells too, starts with a NaN in the HBT thermal limiting function on the first Newton step and then depends on gmin stepping; the bench seeds nothing in the extracted core and has no power-up start. Scratch copies of the four slow operating points (codes 0 and 63, both ranges): the old leaf cells pass all four with the old and with the new extraction; with the split leaf cells in the two plain terminations every variant tried fails two of them, always one code in both ranges: today's start values (code 63 fails), thermal start values on the diodes left out (code 0), 0 on the diodes (code 63), 0 on every thermal node (all four), 1.35 K and 2.5 to 2.6 K as read at the operating point (code 0), seeds on the extracted core's nets and thermal nodes (three), its shorted dummies dropped (three), one output device a side or one diode a side in the plain cells (code 0). The first-step NaN is not the split cells' own: it stays with every HBT of both plain terminations set without self-heating (scratch run, core left out) and is absent with the terminations left out, so it comes from the tuning block's self-heating devices as the terminations load its outputs. No change of start values is kept; the bench needs the seeds and the power-up start that the filter benches have.

@@ -29,7 +29,7 @@ The reset code is 42: the code nearest 1 GHz in the high range at the typical co
 
 ## Layout
 
-The drawn core is one gyrator, written by `make layout` (layout/gyrator.py, klayout.db and the kit's PCells) into build/gyrator.gds. Every emitter array is drawn as the schematic writes it, as parallel instances of one or a few emitters, each with its own mismatch draw: each V-I quad is eight one-emitter devices, each device's two on point-symmetric places about the quad's centre; the sense cell's gain-cell array has two four-emitter diodes and four two-emitter output devices a side, and the return cell's one array holds both halves, four one-emitter diodes and two output pairs of four two-emitter devices a side, interleaved. In each gain-cell array the p side fills the far row and the n side the near row, every device mirrored about the array's centre line, between dummies; the rv stripes are ordered dummy, A, B, B, A, dummy, and a pair of the smallest cap_cmim (1.15 um square, about 2 fF each) sits across each V-I stage's rv as a lead, its size one constant at the top of the script. The core is 662.7 um by 107.3 um (71107 um2, gyrator.area_um2 of the LVS check; 2.03 pF of wiring). `signoff run signoff/gyrator.toml` checks it: zero DRC errors, an LVS match, the extraction, the planted open emitter caught by LVS, and the row gyrator_stability on the extracted core alone between ladder-node loads. In the run of commit 0c47a33 the common-mode margin read 50.5 deg at tt and 47.5 deg at fast, and at slow the bench's operating point at code 63 failed (design notes, Drawn emitter arrays).
+The drawn core is one gyrator, written by `make layout` (layout/gyrator.py, klayout.db and the kit's PCells) into build/gyrator.gds. Every emitter array is drawn as the schematic writes it, as parallel instances of one or a few emitters, each with its own mismatch draw: each V-I quad is eight one-emitter devices, each device's two on point-symmetric places about the quad's centre; the sense cell's gain-cell array has two four-emitter diodes and four two-emitter output devices a side, and the return cell's one array holds both halves, four one-emitter diodes and two output pairs of four two-emitter devices a side, interleaved. In each gain-cell array the p side fills the far row and the n side the near row, every device mirrored about the array's centre line, between dummies; the rv stripes are ordered dummy, A, B, B, A, dummy, and a pair of the smallest cap_cmim (1.15 um square, about 2 fF each) sits across each V-I stage's rv as a lead, its size one constant at the top of the script. The core is 662.7 um by 107.3 um (71107 um2, gyrator.area_um2 of the LVS check; 2.03 pF of wiring). `signoff run signoff/gyrator.toml` checks it: zero DRC errors, an LVS match, the extraction, the planted open emitter caught by LVS, and the row gyrator_stability on the extracted core alone between ladder-node loads. In the run of commit 54a3766 (the same in that of 0c47a33) the common-mode margin read 50.5 deg at tt and 47.5 deg at fast, and at slow the bench's operating point at code 63 failed, so the row has no slow figure and the verdict is SIGNOFF FAIL (design notes, gyrator_loops at slow with the split plain cells).
 
 ![gyrator core](doc/gyrator_layout.png)
 
