@@ -294,3 +294,25 @@ Self-heating in the gain-cell output pairs (review findings 19 and 28)
 
 Low range at 250 MHz (review finding 30)
   The bench selectivity_low (selectivity.py --low) searches the low range for the code whose cutoff lies nearest 250 MHz and reads its ripple (dense segment, as in the high range) and its rejection at twice the cutoff; two project rows hold them to 1 dB and 30 dB at every corner. signoff sim selectivity_low, self-heating on in every gain-cell output pair (commit 822c956 with the bench): tt code 41, 249.8 MHz, ripple 0.89 dB, rejection 63.8 dB (1.2 min); slow code 47, 250.2 MHz, 1.10 dB, 62.1 dB (1.6 min); fast code 32, 251.6 MHz, 0.79 dB, 64.3 dB (4.5 min, one power-up start). The ripple row is missed at slow by 0.10 dB (pending). Against the review's single runs (0.60, 0.64 and 0.60 dB at tt, slow and fast) the low range lost its margin with the node capacitors and the return cell as they stand; its banks still give 3.0 to 3.9 times each node's high-range total rather than four (low-range-capacitance).
+
+Emitter arrays as parallel instances (review finding 25)
+  The kit draws one emitter-area factor per npn13G2 instance whatever its Nx, so every quad device, gain-cell diode and output device is now written as the layout draws it: two nx=1 instances for each quad device of vi_stage, vi_input and the input buffer's followers, two diode instances a side in gain_cell (Nx ceil and floor of 2 ii, so Gin's five emitters split 3 + 2) and four output instances a side of Nx units/4. Each keeps its selft, and every self-heating instance keeps its thermal .nodeset (the values still match an operating point: 1.35 K on the plain cell's diodes and 2.46 to 2.58 K on its quad at slow, code 63, scratch run). voorman_cell at tt (signoff sim, commit 3255927): gm 1.5128 mS against 1.5146 mS, sense_error_pct 0.13 % against 0.03 %, excess phase at 1 GHz of the plain, sense and return cells -0.18, -0.58 and -2.06 deg against -0.13, -0.51 and -1.99 deg (the split alone, a scratch run without the lead pairs below); the model's junction and substrate terms scale with Nx to powers below one, so two nx=1 devices carry a little more capacitance than one nx=2. With the lead pairs the sense and return cells read +0.42 and -1.06 deg. reset_ac at tt on the schematic core (a scratch configuration without the gyrator's layout): code 42, 981.4 MHz, ripple 0.93 dB, rejection 63.5 dB.
+
+Lead capacitors in the gyrator cells
+  Each V-I stage of the sense and return cells carries a symmetric pair of cap_cmim across ep and en (one top plate on each), 1.15 um square, the smallest that the kit's deck allows (MIM.a 1.14 um, MIM.f 1.30 um2), about 2 fF each and 4 fF across rv. Its size is the parameter lead of voorman_sense and voorman_return and one constant, LEAD, at the top of layout/gyrator.py; None there draws none. The pair moved the sense and return cells' phase at 1 GHz by +0.99 and +1.00 deg at tt (voorman_cell, schematic); the final value is not settled here.
+
+Drawn emitter arrays
+  layout/gyrator.py draws the same partition, instance for instance. Attempts, each read on the extraction of a scratch copy (build/, DRC and LVS clean each time), against the previous core (return diode nodes 26.8 and 29.0 fF, sense 30.9 and 35.5 fF, ladder nodes 33 to 50 fF):
+
+  1. Every device's instances on point-symmetric places of a 2-row array, p and n sides in both rows, each row's stubs 0.65 um right of the other's: return diode nodes 53.2 and 47.8 fF, sense 62.6 and 63.1 fF, 13.5 and 25.7 fF of it between dp and dn.
+  2. The gain-cell arrays with the p side in the far row and the n side in the near row (each device mirrored about the centre line; the old core had one device a side on the diagonals), diode trunks below the far row and between the rows, the two exits at opposite ends: the sense dp to dn coupling stayed at 28 fF. It came from the V-I quads of the sense cell: a column holds q1 over q2, and their collectors (dn and dp) ran 0.25 um apart for about 25 um up to the channel.
+  3. Stubs placed per column so that the two collectors lie at its ends, c e b | b e c, on 1.2 um slots that nx=1 terminals reach over metal2: dp to dn 1.6 fF, but the sense output collectors now ran beside their tails (ip to the sense tail 20 fF).
+  4. Wider devices c b e | e b c, so that each output collector's neighbour is its base, wired inside the array, and each row's output collectors joined on a metal4 trunk above the row with one stub to the channel. Final figures: return diode nodes 30.5 and 41.7 fF, sense 39.0 and 43.1 fF, quad cross nets 8.5 to 9.0 fF (4.4), V-I emitters 29 to 35 fF with the lead pair's plates (19 to 24 fF), ladder nodes ip and in 45.5 and 43.9 fF (33.4, 36.9), ap and an 68.9 and 66.4 fF (49.4, 49.8), bp and bn 59.1 and 58.1 fF (38.8, 42.6); 2026 fF of wiring over the core (1.8 pF before). The core grew from 572.1 by 105.3 um to 662.7 by 107.3 um. Each ladder node carries more stubs than before (two quad inputs where there was one, four output devices), and their tracks run longer.
+
+  A first version of attempt 3 drew an nx=1 emitter's stub beside its plate without joining them; check_shorts passed it and LVS refused it. The layout fault tests/faults/open_return_emitter.patch was written again against this script (one output device of the return cell, far row, first column, with its emitter on a mistyped net) and LVS still refuses it.
+
+Extracted core with the drawn arrays in the filter
+  Single runs with the gyrator listed with its layout (signoff sim, layout of commit 1055b7a): reset_ac at tt code 42, 935.0 MHz, ripple 1.21 dB, rejection 63.2 dB, direct operating point in 30 s (the core before: 980.4 MHz and 2.01 dB). selectivity at tt (24.6 min on two cores; in ten of its twelve runs, both temperatures and eight of the ten samples, a direct operating point failed and the run went on from the schematic-core power-up, against 6.8 min on four cores with direct operating points in the note on the sign-off beyond its time): code 42 at -40 C, 1006.9 MHz, ripple 1.60 dB, rejection 62.5 dB; code 50 at 85 C, 1000.9 MHz, 0.77 dB, 65.0 dB; ten mismatch samples at codes 45 to 48, ripple 0.94 to 1.27 dB (sigma 0.12 dB) and rejection 62.1 to 64.3 dB, against 1.76 to 3.47 dB of ripple with single-device arrays in the CI run of 16f81ae. The lower cutoff at the reset code is the added wiring on the ladder nodes (above); the start values map onto the extraction by model and terminal nets (70 values, 36 of them thermal nodes), parallel instances onto every parallel extracted device.
+
+gyrator_loops at slow with the split plain cells
+  signoff run signoff/gyrator.toml (commits 0c47a33 and 54a3766): DRC, LVS, extraction and the planted open emitter pass; gyrator_stability reads 50.5 deg at tt and 47.5 deg at fast (the core before: 50.3 and 46.6 deg), but at slow the operating point of the code 63 decks fails (an earlier layout failed the code 0, high-range deck instead), so the row has no slow figure. Each of these decks, with the old cells too, starts with a NaN in the HBT thermal limiting function on the first Newton step and then depends on gmin stepping; the bench seeds nothing in the extracted core and has no power-up start. Scratch copies of the four slow operating points (codes 0 and 63, both ranges): the old leaf cells pass all four with the old and with the new extraction; with the split leaf cells in the two plain terminations every variant tried fails two of them, always one code in both ranges: today's start values (code 63 fails), thermal start values on the diodes left out (code 0), 0 on the diodes (code 63), 0 on every thermal node (all four), 1.35 K and 2.5 to 2.6 K as read at the operating point (code 0), seeds on the extracted core's nets and thermal nodes (three), its shorted dummies dropped (three), one output device a side or one diode a side in the plain cells (code 0). The first-step NaN is not the split cells' own: it stays with every HBT of both plain terminations set without self-heating (scratch run, core left out) and is absent with the terminations left out, so it comes from the tuning block's self-heating devices as the terminations load its outputs. No change of start values is kept; the bench needs the seeds and the power-up start that the filter benches have.

@@ -2,13 +2,19 @@
 
 * input followers; each carries the current of the opposite cross device, and their collectors feed the
 * gain-cell diodes crossed so that the cell is non-inverting
-xq1 an inp ya gnd npn13G2 Nx={qnx}
-xq2 ap inn yb gnd npn13G2 Nx={qnx}
+* each quad device is two instances, as drawn, so each draws its own area mismatch: nx=1 and 1 in a
+* plain stage (qnx=2), 2 and 1 in the return cell's (qnx=3)
+xq1a an inp ya gnd npn13G2 Nx={ceil(qnx/2)}
+xq1b an inp ya gnd npn13G2 Nx={floor(qnx/2)}
+xq2a ap inn yb gnd npn13G2 Nx={ceil(qnx/2)}
+xq2b ap inn yb gnd npn13G2 Nx={floor(qnx/2)}
 
 * cross devices; with q1 carrying the current of q4 and q2 that of q3, the four vbe cancel in pairs
 * and the whole input voltage lands across rv
-xq3 xb ya ep gnd npn13G2 Nx={qnx}
-xq4 xa yb en gnd npn13G2 Nx={qnx}
+xq3a xb ya ep gnd npn13G2 Nx={ceil(qnx/2)}
+xq3b xb ya ep gnd npn13G2 Nx={floor(qnx/2)}
+xq4a xa yb en gnd npn13G2 Nx={ceil(qnx/2)}
+xq4b xa yb en gnd npn13G2 Nx={floor(qnx/2)}
 
 * the cross feedback is closed one level up (xa to ya, xb to yb) so a bench can break it
 
@@ -27,5 +33,6 @@ xm5n en vbn gnd gnd sg13_hv_nmos w={units*5u} l=1u ng={units} as={units*1.7p} ad
 * starting point for the operating point; incm is the input common mode below vcc
 .nodeset v(ya)={vdd-incm-0.85} v(yb)={vdd-incm-0.85} v(ep)={vdd-incm-1.7} v(en)={vdd-incm-1.7} v(ap)={vdd-0.85} v(an)={vdd-0.85}
 * thermal nodes, temperature rise in k from a plain cell's operating point at tt, code 57 (the old reset code)
-.nodeset v(xq1.t)=2.4 v(xq2.t)=2.4 v(xq3.t)=2.4 v(xq4.t)=2.4
+.nodeset v(xq1a.t)=2.4 v(xq1b.t)=2.4 v(xq2a.t)=2.4 v(xq2b.t)=2.4
+.nodeset v(xq3a.t)=2.4 v(xq3b.t)=2.4 v(xq4a.t)=2.4 v(xq4b.t)=2.4
 .ends vi_stage

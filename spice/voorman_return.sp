@@ -1,16 +1,16 @@
-.subckt voorman_return inp inn out1p out1n out2p out2n sense1p sense1n sense2p sense2n vbn vbp vtail vcm vcc gnd
+.subckt voorman_return inp inn out1p out1n out2p out2n sense1p sense1n sense2p sense2n vbn vbp vtail vcm vcc gnd lead=1.15u
 * two output pairs at twice the cell gm, one into each ladder node
-* v-i stage at twice the plain current with rv of half the value: ii rv and gm stay, the diode node's
-* lag c vt / ii halves; rvl scaled with the plain
-* stage's for the ladder's gm sets the return gm within 0.2 % of twice the plain gm (voorman_cell, tt); three emitters a quad device, 1.33 times the plain density, shorten the quad's own lag
-* and keep ep within 8 mv of a plain stage's, so its sinks go no deeper into the knee at slow, -40 c
+* v-i stage at twice the plain current with rv of half the value: ii rv and gm stay, and the diode
+* node's lag c vt / ii halves; rvl sets the return gm within 0.2 % of twice the plain gm (voorman_cell, tt);
+* three emitters a quad device, 1.33 times the plain density, shorten the quad's own lag and keep ep
+* within 8 mv of a plain stage's, so its sinks go no deeper into the knee at slow, -40 c
 xvi inp inn dp dn xa xa xb xb ep en vbn vcc gnd vi_stage units=20 rvl=20.4u qnx=3
 
-* lead across rv, one each way so both plates load ep and en alike; smallest cap_cmim (rules: 1.14 um,
-* 1.3 um2), 2.2 fF: +0.03 deg at 1 ghz at tt (voorman_cell, commit 28236e9); 3.5 fF read +0.34 deg and
-* rippled 0.1 dB more at tt (selectivity, schematic core, commit 9d63d17)
-xcl1 ep en cap_cmim w=1.15u l=1.15u
-xcl2 en ep cap_cmim w=1.15u l=1.15u
+* lead across rv, one each way so both plates load ep and en alike; lead is the side of each square
+* cap_cmim, 1.15u the kit's smallest (mim.a, mim.f), 2.2 ff: +0.03 deg at 1 ghz at tt (voorman_cell);
+* 3.5 ff read +0.34 deg and rippled 0.1 db more at tt (selectivity, schematic core)
+xcl1 ep en cap_cmim w={lead} l={lead}
+xcl2 en ep cap_cmim w={lead} l={lead}
 
 * diodes of each gain cell carry half the doubled v-i current, four emitters a side at the plain density
 xgc1 dp dn out1p out1n tail1 vtail vcmfb1 vcc gnd gain_cell units=8 ii=1
