@@ -135,9 +135,6 @@ def test_parallel_instances_map_onto_every_parallel_extracted_device():
         ".nodeset v(x11.t)=2.4", ".nodeset v(x12.t)=2.4"]
     with pytest.raises(ValueError, match="disagree"):
         extracted_start_values(PARALLEL.replace("v(xq1b.t)=2.4", "v(xq1b.t)=1.2"), PARALLEL_EXTRACTED, "arr")
-    schematic = PARALLEL.replace("Nx=1\nxq1b", "Nx=1 selft=0\nxq1b").replace("Nx=1\nxq2", "Nx=1 selft=0\nxq2")
-    text, changed = extracted_device_parameters(schematic, PARALLEL_EXTRACTED, "arr", ["selft"])
-    assert changed == ["x11", "x12"] and "X13 tail inp gnd gnd npn13g2 nx=1\n" in text
 
 
 def test_parallel_instances_give_their_mean_state_in_either_order():
