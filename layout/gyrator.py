@@ -13,17 +13,18 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # parameter lead); 1.15u is the kit's smallest (mim.a 1.14 um, mim.f 1.30 um2), about 2 ff each; None draws none
 LEAD = {"sense": "1.15u", "return": "1.15u"}
 
-# every device size of the core: spice/vi_stage.sp, gain_cell.sp (units=8; ii=2 sense, ii=0.5 return), cmfb.sp (units=2)
+# every device size of the core: spice/vi_stage.sp, gain_cell.sp (units=8; ii=2 sense, ii=1 return), cmfb.sp (units=2)
 SIZES = {
     "vi_q": {"Nx": 1},                                 # quad: two nx=1 instances a device
-    "vi_rv": {"w": "0.5u", "l": "46.9u"},             # two in parallel make one rv half, 326 ohm
+    "vi_q2": {"Nx": 2},                                # return quad: an nx=2 and an nx=1 instance a device
+    "vi_rv": {"w": "0.5u", "l": "41.7u"},             # two in parallel make one rv half, 290 ohm
     "vi_sink": {"w": "50u", "l": "1u", "ng": "10"},   # 0.5 ma emitter sinks
-    "vi_rv_r": {"w": "0.5u", "l": "46.9u"},           # the return cell's rv and sinks, today the same
-    "vi_sink_r": {"w": "50u", "l": "1u", "ng": "10"},
+    "vi_rv_r": {"w": "0.5u", "l": "20.4u"},           # the return cell's rv at twice the current, half the value
+    "vi_sink_r": {"w": "100u", "l": "1u", "ng": "20"},  # 1 ma emitter sinks
     "lead_s": {"w": LEAD["sense"], "l": LEAD["sense"]},
     "lead_r": {"w": LEAD["return"], "l": LEAD["return"]},
     "gc_diode_s": {"Nx": 4},                           # sense diodes, two a side of 2 ii emitters
-    "gc_diode_r": {"Nx": 1},                           # return diodes, two a side in each half
+    "gc_diode_r": {"Nx": 2},                           # return diodes, two a side in each half
     "gc_out": {"Nx": 2},                               # output pairs, four a side of units/4 emitters
     "gc_tail": {"w": "320u", "l": "2u", "ng": "16"},  # 8 dac units
     "gc_load": {"w": "160u", "l": "1u", "ng": "8"},   # output loads
@@ -414,6 +415,12 @@ def vi_stage(x, p, inp, inn, ap, an, cell):
     q3, q4 = ("vi_q", xb, xa, ep), ("vi_q", xa, xb, en)      # cross devices
     far = [d, q1, q3, q4, q2, d]
     near = [d, q2, q4, q3, q1, d]
+    if cell == "r":
+        # three emitters a device as an nx=2 and an nx=1 instance; each column holds one size, and q1, q2
+        # (and q3, q4) stay point-symmetric images of each other
+        big = lambda q: ("vi_q2",) + q[1:]
+        far = [d, big(q1), big(q3), q4, q2, d]
+        near = [d, big(q2), big(q4), q3, q1, d]
     # the cross nets stay inside the quad, xa on metal4 and xb on metal5, each on a trunk below the far row
     local[xa], local[xb] = [], []
     lo = npn_array(x, -GAP, [far, near])
@@ -427,6 +434,9 @@ def vi_stage(x, p, inp, inn, ap, an, cell):
         hx = cmim(lead, hx, 0, en, ep) + 1.0
     hx = ptap(hx + 1.0, "hi", 0) + 1.5
     hx = mos("n", sink, hx, "hi", ep, "vbn", "gnd") + 1.0
+    if cell == "r":
+        # the return cell's wide sinks would leave the far one beyond lu.b's 20 um from the first tap
+        hx = ptap(hx + 0.5, "hi", 0) + 1.5
     hx = mos("n", sink, hx, "hi", en, "vbn", "gnd") + 1.0
     return max(lo, hx) + 2.0
 
@@ -479,7 +489,7 @@ def gain_sense(x, dp, dn, outp, outn, vcmfb):
 
 
 def gain_return(x, dp, dn, out1p, out1n, out2p, out2n, vcmfb1, vcmfb2):
-    """both halves in one 2 x 12 array: four diodes (nx=1) a side, four output devices (nx=2) a side in each
+    """both halves in one 2 x 12 array: four diodes (nx=2) a side, four output devices (nx=2) a side in each
     output pair, the p side in the far row and the n side in the near row, every device mirrored about one
     centre line, so the two output pairs are interleaved and matched to each other."""
     t1, t2 = "r_tail1", "r_tail2"
