@@ -3,7 +3,7 @@ import os
 import subprocess
 import sys
 
-from cavel_bench import RESET_CODE, ROOT, deck, environment, figure, response
+from cavel_bench import RESET_CODE, ROOT, deck, environment, extracted_settings, figure, response, seeded_netlist
 from cavel_meas import acmeas, modelmeas, rawfile, run
 
 # ladder nets of cavel_core and the model's node numbers
@@ -11,7 +11,8 @@ NODES = {"v1p": ("n1", "p"), "v1n": ("n1", "n"), "i2p": ("n2", "p"), "i2n": ("n2
          "v3n": ("n3", "n"), "i4p": ("n4", "p"), "i4n": ("n4", "n"), "v5p": ("n5", "p"), "v5n": ("n5", "n")}
 
 CELL_FIGURES = ("gm_s", "gm_1g_s", "gi_s", "go_s", "go_1g_s", "gterm_s", "go_sense_s", "go_return_s",
-                "cin_f", "cout_f", "cterm_f", "csense_f", "creturn_f", "cbuf_f")
+                "cin_f", "cout_f", "cterm_f", "csense_f", "creturn_f", "cbuf_f", "cgyr_a_f", "cgyr_b_f", "cgyr_i_f",
+                "cgyr_ab_f")
 
 # capacitances are read at 1 GHz, near the cutoff of the high range
 CAP_HZ = 1e9
@@ -27,7 +28,9 @@ SAMPLE_PS = 10.0
 
 def cells(env, workdir):
     """Cell gm, conductances and capacitances a side at the reset code, and the DC transfer of a plain cell."""
-    text = deck("model_cells.sp", {"code": RESET_CODE, "range_hi": 1}, env)
+    # the drawn core's extraction starts from its leaf cells' start values, as in the filter benches
+    extracted = dict(env, netlist=extracted_settings(env))
+    text = deck("model_cells.sp", {"code": RESET_CODE, "range_hi": 1}, dict(extracted, netlist=seeded_netlist(extracted)))
     log = run.ngspice(text, workdir, "model_cells", measures=CELL_FIGURES)
     values = run.figure_lines(log)
     voltage, current = rawfile.read_wrdata(os.path.join(workdir, "model_dc.txt"), 1)
@@ -86,23 +89,24 @@ def passive(env, workdir):
 def parameters(cell, a3, caps):
     grounded, floating = caps["off"]
     grounded_on, floating_on = caps["on"]
-    c_in, c_out, c_term = cell["cin_f"], cell["cout_f"], cell["cterm_f"]
-    c_sense, c_return, c_buffer = cell["csense_f"], cell["creturn_f"], cell["cbuf_f"]
+    c_out, c_term, c_buffer = cell["cout_f"], cell["cterm_f"], cell["cbuf_f"]
 
-    # each node: its capacitors and off banks, then every cell output and v-i input on it
+    # each node: its capacitors and off banks, then every cell on it; the gyrators' ports as the filter holds
+    # them (the drawn core's extraction with its wiring), the plain cells and buffers as schematics
+    port_a, port_b, port_i = cell["cgyr_a_f"], cell["cgyr_b_f"], cell["cgyr_i_f"]
     nodes = [
-        grounded[0] + c_out + c_term + c_in + c_return,        # gin, gt1, sense a input, return a
-        grounded[1] + c_sense + c_in,                          # sense a, return a input
-        grounded[2] + 2 * c_return + 2 * c_in,                 # return a and b, sense a and b inputs
-        grounded[3] + c_sense + c_in,                          # sense b, return b input
-        grounded[4] + c_return + c_in + c_term + c_buffer,     # return b, sense b input, gt5, output buffer
+        grounded[0] + c_out + c_term + port_a,                 # gin, gt1, gyrator a
+        grounded[1] + port_i,                                  # gyrator a's internal node
+        grounded[2] + port_b + port_a,                         # gyrators a and b
+        grounded[3] + port_i,                                  # gyrator b's internal node
+        grounded[4] + port_b + c_term + c_buffer,              # gyrator b, gt5, output buffer
     ]
     banks = [grounded_on[index] - grounded[index] for index in range(5)]
     values = {
         "GM": cell["gm_s"], "GO": cell["go_s"], "GO_SENSE": cell["go_sense_s"], "GO_RETURN": cell["go_return_s"],
         "GI": cell["gi_s"], "A3": a3, "A3_IN": a3,
         "C1": nodes[0], "C2": nodes[1], "C3": nodes[2], "C4": nodes[3], "C5": nodes[4],
-        "CF2": floating[0][2], "CF4": floating[2][4],
+        "CF2": floating[0][2] + cell["cgyr_ab_f"], "CF4": floating[2][4] + cell["cgyr_ab_f"],
         "CB1": banks[0], "CB2": banks[1], "CB3": banks[2], "CB4": banks[3], "CB5": banks[4],
         "CBF2": floating_on[0][2] - floating[0][2], "CBF4": floating_on[2][4] - floating[2][4],
     }
@@ -163,7 +167,8 @@ def main():
     figure("a3_per_v2", a3)
     for name in ("C1", "C2", "C3", "C4", "C5", "CF2", "CF4", "CB1", "CB2", "CB3", "CB4", "CB5", "CBF2", "CBF4"):
         figure(name.lower() + "_ff", values[name] * 1e15)
-    for name in ("cin_f", "cout_f", "cterm_f", "csense_f", "creturn_f", "cbuf_f"):
+    for name in ("cin_f", "cout_f", "cterm_f", "csense_f", "creturn_f", "cbuf_f", "cgyr_a_f", "cgyr_b_f", "cgyr_i_f",
+                 "cgyr_ab_f"):
         figure(name[:-2] + "_ff", cell[name] * 1e15)
     figure("cutoff_model_mhz", fc_model / 1e6)
     figure("cutoff_transistor_mhz", fc_transistor / 1e6)

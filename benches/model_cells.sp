@@ -2,6 +2,7 @@ Model parameters: plain, sense and return cells, termination and output buffer a
 .include $ROOT/spice/voorman.sp
 .include $ROOT/spice/voorman_sense.sp
 .include $ROOT/spice/voorman_return.sp
+.include $ROOT/spice/gyrator.sp
 .include $ROOT/benches/sampler.sp
 .param code=42 range_hi=1
 .include $ROOT/benches/code_pins.inc
@@ -44,6 +45,30 @@ vo1n o1n hold dc 0 ac -0.5
 vo2p o2p hold 0
 vo2n o2n hold 0
 
+* the gyrator as the ladder holds it (its extraction where the configuration lists its layout), sense pins
+* on their nodes; one copy driven at each of its ports a, b and i, the other ports held
+vga1p ga1p 0 dc {vdd-0.8} ac 0.5
+vga1n ga1n 0 dc {vdd-0.8} ac -0.5
+vga2p ga2p hold 0
+vga2n ga2n hold 0
+vga3p ga3p hold 0
+vga3n ga3n hold 0
+xga ga1p ga1n ga2p ga2n ga3p ga3n ga1p ga1n ga2p ga2n ga3p ga3n vbn vbp vtail vcm vcc 0 gyrator
+vgb1p gb1p hold 0
+vgb1n gb1n hold 0
+vgb2p gb2p 0 dc {vdd-0.8} ac 0.5
+vgb2n gb2n 0 dc {vdd-0.8} ac -0.5
+vgb3p gb3p hold 0
+vgb3n gb3n hold 0
+xgb gb1p gb1n gb2p gb2n gb3p gb3n gb1p gb1n gb2p gb2n gb3p gb3n vbn vbp vtail vcm vcc 0 gyrator
+vgi1p gi1p hold 0
+vgi1n gi1n hold 0
+vgi2p gi2p hold 0
+vgi2n gi2n hold 0
+vgi3p gi3p 0 dc {vdd-0.8} ac 0.5
+vgi3n gi3n 0 dc {vdd-0.8} ac -0.5
+xgi gi1p gi1n gi2p gi2n gi3p gi3n gi1p gi1n gi2p gi2n gi3p gi3n vbn vbp vtail vcm vcc 0 gyrator
+
 * output buffer driven at its input, sampler held in track
 vbp5 bp5 0 dc {vdd-0.8} ac 0.5
 vbn5 bn5 0 dc {vdd-0.8} ac -0.5
@@ -71,6 +96,11 @@ let yterm = (i(vtn)-i(vtp))/2
 let ysense = (i(vosn)-i(vosp))/2
 let yreturn = (i(vo1n)-i(vo1p))/2
 let ybuf = (i(vbn5)-i(vbp5))/2
+let ygaa = (i(vga1n)-i(vga1p))/2
+let ygbb = (i(vgb2n)-i(vgb2p))/2
+let ygii = (i(vgi3n)-i(vgi3p))/2
+let ygab = (i(vga2n)-i(vga2p))/2
+let ygba = (i(vgb1n)-i(vgb1p))/2
 * a differential admittance y is half a side's, so each side holds 2 imag(y)/w
 let gm_mag = mag(gm)
 let gin_re = real(yin)
@@ -84,6 +114,11 @@ let csense_side = 2*imag(ysense)/w
 let greturn_re = real(yreturn)
 let creturn_side = 2*imag(yreturn)/w
 let cbuf_side = 2*imag(ybuf)/w
+* gyrator ports: each port's own capacitance and the floating capacitance from a to b (read both ways)
+let cga_side = 2*imag(ygaa)/w
+let cgb_side = 2*imag(ygbb)/w
+let cgi_side = 2*imag(ygii)/w
+let cgab_side = -imag(ygab+ygba)/w
 * conductances and gm at 100 mhz, above the hbt thermal time constant; capacitances at 1 ghz
 meas ac gm_s find gm_mag at=100e6
 meas ac gm_1g_s find gm_mag at=1e9
@@ -99,6 +134,10 @@ meas ac cterm_f find cterm_side at=1e9
 meas ac csense_f find csense_side at=1e9
 meas ac creturn_f find creturn_side at=1e9
 meas ac cbuf_f find cbuf_side at=1e9
+meas ac cgyr_a_f find cga_side at=1e9
+meas ac cgyr_b_f find cgb_side at=1e9
+meas ac cgyr_i_f find cgi_side at=1e9
+meas ac cgyr_ab_f find cgab_side at=1e9
 dc vdiff -0.2 0.2 0.005
 let idc = (i(vodp)-i(vodn))/2
 wrdata model_dc.txt idc
