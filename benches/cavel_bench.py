@@ -74,8 +74,8 @@ POWERUP_OPTIONS = ".option rshunt=1e12 method=gear"
 
 # largest differential dc at a ladder node or the output that an operating point may show: a cell's V-I stage is
 # linear over about Ii Rv = 0.33 V, so a node held beyond that with no input has a cell out of its linear range,
-# a latched state rather than an offset. The project row offset_max_mv holds the offset itself to what that range
-# leaves beside the signal
+# a latched state rather than an offset. The project row ladder_offset_mismatch holds the offset itself to what
+# that range leaves beside the signal
 LADDER_DM_LIMIT = 0.33
 
 # the ladder nodes and the output, in the order that the decks print their differential dc

@@ -244,3 +244,6 @@ Self-heating in the gain-cell output pairs (review findings 19 and 28)
 
 Low range at 250 MHz (review finding 30)
   The bench selectivity_low (selectivity.py --low) searches the low range for the code whose cutoff lies nearest 250 MHz and reads its ripple (dense segment, as in the high range) and its rejection at twice the cutoff; two project rows hold them to 1 dB and 30 dB at every corner. signoff sim selectivity_low, self-heating on in every gain-cell output pair (commit 822c956 with the bench): tt code 41, 249.8 MHz, ripple 0.89 dB, rejection 63.8 dB (1.2 min); slow code 47, 250.2 MHz, 1.10 dB, 62.1 dB (1.6 min); fast code 32, 251.6 MHz, 0.79 dB, 64.3 dB (4.5 min, one power-up start). The ripple row is missed at slow by 0.10 dB (pending). Against the review's single runs (0.60, 0.64 and 0.60 dB at tt, slow and fast) the low range lost its margin with the node capacitors and the return cell as they stand; its banks still give 3.0 to 3.9 times each node's high-range total rather than four (low-range-capacitance).
+
+Differential DC under mismatch with self-heating in the output pairs
+  The same ten samples with every gain-cell output pair self-heating (signoff sim selectivity at tt with ten samples, commit 81c24e0): 73.0, 65.4, 79.4, 95.5, 35.5, 68.6, 45.2, 129.3, 131.9 and 59.1 mV in samples 1 to 10 (35.5 to 131.9 mV, sigma 32.3 mV; the worst is V1 in sample 9, -132.0 mV), so ladder_offset_mismatch is met with 18 mV to spare. The samples ripple 1.87 to 3.27 dB (2.00 to 3.80 dB with the pairs cold), and the nominal runs read under 1e-7 mV at -40 and 85 C. The offsets come from mismatch alone now; the arrays are still single instances of several emitters, which finding 25 asks to split.
