@@ -240,7 +240,9 @@ Self-heating in the gain-cell output pairs (review findings 19 and 28)
   3. selectivity at tt: -40 C code 38, 999.0 MHz, ripple 1.08 dB (1.07 without), rejection 64.9 dB; 85 C code 47, 1002.0 MHz, 3.95 dB (4.09 without), 69.8 dB; 7.0 min. At fast: -40 C code 29, 1011.9 MHz, 1.22 dB, 64.1 dB; 85 C code 35, 996.9 MHz, 1.95 dB, 67.0 dB, where the first direct operating point (code 39) failed and a power-up start gave it; 6.0 min. At slow: -40 C code 48, 1004.5 MHz, 1.11 dB, 66.2 dB; 85 C code 60, 1001.8 MHz, 6.95 dB, 66.6 dB; 9.5 min. Every operating point converged, at -40 C too, and every differential DC read under 2e-6 mV.
   4. stability at tt failed in the local loop deck vi_loop: with the deck's plain gain cell's output pair self-heating, the operating point found no solution (a NaN in the thermal limiting function on the first Newton step, then dynamic and true gmin stepping and source stepping failed). Scratch copies of that deck failed the same way with the pair's thermal nodes seeded at 0, 0.5, 1, 2 and 4 K, with every node seeded from the converged deck without self-heating, with rshunt at 1 Gohm, with 50 gmin and source steps, and with a transient operating point (1 ns steps over 2 us, 'timestep too small'). The two local loop decks therefore take a copy of the netlist with selft=0 on the gain cell's output pair alone (cavel_bench, LOOP_DECKS); the quad under test and the diodes keep their self-heating. stability at tt then reads as above in 3.6 min.
 
-  The change is kept in every filter bench; it holds at -40 C, so no temperature runs without it. Not run with it on this branch: tuning, linearity, dynamic_range, noise, power, function, function_tuned, model, powerup and the curves.
+  5. tuning at slow (9.3 min, two power-up starts at 85 C): low range 66.3 to 295.6 MHz and high range 260.4 to 1172.8 MHz at -40 C, 53.2 to 263.0 and 210.0 to 1037.8 MHz at 85 C, every row met; reset error -7.4 and -20.7 %. linearity at slow (26.3 min for its three runs on one core, about twice as long as before): code 48, -76.6 dBc and 1.338 V at 3.0 V, -40 C (-45.7 dBc before); code 51, -57.0 dBc and 1.388 V at 3.6 V, -40 C; code 63, -45.1 dBc and 1.405 V at 3.6 V, 85 C. function_tuned at fast: code 35, 67.1 dB in 10.3 min. curve_response at tt: code 43, 996.5 MHz, ripple 2.06 dB, and 2.05 dB at the reset code.
+
+  The change is kept in every filter bench; it holds at -40 C, so no temperature runs without it. The operating points at fast and at 85 C go through gmin stepping and take longer, which lengthens CI. Not run with it on this branch: dynamic_range, noise, power, function, model, powerup and the other curves, and linearity, tuning and stability at the other corners.
 
 Low range at 250 MHz (review finding 30)
   The bench selectivity_low (selectivity.py --low) searches the low range for the code whose cutoff lies nearest 250 MHz and reads its ripple (dense segment, as in the high range) and its rejection at twice the cutoff; two project rows hold them to 1 dB and 30 dB at every corner. signoff sim selectivity_low, self-heating on in every gain-cell output pair (commit 822c956 with the bench): tt code 41, 249.8 MHz, ripple 0.89 dB, rejection 63.8 dB (1.2 min); slow code 47, 250.2 MHz, 1.10 dB, 62.1 dB (1.6 min); fast code 32, 251.6 MHz, 0.79 dB, 64.3 dB (4.5 min, one power-up start). The ripple row is missed at slow by 0.10 dB (pending). Against the review's single runs (0.60, 0.64 and 0.60 dB at tt, slow and fast) the low range lost its margin with the node capacitors and the return cell as they stand; its banks still give 3.0 to 3.9 times each node's high-range total rather than four (low-range-capacitance).
