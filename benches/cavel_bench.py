@@ -150,7 +150,7 @@ EXTRACTED_CELL = "gyrator"
 # source stepping and a transient operating point failed, also from the converged state of the same deck without
 # it). The quad under test and the diodes keep theirs
 LOOP_DECKS = ("vi_loop.sp", "gin_loop.sp")
-LOOP_COOL_DEVICES = ("gain_cell", ("xq5", "xq6"), "selft=0")
+LOOP_COOL_DEVICES = ("gain_cell", ("xq5a", "xq5b", "xq5c", "xq5d", "xq6a", "xq6b", "xq6c", "xq6d"), "selft=0")
 
 
 def with_device_setting(text, cell, devices, setting):
@@ -286,6 +286,11 @@ def powerup_state(name, params, env):
     return extracted_core_state(whole, env) if extracted else whole
 
 
+# decks that start the drawn core's extraction from its leaf cells' start values: the whole filter's, and the
+# core alone between its loads, whose operating point at slow failed without them once the arrays were split
+SEEDED_DECKS = ("filter_ac.sp", "filter_tran.sp", "function_logic.sp", "cm_loop.sp", "gyrator_loops.sp")
+
+
 def core_names(whole):
     """Power-up state of the whole filter renamed for a deck that instantiates cavel_core as xdut."""
     renamed = {}
@@ -317,7 +322,7 @@ def simulate(name, template, params, env, control=None, stop=None, before=None, 
     setting = params if powerup_setting is None else powerup_setting
     key = (env["dir"], setting.get("range_hi"))
     if template not in POWERUP_DECKS or key not in POWERUP_STATES:
-        direct = dict(env, netlist=seeded_netlist(env)) if template in POWERUP_DECKS else env
+        direct = dict(env, netlist=seeded_netlist(env)) if template in SEEDED_DECKS else env
         text = deck(template, params, direct, control, stop, before)
         title, rest = text.split("\n", 1)
         try:

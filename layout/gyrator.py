@@ -17,9 +17,9 @@ LEAD = {"sense": "1.15u", "return": "1.15u"}
 SIZES = {
     "vi_q": {"Nx": 1},                                 # quad: two nx=1 instances a device
     "vi_q2": {"Nx": 2},                                # return quad: an nx=2 and an nx=1 instance a device
-    "vi_rv": {"w": "0.5u", "l": "41.7u"},             # two in parallel make one rv half, 290 ohm
+    "vi_rv": {"w": "0.5u", "l": "39.6u"},             # two in parallel make one rv half, 276 ohm
     "vi_sink": {"w": "50u", "l": "1u", "ng": "10"},   # 0.5 ma emitter sinks
-    "vi_rv_r": {"w": "0.5u", "l": "20.4u"},           # the return cell's rv at twice the current, half the value
+    "vi_rv_r": {"w": "0.5u", "l": "19.4u"},           # the return cell's rv at twice the current, half the value
     "vi_sink_r": {"w": "100u", "l": "1u", "ng": "20"},  # 1 ma emitter sinks
     "lead_s": {"w": LEAD["sense"], "l": LEAD["sense"]},
     "lead_r": {"w": LEAD["return"], "l": LEAD["return"]},

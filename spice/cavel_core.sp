@@ -20,38 +20,38 @@ xgt5 v5p v5n v5n v5p s5n s5p vbn vbp vtail vcm vcc gnd voorman
 
 * high-range node capacitors, plan totals less the estimated device, wire and off-bank load,
 * all 10 % down so code 63 clears 1 ghz at slow, 85 c within the common-mode range of the cmfb
-xc1p v1p gnd cap_cmim w=4.20u l=4.20u
-xc1n v1n gnd cap_cmim w=4.20u l=4.20u
-xc2p i2p gnd cap_cmim w=18.25u l=18.25u
-xc2n i2n gnd cap_cmim w=18.25u l=18.25u
-xc3p v3p gnd cap_cmim w=15.67u l=15.67u
-xc3n v3n gnd cap_cmim w=15.67u l=15.67u
-xc4p i4p gnd cap_cmim w=21.82u l=21.82u
-xc4n i4n gnd cap_cmim w=21.82u l=21.82u
-xc5p v5p gnd cap_cmim w=14.11u l=14.11u
-xc5n v5n gnd cap_cmim w=14.11u l=14.11u
+xc1p v1p gnd cap_cmim w=5.40u l=5.40u
+xc1n v1n gnd cap_cmim w=5.40u l=5.40u
+xc2p i2p gnd cap_cmim w=19.57u l=19.57u
+xc2n i2n gnd cap_cmim w=19.57u l=19.57u
+xc3p v3p gnd cap_cmim w=16.11u l=16.11u
+xc3n v3n gnd cap_cmim w=16.11u l=16.11u
+xc4p i4p gnd cap_cmim w=23.40u l=23.40u
+xc4n i4n gnd cap_cmim w=23.40u l=23.40u
+xc5p v5p gnd cap_cmim w=15.26u l=15.26u
+xc5n v5n gnd cap_cmim w=15.26u l=15.26u
 
 * floating c2 and c4 across the gyrators
-xcf2p v1p v3p cap_cmim w=14.85u l=14.85u
-xcf2n v1n v3n cap_cmim w=14.85u l=14.85u
-xcf4p v3p v5p cap_cmim w=8.77u l=8.77u
-xcf4n v3n v5n cap_cmim w=8.77u l=8.77u
+xcf2p v1p v3p cap_cmim w=15.47u l=15.47u
+xcf2n v1n v3n cap_cmim w=15.47u l=15.47u
+xcf4p v3p v5p cap_cmim w=8.91u l=8.91u
+xcf4n v3n v5n cap_cmim w=8.91u l=8.91u
 
 * low-range banks, three times each node's total in the high range (device, wire and off-bank load included)
-xb1p v1p bank gnd cap_bank c=2.245p
-xb1n v1n bank gnd cap_bank c=2.245p
-xb2p i2p bank gnd cap_bank c=2.968p
-xb2n i2n bank gnd cap_bank c=2.968p
-xb3p v3p bank gnd cap_bank c=3.612p
-xb3n v3n bank gnd cap_bank c=3.612p
-xb4p i4p bank gnd cap_bank c=3.906p
-xb4n i4n bank gnd cap_bank c=3.906p
-xb5p v5p bank gnd cap_bank c=2.790p
-xb5n v5n bank gnd cap_bank c=2.790p
-xbf2p v1p v3p bank gnd cap_bank_float c=1.072p
-xbf2n v1n v3n bank gnd cap_bank_float c=1.072p
-xbf4p v3p v5p bank gnd cap_bank_float c=0.377p
-xbf4n v3n v5n bank gnd cap_bank_float c=0.377p
+xb1p v1p bank gnd cap_bank c=2.499p
+xb1n v1n bank gnd cap_bank c=2.499p
+xb2p i2p bank gnd cap_bank c=3.304p
+xb2n i2n bank gnd cap_bank c=3.304p
+xb3p v3p bank gnd cap_bank c=4.021p
+xb3n v3n bank gnd cap_bank c=4.021p
+xb4p i4p bank gnd cap_bank c=4.349p
+xb4n i4n bank gnd cap_bank c=4.349p
+xb5p v5p bank gnd cap_bank c=3.106p
+xb5n v5n bank gnd cap_bank c=3.106p
+xbf2p v1p v3p bank gnd cap_bank_float c=1.193p
+xbf2n v1n v3n bank gnd cap_bank_float c=1.193p
+xbf4p v3p v5p bank gnd cap_bank_float c=0.420p
+xbf4n v3n v5n bank gnd cap_bank_float c=0.420p
 
 * output buffer into the sampler
 xobuf v5p v5n outp outn vbn vbp vcc gnd output_buffer

@@ -20,10 +20,10 @@ xq6b an bn en gnd npn13G2 Nx=1
 * rv, two 38.8 um halves in parallel a side (ladder: one 46 um half): with the 1.1 ma sinks below and
 * gin's nx=5 diodes, small-signal gm stays at the 3.20 ms that 40.5 um halves gave with nx=4 diodes at tt
 * (input_buffer bench; 3.43 against 3.40 ms at fast)
-xrvp1 ep mid gnd rsil w=1u l=34.5u
-xrvp2 ep mid gnd rsil w=1u l=34.5u
-xrvn1 mid en gnd rsil w=1u l=34.5u
-xrvn2 mid en gnd rsil w=1u l=34.5u
+xrvp1 ep mid gnd rsil w=1u l=32.8u
+xrvp2 ep mid gnd rsil w=1u l=32.8u
+xrvn1 mid en gnd rsil w=1u l=32.8u
+xrvn2 mid en gnd rsil w=1u l=32.8u
 
 * emitter sinks, 22 units: 1.1 ma at tt, which the sinks' bias makes 1.6 ma at slow_bcs; the drains sit
 * 0.5 v above a ladder sink's, at vcc - 0.3 v - 2 vbe

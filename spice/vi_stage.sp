@@ -1,4 +1,4 @@
-.subckt vi_stage inp inn ap an xa ya xb yb ep en vbn vcc gnd incm=0.8 units=10 rvl=41.7u qnx=2
+.subckt vi_stage inp inn ap an xa ya xb yb ep en vbn vcc gnd incm=0.8 units=10 rvl=39.6u qnx=2
 
 * input followers; each carries the current of the opposite cross device, and their collectors feed the
 * gain-cell diodes crossed so that the cell is non-inverting
@@ -19,8 +19,8 @@ xq4b xa yb en gnd npn13G2 Nx={floor(qnx/2)}
 * the cross feedback is closed one level up (xa to ya, xb to yb) so a bench can break it
 
 * rv, two halves so the centre is a true virtual ground; each half is two parallel stripes, drawn
-* common-centroid; 41.7u gives the gm of the 1 ghz setting at the reset code with the ladder in its prototype ratios; a cell that runs
-* the stage at more current shortens rvl so that ii rv stays the same
+* common-centroid; rvl 39.6u puts the 1 ghz setting at the reset code at tt with the ladder in its
+* prototype ratios (model bench, selectivity), and a stage at more current shortens rvl to hold ii rv
 xrvp ep mid gnd rsil w=0.5u l={rvl}
 xrvp2 ep mid gnd rsil w=0.5u l={rvl}
 xrvn mid en gnd rsil w=0.5u l={rvl}

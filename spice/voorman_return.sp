@@ -4,7 +4,7 @@
 * node's lag c vt / ii halves; rvl sets the return gm within 0.2 % of twice the plain gm (voorman_cell, tt);
 * three emitters a quad device, 1.33 times the plain density, shorten the quad's own lag and keep ep
 * within 8 mv of a plain stage's, so its sinks go no deeper into the knee at slow, -40 c
-xvi inp inn dp dn xa xa xb xb ep en vbn vcc gnd vi_stage units=20 rvl=20.4u qnx=3
+xvi inp inn dp dn xa xa xb xb ep en vbn vcc gnd vi_stage units=20 rvl=19.4u qnx=3
 
 * lead across rv, one each way so both plates load ep and en alike; lead is the side of each square
 * cap_cmim, 1.15u the kit's smallest (mim.a, mim.f), 2.2 ff: +0.03 deg at 1 ghz at tt (voorman_cell);
