@@ -18,40 +18,39 @@ xgyrb v3p v3n v5p v5n i4p i4n s3p s3n s5p s5n t4p t4n vbn vbp vtail vcm vcc gnd 
 * load termination
 xgt5 v5p v5n v5n v5p s5n s5p vbn vbp vtail vcm vcc gnd voorman
 
-* high-range node capacitors, plan totals less the estimated device, wire and off-bank load,
-* all 10 % down so code 63 clears 1 ghz at slow, 85 c within the common-mode range of the cmfb
-xc1p v1p gnd cap_cmim w=5.40u l=5.40u
-xc1n v1n gnd cap_cmim w=5.40u l=5.40u
-xc2p i2p gnd cap_cmim w=19.57u l=19.57u
-xc2n i2n gnd cap_cmim w=19.57u l=19.57u
-xc3p v3p gnd cap_cmim w=16.11u l=16.11u
-xc3n v3n gnd cap_cmim w=16.11u l=16.11u
-xc4p i4p gnd cap_cmim w=23.40u l=23.40u
-xc4n i4n gnd cap_cmim w=23.40u l=23.40u
-xc5p v5p gnd cap_cmim w=15.26u l=15.26u
-xc5n v5n gnd cap_cmim w=15.26u l=15.26u
+* high-range node capacitors: each node's total a side, cells, core wiring and off bank included, at its
+* prototype share for the gm of the 1 ghz setting (model bench, extracted core, tt); v1 needs none, since
+* gin, gt1, gyrator a's port and the off bank already hold its share
+xc2p i2p gnd cap_cmim w=18.37u l=18.37u
+xc2n i2n gnd cap_cmim w=18.37u l=18.37u
+xc3p v3p gnd cap_cmim w=14.10u l=14.10u
+xc3n v3n gnd cap_cmim w=14.10u l=14.10u
+xc4p i4p gnd cap_cmim w=22.09u l=22.09u
+xc4n i4n gnd cap_cmim w=22.09u l=22.09u
+xc5p v5p gnd cap_cmim w=13.78u l=13.78u
+xc5n v5n gnd cap_cmim w=13.78u l=13.78u
 
 * floating c2 and c4 across the gyrators
-xcf2p v1p v3p cap_cmim w=15.47u l=15.47u
-xcf2n v1n v3n cap_cmim w=15.47u l=15.47u
-xcf4p v3p v5p cap_cmim w=8.91u l=8.91u
-xcf4n v3n v5n cap_cmim w=8.91u l=8.91u
+xcf2p v1p v3p cap_cmim w=15.03u l=15.03u
+xcf2n v1n v3n cap_cmim w=15.03u l=15.03u
+xcf4p v3p v5p cap_cmim w=8.65u l=8.65u
+xcf4n v3n v5n cap_cmim w=8.65u l=8.65u
 
-* low-range banks, three times each node's total in the high range (device, wire and off-bank load included)
-xb1p v1p bank gnd cap_bank c=2.499p
-xb1n v1n bank gnd cap_bank c=2.499p
-xb2p i2p bank gnd cap_bank c=3.304p
-xb2n i2n bank gnd cap_bank c=3.304p
-xb3p v3p bank gnd cap_bank c=4.021p
-xb3n v3n bank gnd cap_bank c=4.021p
-xb4p i4p bank gnd cap_bank c=4.349p
-xb4n i4n bank gnd cap_bank c=4.349p
-xb5p v5p bank gnd cap_bank c=3.106p
-xb5n v5n bank gnd cap_bank c=3.106p
-xbf2p v1p v3p bank gnd cap_bank_float c=1.193p
-xbf2n v1n v3n bank gnd cap_bank_float c=1.193p
-xbf4p v3p v5p bank gnd cap_bank_float c=0.420p
-xbf4n v3n v5n bank gnd cap_bank_float c=0.420p
+* low-range banks, three times each node's share, so every node holds four times its high-range total
+xb1p v1p bank gnd cap_bank c=2.364p
+xb1n v1n bank gnd cap_bank c=2.364p
+xb2p i2p bank gnd cap_bank c=3.126p
+xb2n i2n bank gnd cap_bank c=3.126p
+xb3p v3p bank gnd cap_bank c=3.803p
+xb3n v3n bank gnd cap_bank c=3.803p
+xb4p i4p bank gnd cap_bank c=4.114p
+xb4n i4n bank gnd cap_bank c=4.114p
+xb5p v5p bank gnd cap_bank c=2.938p
+xb5n v5n bank gnd cap_bank c=2.938p
+xbf2p v1p v3p bank gnd cap_bank_float c=1.129p
+xbf2n v1n v3n bank gnd cap_bank_float c=1.129p
+xbf4p v3p v5p bank gnd cap_bank_float c=0.397p
+xbf4n v3n v5n bank gnd cap_bank_float c=0.397p
 
 * output buffer into the sampler
 xobuf v5p v5n outp outn vbn vbp vcc gnd output_buffer
