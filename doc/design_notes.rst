@@ -321,3 +321,16 @@ gyrator_loops at slow with the split plain cells
 
 Differential DC under mismatch with self-heating in the output pairs
   The same ten samples with every gain-cell output pair self-heating (signoff sim selectivity at tt with ten samples, commit 81c24e0): 73.0, 65.4, 79.4, 95.5, 35.5, 68.6, 45.2, 129.3, 131.9 and 59.1 mV in samples 1 to 10 (35.5 to 131.9 mV, sigma 32.3 mV; the worst is V1 in sample 9, -132.0 mV), so ladder_offset_mismatch is met with 18 mV to spare. The samples ripple 1.87 to 3.27 dB (2.00 to 3.80 dB with the pairs cold), and the nominal runs read under 1e-7 mV at -40 and 85 C. The offsets come from mismatch alone now; the arrays are still single instances of several emitters, which finding 25 asks to split.
+
+Ladder in its prototype's ratios (review finding 23)
+  The model bench now prints each node's total a side against its prototype share at the gm of the 1 GHz setting (the gm at the reset code scaled by 1 GHz over the transistors' cutoff there) and the largest deviation, held to 2 % at tt by the project row ladder_capacitance_ratio. At commit beaacfb it read C1 +45 %, C3 +27 %, C5 +18 %, floating C2 and C4 -39 % (model bench, tt). V1's cells and off bank alone held 670 fF against a 632 fF share at 1.515 mS: the off bank adds about an eighth of its own size in series with its switch's junction, so V1's total can't fall below its cells' 424 fF over 0.63, and the gm of the 1 GHz setting had to rise.
+  1. More tail current (the DAC reference mirror 7 % wider): gm at code 42 rose 5.6 %, but the plain cell's third-order coefficient rose from 0.269 to 0.340 per V2 (model bench, tt). Not kept.
+  2. rv 9 % shorter at the same Ii: gm rose 9.7 % and the coefficient to 0.322 per V2, as 1/(Ii Rv) squared predicts. Kept: every rv in the plain, sense and input cells shorter by the same factor, Io and the tuning block unchanged.
+  3. With the schematic core the capacitors were trimmed in two passes of the model bench to within 2.7 %, and the banks set to three times each share. selectivity (scratch configuration with the schematic core, old gyrator cells) read 0.86 dB at tt, -40 C and 4.43 dB at tt, 85 C: the ratios alone took the cold end under 1 dB, while the hot end is set by the gyrator cells' lag (next entries).
+  4. The model bench took its cell capacitances from the schematic cells, but the filter holds the drawn core's extraction, whose wiring adds 44 to 69 fF to each ladder node. It now measures the gyrator's three ports as the filter holds them (the extraction where the configuration lists the layout), and the ladder read up to 3.8 % off with the trim of pass 3 and 920 MHz at code 42. rv was shortened 5 % more (39.6 um stripes, 19.4 um in the return cell, 32.8 um in Gin) and the capacitors trimmed twice more; V1 keeps no capacitor at all. The model bench (extracted core, tt) then reads every node within 0.63 % of its share, each node with its bank on at 3.97 to 4.00 times its high-range total, and reset_ac at tt reads code 42, 998.9 MHz, 0.66 dB of ripple and 66.2 dB of rejection.
+
+selectivity_ripple with the ladder in its ratios
+  Runs of the selectivity bench (no mismatch), each with the code searched at the temperature end:
+  1. Ratios of pass 3 above, the gyrator cells of commit 28236e9 (return cell at twice its V-I current, smallest lead pairs), schematic core: 1.24 and 0.61 dB at tt (-40 and 85 C), 1.71 and 1.12 dB at slow, 1.25 and 0.61 dB at fast. Against the same cells with the old ratios (2.25 dB worst, design note on the gyrator cells' phase) every condition but tt and fast at 85 C improved; the three -40 C ends now carry too much lead.
+  2. The same with the ladder's common-mode reference 0.7 V below vcc in place of 0.8 V (xrcm 979 um, scratch copy), to lift the sinks out of their knee at slow, -40 C: 1.40 and 1.00 dB at slow. Not kept: it moves the output pairs' collector-emitter voltage and the loads' headroom everywhere for 0.3 dB at one corner.
+  In the ladder's equations fed with the seven conditions' measured cell phases, no single lead removes both ends' errors: the sum of the sense and return cells' phase must sit between about -0.3 and +1.0 deg for 1 dB, and it spans 3.4 deg at slow between -40 and 85 C.
