@@ -137,3 +137,68 @@ The first transistor-level circuit was reviewed after it landed: its netlists, b
      - high
      - Filter benches no longer retry solver aids; a filter deck whose operating point fails or lands off the ladder level starts from the state a 2 us power-up transient reaches (design notes). The common-mode loops were changed for margin (case 4), and the second state did not appear from a power-up.
      - powerup_63 bench: ladder -79 mV from its reference at tt, -40 C, code 63, and -43 mV at slow, code 63 (schematic core, before the gain cells were resized). breakdown at slow, -40 C, 3.6 V: 1.324 V with the direct operating point before the gain cells were resized; 1.405 V at slow, 85 C and 1.440 V at tt, 85 C (3.6 V) on this version. Mismatch rows: every sample now has an operating point; ripple 1.61 to 2.52 dB and rejection 61.9 to 67.6 dB in samples 1 to 7 of the stopped sign-off run.
+
+Review of the drawn and tuned circuit
+-------------------------------------
+
+The circuit with its gyrator core drawn, extracted and simulated in both positions was reviewed again after it landed: its whole sign-off was rerun on a fresh clone, the netlists, benches, model and pending list were read, and the ladder was recomputed from the model's own equations with the model bench's cell figures. "Sign-off" below is `signoff run signoff/cavel.toml` on commit 8b79d99 (extracted core in both positions, every output pair self-heating); single runs name their bench and commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - 23
+     - The ladder's node totals are not in the prototype's ratios (C1 1.45 times its share, C3 1.27, C5 1.18, floating C2 and C4 0.61), which alone takes a lossless ladder from 0.50 to 0.92 dB of ripple.
+     - high
+     - rv about 16 % shorter in every cell (Ii and Io unchanged), so the gm of the 1 GHz setting rises until V1's cells, the core's wiring and its off bank make exactly its share and V1 needs no capacitor; every other capacitor trimmed from the model bench, which now measures the gyrator's ports on the extraction (design notes).
+     - model bench prints each node's total against its share and the largest deviation; project row ladder_capacitance_ratio (at most 2 % at tt): 0.63 % in a single run at commit 8b79d99 (extracted core). reset_ac at tt: code 42, 998.9 MHz, 0.66 dB. Fixed.
+   * - 24
+     - The return cell lags about 2 deg at 1 GHz, uncompensated.
+     - high
+     - The return cell's V-I stage at twice the current with half its rv (the diode node's lag halves), quad devices of three emitters, and the smallest cap_cmim pair across rv; the sense cell's two stages carry the same pair. All drawn in the core.
+     - voorman_cell (schematic cells, design notes): return cell +0.03 deg at tt, 27 C (from -1.99), +0.52 and -0.59 deg at -40 and 85 C. Fixed at tt; the corners are finding 31.
+   * - 25
+     - One area factor per npn13G2 instance, so an Nx=8 array mismatches like one emitter; the ripple under mismatch came from offsets up to 223 mV at V5.
+     - high
+     - Every quad device, gain-cell diode and output device written and drawn as parallel instances of one or a few emitters (common-centroid, dummies). Selectivity prints each node's differential DC; project row ladder_offset_mismatch holds its largest to 150 mV (the 0.33 V linear range less I2's 1.75 times 100 mV peak).
+     - Sign-off mismatch samples 1 to 10 at tt: largest differential DC 20.8 to 58.4 mV (before the split: 35.5 to 131.9 mV, selectivity at commit c0e969d); selectivity_ripple_mismatch 0.57 to 0.88 dB (was 1.76 to 3.47 dB), met. Fixed.
+   * - 26
+     - The extracted core settled off balance (+26.9 mV at V1) with no input, and no deck checked differential DC.
+     - high
+     - Every filter deck prints ladder_dm_offsets beside the common-mode line and the bench refuses one beyond 0.33 V; the local loops are read from 100 kHz with self-heating on in the quad.
+     - The offset was an electrothermal state of the output pairs that ran without self-heating: with every output pair self-heating it reads under 1e-10 V (reset_ac at tt, commit 822c956), and under 1e-7 mV in every nominal sign-off selectivity run. The ladder quad's loop gain is 0.107 at 100 kHz and at most 0.217 (stability at tt, commit 822c956). Fixed.
+   * - 27
+     - The ripple was read from 50 points a decade, under-reading the band-edge peak by up to 0.3 dB.
+     - high
+     - The chosen code is run again with 1000 points a decade from 0.45 to 1.15 fc, and the ripple read refuses a sweep under 500 points a decade from 0.5 to 1.1 fc; unit test with a known narrow peak.
+     - tests/test_acmeas.py; selectivity at tt (commit beaacfb): 1.065 dB dense against 0.924 dB coarse at -40 C, 4.088 against 3.543 dB at 85 C. Fixed.
+   * - 28
+     - The filter benches ran the gain-cell output pairs without self-heating.
+     - high
+     - Self-heating on in every HBT of the filter benches but the reference core's two diodes; the local loop decks keep it off in their gain cell's output pair only (a 'tool:' row, their operating point has no solution with it).
+     - Every operating point of the sign-off converged at every corner and temperature end, from a power-up where the direct one failed. Partly open (self-heating-reference-diodes, self-heating-loop-decks).
+   * - 29
+     - stability_voorman asks for a margin that does not exist.
+     - medium
+     - Pending with a reason starting 'tool:'; voorman_loop_gain stands in, read with self-heating on from 100 kHz.
+     - stability: no local loop reaches unity gain (ladder quad at most 0.217, Gin's at most 0.158 at tt, commit 822c956). Open by the tool (listed).
+   * - 30
+     - No row judged the low range's shape, and its banks held 3.0 to 3.9 times each node's total.
+     - medium
+     - Banks of three times each node's share; bench selectivity_low at the code nearest 250 MHz with project rows of ripple (at most 1 dB) and rejection (at least 30 dB).
+     - model bench (tt, commit 8b79d99): every node with its bank on at 3.97 to 4.00 times its high-range total. selectivity_low: see the sign-off results in the README. 
+   * - 31
+     - The gyrator cells' phase moves about 1 deg over the corners, so no fixed lead holds the ripple.
+     - high
+     - Lags shortened at their source (return cell at twice the current), smallest leads across rv; voorman_cell prints the sense and return cells' phase at codes 35, 42 and 47 at every corner and -40, 27 and 85 C, held to 0.25 deg by project rows gyrator_cell_lead and gyrator_cell_lag.
+     - Every lag that matters scales with Vt/Ii (absolute temperature times rsil) and every lead on offer with rsil alone, so the phase drifts about 1 deg from -40 to 85 C (design notes, seven attempts): worst +1.22 and -0.99 deg (voorman_cell, schematic cells). Open (listed).
+   * - 32
+     - The ripple rows ran at each corner's own temperature only.
+     - high
+     - The locked selectivity rows run at -40 and 85 C at every corner.
+     - Sign-off: ripple 0.93 and 1.54 dB at tt (-40 and 85 C), 1.04 and 2.98 dB at slow, 1.09 and 0.63 dB at fast; rejection at least 56.9 dB. Open (listed with its attempts).
