@@ -10,39 +10,40 @@
 // v1, v3 and v5 through one symmetric capacitance matrix.
 
 module cavel #(
-    // defaults: the model bench's block figures at tt (3.3 V, 27 C), reset code 42, high range
-    parameter real    GM = 1.5146e-3,        // S, plain cell gm at 100 MHz
-    parameter real    GO = 8.770e-6,         // S, plain cell output conductance at 100 MHz, cmfb sense included
+    // defaults: the model bench's block figures at tt (3.3 V, 27 C), reset code 42, high range (sign-off run
+    // of commit 8b79d99, drawn core extracted)
+    parameter real    GM = 1.7847e-3,        // S, plain cell gm at 100 MHz
+    parameter real    GO = 8.548e-6,         // S, plain cell output conductance at 100 MHz, cmfb sense included
     parameter integer CODE_REF = 42,         // reset code, where GM and the conductances were read
 
     // third-order coefficient of one cell's differential input, odd fit of its DC transfer over +-0.2 V
-    parameter real    A3 = 0.2687,           // 1/V^2
-    parameter real    A3_IN = 0.2687,        // 1/V^2, Gin taken as a plain cell
+    parameter real    A3 = -0.0060,          // 1/V^2
+    parameter real    A3_IN = -0.0060,       // 1/V^2, Gin taken as a plain cell
 
     // gyrator cells; the return cell runs at k times the plain gm (architecture, ladder, k = 2)
     parameter real    K_RETURN = 2.0,
-    parameter real    GO_SENSE = 16.46e-6,   // S, sense cell output, doubled tail and cmfb
-    parameter real    GO_RETURN = 16.53e-6,  // S, each output pair of the return cell
-    parameter real    GI = -2.07e-6,         // S, input conductance of one V-I stage (the cross quad's is negative)
+    parameter real    GO_SENSE = 15.0e-6,    // S, sense cell output, doubled tail and cmfb
+    parameter real    GO_RETURN = 15.0e-6,   // S, each output pair of the return cell
+    parameter real    GI = -2.43e-6,         // S, input conductance of one V-I stage (the cross quad's is negative)
     parameter real    GM_IN_RATIO = 1.0,     // Gin gm over a plain cell's (gin.sp: within 1 % at tt)
 
-    // capacitance a side, high range: the ladder capacitors with the banks off, every cell on the node
-    parameter real    C1 = 918.0e-15,        // F, v1
-    parameter real    C2 = 824.9e-15,        // F, i2
-    parameter real    C3 = 1282.4e-15,       // F, v3
-    parameter real    C4 = 1070.1e-15,       // F, i4
-    parameter real    C5 = 905.7e-15,        // F, v5
-    parameter real    CF2 = 181.9e-15,       // F, floating v1 to v3
-    parameter real    CF4 = 64.0e-15,        // F, floating v3 to v5
+    // capacitance a side, high range: the ladder capacitors with the banks off, every cell and the core's wiring on the node
+    parameter real    C1 = 754.9e-15,        // F, v1
+    parameter real    C2 = 958.3e-15,        // F, i2
+    parameter real    C3 = 1191.6e-15,       // F, v3
+    parameter real    C4 = 1261.9e-15,       // F, i4
+    parameter real    C5 = 907.1e-15,        // F, v5
+    parameter real    CF2 = 350.6e-15,       // F, floating v1 to v3
+    parameter real    CF4 = 123.0e-15,       // F, floating v3 to v5
 
     // low-range banks a side, what each adds when switched on (range_hi low)
-    parameter real    CB1 = 1845.8e-15,
-    parameter real    CB2 = 2297.7e-15,
-    parameter real    CB3 = 2973.2e-15,
-    parameter real    CB4 = 3063.9e-15,
-    parameter real    CB5 = 2197.9e-15,
-    parameter real    CBF2 = 852.8e-15,
-    parameter real    CBF4 = 300.4e-15,
+    parameter real    CB1 = 2234.9e-15,
+    parameter real    CB2 = 2879.5e-15,
+    parameter real    CB3 = 3580.7e-15,
+    parameter real    CB4 = 3790.3e-15,
+    parameter real    CB5 = 2725.3e-15,
+    parameter real    CBF2 = 1052.7e-15,
+    parameter real    CBF4 = 368.6e-15,
 
     // output buffer into the sampler (output_buffer bench: flat within 0.1 dB, common mode 0.25 V)
     parameter real    GAIN_OUT = 1.0,

@@ -13,11 +13,11 @@ Each gyrator is a sense cell (two V-I stages into one gain cell with a doubled t
 
 | Block | File | Contents |
 |---|---|---|
-| vi_stage | spice/vi_stage.sp | cross-coupled quad around rv (2 x 326 ohm rsil, each half two stripes), 0.5 mA emitter sinks |
+| vi_stage | spice/vi_stage.sp | cross-coupled quad around rv (2 x 276 ohm rsil, each half two stripes), 0.5 mA emitter sinks; the return cell's at 1 mA with half the rv |
 | vi_input | spice/vi_input.sp | Gin's lower quad half: cross devices, output devices into the gain cell, rv of two halves in parallel, 1.1 mA sinks |
 | gain_cell | spice/gain_cell.sp | diode pair sized to its current, output pair of one emitter a DAC unit, DAC tail of 4 or 8 units, hv PMOS loads |
 | cmfb | spice/cmfb.sp | 400 kohm sense with feed-forward, long-channel NMOS pair, tail of two DAC units a unit, load reference diode at half a load |
-| voorman, gin, voorman_sense, voorman_return | spice/voorman*.sp, spice/gin.sp | the cell types, built from the blocks above; the plain cells and Gin carry estimated wire loads |
+| voorman, gin, voorman_sense, voorman_return | spice/voorman*.sp, spice/gin.sp | the cell types, built from the blocks above; the sense and return cells carry a lead cap_cmim pair across each rv; the plain cells and Gin carry estimated wire loads |
 | gyrator | spice/gyrator.sp, layout/gyrator.py | sense and return cell with their three cmfb, the drawn core |
 | cap_bank, cap_bank_float | spice/cap_bank.sp | low-range banks with lv NMOS switches, 100 kohm holds and clamps |
 | tuning | spice/tuning.sp | Vbe-plus-PTAT reference over rsil with its loop and start-up (Ii, vbp, common-mode reference), its flat voltage copied onto rppd for the 75-unit DAC, bank driver |
@@ -25,11 +25,11 @@ Each gyrator is a sense cell (two V-I stages into one gain cell with a doubled t
 | output_buffer | spice/output_buffer.sp | follower, bypassed level shift, shunt-feedback output stage, common-mode servo |
 | cavel_core, cavel | spice/cavel_core.sp, spice/cavel.sp | the ladder with its capacitors and banks; cavel ties every common-mode sense to its node |
 
-The reset code is 42: the code nearest 1 GHz in the high range at the typical corner (selectivity bench, schematic, tt).
+The reset code is 42: the code nearest 1 GHz in the high range at the typical corner (reset_ac, extracted core, tt, 27 C: 998.9 MHz, commit 8b79d99). The ladder's node totals (capacitors, off banks, the cells and the drawn core's wiring) sit within 1 % of the prototype's ratios at the gm of that setting, and every low-range bank is three times its node's share.
 
 ## Layout
 
-The drawn core is one gyrator, written by `make layout` (layout/gyrator.py, klayout.db and the kit's PCells) into build/gyrator.gds. Every emitter array is drawn as the schematic writes it, as parallel instances of one or a few emitters, each with its own mismatch draw: each V-I quad is eight one-emitter devices, each device's two on point-symmetric places about the quad's centre; the sense cell's gain-cell array has two four-emitter diodes and four two-emitter output devices a side, and the return cell's one array holds both halves, four one-emitter diodes and two output pairs of four two-emitter devices a side, interleaved. In each gain-cell array the p side fills the far row and the n side the near row, every device mirrored about the array's centre line, between dummies; the rv stripes are ordered dummy, A, B, B, A, dummy, and a pair of the smallest cap_cmim (1.15 um square, about 2 fF each) sits across each V-I stage's rv as a lead, its size one constant at the top of the script. The core is 662.7 um by 107.3 um (71107 um2, gyrator.area_um2 of the LVS check; 2.03 pF of wiring). `signoff run signoff/gyrator.toml` checks it: zero DRC errors, an LVS match, the extraction, the planted open emitter caught by LVS, and the row gyrator_stability on the extracted core alone between ladder-node loads. In the run of commit 54a3766 (the same in that of 0c47a33) the common-mode margin read 50.5 deg at tt and 47.5 deg at fast, and at slow the bench's operating point at code 63 failed, so the row has no slow figure and the verdict is SIGNOFF FAIL (design notes, gyrator_loops at slow with the split plain cells).
+The drawn core is one gyrator, written by `make layout` (layout/gyrator.py, klayout.db and the kit's PCells) into build/gyrator.gds. Every emitter array is drawn as the schematic writes it, as parallel instances of one or a few emitters, each with its own mismatch draw. Each sense V-I quad is eight one-emitter devices, each device's two on point-symmetric places about the quad's centre; the return cell's quad, at twice the current, has a two-emitter and a one-emitter instance a device, in columns of one size, so each device and its partner stay point-symmetric. The sense cell's gain-cell array has two four-emitter diodes and four two-emitter output devices a side, and the return cell's one array holds both halves, four two-emitter diodes and two output pairs of four two-emitter devices a side, interleaved. In each gain-cell array the p side fills the far row and the n side the near row, every device mirrored about the array's centre line, between dummies; the rv stripes are ordered dummy, A, B, B, A, dummy, and a pair of the smallest cap_cmim (1.15 um square, about 2 fF each) sits across each V-I stage's rv as a lead, its size one constant at the top of the script. The core is 700.7 um by 100.0 um (70069 um2, gyrator.area_um2 of the LVS check; 2.05 pF of wiring). `signoff run signoff/gyrator.toml` checks it: in the run of commit 869f0cf it read SIGNOFF PASS with zero DRC errors, 117 devices and 18 ports matched by LVS, the extraction, the planted open emitter caught by LVS, and the row gyrator_stability on the extracted core alone between ladder-node loads at 50.5, 51.9 and 47.6 deg at tt, slow and fast (at least 45 deg).
 
 ![gyrator core](doc/gyrator_layout.png)
 
@@ -62,11 +62,11 @@ tune_ctrl (rtl/tune_ctrl.sv) holds the cutoff code and the range in registers on
 
 A low rst_n sets code 42 in the high range at once, without a clock edge. Its release passes a two-stage synchroniser, so the first load is taken on the third rising edge after rst_n rises. load and data come from registers of the bus master on the same clock, and are timed arriving at most 4 ns and at least 0.5 ns after the rising edge. A load changes the code and the range on the same edge, and the outputs are static levels between loads.
 
-`make logic` runs two Icarus simulations. The reset test holds every input unknown, asserts reset and counts every output bit that is x or z, before the first clock edge and after it. The self-checking testbench loads codes and ranges over the bus, checks the registers, and reads the model's cutoff through the time at which the response to a 10 mV step crosses half its final value, which scales as the inverse of the cutoff. That time must fall with the code by at least half of what the DAC law gives (codes 0, 12, 24, 42 and 63), and the low range must make it four times longer within 25 %, because the nodes hold 3.0 to 3.9 times their high-range capacitance (pending row low-range-capacitance). `make flow` takes tune_ctrl through the kit's stock OpenROAD flow (flow/run.sh, slow and fast Liberty corners, routed) and reads the worst slack at each corner with a 5 % derate. In single runs of this version (`signoff sim signoff/cavel.toml logic` and `flow`): 0 unknown output bits, 0 failed checks of 29, 0 routing violations, and worst setup and hold slack of 5.05 and 0.19 ns at slow and 5.47 and 0.11 ns at fast.
+`make logic` runs two Icarus simulations. The reset test holds every input unknown, asserts reset and counts every output bit that is x or z, before the first clock edge and after it. The self-checking testbench loads codes and ranges over the bus, checks the registers, and reads the model's cutoff through the time at which the response to a 10 mV step crosses half its final value, which scales as the inverse of the cutoff. That time must fall with the code by at least half of what the DAC law gives (codes 0, 12, 24, 42 and 63), and the low range must make it four times longer within 25 %. `make flow` takes tune_ctrl through the kit's stock OpenROAD flow (flow/run.sh, slow and fast Liberty corners, routed) and reads the worst slack at each corner with a 5 % derate. In single runs of this version (`signoff sim signoff/cavel.toml logic` and `flow`): 0 unknown output bits, 0 failed checks of 29, 0 routing violations, and worst setup and hold slack of 5.05 and 0.19 ns at slow and 5.47 and 0.11 ns at fast.
 
 ## Results
 
-Figures come from `signoff run signoff/cavel.toml`, whole, as CI runs it on a fresh clone, on transistors: the plain cells, Gin, the tuning block and the buffers are schematics with estimated wire loads, and both gyrators are the drawn core's extraction (capacitance only, `signoff extract`), so the rows that the specification marks extracted are judged on the extracted core. The table's netlist column says extracted core for the rows of every bench that lists the drawn core; signoff's own values.csv reads schematic for them, because the other blocks of the same benches are schematics. In the filter benches every gain-cell output pair self-heats, in the schematic cells and in the extraction, except in the stability bench's two local-loop decks, and the extraction's shorted dummies are dropped from the bench's copy (both in `signoff/pending`); the drawn core's own sign-off (below) keeps self-heating on every device. tt is 3.3 V and 27 C, slow is ss at 3.0 V and -40 C, fast is ff at 3.6 V and 85 C; the tuning rows run at both temperature ends of each corner and breakdown at 3.6 V at both ends. A row marked pending stands in `signoff/pending` with its reason. The table is written by doc/make_datasheet.py (`make datasheet`) from that run's spec/values.csv; [the datasheet](doc/datasheet.rst), written by the same generator, adds every row's worst corner, the cutoff error before tuning, power, area, ports and the main curves (`make curves`, transistors, and `make model_hd3`, the model).
+Figures come from `signoff run signoff/cavel.toml`, whole, as CI runs it on a fresh clone, on transistors: the plain cells, Gin, the tuning block and the buffers are schematics with estimated wire loads, and both gyrators are the drawn core's extraction (capacitance only, `signoff extract`), so the rows that the specification marks extracted are judged on the extracted core. The table's netlist column says extracted core for the rows of every bench that lists the drawn core; signoff's own values.csv reads schematic for them, because the other blocks of the same benches are schematics. In the filter benches every gain-cell output pair self-heats, in the schematic cells and in the extraction, except in the stability bench's two local-loop decks, and the extraction's shorted dummies are dropped from the bench's copy (both in `signoff/pending`); the drawn core's own sign-off (below) keeps self-heating on every device. tt is 3.3 V and 27 C, slow is ss at 3.0 V and -40 C, fast is ff at 3.6 V and 85 C; the tuning and selectivity rows run at both temperature ends of each corner and breakdown at 3.6 V at both ends. A row marked pending stands in `signoff/pending` with its reason. The table is written by doc/make_datasheet.py (`make datasheet`) from that run's spec/values.csv; [the datasheet](doc/datasheet.rst), written by the same generator, adds every row's worst corner, the cutoff error before tuning, power, area, ports and the main curves (`make curves`, transistors, and `make model_hd3`, the model).
 
 <!-- results: made by doc/make_datasheet.py from the sign-off run named above it -->
 
@@ -119,7 +119,7 @@ Cutoff error before tuning (reset code 42, high range, against 1 GHz; tuning ben
 
 <!-- end of results -->
 
-The drawn core alone (`signoff run signoff/gyrator.toml` in the same CI run, extracted, capacitance only): SIGNOFF PASS with zero DRC errors, 75 devices and 18 ports matched by LVS, 1796 fF of wiring, an area of 60238 um2, gyrator_stability 50.54, 52.00 and 47.66 deg at tt, slow and fast (at least 45 deg; gyrator_loops bench, the smallest margin over its twelve common-mode loops), and its planted layout fault (an open return emitter) caught by LVS.
+The drawn core alone (`signoff run signoff/gyrator.toml` on commit 869f0cf, extracted, capacitance only): SIGNOFF PASS with zero DRC errors, 117 devices and 18 ports matched by LVS, 2052 fF of wiring, an area of 70069 um2, gyrator_stability 50.49, 51.88 and 47.60 deg at tt, slow and fast (at least 45 deg; gyrator_loops bench, the smallest margin over its twelve common-mode loops), and its planted layout fault (an open return emitter) caught by LVS.
 
 Planted faults ([[fault]] entries; signoff applies each patch to a copy and reruns its row at every corner):
 
