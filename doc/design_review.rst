@@ -156,7 +156,7 @@ The circuit with its gyrator core drawn, extracted and simulated in both positio
      - The ladder's node totals are not in the prototype's ratios (C1 1.45 times its share, C3 1.27, C5 1.18, floating C2 and C4 0.61), which alone takes a lossless ladder from 0.50 to 0.92 dB of ripple.
      - high
      - rv about 16 % shorter in every cell (Ii and Io unchanged), so the gm of the 1 GHz setting rises until V1's cells, the core's wiring and its off bank make exactly its share and V1 needs no capacitor; every other capacitor trimmed from the model bench, which now measures the gyrator's ports on the extraction (design notes).
-     - model bench prints each node's total against its share and the largest deviation; project row ladder_capacitance_ratio (at most 2 % at tt): 0.63 % in a single run at commit 8b79d99 (extracted core). reset_ac at tt: code 42, 998.9 MHz, 0.66 dB. Fixed.
+     - model bench prints each node's total against its share and the largest deviation; project row ladder_capacitance_ratio (at most 2 % at tt): 1.20 % in the sign-off of commit 8b79d99 (extracted core). reset_ac at tt: code 42, 998.9 MHz, 0.66 dB. Fixed.
    * - 24
      - The return cell lags about 2 deg at 1 GHz, uncompensated.
      - high
@@ -191,7 +191,7 @@ The circuit with its gyrator core drawn, extracted and simulated in both positio
      - No row judged the low range's shape, and its banks held 3.0 to 3.9 times each node's total.
      - medium
      - Banks of three times each node's share; bench selectivity_low at the code nearest 250 MHz with project rows of ripple (at most 1 dB) and rejection (at least 30 dB).
-     - model bench (tt, commit 8b79d99): every node with its bank on at 3.97 to 4.00 times its high-range total. selectivity_low: see the sign-off results in the README. 
+     - model bench (sign-off of commit 8b79d99, tt): every node with its bank on at 3.96 to 4.00 times its high-range total. selectivity_low: ripple 0.87, 1.16 and 0.80 dB and rejection 64.0, 61.5 and 62.8 dB at tt, slow and fast (ripple open at slow, listed).
    * - 31
      - The gyrator cells' phase moves about 1 deg over the corners, so no fixed lead holds the ripple.
      - high

@@ -70,32 +70,32 @@ Figures come from `signoff run signoff/cavel.toml`, whole, as CI runs it on a fr
 
 <!-- results: made by doc/make_datasheet.py from the sign-off run named above it -->
 
-Run: CI (.ci/run) on a fresh clone of commit 16f81ae, 2026-12-22, make test 1795 s on 8 cores, extracted core in both gyrator positions. Worst figure at each corner over its temperatures and samples.
+Run: signoff run signoff/cavel.toml on commit 8b79d99 in a worktree (not a fresh clone), 2026-12-23, 103 min on 8 cores shared with other runs; dynamic_range, and stability and model_cutoff at slow and fast, gave no figure in it (time-outs and, at slow, a failed operating point; see signoff/pending). Worst figure at each corner over its temperatures and samples.
 
 | Row | Limit | tt | slow | fast | Netlist | State |
 |---|---|---|---|---|---|---|
-| tuning_low_bottom | <= 125 MHz | 77.14 | 66.3 | 93.71 | extracted core | met |
-| tuning_low_top | >= 250 MHz | 316.9 | 264.8 | 391.9 | extracted core | met |
-| tuning_high_bottom | <= 500 MHz | 293.9 | 259 | 347.1 | extracted core | met |
-| tuning_high_top | >= 1000 MHz | 1213 | 1040 | 1457 | extracted core | met |
-| selectivity_ripple | <= 1 dB | 1.958 | 0.9296 | 1.852 | extracted core | missed, pending |
-| selectivity_rejection | >= 30 dB | 67.83 | 66.07 | 67.02 | extracted core | met |
-| selectivity_ripple_mismatch | <= 1 dB | 3.472 |  |  | extracted core | missed, pending |
-| selectivity_rejection_mismatch | >= 30 dB | 63.63 |  |  | extracted core | met |
-| linearity | <= -40 dBc | -53.4 | -57.05 | -57.71 | extracted core | met |
-| linearity_stretch | <= -46 dBc | -53.4 | -57.05 | -57.71 | extracted core | met, stretch |
+| tuning_low_bottom | <= 125 MHz | 74.38 | 64.04 | 90.33 | extracted core | met |
+| tuning_low_top | >= 250 MHz | 303.9 | 255.7 | 373.3 | extracted core | met |
+| tuning_high_bottom | <= 500 MHz | 298.5 | 264.5 | 350.9 | extracted core | met |
+| tuning_high_top | >= 1000 MHz | 1244 | 1082 | 1472 | extracted core | met |
+| selectivity_ripple | <= 1 dB | 1.543 | 2.983 | 1.094 | extracted core | missed, pending |
+| selectivity_rejection | >= 30 dB | 61.76 | 56.9 | 57.75 | extracted core | met |
+| selectivity_ripple_mismatch | <= 1 dB | 0.8757 |  |  | extracted core | met |
+| selectivity_rejection_mismatch | >= 30 dB | 63.26 |  |  | extracted core | met |
+| linearity | <= -40 dBc | -52.85 | -54.43 | -55.65 | extracted core | met |
+| linearity_stretch | <= -46 dBc | -52.85 | -54.43 | -55.65 | extracted core | met, stretch |
 | breakdown | <= 1.5 V | 1.44 | 1.405 | 1.468 | extracted core | met |
-| dynamic_range | >= 40 dB | 41.24 | 41.11 | 41.46 | extracted core | met |
-| dynamic_range_stretch | >= 46 dB | 41.24 | 41.11 | 41.46 | extracted core | missed, stretch |
-| stability_cmfb | >= 45 deg | 52.43 | 53.35 | 51.52 | extracted core | met |
+| dynamic_range | >= 40 dB |  |  |  | extracted core | no figure |
+| dynamic_range_stretch | >= 46 dB |  |  |  | extracted core | no figure, stretch |
+| stability_cmfb | >= 45 deg |  |  |  | extracted core | no figure, pending |
 | stability_voorman | >= 45 deg |  |  |  | extracted core | no figure, pending |
-| stability_bias | >= 45 deg | 68.92 | 69.27 | 68.65 | extracted core | met |
+| stability_bias | >= 45 deg |  |  |  | extracted core | no figure, pending |
 | startup_time | <= 1000 ns | 197.8 | 228.8 | 205.2 | schematic | met |
 | startup_current | 0.98 to 1.02 | 1 | 1 | 1 | schematic | met |
-| power | <= 260 mW | 152.1 |  |  | extracted core | met |
-| function_typical | >= 30 dB | 70.22 |  |  | extracted core | met |
-| function_tuned | >= 30 dB | 68.13 | 66.51 | 67.39 | extracted core | met |
-| model_cutoff | <= 5 % | 1.807 | 2.341 | 1.553 | model against extracted core | met |
+| power | <= 260 mW | 158.6 |  |  | extracted core | met |
+| function_typical | >= 30 dB | 67.37 |  |  | extracted core | met |
+| function_tuned | >= 30 dB | 67.06 | 65.1 | 60.24 | extracted core | met |
+| model_cutoff | <= 5 % |  |  |  | model against extracted core | no figure |
 | logic_bench | <= 0 | 0 |  |  | RTL in Icarus | met |
 | logic_reset | <= 0 | 0 |  |  | RTL in Icarus | met |
 | flow_routing | <= 0 | 0 |  |  | RTL through the flow | met |
@@ -103,21 +103,29 @@ Run: CI (.ci/run) on a fresh clone of commit 16f81ae, 2026-12-22, make test 1795
 | flow_hold_slow | >= 0 ns | 0.191 |  |  | RTL through the flow | met |
 | flow_setup_fast | >= 0 ns | 5.468 |  |  | RTL through the flow | met |
 | flow_hold_fast | >= 0 ns | 0.1111 |  |  | RTL through the flow | met |
-| sense_cell_gm | -1 to 1 % | 0.02958 | 0.03713 | 0.02557 | schematic | met |
-| cell_output_conductance | >= 200 | 172.7 | 248.3 | 122.9 | schematic | missed, pending |
-| dynamic_range_vce | <= 1.5 V | 1.325 | 1.38 | 1.468 | extracted core | met |
-| voorman_loop_gain | <= 0.5 | 0.2169 | 0.2443 | 0.2122 | extracted core | met |
-| output_noise | <= 550 uV | 785.5 | 740.5 | 776.2 | extracted core | missed, pending |
+| sense_cell_gm | -1 to 1 % | -0.05962 | -0.06985 | -0.04762 | schematic | met |
+| cell_output_conductance | >= 200 | 208.8 | 302.3 | 147.5 | schematic | missed, pending |
+| gyrator_cell_lead | <= 0.25 deg | 0.2816 | 0.5255 | 0.3716 | schematic | missed, pending |
+| gyrator_cell_lag | >= -0.25 deg | -1.204 | -1.765 | -0.6648 | schematic | missed, pending |
+| dynamic_range_vce | <= 1.5 V |  |  |  | extracted core | no figure |
+| selectivity_low_ripple | <= 1 dB | 0.871 | 1.165 | 0.7988 | extracted core | missed, pending |
+| selectivity_low_rejection | >= 30 dB | 64.03 | 61.5 | 62.78 | extracted core | met |
+| ladder_offset_mismatch | <= 150 mV | 58.45 |  |  | extracted core | met |
+| voorman_loop_gain | <= 0.5 |  |  |  | extracted core | no figure, pending |
+| output_noise | <= 550 uV | 613.4 | 582.7 | 704.7 | extracted core | missed, pending |
 | lv_device_voltage | <= 1.32 V | 1.2 | 1.08 | 1.32003 | schematic | missed, pending |
 | output_buffer_flatness | <= 0.1 dB | 0.03781 | 0.03378 | 0.04588 | schematic | met |
 | output_common_mode | 0.21 to 0.29 V | 0.2519 | 0.2354 | 0.266 | schematic | met |
-| gin_hd3 | <= -40 dBc | -58.01 | -50.7 | -56.54 | schematic | met |
+| gin_hd3 | <= -40 dBc | -55.78 | -47.59 | -53.82 | schematic | met |
 | bank_switch_ron_c | <= 8 ps | 5.361 | 7.202 | 4.43 | schematic | met |
 | dac_dnl | <= 0.5 LSB | 0.02095 | 0.01865 | 0.02272 | schematic | met |
+| ladder_capacitance_ratio | <= 2 % | 1.198 |  |  | extracted core | met |
 
-Cutoff error before tuning (reset code 42, high range, against 1 GHz; tuning bench): tt -40 C +6.0 %, tt 85 C -6.6 %, slow -40 C -7.1 %, slow 85 C -20.6 %, fast -40 C +25.9 %, fast 85 C +11.9 %.
+Cutoff error before tuning (reset code 42, high range, against 1 GHz; tuning bench): tt -40 C +6.7 %, tt 85 C -4.5 %, slow -40 C -5.9 %, slow 85 C -18.2 %, fast -40 C +26.2 %, fast 85 C +12.9 %.
 
 <!-- end of results -->
+
+The datasheet (doc/datasheet.rst) and its plots are still those written from the CI run of commit 16f81ae and the curves of 3a5c32f: `make curves` did not finish in time for this version, so they describe the circuit before the ladder took its prototype ratios and the arrays were split.
 
 The drawn core alone (`signoff run signoff/gyrator.toml` on commit 869f0cf, extracted, capacitance only): SIGNOFF PASS with zero DRC errors, 117 devices and 18 ports matched by LVS, 2052 fF of wiring, an area of 70069 um2, gyrator_stability 50.49, 51.88 and 47.60 deg at tt, slow and fast (at least 45 deg; gyrator_loops bench, the smallest margin over its twelve common-mode loops), and its planted layout fault (an open return emitter) caught by LVS.
 
