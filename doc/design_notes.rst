@@ -334,3 +334,6 @@ selectivity_ripple with the ladder in its ratios
   1. Ratios of pass 3 above, the gyrator cells of commit 28236e9 (return cell at twice its V-I current, smallest lead pairs), schematic core: 1.24 and 0.61 dB at tt (-40 and 85 C), 1.71 and 1.12 dB at slow, 1.25 and 0.61 dB at fast. Against the same cells with the old ratios (2.25 dB worst, design note on the gyrator cells' phase) every condition but tt and fast at 85 C improved; the three -40 C ends now carry too much lead.
   2. The same with the ladder's common-mode reference 0.7 V below vcc in place of 0.8 V (xrcm 979 um, scratch copy), to lift the sinks out of their knee at slow, -40 C: 1.40 and 1.00 dB at slow. Not kept: it moves the output pairs' collector-emitter voltage and the loads' headroom everywhere for 0.3 dB at one corner.
   In the ladder's equations fed with the seven conditions' measured cell phases, no single lead removes both ends' errors: the sum of the sense and return cells' phase must sit between about -0.3 and +1.0 deg for 1 dB, and it spans 3.4 deg at slow between -40 and 85 C.
+
+Whole sign-off with self-heating in every output pair and split arrays
+  `signoff run signoff/cavel.toml` on commit 8b79d99 (worktree, 8 cores shared with a curves run for part of it) took 103 min and 571 CPU-minutes. Most whole-filter operating points failed directly and started from a power-up of the schematic core, and a whole-filter run took 5 to 20 min against about 2 min with the output pairs cold (single runs at commit 54a3766). dynamic_range was cut at its 40-minute time-out at every corner, model at slow and fast at its 10 minutes and stability at fast at its 30; stability at slow stopped on the V1 common-mode deck at code 0, high range, whose operating point failed directly and from the power-up state. The bench time-outs are now three times their minutes (patience = 3). dynamic_range alone at fast, run afterwards on commit 612257e with three runs sharing the machine: 42.28 dB, 712.6 uV of noise, largest Vce 1.468 V, in about 40 min.
