@@ -95,7 +95,7 @@ Run: signoff run signoff/cavel.toml on commit 8b79d99 in a worktree (not a fresh
 | power | <= 260 mW | 158.6 |  |  | extracted core | met |
 | function_typical | >= 30 dB | 67.37 |  |  | extracted core | met |
 | function_tuned | >= 30 dB | 67.06 | 65.1 | 60.24 | extracted core | met |
-| model_cutoff | <= 5 % |  |  |  | model against extracted core | no figure |
+| model_cutoff | <= 5 % |  |  |  | model against extracted core | no figure, pending |
 | logic_bench | <= 0 | 0 |  |  | RTL in Icarus | met |
 | logic_reset | <= 0 | 0 |  |  | RTL in Icarus | met |
 | flow_routing | <= 0 | 0 |  |  | RTL through the flow | met |
