@@ -337,3 +337,12 @@ selectivity_ripple with the ladder in its ratios
 
 Whole sign-off with self-heating in every output pair and split arrays
   `signoff run signoff/cavel.toml` on commit 8b79d99 (worktree, 8 cores shared with a curves run for part of it) took 103 min and 571 CPU-minutes. Most whole-filter operating points failed directly and started from a power-up of the schematic core, and a whole-filter run took 5 to 20 min against about 2 min with the output pairs cold (single runs at commit 54a3766). dynamic_range was cut at its 40-minute time-out at every corner, model at slow and fast at its 10 minutes and stability at fast at its 30; stability at slow stopped on the V1 common-mode deck at code 0, high range, whose operating point failed directly and from the power-up state. The bench time-outs are now three times their minutes (patience = 3). dynamic_range alone at fast, run afterwards on commit 612257e with three runs sharing the machine: 42.28 dB, 712.6 uV of noise, largest Vce 1.468 V, in about 40 min.
+
+Return cell's wide sinks against the latch-up rule
+  With the return cell's V-I stage at 20 sink units, the first drawing put both 100 um sinks after one substrate tap, and DRC reported LU.b (N+ active more than 20 um from a pSD-PWell tie) at the far sink. layout/gyrator.py now places a second tap between the two sinks of the return stage; DRC then read zero errors (signoff run signoff/gyrator.toml, commit 869f0cf).
+
+gyrator_loops at slow with the split arrays
+  The core alone between its loads failed its operating point at slow (code 0, low range) with the split arrays and the output pairs self-heating (signoff run signoff/gyrator.toml, commit 44a9df7). The bench now starts the extraction from its leaf cells' start values, as the filter benches do (SEEDED_DECKS in cavel_bench); the slow run then read 51.9 deg, and the whole gyrator sign-off passed on commit 869f0cf. The local loop decks' cooled output pairs had to be renamed to the split instances (xq5a to xq6d) in the same change, or the stability bench would have refused its netlist copy.
+
+Model bench at fast with three extracted cores
+  After the model bench took the gyrator's ports from the extraction, its cell deck found no operating point at fast (a NaN in the HBT thermal limiting function on the first Newton step, then gmin and source stepping failed; signoff sim model --corner fast on commit c13c171); tt read 0.23 % and slow 0.67 % cutoff error. Not fixed: model_cutoff is listed with a 'tool:' reason.

@@ -17,9 +17,9 @@ xq5b ap bp ep gnd npn13G2 Nx=1
 xq6a an bn en gnd npn13G2 Nx=1
 xq6b an bn en gnd npn13G2 Nx=1
 
-* rv, two 38.8 um halves in parallel a side (ladder: one 46 um half): with the 1.1 ma sinks below and
-* gin's nx=5 diodes, small-signal gm stays at the 3.20 ms that 40.5 um halves gave with nx=4 diodes at tt
-* (input_buffer bench; 3.43 against 3.40 ms at fast)
+* rv, two 32.8 um halves in parallel a side against a ladder stage's one 39.6 um half, the ratio that held
+* gin's small-signal gm at a plain cell's with the 1.1 ma sinks below and gin's nx=5 diodes (input_buffer
+* bench, tt); both shortened by the same factor when the ladder took its prototype ratios
 xrvp1 ep mid gnd rsil w=1u l=32.8u
 xrvp2 ep mid gnd rsil w=1u l=32.8u
 xrvn1 mid en gnd rsil w=1u l=32.8u
