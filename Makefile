@@ -6,7 +6,7 @@ SIM = signoff sim $(CONFIG)
 BENCHES := tuning noise selectivity selectivity_low linearity dynamic_range stability power startup function function_tuned model \
 	reset_ac voorman_cell cell_gm_temp gin_hd3 cap_bank output_buffer input_buffer dac_law logic flow
 
-.PHONY: run test unit signoff crossings pending $(BENCHES) powerup layout curves datasheet clean model_hd3 model_spectrum
+.PHONY: run test unit signoff crossings pending $(BENCHES) powerup thermal_seeds vbic_defect layout curves datasheet clean model_hd3 model_spectrum
 
 # main job: the filter at the reset code, typical corner
 run: reset_ac
@@ -17,6 +17,15 @@ $(BENCHES):
 # whole-filter power-up with the banks off at 3.6 V, outside CI
 powerup:
 	$(SIM) powerup --corner fast
+
+# the simulator's VBIC self-heating defect on one npn13G2, self-heating on and off, outside CI:
+# ac gain against dc slope at the collector and at the thermal node
+vbic_defect:
+	$(SIM) vbic_defect --corner tt
+
+# the filter's electrothermal state from antisymmetric seeds against a cold start, once per corner, outside CI
+thermal_seeds:
+	for corner in tt slow fast; do $(SIM) thermal_seeds --corner $$corner || exit 1; done
 
 # datasheet curves outside the rows: the response at every corner, the tuning curve at every corner at both
 # temperature ends and at tt, 27 C, HD3 and noise at tt; each run

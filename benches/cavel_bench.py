@@ -2,11 +2,12 @@ import math
 import os
 import re
 import sys
+import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from cavel_meas import acmeas, netlist, rawfile, run, search, startvalues, state  # noqa: E402
+from cavel_meas import acmeas, netlist, rawfile, run, search, startvalues, thermal  # noqa: E402
 
 # code nearest 1 GHz at tt in the high range (selectivity bench, tt: 1002 MHz), with the DAC over rppd
 RESET_CODE = 42
@@ -17,7 +18,7 @@ def environment():
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise SystemExit("not run by signoff: " + " ".join(missing) + " unset")
-    return {
+    env = {
         "dir": os.environ["SIGNOFF_DIR"],
         "header": os.environ["SIGNOFF_HEADER"],
         "netlist": os.environ["SIGNOFF_NETLIST"],
@@ -25,6 +26,18 @@ def environment():
         "vddd": float(os.environ["SIGNOFF_VDDD"]),
         "temp": float(os.environ["SIGNOFF_TEMP"]),
     }
+    return dict(env, netlist=electrothermal_netlist(env))
+
+
+def electrothermal_netlist(env):
+    """The cells with self-heating off in every npn13G2, for the static electrothermal operating point; every
+    netlist that a bench derives starts from this copy."""
+    path = os.path.join(env["dir"], "cells_electrothermal.spice")
+    with open(env["netlist"]) as source:
+        text = thermal.without_self_heating(source.read())
+    with open(path, "w") as copy:
+        copy.write(text)
+    return path
 
 
 def deck(template, params, env, control=None, stop=None, before=None):
@@ -59,17 +72,11 @@ def body_has_param(body):
 # a 1 tohm shunt on every node conditions the matrix of every run and moves no node
 SHUNT = ".option rshunt=1e12"
 
-# decks of the whole filter or its core, which must print their ladder offsets and can start from a power-up
+# decks of the whole filter or its core, which must print their ladder offsets
 LADDER_DECKS = ("filter_ac.sp", "filter_tran.sp", "function_logic.sp", "cm_loop.sp")
 
 # largest ladder common-mode offset from the reference that an operating point may show
 LADDER_CM_LIMIT = 0.15
-
-# the power-up run that seeds an operating point: supplies ramp over 100 ns, the last 10 ns are kept
-POWERUP_RUN = ("tran 0.2n 2u 0 0.2n uic\nwrite powerup.raw", "tran 0.2n 2u 1.99u 0.2n uic\nwrite powerup_state.raw")
-
-# gear integration keeps the power-up going at -40 c, where trapezoidal steps drove a thermal node to nan
-POWERUP_OPTIONS = ".option rshunt=1e12 method=gear"
 
 
 # largest differential dc at a ladder node or the output that an operating point may show: a cell's V-I stage is
@@ -121,19 +128,32 @@ def operating_point_ok(name, log, template):
     return level is not False and balance is not False
 
 
+def ladder_cm_offsets(log):
+    """Common-mode offsets of V1 to V5 from the reference, as the deck printed them; None where it printed none."""
+    found = [line for line in log.splitlines() if line.startswith("ladder_cm_offsets = ")]
+    if not found:
+        return None
+    if len(found) > 1:
+        raise ValueError("ladder common-mode offsets printed more than once")
+    try:
+        offsets = [float(word) for word in found[0].split("=", 1)[1].split()]
+    except ValueError:
+        raise ValueError(f"garbled ladder offsets: {found[0]}") from None
+    if len(offsets) != 5 or not all(math.isfinite(value) for value in offsets):
+        raise ValueError(f"garbled ladder offsets: {found[0]}")
+    return offsets
+
+
 def ladder_level_ok(log):
     """False where the filter's operating point sits off the ladder level (a second DC solution)."""
-    for line in log.splitlines():
-        if line.startswith("ladder_cm_offsets = "):
-            offsets = [float(word) for word in line.split("=", 1)[1].split()]
-            if len(offsets) != 5:
-                raise ValueError(f"garbled ladder offsets: {line}")
-            return max(abs(value) for value in offsets) <= LADDER_CM_LIMIT
-    return None
+    offsets = ladder_cm_offsets(log)
+    if offsets is None:
+        return None
+    return max(abs(value) for value in offsets) <= LADDER_CM_LIMIT
 
 
 def bare_netlist(env):
-    """The cells without their .nodeset lines, which would leak into a uic start or fight a power-up state."""
+    """The cells without their .nodeset lines, which would leak into a uic start."""
     path = os.path.join(env["dir"], "cells_bare.spice")
     if not os.path.isfile(path):
         with open(env["netlist"]) as source, open(path, "w") as copy:
@@ -143,47 +163,6 @@ def bare_netlist(env):
 
 # the drawn core, which the netlist holds as a flat extraction where the configuration lists its layout
 EXTRACTED_CELL = "gyrator"
-
-
-# local loop decks of the stability bench, whose gain cell's output pair runs without self-heating: with it on,
-# their operating point at tt found no solution (a NaN in the hbt thermal limiting function, then gmin and
-# source stepping and a transient operating point failed, also from the converged state of the same deck without
-# it). The quad under test and the diodes keep theirs
-LOOP_DECKS = ("vi_loop.sp", "gin_loop.sp")
-LOOP_COOL_DEVICES = ("gain_cell", ("xq5a", "xq5b", "xq5c", "xq5d", "xq6a", "xq6b", "xq6c", "xq6d"), "selft=0")
-
-
-def with_device_setting(text, cell, devices, setting):
-    """The netlist text with setting appended to each named device line of the subcircuit cell."""
-    key = setting.split("=", 1)[0].lower()
-    lines = text.split("\n")
-    inside, found, cells = False, [], 0
-    for index, line in enumerate(lines):
-        words = line.lower().split()
-        if words[:2] == [".subckt", cell.lower()]:
-            inside, cells = True, cells + 1
-        elif words[:1] == [".ends"]:
-            inside = False
-        elif inside and words and words[0] in devices:
-            if any(word.split("=", 1)[0] == key for word in words[1:]):
-                raise ValueError(f"{cell}.{words[0]} already sets {key}")
-            lines[index] = line.rstrip() + " " + setting
-            found.append(words[0])
-    if cells != 1:
-        raise ValueError(f"{cells} subcircuits {cell} in the netlist, one expected")
-    if sorted(found) != sorted(devices):
-        raise ValueError(f"{cell}: devices {sorted(set(devices) - set(found))} not found once")
-    return "\n".join(lines)
-
-
-def loop_netlist(env):
-    path = os.path.join(env["dir"], "cells_loop.spice")
-    if not os.path.isfile(path):
-        with open(env["netlist"]) as handle:
-            text = with_device_setting(handle.read(), *LOOP_COOL_DEVICES)
-        with open(path, "w") as copy:
-            copy.write(text)
-    return path
 
 
 def schematic_text(cell):
@@ -240,126 +219,128 @@ def seeded_netlist(env):
     return path
 
 
-def schematic_core_netlist(env):
-    """The cells without .nodeset lines and without the extracted core, so the decks' includes give its schematic."""
-    path = os.path.join(env["dir"], "cells_schematic_core.spice")
-    if not os.path.isfile(path):
-        with open(bare_netlist(env)) as source:
-            text = source.read()
-        pattern = re.compile(rf"^\.subckt\s+{EXTRACTED_CELL}\s.*?^\.ends\s+{EXTRACTED_CELL}[ \t]*$", re.M | re.S | re.I)
-        text, count = pattern.subn("", text)
-        if count != 1:
-            raise ValueError(f"no single extracted {EXTRACTED_CELL} in {env['netlist']}")
-        with open(path, "w") as copy:
-            copy.write(text)
-    return path
-
-
-def extracted_core_state(whole, env):
-    """A power-up state of the filter with the schematic core, renamed onto the extracted core's flat nets."""
-    paths = [path for path, _kind, _nets in netlist.devices(filter_text(env), {EXTRACTED_CELL})]
-    with open(env["netlist"]) as handle:
-        text = handle.read()
-    renamed, left_out = startvalues.extracted_state(whole, paths, schematic_text(EXTRACTED_CELL), text, EXTRACTED_CELL)
-    print(f"power-up state of the schematic core on the extraction: {len(renamed)} nodes, {left_out} left out",
-          file=sys.stderr)
-    return renamed
-
-
-def powerup_state(name, params, env):
-    """Node voltages at the end of a whole-filter power-up at the same code and range. Where the netlist holds the
-    extracted core, the power-up runs on its schematic and the state is renamed onto the extraction: at slow
-    the extraction's own power-up stopped on a thermal NaN in the output buffer, and its state failed to start
-    an operating point in a mismatch sample at tt."""
-    extracted = holds_extraction(env)
-    bare = dict(env, netlist=schematic_core_netlist(env) if extracted else bare_netlist(env))
-    text = deck("powerup.sp", {key: params[key] for key in ("code", "range_hi") if key in params}, bare)
-    if POWERUP_RUN[0] not in text:
-        raise ValueError("powerup.sp: no power-up run to shorten")
-    text = text.replace(POWERUP_RUN[0], POWERUP_RUN[1])
-    title, rest = text.split("\n", 1)
-    workdir = os.path.join(env["dir"], name + "_powerup")
-    os.makedirs(workdir, exist_ok=True)
-    run.ngspice(f"{title}\n{POWERUP_OPTIONS}\n{rest}", workdir, "powerup_state")
-    plot = rawfile.read_raw(os.path.join(workdir, "powerup_state.raw"))[0]
-    whole = state.final_state(plot["vectors"])
-    return extracted_core_state(whole, env) if extracted else whole
-
-
 # decks that start the drawn core's extraction from its leaf cells' start values: the whole filter's, and the
 # core alone between its loads, whose operating point at slow failed without them once the arrays were split
 SEEDED_DECKS = ("filter_ac.sp", "filter_tran.sp", "function_logic.sp", "cm_loop.sp", "gyrator_loops.sp")
 
 
-def core_names(whole):
-    """Power-up state of the whole filter renamed for a deck that instantiates cavel_core as xdut."""
-    renamed = {}
-    for net, value in whole.items():
-        if net.startswith("xdut.xcore."):
-            renamed["xdut." + net[len("xdut.xcore."):]] = value
-        elif net.startswith("xdut.") and "." not in net[len("xdut."):]:
-            renamed[net[len("xdut."):]] = value
-    return renamed
+# hbt inventories and settled electrothermal states of this process, by run folder, deck and netlist
+INVENTORIES = {}
+THERMAL_STATES = {}
 
 
-# decks of the whole filter whose operating point starts from a power-up state, and how their nets are named
-POWERUP_DECKS = {"filter_ac.sp": dict, "filter_tran.sp": dict, "function_logic.sp": dict, "cm_loop.sp": core_names}
+def inventory(text, workdir, name, key):
+    """[(device, emitter count)] of every npn13G2 in a deck, from a run that only loads it."""
+    if key in INVENTORIES:
+        return INVENTORIES[key]
+    listing_file = name + "_listing.txt"
+    control = [".control", "set num_threads=1"] + thermal.inventory_control(listing_file) + [".endc"]
+    lines, inside = [], False
+    for line in text.split("\n"):
+        word = line.strip().lower()
+        if word == ".control":
+            inside = True
+        elif word == ".endc":
+            inside = False
+        elif not inside and word != ".end":
+            lines.append(line)
+    run.ngspice("\n".join(lines + control + [".end"]), workdir, name + "_inventory")
+    with open(os.path.join(workdir, listing_file)) as handle:
+        devices = thermal.parse_inventory(handle.read())
+    if not devices and "npn13g2" in text.lower():
+        raise RuntimeError(f"{name}: the deck holds npn13G2 lines but its inventory lists none")
+    INVENTORIES[key] = devices
+    return devices
 
 
-def simulate(name, template, params, env, control=None, stop=None, before=None, powerup_setting=None):
-    """Run a bench deck. A whole-filter deck whose operating point fails or lands off the ladder level is run
-    again from the state a power-up transient reaches, never from a solver aid that picks a state. The first
-    power-up of a run and range is at its own code; once a run and range has one, its later whole-filter decks
-    start from that state (a failed direct attempt costs tens of seconds each) and power up again only where
-    the operating point then fails or lands off the ladder level. powerup_setting gives the code and range of the
-    power-up where the deck takes them from elsewhere (the control logic)."""
+def cooled_includes(text, workdir):
+    """The deck with each of the project's own included files that holds an npn13G2 replaced by a copy without
+    self-heating, in the run folder."""
+    lines = text.split("\n")
+    for index, line in enumerate(lines):
+        words = line.split()
+        sources = tuple(os.path.join(ROOT, folder) + os.sep for folder in ("spice", "benches"))
+        if len(words) != 2 or words[0].lower() != ".include" or not words[1].startswith(sources):
+            continue
+        with open(words[1]) as handle:
+            source = handle.read()
+        cooled = thermal.without_self_heating(source)
+        if cooled != source:
+            path = os.path.join(workdir, "electrothermal_" + os.path.basename(words[1]))
+            with open(path, "w") as copy:
+                copy.write(cooled)
+            lines[index] = f".include {path}"
+    return "\n".join(lines)
+
+
+def electrothermal_run(text, workdir, name, key, measures=(), final_op=False, tolerance=thermal.TOLERANCE_K,
+                       fixed_state=None):
+    """Run a deck on a static electrothermal operating point: every npn13G2 without self-heating, its dtemp
+    set to its own dissipation times the kit's rth and iterated at each of the deck's 'op' lines (cavel_meas
+    thermal). The first run of a key starts cold; later runs start from the state the last one settled on.
+    fixed_state sets every dtemp from a state settled elsewhere, for a deck that can't run an operating point
+    of its own before its analysis."""
+    thermal.check_kit()
+    text = cooled_includes(thermal.without_self_heating(text), workdir)
+    started = time.monotonic()
+    devices = inventory(text, workdir, name, key)
+    state_file = name + "_thermal.txt"
+    if devices and fixed_state is not None:
+        if set(fixed_state) != {device for device, _ in devices}:
+            raise RuntimeError(f"{name}: the given electrothermal state is not of this deck's devices")
+        lines = [f"alter @{device}[dtemp] = {fixed_state[device]:.6g}" for device, _ in devices]
+        text = text.replace("\nset num_threads=1\n", "\nset num_threads=1\n" + "\n".join(lines) + "\n", 1)
+        if lines[0] not in text:
+            raise RuntimeError(f"{name}: no control section to set the electrothermal state in")
+    elif devices:
+        text = thermal.with_iteration(text, devices, THERMAL_STATES.get(key), final_op, state_file, tolerance)
+    log = run.ngspice(text, workdir, name, measures)
+    elapsed = time.monotonic() - started
+    if devices and fixed_state is not None:
+        THERMAL_STATES[key] = dict(fixed_state)
+        print(f"electrothermal state of {name}: {len(devices)} hbts, set from a settled state")
+    elif devices:
+        found = thermal.summaries(log)
+        if not found:
+            raise RuntimeError(f"{name}: the run printed no electrothermal state")
+        THERMAL_STATES[key] = thermal.read_state(os.path.join(workdir, state_file), devices)
+        for steps, last, ratio, hottest in found:
+            print(f"electrothermal state of {name}: {len(devices)} hbts, {steps} steps, last step {last:.3g} K, "
+                  f"step ratio {ratio:.3g}, hottest {hottest:.3g} K")
+    print(f"run {name}: {elapsed:.1f} s")
+    return log
+
+
+def simulate(name, template, params, env, control=None, stop=None, before=None, state_from=None):
+    """Run a bench deck on its static electrothermal operating point. A whole-filter deck whose operating point
+    fails, or lands off the ladder level or balance, fails the run. state_from=(template, params) takes the
+    electrothermal state from an operating point of that deck instead, for a deck whose analysis must be its
+    first (the control logic's co-simulation starts once a process)."""
     workdir = os.path.join(env["dir"], name)
     os.makedirs(workdir, exist_ok=True)
-    if template in POWERUP_DECKS:
+    fixed = None
+    if state_from is not None:
+        source_template, source_params = state_from
+        simulate(name + "_state", source_template, source_params, env)
+        fixed = THERMAL_STATES[(env["dir"], source_template, netlist_of(source_template, env))]
+    env = dict(env, netlist=netlist_of(template, env))
+    text = deck(template, params, env, control, stop, before)
+    title, rest = text.split("\n", 1)
+    log = electrothermal_run(f"{title}\n{SHUNT}\n{rest}", workdir, name, (env["dir"], template, env["netlist"]),
+                             fixed_state=fixed)
+    if not operating_point_ok(name, log, template):
+        raise RuntimeError(f"{name}: the operating point lies off the ladder level or balance "
+                           f"(common mode {ladder_cm_offsets(log)}, differential {ladder_dm_offsets(log)})")
+    return workdir, log
+
+
+def netlist_of(template, env):
+    """The netlist that a deck runs on."""
+    if template in LADDER_DECKS:
         env = dict(env, netlist=extracted_settings(env))
-    if template in LOOP_DECKS:
-        env = dict(env, netlist=loop_netlist(env))
-    setting = params if powerup_setting is None else powerup_setting
-    key = (env["dir"], setting.get("range_hi"))
-    if template not in POWERUP_DECKS or key not in POWERUP_STATES:
-        direct = dict(env, netlist=seeded_netlist(env)) if template in SEEDED_DECKS else env
-        text = deck(template, params, direct, control, stop, before)
-        title, rest = text.split("\n", 1)
-        try:
-            log = run.ngspice(f"{title}\n{SHUNT}\n{rest}", workdir, name)
-        except RuntimeError as error:
-            if template not in POWERUP_DECKS:
-                raise
-            print(f"{name}: operating point failed ({str(error).splitlines()[0]}); starting from a power-up",
-                  file=sys.stderr)
-        else:
-            if operating_point_ok(name, log, template):
-                return workdir, log
-            print(f"{name}: operating point off the ladder level or balance; starting from a power-up", file=sys.stderr)
-
-    rename = POWERUP_DECKS[template]
-    starts = ([POWERUP_STATES[key]] if key in POWERUP_STATES else []) + [None]
-    failure = None
-    for start in starts:
-        if start is None:
-            start = POWERUP_STATES[key] = powerup_state(name, setting, env)
-        text = deck(template, params, dict(env, netlist=bare_netlist(env)), control, stop, before)
-        title, rest = text.split("\n", 1)
-        try:
-            log = run.ngspice("\n".join([title, SHUNT] + state.nodeset_lines(rename(start)) + [rest]), workdir, name)
-        except RuntimeError as error:
-            failure = error
-            print(f"{name}: operating point failed from the power-up state", file=sys.stderr)
-            continue
-        if operating_point_ok(name, log, template):
-            return workdir, log
-        failure = RuntimeError(f"{name}: operating point off the ladder level or balance after a power-up start")
-        print(f"{name}: operating point off the ladder level or balance from the power-up state", file=sys.stderr)
-    raise failure
-
-
-# power-up states of this run, by run folder and range
-POWERUP_STATES = {}
+    if template in SEEDED_DECKS:
+        env = dict(env, netlist=seeded_netlist(env))
+    return env["netlist"]
 
 
 # the dense AC segment around the band edge, in points a decade and in times the cutoff of the coarse sweep
@@ -411,8 +392,8 @@ def cutoff(code, range_hi, env):
     return acmeas.cutoff_hz(frequency, gain)
 
 
-def transient(name, params, env, stop="70n", control=None, before=None, template="filter_tran.sp", powerup_setting=None):
-    workdir, log = simulate(name, template, params, env, control, stop, before, powerup_setting)
+def transient(name, params, env, stop="70n", control=None, before=None, template="filter_tran.sp"):
+    workdir, log = simulate(name, template, params, env, control, stop, before)
     time, values = rawfile.read_wrdata(os.path.join(workdir, "filter_tran.txt"), 1)
     return workdir, time, values[:, 0]
 
@@ -429,7 +410,8 @@ def tuned_code(env, target_hz=1e9, range_hi=1):
         responses[code] = response(code, range_hi, env)
         return acmeas.cutoff_hz(*responses[code])
 
-    code, fc, _ = search.nearest_code(cutoff_of, target_hz)
+    # the DAC law gives the code from the reset code's cutoff; the search then brackets the target
+    code, fc, _ = search.nearest_code_by_law(cutoff_of, target_hz, start=RESET_CODE)
     return code, fc, responses[code]
 
 

@@ -26,19 +26,27 @@ set num_threads=1
 * code 0 and code 63 at each temperature, read at 100 mhz; reset restores the corner's temperature,
 * so the temperature is set again after each one
 option temp=-40
+op
+destroy
 ac lin 1 100e6 100e6
 let gm = 1e3*mag((i(vopp)-i(vopn))/2)
 alterparam code=63
 reset
 option temp=-40
+op
+destroy
 ac lin 1 100e6 100e6
 let gm = 1e3*mag((i(vopp)-i(vopn))/2)
 option temp=85
+op
+destroy
 ac lin 1 100e6 100e6
 let gm = 1e3*mag((i(vopp)-i(vopn))/2)
 alterparam code=0
 reset
 option temp=85
+op
+destroy
 ac lin 1 100e6 100e6
 let gm = 1e3*mag((i(vopp)-i(vopn))/2)
 let gm0_cold_ms = ac1.gm

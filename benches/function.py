@@ -25,12 +25,13 @@ else:
         raise SystemExit("function: iverilog failed:\n" + result.stdout + result.stderr)
 
     # the operating point holds the pins at the reset code, which the logic must then drive; the high tone is
-    # twice the reset code's 1 GHz cutoff at tt
+    # twice the reset code's 1 GHz cutoff at tt. The deck's one analysis is its transient, so its electrothermal
+    # state is the filter's own at that code
     high = 2e9
     setting = {"code": RESET_CODE, "range_hi": 1}
     workdir, log = simulate("function", "function_logic.sp",
                             {"start_code": RESET_CODE, "start_range": 1, "amp1": 0.1, "amp2": 0.1, "f2": high},
-                            env, stop="70n", powerup_setting=setting)
+                            env, stop="70n", state_from=("filter_ac.sp", setting))
     code, range_hi = pins.code_from_pins(run.figure_lines(log), env["vddd"])
     if (code, range_hi) != (RESET_CODE, 1):
         raise SystemExit(f"function: the logic drove code {code}, range {range_hi}; the operating point was taken "

@@ -26,6 +26,8 @@ von on hold 0
 .control
 set num_threads=1
 * mixer common mode, then its lowest level
+op
+destroy
 tran 5p 50n 0 5p
 let iout = i(von)-i(vop)
 let below = v(vcc)-(v(inp)+v(inn))/2
@@ -33,6 +35,8 @@ meas tran in_cm_below_vcc_v avg below from=10n to=50n
 wrdata gin_hd3.txt iout
 alterparam incm=0.4
 reset
+op
+destroy
 tran 5p 50n 0 5p
 let iout = i(von)-i(vop)
 let below = v(vcc)-(v(inp)+v(inn))/2

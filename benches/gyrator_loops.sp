@@ -54,6 +54,8 @@ iiin 0 jin dc 0 ac 0
 .control
 set num_threads=1
 set wr_singlescale
+op
+destroy
 * voltage injection at the selected node
 ac dec 20 1e5 1e11
 let xa = v(ap)+v(an)

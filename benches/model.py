@@ -3,7 +3,8 @@ import os
 import subprocess
 import sys
 
-from cavel_bench import RESET_CODE, ROOT, deck, environment, extracted_settings, figure, response, seeded_netlist
+from cavel_bench import (RESET_CODE, ROOT, deck, electrothermal_run, environment, extracted_settings, figure,
+                         response, seeded_netlist)
 from cavel_meas import acmeas, modelmeas, rawfile, run
 
 # ladder nets of cavel_core and the model's node numbers
@@ -31,7 +32,7 @@ def cells(env, workdir):
     # the drawn core's extraction starts from its leaf cells' start values, as in the filter benches
     extracted = dict(env, netlist=extracted_settings(env))
     text = deck("model_cells.sp", {"code": RESET_CODE, "range_hi": 1}, dict(extracted, netlist=seeded_netlist(extracted)))
-    log = run.ngspice(text, workdir, "model_cells", measures=CELL_FIGURES)
+    log = electrothermal_run(text, workdir, "model_cells", (env["dir"], "model_cells.sp"), measures=CELL_FIGURES)
     values = run.figure_lines(log)
     voltage, current = rawfile.read_wrdata(os.path.join(workdir, "model_dc.txt"), 1)
     gain, a3 = modelmeas.cubic_fit(voltage, current[:, 0])

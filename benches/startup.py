@@ -7,8 +7,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from cavel_meas import netlist, rawfile, stress  # noqa: E402
 
-from cavel_bench import environment  # noqa: E402
-from cavel_meas import run  # noqa: E402
+from cavel_bench import electrothermal_run, environment  # noqa: E402
 
 env = environment()
 folder = os.path.join(env["dir"], "startup")
@@ -22,7 +21,8 @@ with open(os.path.join(folder, "cells.spice"), "w") as handle:
 with open(os.path.join(os.path.dirname(os.path.abspath(__file__)), "startup.sp")) as handle:
     lines = handle.read().splitlines()
 deck = "\n".join([lines[0], f".include {env['header']}", ".include cells.spice"] + lines[1:]) + "\n"
-run.ngspice(deck, folder, "run")
+# the power-up runs on the electrothermal state of the operating point before it
+electrothermal_run(deck, folder, "run", (env["dir"], "startup.sp"))
 
 # reference currents: settle time after the ramp and end value against the operating point
 # one operating point: a header line and one row of scale and three currents

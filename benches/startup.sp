@@ -76,7 +76,7 @@ set op_vtail = $&op_vtail
 * power-up
 save i(vsink_meter) i(vsource_meter) i(vtail_meter) vcc vddd vbn vbp vtail vcm loop bank range_hi
 + code0 code1 code2 code3 code4 code5 xdut.range_gate xdut.dac_replica xdut.cell_on xdut.cell0 xdut.cell1
-+ xdut.cell2 xdut.cell3 xdut.cell4 xdut.cell5
++ xdut.cell2 xdut.cell3 xdut.cell4 xdut.cell5 xdut.drive_hi xdut.drive_lo
 tran 0.1n 1.2u 0 0.1n uic
 let i_vbn = i(vsink_meter)
 let i_vbp = i(vsource_meter)

@@ -45,6 +45,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+op
+destroy
+
 * voltage injection
 ac dec 20 1k 10g
 let v_drive = v(drive)

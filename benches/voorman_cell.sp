@@ -85,13 +85,13 @@ echo "excess_1g_deg = $&excess_1g_deg"
 echo "excess_16g_deg = $&excess_16g_deg"
 echo "sense_excess_1g_deg = $&sense_excess_1g_deg"
 echo "return_excess_1g_deg = $&return_excess_1g_deg"
-set sense42 = "$&sense_phase_1g"
-set return42 = "$&return_phase_1g"
 
 * gyrator cells again at the codes that set 1 ghz at fast (35) and slow (47) in the selectivity bench,
 * so the phase rows hold wherever a corner and temperature put the 1 ghz code
 alterparam code=35
 reset
+op
+destroy
 ac lin 3 0.999e9 1.001e9
 let gs_deg = 180/pi*cph((i(vosp)-i(vosn))/2)
 let gr_deg = 180/pi*cph((i(vo1p)-i(vo1n))/4)
@@ -99,10 +99,10 @@ meas ac sense_phase_c35 find gs_deg at=1e9
 meas ac return_phase_c35 find gr_deg at=1e9
 echo "sense_excess_c35_deg = $&sense_phase_c35"
 echo "return_excess_c35_deg = $&return_phase_c35"
-set sense35 = "$&sense_phase_c35"
-set return35 = "$&return_phase_c35"
 alterparam code=47
 reset
+op
+destroy
 ac lin 3 0.999e9 1.001e9
 let gs_deg = 180/pi*cph((i(vosp)-i(vosn))/2)
 let gr_deg = 180/pi*cph((i(vo1p)-i(vo1n))/4)
@@ -111,17 +111,5 @@ meas ac return_phase_c47 find gr_deg at=1e9
 echo "sense_excess_c47_deg = $&sense_phase_c47"
 echo "return_excess_c47_deg = $&return_phase_c47"
 
-* worst lead and worst lag of the sense and return cells over the three codes
-let phases = vector(6)
-let phases[0] = $sense42
-let phases[1] = $return42
-let phases[2] = $sense35
-let phases[3] = $return35
-let phases[4] = sense_phase_c47
-let phases[5] = return_phase_c47
-let gyrator_phase_max_deg = vecmax(phases)
-let gyrator_phase_min_deg = vecmin(phases)
-echo "gyrator_phase_max_deg = $&gyrator_phase_max_deg"
-echo "gyrator_phase_min_deg = $&gyrator_phase_min_deg"
 .endc
 .end

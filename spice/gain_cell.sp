@@ -28,6 +28,4 @@ xmlp outp vcmfb vcc vcc sg13_hv_pmos w={units*20u} l=1u ng={units} as={units*6.8
 xmln outn vcmfb vcc vcc sg13_hv_pmos w={units*20u} l=1u ng={units} as={units*6.8p} ad={units*6.8p} ps={units*21.4u} pd={units*21.4u}
 
 .nodeset v(tail)={vdd-1.6} v(outp)={vdd-0.8} v(outn)={vdd-0.8} v(vcmfb)={vdd-1.2}
-* thermal nodes, temperature rise in k from a plain cell's operating point at tt, code 57 (the old reset code)
-.nodeset v(xqdp1.t)=1.3 v(xqdp2.t)=1.3 v(xqdn1.t)=1.3 v(xqdn2.t)=1.3
 .ends gain_cell

@@ -17,6 +17,4 @@ xcw4 outn gnd cparasitic c=10f
 
 * starting point, input at vcc - 0.3 v
 .nodeset v(outp)={vdd-1.15} v(outn)={vdd-1.15} v(colp)={vdd-0.15} v(coln)={vdd-0.15}
-* thermal nodes, temperature rise in k: about 0.3 mw into each nx=1 half
-.nodeset v(xq1a.t)=2.5 v(xq1b.t)=2.5 v(xq2a.t)=2.5 v(xq2b.t)=2.5
 .ends input_buffer

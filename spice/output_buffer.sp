@@ -77,8 +77,6 @@ xcw4 shiftn gnd cparasitic c=5f
 xcw5 outp gnd cparasitic c=10f
 xcw6 outn gnd cparasitic c=10f
 
-* thermal nodes start cold; without this the operating point diverges
-.nodeset v(xq1p.t)=0 v(xq1n.t)=0 v(xq2p.t)=0 v(xq2n.t)=0
 * starting point for the operating point, from the block alone at tt
 .nodeset v(col1n)={vdd-0.526} v(col1p)={vdd-0.526} v(col2n)=1.018 v(col2p)=1.018 v(firstn)={vdd-1.598} v(firstp)={vdd-1.598} v(levelref)={vdd-1.298} v(levelsense)={vdd-1.297} v(mirror)={vdd-1.046} v(pulln)={vdd-0.310} v(pullp)={vdd-0.310} v(ref)=0.246 v(sense)=0.248 v(senseleg)={vdd-1.441} v(servo)={vdd-1.287} v(shiftn)=1.058 v(shiftp)=1.058 v(tail)=1.001 v(zero)={vdd-1.287} v(outp)=0.248 v(outn)=0.248
 .ends output_buffer

@@ -12,10 +12,8 @@ xmp9 dac_level loopb vcc vcc sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.
 
 * vbe plus ptat core
 * the current is (vbe + r1/r2 dvbe)/r1, flat in voltage over temperature, so it tracks 1/rsil
-* self-heating is off in the two core diodes only: with it on, the whole filter's operating point at
-* slow, 85 c fails on q1 even with its thermal node seeded, and they heat by under 0.2 k
-xq1 branch_a branch_a gnd gnd npn13G2 Nx=1 selft=0
-xq2 diode_b diode_b gnd gnd npn13G2 Nx=8 selft=0
+xq1 branch_a branch_a gnd gnd npn13G2 Nx=1
+xq2 diode_b diode_b gnd gnd npn13G2 Nx=8
 xr1a branch_a gnd gnd rsil w=0.5u l=1785u ; 50u at tt
 xr1b branch_b gnd gnd rsil w=0.5u l=1731u ; r1a less 3 %
 xr2 branch_b diode_b gnd rsil w=0.5u l=270u ; zero temperature slope of vcm
@@ -81,12 +79,15 @@ xmp8 vtail dac_sum vcc vcc sg13_hv_pmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.
 xmt vtail vtail gnd gnd sg13_hv_nmos w=40u l=2u ng=2 as=6.8p ad=6.8p ps=42.8u pd=42.8u ; tail unit, long so the tails follow idac
 
 * bank driver
-* the input resistor slows the range_hi edge, so the kick through the driver's gate-drain capacitance
-* stays inside the rails
+* the input resistor slows the range_hi edge; the driver runs between rails a few mv inside vddd and ground,
+* so a kick through its gate-drain capacitance, or from the switch gates at power-up, stays inside vddd and ground
 xrin range_hi range_gate gnd rppd w=0.5u l=76.8u ; 40 kohm
 xcin range_gate gnd cap_cmim w=25.82u l=25.82u ; 1 pf, 50 ns edge: a 0.2 mv kick remained at 12 ns
-xmbp bank range_gate vddd vddd sg13_lv_pmos w=120u l=0.13u ng=24 as=24.3p ad=22.8p ps=139.72u pd=129.12u ; strong side for the 3927 um of switch gates
-xmbn bank range_gate gnd gnd sg13_lv_nmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u ; pull-down, 0.4 of the pull-up width
+xrdh vddd drive_hi gnd rsil w=2u l=8.1u ; 33 ohm: 3.7 mv under vddd at tt, 4.2 mv at fast
+xrdm drive_hi drive_lo gnd rsil w=0.5u l=777u ; 10.5 kohm, 114 ua at tt; one material, so the inset is a fixed share of vddd
+xrdl drive_lo gnd gnd rsil w=2u l=8.1u ; as xrdh; the 50 ua the switch gates draw at power-up (fast) leave the line 1.8 mv up
+xmbp bank range_gate drive_hi drive_hi sg13_lv_pmos w=120u l=0.13u ng=24 as=24.3p ad=22.8p ps=139.72u pd=129.12u ; strong side for the 3927 um of switch gates; well on the inset rail
+xmbn bank range_gate drive_lo gnd sg13_lv_nmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u ; pull-down, 0.4 of the pull-up width
 
 * wire loads
 xwire_vbn vbn gnd cparasitic c=20f
@@ -100,6 +101,4 @@ xwire_loopb loopb gnd cparasitic c=20f
 * starting point for the operating point, from the block alone at tt
 .nodeset v(amp_mirror)=1.054 v(amp_out)=1.037 v(amp_tail)={vdd-1.170} v(branch_a)=0.744 v(branch_b)=0.752 v(dac_bias)=0.991 v(dac_sum)={vdd-0.859} v(diode_b)=0.687 v(vbn)=1.054 v(vbp)={vdd-1.234} v(vcm)={vdd-0.802} v(vtail)=0.765 v(loopa)={vdd-1.219} v(loopb)={vdd-1.219}
 + v(dac_flat)=1.0 v(dac_level)=1.85 v(dac_out)=1.0 v(dac_ref)={vdd-1.22}
-* thermal nodes, temperature rise in k from the block alone at tt
-.nodeset v(xqla.t)=0.5 v(xqlb.t)=0.5
 .ends tuning

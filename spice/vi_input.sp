@@ -32,7 +32,4 @@ xm5n en vbn gnd gnd sg13_hv_nmos w=110u l=1u ng=22 as=22.4p ad=20.9p ps=128.96u 
 
 * starting point for the operating point, input at vcc - 0.3 v
 .nodeset v(ep)={vdd-2.0} v(en)={vdd-2.0} v(ap)={vdd-0.85} v(an)={vdd-0.85}
-* thermal nodes start cold; without this the operating point diverges
-.nodeset v(xq3a.t)=0 v(xq3b.t)=0 v(xq4a.t)=0 v(xq4b.t)=0
-.nodeset v(xq5a.t)=0 v(xq5b.t)=0 v(xq6a.t)=0 v(xq6b.t)=0
 .ends vi_input

@@ -32,7 +32,4 @@ xm5n en vbn gnd gnd sg13_hv_nmos w={units*5u} l=1u ng={units} as={units*1.7p} ad
 
 * starting point for the operating point; incm is the input common mode below vcc
 .nodeset v(ya)={vdd-incm-0.85} v(yb)={vdd-incm-0.85} v(ep)={vdd-incm-1.7} v(en)={vdd-incm-1.7} v(ap)={vdd-0.85} v(an)={vdd-0.85}
-* thermal nodes, temperature rise in k from a plain cell's operating point at tt, code 57 (the old reset code)
-.nodeset v(xq1a.t)=2.4 v(xq1b.t)=2.4 v(xq2a.t)=2.4 v(xq2b.t)=2.4
-.nodeset v(xq3a.t)=2.4 v(xq3b.t)=2.4 v(xq4a.t)=2.4 v(xq4b.t)=2.4
 .ends vi_stage

@@ -6,7 +6,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
 
 from cavel_bench import (LADDER_CM_LIMIT, LADDER_DM_LIMIT, ladder_balance_ok, ladder_dm_offsets,  # noqa: E402
-                         ladder_level_ok, operating_point_ok, with_device_setting)
+                         ladder_level_ok, operating_point_ok)
 
 
 def log_with(offsets):
@@ -92,33 +92,3 @@ def test_operating_point_needs_both_level_and_balance():
     assert operating_point_ok("ac", log_with_dm([0.03] * 6), "filter_ac.sp") is True
     assert operating_point_ok("ac", log_with_dm([0.03] * 6, cm=(0.5, 0, 0, 0, 0)), "filter_ac.sp") is False
     assert operating_point_ok("ac", log_with_dm([0, 0, 0.5, 0, 0, 0]), "filter_ac.sp") is False
-
-
-NETLIST = """.subckt gain_cell ap an outp outn tail
-xqdp vcc vcc ap gnd npn13G2 Nx=4
-xq5 outp ap tail gnd npn13G2 Nx={units}
-xq6 outn an tail gnd npn13G2 Nx={units}
-.ends gain_cell
-.subckt other a b
-xq5 a b gnd gnd npn13G2 Nx=1
-.ends other
-"""
-
-
-def test_device_setting_goes_on_the_named_devices_of_one_cell():
-    text = with_device_setting(NETLIST, "gain_cell", ("xq5", "xq6"), "selft=0")
-    assert "xq5 outp ap tail gnd npn13G2 Nx={units} selft=0\n" in text
-    assert "xq6 outn an tail gnd npn13G2 Nx={units} selft=0\n" in text
-    assert "xq5 a b gnd gnd npn13G2 Nx=1\n" in text
-    assert "xqdp vcc vcc ap gnd npn13G2 Nx=4\n" in text
-    assert text.count("selft") == 2
-
-
-def test_device_setting_that_fails():
-    with pytest.raises(ValueError, match="not found"):
-        with_device_setting(NETLIST, "gain_cell", ("xq5", "xq7"), "selft=0")
-    with pytest.raises(ValueError, match="already sets"):
-        with_device_setting(NETLIST.replace("Nx={units}\nxq6", "Nx={units} SELFT=1\nxq6"), "gain_cell",
-                            ("xq5", "xq6"), "selft=0")
-    with pytest.raises(ValueError, match="0 subcircuits"):
-        with_device_setting(NETLIST, "gain_celll", ("xq5",), "selft=0")

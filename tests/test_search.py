@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from cavel_meas.search import largest_amplitude, nearest_code
+from cavel_meas.search import (amplitude_at_limit, amplitude_settled, largest_amplitude, nearest_code,
+                               nearest_code_by_law)
 
 # cutoff rises as (12 + code), 265 MHz at code 0
 TABLE = [265e6 * (12 + code) / 12 for code in range(64)]
@@ -203,3 +204,251 @@ def test_unknown_status_fails():
         amplitude_settled("met")
     with pytest.raises(ValueError):
         amplitude_settled(None)
+
+
+# the DAC law, 23.8 MHz a unit of 12 + code; and the same compressed by the gain cell's ohmic resistances
+def pure_law(code):
+    return 23.8e6 * (12 + code)
+
+
+def compressed_law(code):
+    return 23.8e6 * (12 + code) / (1 + 0.004 * code)
+
+
+def law_targets(law):
+    # every code's cutoff, exactly between neighbours, either side of the middle, and beyond both ends
+    targets = [100e6, law(0) * 0.99, law(63) * 1.01, 5e9]
+    for code in range(63):
+        low, high = law(code), law(code + 1)
+        targets += [low, (low + high) / 2, low + 0.4 * (high - low), low + 0.6 * (high - low)]
+    return targets + [law(63)]
+
+
+@pytest.mark.parametrize("law", [pure_law, compressed_law])
+def test_law_search_agrees_with_bisection(law):
+    for target in law_targets(law):
+        expected = nearest_code(law, target)[:2]
+        for start in (0, 20, 34, 42, 63):
+            code, cutoff, tried = nearest_code_by_law(law, target, start)
+            assert (code, cutoff) == expected, (target, start)
+            assert tried[0] == (start, law(start))
+            assert all(law(c) == value for c, value in tried)
+            run = {c for c, _value in tried}
+            # bracketed by two neighbouring codes that were run, or an end code and its neighbour
+            if law(code) <= target:
+                assert code + 1 in run or (code == 63 and 62 in run)
+            else:
+                assert code - 1 in run or (code == 0 and 1 in run)
+
+
+def test_law_search_needs_three_runs_on_the_law():
+    for target in law_targets(pure_law):
+        for start in (0, 20, 34, 42, 63):
+            assert len(nearest_code_by_law(pure_law, target, start)[2]) <= 3
+
+
+def test_law_search_on_the_compressed_law_stays_within_its_runs():
+    counts = [len(nearest_code_by_law(compressed_law, target, start)[2])
+              for target in law_targets(compressed_law) for start in (0, 34, 63)]
+    assert max(counts) <= 5
+
+
+def test_law_search_tie_between_codes_picks_the_lower():
+    target = (pure_law(30) + pure_law(31)) / 2
+    for start in (0, 63):
+        assert nearest_code_by_law(pure_law, target, start)[0] == 30
+    target = pure_law(30) + 0.51 * (pure_law(31) - pure_law(30))
+    assert nearest_code_by_law(pure_law, target, 63)[0] == 31
+
+
+def test_law_search_beyond_the_ends():
+    code, cutoff, tried = nearest_code_by_law(pure_law, 100e6, 34)
+    assert (code, cutoff) == (0, pure_law(0))
+    assert {0, 1} <= {c for c, _value in tried}
+    code, cutoff, tried = nearest_code_by_law(pure_law, 5e9, 34)
+    assert (code, cutoff) == (63, pure_law(63))
+    assert {62, 63} <= {c for c, _value in tried}
+    assert nearest_code_by_law(pure_law, 1e9, 45, lo=40, hi=50)[0] == 40
+
+
+def test_law_search_with_another_offset():
+    def law(code):
+        return 40e6 * (4 + code)
+
+    for target in (300e6, 1e9, 1.5e9):
+        assert nearest_code_by_law(law, target, 10, offset=4)[:2] == nearest_code(law, target)[:2]
+        assert len(nearest_code_by_law(law, target, 10, offset=4)[2]) <= 3
+
+
+def test_law_search_bad_cutoffs_fail():
+    with pytest.raises(ValueError, match="nan"):
+        nearest_code_by_law(lambda code: float("nan"), 1e9, 34)
+    with pytest.raises(ValueError, match="is -1e\\+09 Hz"):
+        nearest_code_by_law(lambda code: -1e9, 1e9, 34)
+    with pytest.raises(ValueError, match="is 0 Hz"):
+        nearest_code_by_law(lambda code: 0.0, 1e9, 34)
+    with pytest.raises(ValueError, match="not a number"):
+        nearest_code_by_law(lambda code: "fast", 1e9, 34)
+
+
+def test_law_search_falling_cutoff_fails():
+    # a swapped sign: the cutoff falls over the whole range
+    with pytest.raises(ValueError, match="falls"):
+        nearest_code_by_law(lambda code: 23.8e6 * (75 - code), 1e9, 20)
+    # one code below its lower neighbour, next to the target
+    table = [pure_law(code) for code in range(64)]
+    table[39] = 0.9e9
+    with pytest.raises(ValueError, match="falls"):
+        nearest_code_by_law(lambda code: table[code], 1.2e9, 20)
+
+
+def test_law_search_run_limit_fails():
+    with pytest.raises(ValueError, match="more than 2 runs"):
+        nearest_code_by_law(pure_law, 1e9, 0, max_runs=2)
+    assert len(nearest_code_by_law(pure_law, 1e9, 0, max_runs=3)[2]) == 3
+
+
+def test_law_search_bad_start_fails():
+    for start in (-1, 64, 20.5, float("nan"), None, "34"):
+        with pytest.raises(ValueError, match="start"):
+            nearest_code_by_law(pure_law, 1e9, start)
+    with pytest.raises(ValueError, match="start"):
+        nearest_code_by_law(pure_law, 1e9, 30, lo=40, hi=50)
+
+
+def recorded(law):
+    # the law with a record of (amplitude, final) calls
+    calls = []
+
+    def hd3(amplitude, final):
+        calls.append((amplitude, final))
+        return law(amplitude)
+
+    return hd3, calls
+
+
+BENCH_ENDS = {"a_lo": 0.18, "a_hi": 0.25, "a_ext": 0.33}
+
+
+@pytest.mark.parametrize("a0", [0.21, 0.24, 0.27, 0.32])
+def test_limit_search_on_cubic_law(a0):
+    hd3, calls = recorded(cubic_law(a0))
+    amplitude, value, runs, status = amplitude_at_limit(hd3, **BENCH_ENDS)
+    assert status == "within_tol" and amplitude_settled(status)
+    assert abs(value + 40) <= 0.5
+    assert abs(amplitude / a0 - 1) < 0.01
+    assert len(runs) == 3
+    # a_hi first, then the end on the side of the answer, then the answer, the only final run
+    side = 0.18 if a0 < 0.25 else 0.33
+    assert calls == [(0.25, False), (side, False), (amplitude, True)]
+
+
+def clipping_law(at_minus_40, power):
+    # a cubic term -52 dBc at 180 mVpp and a clipping term rising as amplitude ** power
+    third = 10 ** (-52 / 20)
+    rest = 0.01 - third * (at_minus_40 / 0.18) ** 2
+    onset = at_minus_40 / rest ** (1 / power)
+    return lambda amplitude: 20 * math.log10(third * (amplitude / 0.18) ** 2 + (amplitude / onset) ** power)
+
+
+@pytest.mark.parametrize("a0", [0.23, 0.26, 0.30])
+def test_limit_search_on_steep_law(a0):
+    # 0.5 to 0.9 dB of HD3 per 1 % of amplitude at the limit, as at fast
+    law = clipping_law(a0, 16)
+    assert law(a0 * 1.01) - law(a0) > 0.5
+    hd3, calls = recorded(law)
+    amplitude, value, runs, status = amplitude_at_limit(hd3, **BENCH_ENDS)
+    assert status == "within_tol"
+    assert abs(value + 40) <= 0.5 and abs(amplitude / a0 - 1) < 0.01
+    assert len(runs) <= 4
+    assert [final for _a, final in calls] == [False, False] + [True] * (len(runs) - 2)
+
+
+def test_limit_search_second_step_bends_with_the_law():
+    # the straight line falls short on a bending law, and the parabola through three runs lands
+    law = clipping_law(0.30, 16)
+    amplitude, value, runs, status = amplitude_at_limit(lambda a, final: law(a), **BENCH_ENDS)
+    assert status == "within_tol" and abs(value + 40) <= 0.5 and len(runs) == 4
+    # the third run met short of the limit, and the line from it to the 330 mVpp run would again
+    (a_meet, h_meet), (a_miss, h_miss) = runs[2], runs[1]
+    assert h_meet < -40.5 and a_miss == 0.33
+    line = math.exp(math.log(a_meet) + (-40 - h_meet) / (h_miss - h_meet) * math.log(a_miss / a_meet))
+    assert law(line) < -40.5
+
+
+def test_limit_search_on_slow_points():
+    amplitude, value, runs, status = amplitude_at_limit(lambda a, final: slow_law(a), **BENCH_ENDS)
+    assert status == "within_tol" and abs(value + 40) <= 0.5
+    assert 0.245 < amplitude < 0.26 and len(runs) == 3
+
+
+def test_limit_search_a_lo_misses():
+    hd3, calls = recorded(cubic_law(0.1))
+    amplitude, value, runs, status = amplitude_at_limit(hd3, **BENCH_ENDS)
+    assert status == "a_lo_misses" and not amplitude_settled(status)
+    assert amplitude == 0.18 and value > -40
+    assert calls == [(0.25, False), (0.18, False)]
+
+
+def test_limit_search_largest_meets():
+    hd3, calls = recorded(cubic_law(0.5))
+    amplitude, value, runs, status = amplitude_at_limit(hd3, **BENCH_ENDS)
+    assert status == "largest_meets" and not amplitude_settled(status)
+    assert amplitude == 0.33 and value <= -40
+    assert calls == [(0.25, False), (0.33, False)]
+    # with no extension the first run is the largest
+    amplitude, value, runs, status = amplitude_at_limit(lambda a, final: cubic_law(0.5)(a), a_lo=0.18, a_hi=0.25)
+    assert status == "largest_meets" and amplitude == 0.25 and len(runs) == 1
+
+
+def test_limit_search_final_miss_reads_no_answer():
+    # HD3 steps from -60 to -30 dBc at 0.3: no run reads within 0.5 dB of -40 dBc
+    def step(amplitude):
+        return -60.0 if amplitude < 0.3 else -30.0
+
+    amplitude, value, runs, status = amplitude_at_limit(lambda a, final: step(a), **BENCH_ENDS)
+    assert status == "outside_tol" and not amplitude_settled(status)
+    assert len(runs) == 4
+    met = [a for a, h in runs if h <= -40]
+    assert amplitude == max(met) and value == -60.0
+    # a wider run limit is used up to its last run and no further
+    assert len(amplitude_at_limit(lambda a, final: step(a), max_runs=7, **BENCH_ENDS)[2]) == 7
+
+
+def test_limit_search_never_runs_above_the_largest_end():
+    laws = [cubic_law(a0) for a0 in (0.1, 0.2, 0.3, 0.5)] + [clipping_law(a0, 16) for a0 in (0.22, 0.26, 0.31)]
+    laws.append(lambda a: -60.0 if a < 0.3 else -30.0)
+    for law in laws:
+        for ends in (BENCH_ENDS, {"a_lo": 0.18, "a_hi": 0.26}):
+            for max_runs in (3, 4, 6):
+                runs = amplitude_at_limit(lambda a, final: law(a), max_runs=max_runs, **ends)[2]
+                assert len(runs) <= max_runs
+                assert max(a for a, _h in runs) <= max(ends.values())
+                assert min(a for a, _h in runs) >= ends["a_lo"]
+
+
+def test_limit_search_bad_input_fails():
+    with pytest.raises(ValueError, match="HD3"):
+        amplitude_at_limit(lambda a, final: float("nan"), **BENCH_ENDS)
+    with pytest.raises(ValueError, match="HD3"):
+        amplitude_at_limit(lambda a, final: None, **BENCH_ENDS)
+    law = lambda a, final: cubic_law(0.25)(a)
+    for ends in ({"a_lo": 0.25, "a_hi": 0.18}, {"a_lo": 0.0, "a_hi": 0.25}, {"a_lo": 0.18, "a_hi": 0.25, "a_ext": 0.25},
+                 {"a_lo": 0.18, "a_hi": 0.25, "a_ext": 0.2}):
+        with pytest.raises(ValueError, match="a_lo < a_hi < a_ext"):
+            amplitude_at_limit(law, **ends)
+    with pytest.raises(ValueError, match="a_ext"):
+        amplitude_at_limit(law, a_lo=0.18, a_hi=0.25, a_ext=float("nan"))
+    with pytest.raises(ValueError, match="max_runs"):
+        amplitude_at_limit(law, max_runs=2, **BENCH_ENDS)
+    with pytest.raises(ValueError, match="tolerance"):
+        amplitude_at_limit(law, tol_db=0.0, **BENCH_ENDS)
+
+
+def test_law_search_on_a_flat_stretch_agrees_with_bisection():
+    # equal cutoffs give the line no slope; the search then halves the codes left
+    table = [min(max(pure_law(code), 0.9e9), 1.1e9) for code in range(64)]
+    for target in (0.85e9, 0.9e9, 0.95e9, 1.1e9, 1.2e9):
+        for start in (0, 30, 40, 63):
+            assert nearest_code_by_law(lambda c: table[c], target, start, max_runs=10)[:2] == \
+                nearest_code(lambda c: table[c], target)[:2]
