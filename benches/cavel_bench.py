@@ -7,7 +7,7 @@ import time
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from cavel_meas import acmeas, netlist, rawfile, run, search, startvalues, thermal  # noqa: E402
+from cavel_meas import acmeas, netlist, rawfile, run, search, startvalues, state, thermal  # noqa: E402
 
 # code nearest 1 GHz at tt in the high range (selectivity bench, tt: 1002 MHz), with the DAC over rppd
 RESET_CODE = 42
@@ -219,6 +219,70 @@ def seeded_netlist(env):
     return path
 
 
+def schematic_core_netlist(env):
+    """The cells without .nodeset lines and without the extracted core, so the decks' includes give its schematic."""
+    path = os.path.join(env["dir"], "cells_schematic_core.spice")
+    if not os.path.isfile(path):
+        with open(bare_netlist(env)) as source:
+            text = source.read()
+        pattern = re.compile(rf"^\.subckt\s+{EXTRACTED_CELL}\s.*?^\.ends\s+{EXTRACTED_CELL}[ \t]*$", re.M | re.S | re.I)
+        text, count = pattern.subn("", text)
+        if count != 1:
+            raise ValueError(f"no single extracted {EXTRACTED_CELL} in {env['netlist']}")
+        with open(path, "w") as copy:
+            copy.write(text)
+    return path
+
+
+# the power-up run whose last state starts an operating point that no other start reached: supplies ramp over
+# 100 ns, the last 10 ns are kept; it runs cold (every dtemp zero), as start values only
+POWERUP_RUN = ("op\ndestroy\ntran 0.2n 2u 0 0.2n uic\nwrite powerup.raw",
+               "tran 0.2n 2u 1.99u 0.2n uic\nwrite powerup_state.raw")
+
+# gear integration keeps the power-up going at -40 c, where trapezoidal steps drove a node to nan
+POWERUP_OPTIONS = ".option rshunt=1e12 method=gear"
+
+
+def core_names(whole):
+    """Power-up state of the whole filter renamed for a deck that instantiates cavel_core as xdut."""
+    renamed = {}
+    for net, value in whole.items():
+        if net.startswith("xdut.xcore."):
+            renamed["xdut." + net[len("xdut.xcore."):]] = value
+        elif net.startswith("xdut.") and "." not in net[len("xdut."):]:
+            renamed[net[len("xdut."):]] = value
+    return renamed
+
+
+# whole-filter decks that may start from a power-up state, and how their nets are named
+POWERUP_DECKS = {"filter_ac.sp": dict, "filter_tran.sp": dict, "cm_loop.sp": core_names}
+
+
+def powerup_nodesets(name, template, params, env):
+    """.nodeset lines from the end of a whole-filter power-up at the same code and range, on the schematic core
+    and renamed onto the extraction where the netlist holds it (at slow the extraction's own power-up
+    stopped on a NaN in the output buffer)."""
+    extracted = holds_extraction(env)
+    bare = dict(env, netlist=schematic_core_netlist(env) if extracted else bare_netlist(env))
+    text = deck("powerup.sp", {key: params[key] for key in ("code", "range_hi") if key in params}, bare)
+    if POWERUP_RUN[0] not in text:
+        raise ValueError("powerup.sp: no power-up run to shorten")
+    text = text.replace(POWERUP_RUN[0], POWERUP_RUN[1])
+    title, rest = text.split("\n", 1)
+    workdir = os.path.join(env["dir"], name + "_powerup")
+    os.makedirs(workdir, exist_ok=True)
+    run.ngspice(thermal.without_self_heating(f"{title}\n{POWERUP_OPTIONS}\n{rest}"), workdir, "powerup_state")
+    plot = rawfile.read_raw(os.path.join(workdir, "powerup_state.raw"))[0]
+    whole = state.final_state(plot["vectors"])
+    if extracted:
+        paths = [path for path, _kind, _nets in netlist.devices(filter_text(env), {EXTRACTED_CELL})]
+        with open(env["netlist"]) as handle:
+            whole, left_out = startvalues.extracted_state(whole, paths, schematic_text(EXTRACTED_CELL),
+                                                          handle.read(), EXTRACTED_CELL)
+        print(f"power-up state of the schematic core on the extraction: {len(whole)} nodes, {left_out} left out")
+    return state.nodeset_lines(POWERUP_DECKS[template](whole))
+
+
 # decks that start the drawn core's extraction from its leaf cells' start values: the whole filter's, and the
 # core alone between its loads, whose operating point at slow failed without them once the arrays were split
 SEEDED_DECKS = ("filter_ac.sp", "filter_tran.sp", "function_logic.sp", "cm_loop.sp", "gyrator_loops.sp")
@@ -273,18 +337,96 @@ def cooled_includes(text, workdir):
     return "\n".join(lines)
 
 
+# start values of this process, by key: .nodeset lines for every node from the state that the key's last run
+# settled on, or from the same deck with every node shunted (START_SHUNTS)
+START_VALUES = {}
+
+# shunts on every node for a start: an operating point of the whole filter that failed from its cells' start
+# values (gmin and source stepping too, in mismatch samples and at fast, -40 C) converged with one of them,
+# though which one did moved from case to case; its node voltages then start the same deck with the next
+# shunt up, and the last of those starts the deck itself (design notes)
+START_SHUNTS = (1e8, 1e7, 1e6, 1e5)
+START_TOP = 1e10
+
+
+def with_start_values(text, workdir, name, nodesets):
+    """The deck with .nodeset lines for every node after its title, and the .nodeset lines of its included
+    netlists left out (copies in the run folder)."""
+    path = os.path.join(workdir, name + "_nodesets.inc")
+    with open(path, "w") as handle:
+        handle.write("\n".join(nodesets) + "\n")
+    lines = text.split("\n")
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) != 2 or words[0].lower() != ".include" or words[1] == path:
+            continue
+        with open(words[1]) as handle:
+            source = handle.read()
+        if ".nodeset" not in source.lower():
+            continue
+        copy = os.path.join(workdir, "without_nodesets_" + os.path.basename(words[1]))
+        with open(copy, "w") as handle:
+            handle.write("".join(part for part in source.splitlines(keepends=True)
+                                 if not part.lower().startswith(".nodeset")))
+        lines[index] = f".include {copy}"
+    return "\n".join([lines[0], f".include {path}"] + lines[1:])
+
+
+def shunted_start(text, workdir, name):
+    """.nodeset lines for every node from an operating point of the deck with a shunt on every node: the first
+    of START_SHUNTS that converges, then shunts ten times higher (or, where such a step fails, three times)
+    each from the one before, up to START_TOP or the first half-step that fails."""
+    body = re.sub(r"^\.option rshunt=\S+$\n?", "", text, flags=re.M | re.I)
+    title, rest = body.split("\n", 1)
+
+    def attempt(shunt, nodesets, tag):
+        control = "\n".join([".control", "set num_threads=1", "op", f"wrnodev {tag}.txt", ".endc"])
+        deck_text = re.sub(r"^\.control$.*?^\.endc$", lambda _: control,
+                           f"{title}\n.option rshunt={shunt:g}\n{rest}", count=1, flags=re.M | re.S)
+        if nodesets:
+            deck_text = with_start_values(deck_text, workdir, tag, nodesets)
+        try:
+            run.ngspice(deck_text, workdir, tag)
+        except RuntimeError:
+            print(f"{name}: no operating point with {shunt:.3g} ohm on every node")
+            return None
+        with open(os.path.join(workdir, tag + ".txt")) as handle:
+            return thermal.nodesets_from_listing(handle.read())
+
+    for shunt in START_SHUNTS:
+        nodesets = attempt(shunt, None, f"{name}_start_{round(10 * math.log10(shunt))}")
+        if nodesets:
+            break
+    else:
+        raise RuntimeError(f"{name}: no operating point with any of the start shunts {START_SHUNTS}")
+    print(f"{name}: start values from {shunt:g} ohm on every node")
+    while shunt < START_TOP:
+        for factor in (10, 10 ** 0.5):
+            higher = shunt * factor
+            found = attempt(higher, nodesets, f"{name}_start_{round(10 * math.log10(higher))}")
+            if found:
+                break
+        else:
+            break
+        shunt, nodesets = higher, found
+        print(f"{name}: start values from {shunt:.3g} ohm on every node")
+    return nodesets
+
+
 def electrothermal_run(text, workdir, name, key, measures=(), final_op=False, tolerance=thermal.TOLERANCE_K,
-                       fixed_state=None):
+                       fixed_state=None, powerup=None):
     """Run a deck on a static electrothermal operating point: every npn13G2 without self-heating, its dtemp
     set to its own dissipation times the kit's rth and iterated at each of the deck's 'op' lines (cavel_meas
     thermal). The first run of a key starts cold; later runs start from the state the last one settled on.
     fixed_state sets every dtemp from a state settled elsewhere, for a deck that can't run an operating point
-    of its own before its analysis."""
+    of its own before its analysis. Every node starts from the key's last state where it has one; the first
+    run of a key whose operating point fails from its cells' start values is run once more from a shunted
+    start (shunted_start)."""
     thermal.check_kit()
     text = cooled_includes(thermal.without_self_heating(text), workdir)
     started = time.monotonic()
     devices = inventory(text, workdir, name, key)
-    state_file = name + "_thermal.txt"
+    state_file, nodes_file = name + "_thermal.txt", name + "_nodes.txt"
     if devices and fixed_state is not None:
         if set(fixed_state) != {device for device, _ in devices}:
             raise RuntimeError(f"{name}: the given electrothermal state is not of this deck's devices")
@@ -292,9 +434,35 @@ def electrothermal_run(text, workdir, name, key, measures=(), final_op=False, to
         text = text.replace("\nset num_threads=1\n", "\nset num_threads=1\n" + "\n".join(lines) + "\n", 1)
         if lines[0] not in text:
             raise RuntimeError(f"{name}: no control section to set the electrothermal state in")
-    elif devices:
-        text = thermal.with_iteration(text, devices, THERMAL_STATES.get(key), final_op, state_file, tolerance)
-    log = run.ngspice(text, workdir, name, measures)
+    plain, extra_starts = text, []
+    if devices and fixed_state is None:
+        text = thermal.with_iteration(text, devices, THERMAL_STATES.get(key), final_op, state_file, tolerance,
+                                      nodes_file)
+    single = len(re.findall(r"^op$", control_section(plain), re.M)) == 1
+    starts = [START_VALUES.get(key)]
+    if devices and fixed_state is None and single:
+        starts += ["shunted"] + (["powerup"] if powerup else []) + ["stepwise"]
+    for index, start in enumerate(starts):
+        try:
+            if start == "shunted":
+                start = shunted_start(plain, workdir, name)
+            elif start == "powerup":
+                print(f"{name}: starting from a power-up state")
+                start = powerup()
+            elif start == "stepwise":
+                print(f"{name}: each operating point again in a run of its own")
+                log = stepwise_run(plain, workdir, name, key, devices, measures, tolerance, extra_starts)
+                print(f"run {name}: {time.monotonic() - started:.1f} s")
+                return log
+            if start is not None:
+                extra_starts.append(start)
+            log = run.ngspice(text if start is None else with_start_values(text, workdir, name, start),
+                              workdir, name, measures)
+            break
+        except RuntimeError as error:
+            if index == len(starts) - 1:
+                raise
+            print(f"{name}: an operating point failed ({error.args[0].splitlines()[0]})")
     elapsed = time.monotonic() - started
     if devices and fixed_state is not None:
         THERMAL_STATES[key] = dict(fixed_state)
@@ -304,10 +472,80 @@ def electrothermal_run(text, workdir, name, key, measures=(), final_op=False, to
         if not found:
             raise RuntimeError(f"{name}: the run printed no electrothermal state")
         THERMAL_STATES[key] = thermal.read_state(os.path.join(workdir, state_file), devices)
+        with open(os.path.join(workdir, nodes_file)) as handle:
+            START_VALUES[key] = thermal.nodesets_from_listing(handle.read())
         for steps, last, ratio, hottest in found:
             print(f"electrothermal state of {name}: {len(devices)} hbts, {steps} steps, last step {last:.3g} K, "
                   f"step ratio {ratio:.3g}, hottest {hottest:.3g} K")
     print(f"run {name}: {elapsed:.1f} s")
+    return log
+
+
+def control_section(text):
+    match = re.search(r"^\.control$(.*?)^\.endc$", text, re.M | re.S)
+    if not match:
+        raise ValueError("deck has no control section")
+    return match.group(1)
+
+
+def stepwise_run(text, workdir, name, key, devices, measures, tolerance, extra_starts=()):
+    """The static electrothermal state with each operating point in an ngspice run of its own, for a deck of
+    one operating point whose run failed: an operating point that fails is solved again from other start
+    values (the last one solved, the cells' own, a shunted start) before the iteration goes on, and the deck
+    then runs once on the settled dtemps from the last state's node voltages."""
+    starts = [START_VALUES.get(key), None] + list(extra_starts)
+    count = len(devices)
+    solved = []
+
+    def with_dtemps(deck_text, dtemps, extra):
+        lines = [f"alter @{device}[dtemp] = {value:.9g}" for (device, _), value in zip(devices, dtemps)]
+        control = "\n".join([".control", "set num_threads=1"] + lines + extra + [".endc"])
+        return re.sub(r"^\.control$.*?^\.endc$", lambda _: control, deck_text, count=1, flags=re.M | re.S)
+
+    def attempt(deck_text, tag, tried, run_measures=()):
+        failure = None
+        for start in [solved[-1] if solved else None] + starts:
+            if start in tried:
+                continue
+            tried.append(start)
+            body = deck_text if start is None else with_start_values(deck_text, workdir, tag, start)
+            try:
+                return run.ngspice(body, workdir, tag, run_measures), start
+            except RuntimeError as error:
+                failure = error
+                print(f"{tag}: operating point failed ({error.args[0].splitlines()[0]})")
+        raise failure
+
+    steps = []
+
+    def power_of(dtemps):
+        tag = f"{name}_step{len(steps)}"
+        extra = ["op", f"let et_p = vector({count})*0"]
+        extra += [f"let et_p[{index}] = @{device}[p]" for index, (device, _) in enumerate(devices)]
+        extra += [f"print et_p > {tag}_power.txt", f"wrnodev {tag}_nodes.txt"]
+        attempt(with_dtemps(re.sub(r"^\.control$.*?^\.endc$", ".control\n.endc", text, count=1,
+                                   flags=re.M | re.S), dtemps, extra), tag, [])
+        with open(os.path.join(workdir, tag + "_nodes.txt")) as handle:
+            solved.append(thermal.nodesets_from_listing(handle.read()))
+        steps.append(tag)
+        powers = thermal.read_state(os.path.join(workdir, tag + "_power.txt"), devices)
+        return [powers[device] for device, _ in devices]
+
+    seeds = THERMAL_STATES.get(key)
+    dtemps, count_steps, last, ratio = thermal.settle(power_of, [nx for _, nx in devices],
+                                                      [seeds[device] for device, _ in devices] if seeds else None,
+                                                      tolerance)
+    THERMAL_STATES[key] = {device: value for (device, _), value in zip(devices, dtemps)}
+    START_VALUES[key] = solved[-1]
+    print(f"electrothermal state of {name}: {count} hbts, {count_steps} steps, last step {last:.3g} K, "
+          f"step ratio {ratio:.3g}, hottest {max(dtemps):.3g} K (an operating point a run)")
+
+    # the deck itself on the settled dtemps
+    lines = [f"alter @{device}[dtemp] = {value:.9g}" for (device, _), value in zip(devices, dtemps)]
+    deck_text = text.replace("\nset num_threads=1\n", "\nset num_threads=1\n" + "\n".join(lines) + "\n", 1)
+    if lines[0] not in deck_text:
+        raise RuntimeError(f"{name}: no control section to set the electrothermal state in")
+    log, _ = attempt(deck_text, name, [], measures)
     return log
 
 
@@ -323,11 +561,16 @@ def simulate(name, template, params, env, control=None, stop=None, before=None, 
         source_template, source_params = state_from
         simulate(name + "_state", source_template, source_params, env)
         fixed = THERMAL_STATES[(env["dir"], source_template, netlist_of(source_template, env))]
+    source_env = env
     env = dict(env, netlist=netlist_of(template, env))
     text = deck(template, params, env, control, stop, before)
     title, rest = text.split("\n", 1)
+    powerup = None
+    if template in POWERUP_DECKS:
+        setting = {key: params[key] for key in ("code", "range_hi") if key in params}
+        powerup = lambda: powerup_nodesets(name, template, setting, source_env)  # noqa: E731
     log = electrothermal_run(f"{title}\n{SHUNT}\n{rest}", workdir, name, (env["dir"], template, env["netlist"]),
-                             fixed_state=fixed)
+                             fixed_state=fixed, powerup=powerup)
     if not operating_point_ok(name, log, template):
         raise RuntimeError(f"{name}: the operating point lies off the ladder level or balance "
                            f"(common mode {ladder_cm_offsets(log)}, differential {ladder_dm_offsets(log)})")

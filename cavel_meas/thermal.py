@@ -136,7 +136,7 @@ def parse_inventory(listing):
 
 
 def iteration_lines(devices, seeds=None, final_op=True, state_file=None, tolerance=TOLERANCE_K,
-                    max_steps=MAX_STEPS, first=True):
+                    max_steps=MAX_STEPS, first=True, nodes_file=None):
     """ngspice control lines that stand in for one 'op': op, then every device's dtemp set to its dissipation
     times its rth, repeated until the stop rule holds; a run that does not stop within max_steps prints an
     error line. The settled dtemps are set at the end; where final_op is false the vectors left are those of the
@@ -164,15 +164,20 @@ def iteration_lines(devices, seeds=None, final_op=True, state_file=None, toleran
                 if not math.isfinite(value):
                     raise ValueError(f"seed for {device} is {value}")
                 lines.append(f"let et_dt[{index}] = {value:.6g}")
-    lines += [f"alter @{device}[dtemp] = et_dt[{index}]" for index, (device, _) in enumerate(devices)]
+    apply = [f"alter @{device}[dtemp] = et_dt[{index}]" for index, (device, _) in enumerate(devices)]
+    lines += apply
     lines += [f"let et_p = vector({count})*0", "let et_count = 0", "let et_last = 0", "let et_ratio = 1",
-              "let et_settled = 0", "while et_settled = 0",
-              # one op plot is left, as one op would leave, so the deck's plot names (ac1 and so on) hold
-              "if et_count > 0", "destroy", "end", "op"]
+              "let et_settled = 0", "while et_settled = 0", "op"]
     lines += [f"let et_p[{index}] = @{device}[p]" for index, (device, _) in enumerate(devices)]
     lines += ["let et_new = et_p*et_rth",
+              "let et_hot = vecmax(et_new)",
               "let et_step = vecmax(abs(et_new - et_dt))",
               "let et_count = et_count + 1",
+              "if et_step > -1",
+              "else",
+              'echo "Error: electrothermal state: a dissipation is not a number after $&et_count steps"',
+              "quit 1",
+              "end",
               "if et_count > 1",
               "if et_last > 0",
               "let et_ratio = et_step/et_last",
@@ -192,17 +197,16 @@ def iteration_lines(devices, seeds=None, final_op=True, state_file=None, toleran
               "end",
               "let et_dt = et_new",
               "let et_last = et_step",
-              ]
-    lines += [f"alter @{device}[dtemp] = et_dt[{index}]" for index, (device, _) in enumerate(devices)]
-    lines += ["end", "end",
+              # one op plot is left, as one op would leave, so the deck's plot names (ac1 and so on) hold
+              ] + apply + ["destroy", "end", "end",
               'echo "electrothermal state: $&et_count steps, last step $&et_step K, step ratio $&et_ratio,'
               ' hottest $&et_hot K"']
-    lines.insert(lines.index("let et_new = et_p*et_rth") + 1, "let et_hot = vecmax(et_new)")
     # the settled estimate is the one within the stop rule's bound; the state solved last is one step behind it
-    lines += ["let et_dt = et_new"]
-    lines += [f"alter @{device}[dtemp] = et_dt[{index}]" for index, (device, _) in enumerate(devices)]
+    lines += ["let et_dt = et_new"] + apply
     if final_op:
         lines += ["destroy", "op"]
+    if nodes_file:
+        lines.append(f"wrnodev {nodes_file}")
     if state_file:
         lines.append(f"print et_new > {state_file}")
     return lines
@@ -241,7 +245,8 @@ def read_state(path, devices):
     return {device: value for (device, _), value in zip(devices, values)}
 
 
-def with_iteration(text, devices, seeds=None, final_op=True, state_file=None, tolerance=TOLERANCE_K):
+def with_iteration(text, devices, seeds=None, final_op=True, state_file=None, tolerance=TOLERANCE_K,
+                   nodes_file=None):
     """A deck whose every control-section 'op' line is replaced by the electrothermal iteration. A deck with
     HBTs but no such line fails: it has no operating point to stand in for."""
     out, inside, replaced = [], False, 0
@@ -252,7 +257,8 @@ def with_iteration(text, devices, seeds=None, final_op=True, state_file=None, to
         elif word == ".endc":
             inside = False
         if inside and word == "op":
-            out += iteration_lines(devices, seeds, final_op, state_file, tolerance, first=not replaced)
+            out += iteration_lines(devices, seeds, final_op, state_file, tolerance, first=not replaced,
+                                   nodes_file=nodes_file)
             replaced += 1
         else:
             out.append(line)
@@ -284,3 +290,21 @@ def settle(power_of, nx, seeds=None, tolerance=TOLERANCE_K, max_steps=MAX_STEPS)
                 return new, count, step, ratio
         dtemps, last = new, step
     raise ValueError(f"electrothermal state not settled after {max_steps} steps, last step {last:g} K")
+
+
+def nodesets_from_listing(text):
+    """.nodeset lines from the .ic lines that ngspice's wrnodev writes; a file without any fails."""
+    lines = []
+    for line in text.splitlines():
+        match = re.match(r"^\.ic\s+(v\([^)]+\))\s*=\s*(\S+)\s*$", line.strip(), re.I)
+        if match:
+            value = float(match.group(2))
+            if not math.isfinite(value):
+                raise ValueError(f"start value {line.strip()} is not finite")
+            lines.append(f".nodeset {match.group(1)}={value:.9g}")
+        elif line.strip() and not line.startswith("*"):
+            raise ValueError(f"unparsed start-value line: {line.strip()}")
+    if not lines:
+        raise ValueError("no start values in the file")
+    return lines
+

@@ -178,3 +178,16 @@ def test_state_and_summary_that_are_garbled_fail(tmp_path):
         thermal.summaries("electrothermal state: 3 steps, last step nan K, step ratio 0.1, hottest 2 K\n")
     with pytest.raises(ValueError, match="no 'op' line"):
         thermal.with_iteration("t\n.control\ntran 1n 10n\n.endc\n", DEVICES)
+
+
+def test_start_values_from_a_node_listing():
+    listing = ("* Intermediate Transient Solution\n* Circuit: two hbts\n.ic v(c) = 1.533321\n"
+               ".ic v(xq.t) = 0\n.ic v(b) = 8.7e-01\n")
+    assert thermal.nodesets_from_listing(listing) == [".nodeset v(c)=1.533321", ".nodeset v(xq.t)=0",
+                                                      ".nodeset v(b)=0.87"]
+    with pytest.raises(ValueError, match="no start values"):
+        thermal.nodesets_from_listing("* Circuit: two hbts\n")
+    with pytest.raises(ValueError, match="unparsed"):
+        thermal.nodesets_from_listing(listing + ".ic v(c2) 1.2\n")
+    with pytest.raises(ValueError, match="not finite"):
+        thermal.nodesets_from_listing(listing + ".ic v(c2) = nan\n")
