@@ -439,10 +439,16 @@ def electrothermal_run(text, workdir, name, key, measures=(), final_op=False, to
         text = thermal.with_iteration(text, devices, THERMAL_STATES.get(key), final_op, state_file, tolerance,
                                       nodes_file)
     single = len(re.findall(r"^op$", control_section(plain), re.M)) == 1
-    starts = [START_VALUES.get(key)]
+    # the cells' own start values first: in the common-mode loop decks every node started from the state of the
+    # deck before (same dc circuit) failed where the cells' values converged
+    starts = [None] + ([START_VALUES[key]] if key in START_VALUES else [])
     if devices and fixed_state is None and single:
         starts += ["shunted"] + (["powerup"] if powerup else []) + ["stepwise"]
-    for index, start in enumerate(starts):
+    index = 0
+    while index < len(starts):
+        start = starts[index]
+        attempt_started = time.time()
+        index += 1
         try:
             if start == "shunted":
                 start = shunted_start(plain, workdir, name)
@@ -460,9 +466,19 @@ def electrothermal_run(text, workdir, name, key, measures=(), final_op=False, to
                               workdir, name, measures)
             break
         except RuntimeError as error:
-            if index == len(starts) - 1:
+            if index == len(starts):
                 raise
-            print(f"{name}: an operating point failed ({error.args[0].splitlines()[0]})")
+            # an iteration that settled before the analysis failed leaves its own node voltages, the nearest start
+            own = os.path.join(workdir, nodes_file)
+            if os.path.isfile(own) and os.path.getmtime(own) >= attempt_started and devices and fixed_state is None:
+                with open(own) as handle:
+                    starts.insert(index, thermal.nodesets_from_listing(handle.read()))
+                os.remove(own)
+                print(f"{name}: the electrothermal state settled; the analysis again from its node voltages")
+            failed_log = os.path.join(workdir, f"{name}_failed{index}.log")
+            if os.path.isfile(os.path.join(workdir, name + ".log")):
+                os.replace(os.path.join(workdir, name + ".log"), failed_log)
+            print(f"{name}: an operating point failed ({error.args[0].splitlines()[0]}; {failed_log})")
     elapsed = time.monotonic() - started
     if devices and fixed_state is not None:
         THERMAL_STATES[key] = dict(fixed_state)
@@ -493,7 +509,7 @@ def stepwise_run(text, workdir, name, key, devices, measures, tolerance, extra_s
     one operating point whose run failed: an operating point that fails is solved again from other start
     values (the last one solved, the cells' own, a shunted start) before the iteration goes on, and the deck
     then runs once on the settled dtemps from the last state's node voltages."""
-    starts = [START_VALUES.get(key), None] + list(extra_starts)
+    starts = [None, START_VALUES.get(key)] + list(extra_starts)
     count = len(devices)
     solved = []
 
@@ -504,7 +520,7 @@ def stepwise_run(text, workdir, name, key, devices, measures, tolerance, extra_s
 
     def attempt(deck_text, tag, tried, run_measures=()):
         failure = None
-        for start in [solved[-1] if solved else None] + starts:
+        for start in starts + ([solved[-1]] if solved else []):
             if start in tried:
                 continue
             tried.append(start)

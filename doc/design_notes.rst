@@ -346,3 +346,34 @@ gyrator_loops at slow with the split arrays
 
 Model bench at fast with three extracted cores
   After the model bench took the gyrator's ports from the extraction, its cell deck found no operating point at fast (a NaN in the HBT thermal limiting function on the first Newton step, then gmin and source stepping failed; signoff sim model --corner fast on commit c13c171); tt read 0.23 % and slow 0.67 % cutoff error. Not fixed: model_cutoff is listed with a 'tool:' reason.
+
+VBIC self-heating defect (review finding 33)
+  With self-heating on, ngspice's VBIC gives a small-signal response that disagrees with its own DC slope. One npn13G2 (Nx=1) with 1 kohm to 2.5 V and its base at 0.87 V (tt, 27 C; benches/vbic_defect.sp, `make vbic_defect`) reads -14.24 in AC at 1 Hz at the collector against a DC slope of -16.67 over a 0.1 mV base step, and -92 K/V at the thermal node in AC against +107 K/V in DC, so the AC reading has the wrong sign. With selft=0 both read -14.0 and the thermal node stays at zero. The DC slope needs reltol=1e-8 in the deck: at the kit's 1e-4 the 11 mK step of the thermal node lies inside the 1.7 mK tolerance of its 17 K rise and reads -16.61 and +102.5. The simulator's self-heating is not used (pending row vbic-self-heating).
+
+Static electrothermal operating point (review findings 33 and 37)
+  Every bench runs every npn13G2 with selft=0 (cavel_meas/thermal.py): the schematic cells, the extraction and the decks' own devices alike, each from a copy in the run folder. Each device's dtemp is set to its own dissipation (the VBIC instance's p, ic vce plus ib vbe) times the kit's rth, 3.26e3 (4/Nx)^0.9 K/W, and the operating point is solved again until the last step times L/(1 - L) is under 0.05 K, L being the ratio of the last two steps; a run that does not stop within 12 steps fails, and every run prints its step count, last step, L and hottest device. The stop rule asks for two steps at least. On the one-device case above the iteration settles in 3 steps (last step 0.128 K, L 0.081) at 16.83 K with the collector at 1.53321 V, against 1.53319 V with the simulator's own self-heating, which converges there (tests/test_thermal.py). In the filter (200 HBTs) the first run of a bench settles in 2 steps from a cold start (last step 0.04 to 0.10 K, L 0.012 to 0.018, hottest device 3.7 K at tt, 4.2 K at slow and 5.7 K at fast, -40 C), and later runs start from the state before them and settle in 2 steps of under 1 mK. In the transients the dtemps stay at the settled state of the operating point before them. Failures met on the way:
+
+  1. ngspice's show and showmod cut every name at 21 characters, so two devices read alike; the inventory reads the expanded listing (listing expand, written to a file away from the log's warnings) and refuses any device whose model still carries a non-zero rth.
+  2. An instance's dtemp cannot be read back before an analysis, so every iteration sets every device's dtemp before its first op from its own record, and a reset or a temperature change between two iterations leaves none behind.
+  3. Each op of the iteration left a plot, and ngspice numbers a new plot by the plots present, so the common-mode loop deck's ac1.x1 pointed at nothing (stability at tt). The iteration now leaves one op plot, as one op would, and an op added to a deck only for its state (cell_gm_temp, gin_hd3, gyrator_loops, tuning_ref, voorman_cell after each reset, powerup) is followed by destroy.
+  4. tuning.sp's level-shift device carries a comment after its parameters, and selft=0 appended behind it was commented out; the inventory's rth check caught it in gyrator_loops, which includes tuning.sp directly. selft=0 now goes in front of the comment, and the project's own files that a deck includes directly are copied without self-heating too.
+  5. voorman_cell's thermal fraction read -0.97: its dc transconductance was divided by half the input step. Fixed (two states 10 mV apart).
+
+Operating points with self-heating off (review finding 33, in part)
+  The finding expected every operating point to converge directly once the wrong-signed thermal derivatives were gone. Many did, reset_ac at tt in 2 steps with no aid, but in the first whole sign-off on the new state (commit f103ab8, stopped after its first benches) 7 of the 10 mismatch samples at tt, selectivity at tt, -40 C and fast, -40 C and tuning at fast, -40 C (code 63, low range) failed on the first operating point from the cells' start values, where Newton, dynamic and true gmin stepping and source stepping all failed. In the logs the kit subcircuit's substrate nodes (s1 behind the 300 + 100 Nx ohm rsub) swing between about 1 mV and zero from one Newton iteration to the next. A failing deck (mismatch sample 5) also failed with gmin 1e-11, 1e-10 and 1e-9, gminsteps 100 and 300, srcsteps 200, itl1 400 and 1000, rshunt 1e10 and 1e9, without the extraction's start values, without any start values, and from the node voltages of the nominal filter; which of these converged moved from case to case (sample 3 converged without the extraction's start values and from the nominal node voltages, the fast, -40 C deck failed without them). Two ops of the same deck with the same start values, one after the other, could fail and converge in turn (stability at slow, V3 common-mode deck), so each op is a fresh solve with no memory of the one before it.
+  cavel_bench then tried each run from the node voltages of the state that the run before it settled on (ngspice's wrnodev, as .nodeset lines), which halved a whole-filter AC run (12 to 15 s down to about 6 s), but in the common-mode loop decks, whose dc circuit is the same from one deck to the next, a deck started so failed where the cells' own start values converged (stability at tt, V2 deck at code 0, with and without the dtemp seeds). A run now starts from the cells' own start values. Where it fails, it is run again from the first of these that converges: its own node voltages where its electrothermal iteration settled and only the analysis's operating point failed (each analysis solves its operating point afresh); the node voltages of the run before it; the node voltages of the same deck with 100 Mohm (then 10, 1 and 0.1 Mohm) on every node, walked up by factors of 10 or 3.2 to 10 Gohm; for the whole-filter decks, the end of a power-up of the schematic core (the power-up start of the earlier circuit, kept as the last start, cold, as start values only); and last each op of the iteration in an ngspice run of its own, each one started again from the other starts where it fails. Every start and every failed attempt's log are kept in the run folder and named in the bench's log. Mismatch sample 9 at tt converged from none but the power-up state (278 s for its first run; signoff sim selectivity at tt on the tree of commit 5acb70c), and so did the V1 common-mode deck at code 63 (fast, 624 s), so the power-up start stays (pending row direct-operating-points).
+
+Antisymmetric electrothermal starts (review finding 37)
+  `make thermal_seeds` starts the filter at the reset code once cold and once with +0.5 K on every HBT whose collector net ends in p or a and -0.5 K on every one ending in n or b (162 of the 200), each iterated to the same stop rule and a final op, and compares the two states. Commit f103ab8's tree: tt 0.0048 K and 0.014 mV apart at most (5557 nodes), slow 0.0086 K and 0.016 mV, fast 0.0029 K and 0.012 mV, so the antisymmetric loop gain stays far below one and the stop rule does not stop early on a balanced state.
+
+Bank line inside the rails (lv_device_voltage, review finding 41)
+  With the driver on vddd and ground, the bank line always went past the rails by the driver's on-resistance times the current coupled into it: the range_hi edge through the driver's gate-drain capacitance left 1.32003 V at fast (startup bench), and at the whole-filter power-up (fast, 3.6 V, code 42) the switch gates drew about 50 uA out of the line through xmbn, which dipped 0.67 mV below ground while xmbp read 1.32067 V from drain to source at 204 ns. The driver now runs between two rails a few mV inside vddd and ground: an rsil divider of 33 ohm, 10.5 kohm and 33 ohm (114 uA) sets them 3.7 mV in at tt, 3.3 at slow and 4.2 at fast, with xmbp's well on its own rail. The bank path then peaks at 1.31598 V at fast (startup, 27 and -40 C) and the power-up dip bottoms at +1.85 mV; it costs 0.14 mW on vddd at tt and a bank edge of 16.2 ns against 13.5 ns at fast. lv_device_voltage reads 1.32 at fast from the DAC switches, whose gate is on vddd and source on ground by design; the last 3 uV of it (xmsc1 at the end of the supply ramp) go away with a 10 ps maximum step, so they come from the 0.1 ns step of the bench.
+
+Code search from the DAC law
+  tuned_code's bisection over codes 0 to 63 took 6 to 7 whole-filter AC runs. search.nearest_code_by_law runs the reset code, predicts the code from a cutoff proportional to 12 + code (from two runs or more, the straight line through the two nearest the target) and ends as the bisection does, with the target between two neighbouring codes that were both run; it needs 2 or 3 runs on the law and 3 to 5 with the cutoff compressed by 3 to 20 % at code 63, and the unit tests hold it to the bisection's answer over every code and midpoint from five starts.
+
+Dynamic-range search in four transients
+  dynamic_range took about 40 min a corner, most of it in up to nine whole-filter transients that each saved every HBT terminal. search.amplitude_at_limit runs 250 mVpp, then 180 mVpp where that misses -40 dBc or 330 mVpp where it meets it, then the amplitude where HD3 (dBc against the amplitude in dB) reaches -40 dBc on the line through the bracket, which must read within 0.5 dB of -40 dBc; where it does not, a fourth run steps again inside the tightest bracket on a parabola through its ends and the third run, since HD3 bends upwards near clipping. No run lies above 330 mVpp, only an interpolated run can set the figure, and only such runs save the HBT terminals for vce_max_v. Where the search does not settle, neither dr_db nor vce_max_v is printed and their rows read no value.
+
+Figures that rested on the simulator's self-heating (review finding 33)
+  Every AC and noise figure below about 33 MHz (the thermal corner, rth cth about 5 ns) carried the thermal term with the wrong sign until the static electrothermal state replaced the simulator's self-heating, and three earlier notes rest on it. The local loops read from 100 kHz (Local loops read from 100 kHz): the thermal band's lift of about 8 % below 30 MHz came from that term; on the static state the loops read isothermal, the ladder quad 0.117 at 100 kHz and at most 0.213, Gin's quad 0.125 and at most 0.172 (stability at tt, commit f103ab8's tree). Gin's gm from 10 MHz (Input cell gm at 10 MHz): its 0.27 dB fall from 10 MHz to 2 GHz at tt is gone; the input_buffer bench now reads gm flat within 0.15 dB up to 2 GHz (-48.77 dB at 10 MHz, peak -48.62 dB, no droop; tt, commit 5acb70c's tree). The offset of finding 26 (+26.9 mV at V1 with the output pairs cold and the diodes self-heating) came from two halves of the circuit on different thermal models; on the static state the nominal runs read under 1e-7 mV at every ladder node. The ripple and cutoff are read against the gain at 10 MHz, which moved from -5.96 to -6.17 dB at tt (reset_ac, code 42: ripple 0.66 to 0.53 dB, cutoff 998.9 to 1000.9 MHz, rejection 66.2 to 66.0 dB).

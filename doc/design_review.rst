@@ -202,3 +202,48 @@ The circuit with its gyrator core drawn, extracted and simulated in both positio
      - high
      - The locked selectivity rows run at -40 and 85 C at every corner.
      - Sign-off: ripple 0.93 and 1.54 dB at tt (-40 and 85 C), 1.04 and 2.98 dB at slow, 1.09 and 0.63 dB at fast; rejection at least 56.9 dB. Open (listed with its attempts).
+   * - 33
+     - ngspice's VBIC (the kit's npn13G2) loads the thermal node's row with the wrong sign on every derivative of its heat source, so operating points with self-heating converged only where the electrothermal feedback was weak, and AC and noise below the thermal corner (about 33 MHz) carried the thermal term with the wrong sign.
+     - high
+     - The simulator's self-heating is not used: a static electrothermal operating point in every bench (selft=0 on every HBT, each dtemp its own dissipation times the kit's rth, iterated); the defect on record in a one-device deck.
+     - make vbic_defect: -14.24 in AC at 1 Hz against a DC slope of -16.67 at the collector, -92 against +107 K/V at the thermal node (selft=0: -14.0 both); pending row vbic-self-heating ('tool:'). Every bench prints its iteration (2 steps in the filter, L under 0.02). The expectation that every operating point then converges directly was wrong in part: <<CI33>>. Fixed (the static state); the direct operating point still open (direct-operating-points, listed).
+   * - 34
+     - The gyrator cells' phase at 1 GHz drifts about 1 deg from -40 to 85 C, because every lag scales with Vt/Ii (absolute temperature times rsil) and every lead on offer with rsil alone.
+     - high
+     - Ii proportional to absolute temperature over rsil and Io over rppd, from transistors; the leads set again and the core drawn again.
+     - Open (the bias-law issue; gyrator_cell_lead, gyrator_cell_lag and selectivity_ripple listed).
+   * - 35
+     - With Ii proportional to absolute temperature and Ii Rv unchanged at 27 C, the linear range falls to 0.78 times at -40 C.
+     - high
+     - Ii Rv set for the cold end (at least 0.256 V in every ladder cell at slow, -40 C), by more Ii and Io at the same rv.
+     - Open (the bias-law issue).
+   * - 36
+     - gm = Io / (Ii Rv) becomes a ratio of two PTAT currents, whose mismatch from two delta-Vbe cells or a copy at the 54 mV level would move the tuning span by several percent.
+     - high
+     - Both currents from one delta-Vbe core, the DAC reference copied at about 0.5 V or more; a row of the tuning span's ends under mismatch.
+     - Open (the bias-law issue).
+   * - 37
+     - An iteration of dtemp from symmetric values stays symmetric, so it could settle on an unstable balanced state, and a fixed 0.05 K stop can stop early where the loop gain nears one.
+     - medium
+     - Stop only when the last step times L/(1 - L) is under 0.05 K (L the ratio of the last two steps); antisymmetric starts once per corner.
+     - Every run prints L (0.012 to 0.018 on a cold start of the filter, <<CI37>>). make thermal_seeds: +-0.5 K antisymmetric seeds on 162 of the 200 HBTs land within <<SEEDS>> of the cold start. Fixed.
+   * - 38
+     - The isothermal AC leaves out the thermal band: a cell whose DC gm carries a thermal fraction t keeps a phase residual near t f_th / f above the thermal corner.
+     - medium
+     - voorman_cell prints each cell's thermal fraction from two electrothermal states at +-5 mV a side against the isothermal gm, and the phase rows add t f_th / 1 GHz (f_th from the kit's rth and cth).
+     - <<CI38>> Fixed (gyrator_cell_lead and gyrator_cell_lag, which carry it, still listed under finding 34).
+   * - 39
+     - With Io proportional to absolute temperature the loads' output conductance rises with the tail current, and gm r_out falls at 85 C.
+     - high
+     - Loads whose output conductance does not follow the current, with the cmfb reference diode following them.
+     - Open (the bias-law issue; cell_output_conductance listed).
+   * - 40
+     - Rows met before stood on the pending list as 'tool:' rows (stability_cmfb, stability_bias and voorman_loop_gain at slow, model_cutoff at fast), and the bench time-outs were tripled.
+     - high
+     - Finding 33's operating point; the four rows met again; patience back to 1.
+     - <<CI40>>
+   * - 41
+     - lv_device_voltage read 1.32003 V at fast: the range_hi edge lifted the bank line 31 uV above vddd through the bank driver's gate-drain capacitance, and at power-up the line dipped 0.6 mV below ground.
+     - medium
+     - The bank driver runs between two rails a few mV inside vddd and ground (an rsil divider of 33 ohm, 10.5 kohm and 33 ohm), so neither kick takes the line past the rails.
+     - startup: the bank path peaks at 1.31598 V at fast; <<CI41>>. Fixed.

@@ -20,7 +20,7 @@ Each gyrator is a sense cell (two V-I stages into one gain cell with a doubled t
 | voorman, gin, voorman_sense, voorman_return | spice/voorman*.sp, spice/gin.sp | the cell types, built from the blocks above; the sense and return cells carry a lead cap_cmim pair across each rv; the plain cells and Gin carry estimated wire loads |
 | gyrator | spice/gyrator.sp, layout/gyrator.py | sense and return cell with their three cmfb, the drawn core |
 | cap_bank, cap_bank_float | spice/cap_bank.sp | low-range banks with lv NMOS switches, 100 kohm holds and clamps |
-| tuning | spice/tuning.sp | Vbe-plus-PTAT reference over rsil with its loop and start-up (Ii, vbp, common-mode reference), its flat voltage copied onto rppd for the 75-unit DAC, bank driver |
+| tuning | spice/tuning.sp | Vbe-plus-PTAT reference over rsil with its loop and start-up (Ii, vbp, common-mode reference), its flat voltage copied onto rppd for the 75-unit DAC, bank driver between rails a few mV inside vddd and ground |
 | input_buffer | spice/input_buffer.sp | npn emitter followers, biased through Gin's quad |
 | output_buffer | spice/output_buffer.sp | follower, bypassed level shift, shunt-feedback output stage, common-mode servo |
 | cavel_core, cavel | spice/cavel_core.sp, spice/cavel.sp | the ladder with its capacitors and banks; cavel ties every common-mode sense to its node |
@@ -66,7 +66,7 @@ A low rst_n sets code 42 in the high range at once, without a clock edge. Its re
 
 ## Results
 
-Figures come from `signoff run signoff/cavel.toml`, whole, as CI runs it on a fresh clone, on transistors: the plain cells, Gin, the tuning block and the buffers are schematics with estimated wire loads, and both gyrators are the drawn core's extraction (capacitance only, `signoff extract`), so the rows that the specification marks extracted are judged on the extracted core. The table's netlist column says extracted core for the rows of every bench that lists the drawn core; signoff's own values.csv reads schematic for them, because the other blocks of the same benches are schematics. In the filter benches every gain-cell output pair self-heats, in the schematic cells and in the extraction, except in the stability bench's two local-loop decks, and the extraction's shorted dummies are dropped from the bench's copy (both in `signoff/pending`); the drawn core's own sign-off (below) keeps self-heating on every device. tt is 3.3 V and 27 C, slow is ss at 3.0 V and -40 C, fast is ff at 3.6 V and 85 C; the tuning and selectivity rows run at both temperature ends of each corner and breakdown at 3.6 V at both ends. A row marked pending stands in `signoff/pending` with its reason. The table is written by doc/make_datasheet.py (`make datasheet`) from that run's spec/values.csv; [the datasheet](doc/datasheet.rst), written by the same generator, adds every row's worst corner, the cutoff error before tuning, power, area, ports and the main curves (`make curves`, transistors, and `make model_hd3`, the model).
+Figures come from `signoff run signoff/cavel.toml`, whole, as CI runs it on a fresh clone, on transistors: the plain cells, Gin, the tuning block and the buffers are schematics with estimated wire loads, and both gyrators are the drawn core's extraction (capacitance only, `signoff extract`), so the rows that the specification marks extracted are judged on the extracted core. The table's netlist column says extracted core for the rows of every bench that lists the drawn core; signoff's own values.csv reads schematic for them, because the other blocks of the same benches are schematics. Every bench runs on a static electrothermal operating point: ngspice's VBIC loads its thermal node with the wrong sign on the derivatives of its heat source (`make vbic_defect`, pending row vbic-self-heating), so every npn13G2, in the schematic cells and in the extraction, runs with selft=0 and its dtemp set to its own dissipation times the kit's thermal resistance, iterated until the step left is under 0.05 K (cavel_meas/thermal.py); each run prints its step count and step ratio. AC and noise are isothermal, and voorman_cell adds each cell's thermal fraction to its phase at 1 GHz. A run starts from the node voltages of the run before it; where an operating point fails it is run again from a shunted continuation, from a power-up state of the filter (a last resort, pending row direct-operating-points) or with each op in a run of its own, and the bench's log says which. The extraction's shorted dummies are dropped from the benches' copy (pending row extraction-dummies). tt is 3.3 V and 27 C, slow is ss at 3.0 V and -40 C, fast is ff at 3.6 V and 85 C; the tuning and selectivity rows run at both temperature ends of each corner and breakdown at 3.6 V at both ends. A row marked pending stands in `signoff/pending` with its reason. The table is written by doc/make_datasheet.py (`make datasheet`) from that run's spec/values.csv; [the datasheet](doc/datasheet.rst), written by the same generator, adds every row's worst corner, the cutoff error before tuning, power, area, ports and the main curves (`make curves`, transistors, and `make model_hd3`, the model).
 
 <!-- results: made by doc/make_datasheet.py from the sign-off run named above it -->
 
@@ -149,7 +149,7 @@ The tests (the measurement library's unit tests, then the whole sign-off on ever
     make layout
     make test
 
-One bench at one corner: `make selectivity CORNER=slow`. The model bench (`make model`) takes the model's parameters from cell and capacitor simulations at the corner and compares its cutoff with the transistors'. Outside CI, `make model_hd3` and `make model_spectrum` run the model alone and write doc/model_records.rst. The Makefile has a target for each bench. Outside CI: `make powerup` (whole-filter power-up, fast corner), `make crossings` (the crossings configuration, results in doc/crossings.rst) and `signoff sim signoff/cavel.toml powerup_63 --corner slow` (ladder level after a power-up at code 63).
+One bench at one corner: `make selectivity CORNER=slow`. The model bench (`make model`) takes the model's parameters from cell and capacitor simulations at the corner and compares its cutoff with the transistors'. Outside CI, `make model_hd3` and `make model_spectrum` run the model alone and write doc/model_records.rst. The Makefile has a target for each bench. Outside CI: `make powerup` (whole-filter power-up, fast corner), `make vbic_defect` (the simulator's self-heating defect on one device), `make thermal_seeds` (the electrothermal state from antisymmetric seeds at every corner), `make crossings` (the crossings configuration, results in doc/crossings.rst) and `signoff sim signoff/cavel.toml powerup_63 --corner slow` (ladder level after a power-up at code 63).
 
 ## Tools
 
@@ -162,7 +162,7 @@ The project needs ngspice (with its d_cosim bridge to Icarus Verilog), Icarus Ve
 | spice/ | one SPICE subcircuit a block |
 | layout/ | the klayout.db script of the gyrator core |
 | benches/ | ngspice decks, the Python scripts that run the filter benches, and the cells and benches shared by the configurations |
-| cavel_meas/ | measurements written by the project (FFT, noise integration and noise by device, loop gain, code search, device voltage scans, sink headroom, power-up states, Icarus output, flow reports) |
+| cavel_meas/ | measurements written by the project (FFT, noise integration and noise by device, loop gain, code and amplitude searches, the static electrothermal state, device voltage scans, sink headroom, power-up states, Icarus output, flow reports) |
 | model/ | the real-number SystemVerilog model of the filter (Icarus) |
 | rtl/ | the control logic |
 | flow/ | the control logic's configuration, constraints and run script for the stock OpenROAD flow |
