@@ -89,20 +89,25 @@ LADDER_DM_LIMIT = 0.33
 DM_NODES = ("v1", "i2", "v3", "i4", "v5", "out")
 
 
-def ladder_dm_offsets(log):
-    """Differential dc at V1, I2, V3, I4, V5 and the output, as the deck printed it; None where it printed none."""
-    found = [line for line in log.splitlines() if line.startswith("ladder_dm_offsets = ")]
+def printed_offsets(log, label, count, words):
+    """The numbers of the deck's one 'label = ...' line, count of them; None where it printed none."""
+    found = [line for line in log.splitlines() if line.startswith(label + " = ")]
     if not found:
         return None
     if len(found) > 1:
-        raise ValueError("ladder differential offsets printed more than once")
+        raise ValueError(f"ladder {words} offsets printed more than once")
     try:
         offsets = [float(word) for word in found[0].split("=", 1)[1].split()]
     except ValueError:
-        raise ValueError(f"garbled ladder differential offsets: {found[0]}") from None
-    if len(offsets) != len(DM_NODES) or not all(math.isfinite(value) for value in offsets):
-        raise ValueError(f"garbled ladder differential offsets: {found[0]}")
+        raise ValueError(f"garbled ladder {words} offsets: {found[0]}") from None
+    if len(offsets) != count or not all(math.isfinite(value) for value in offsets):
+        raise ValueError(f"garbled ladder {words} offsets: {found[0]}")
     return offsets
+
+
+def ladder_dm_offsets(log):
+    """Differential dc at V1, I2, V3, I4, V5 and the output, as the deck printed it; None where it printed none."""
+    return printed_offsets(log, "ladder_dm_offsets", len(DM_NODES), "differential")
 
 
 def ladder_balance_ok(log):
@@ -130,18 +135,7 @@ def operating_point_ok(name, log, template):
 
 def ladder_cm_offsets(log):
     """Common-mode offsets of V1 to V5 from the reference, as the deck printed them; None where it printed none."""
-    found = [line for line in log.splitlines() if line.startswith("ladder_cm_offsets = ")]
-    if not found:
-        return None
-    if len(found) > 1:
-        raise ValueError("ladder common-mode offsets printed more than once")
-    try:
-        offsets = [float(word) for word in found[0].split("=", 1)[1].split()]
-    except ValueError:
-        raise ValueError(f"garbled ladder offsets: {found[0]}") from None
-    if len(offsets) != 5 or not all(math.isfinite(value) for value in offsets):
-        raise ValueError(f"garbled ladder offsets: {found[0]}")
-    return offsets
+    return printed_offsets(log, "ladder_cm_offsets", 5, "common-mode")
 
 
 def ladder_level_ok(log):
@@ -258,10 +252,21 @@ def core_names(whole):
 POWERUP_DECKS = {"filter_ac.sp": dict, "filter_tran.sp": dict, "cm_loop.sp": core_names}
 
 
+# power-up start values of this process, by run folder, deck, code and range
+POWERUP_STATES = {}
+
+
 def powerup_nodesets(name, template, params, env):
     """.nodeset lines from the end of a whole-filter power-up at the same code and range, on the schematic core
     and renamed onto the extraction where the netlist holds it (at slow the extraction's own power-up
-    stopped on a NaN in the output buffer)."""
+    stopped on a NaN in the output buffer); one power-up serves every deck of a run folder at that setting."""
+    key = (env["dir"], template, params.get("code"), params.get("range_hi"))
+    if key not in POWERUP_STATES:
+        POWERUP_STATES[key] = powerup_run(name, template, params, env)
+    return POWERUP_STATES[key]
+
+
+def powerup_run(name, template, params, env):
     extracted = holds_extraction(env)
     bare = dict(env, netlist=schematic_core_netlist(env) if extracted else bare_netlist(env))
     text = deck("powerup.sp", {key: params[key] for key in ("code", "range_hi") if key in params}, bare)
@@ -298,17 +303,10 @@ def inventory(text, workdir, name, key):
     if key in INVENTORIES:
         return INVENTORIES[key]
     listing_file = name + "_listing.txt"
-    control = [".control", "set num_threads=1"] + thermal.inventory_control(listing_file) + [".endc"]
-    lines, inside = [], False
-    for line in text.split("\n"):
-        word = line.strip().lower()
-        if word == ".control":
-            inside = True
-        elif word == ".endc":
-            inside = False
-        elif not inside and word != ".end":
-            lines.append(line)
-    run.ngspice("\n".join(lines + control + [".end"]), workdir, name + "_inventory")
+    control = "\n".join([".control", "set num_threads=1"] + thermal.inventory_control(listing_file) + [".endc"])
+    control_section(text)
+    body = re.sub(r"^\.control$.*?^\.endc$", lambda _: control, text, count=1, flags=re.M | re.S)
+    run.ngspice(body, workdir, name + "_inventory")
     with open(os.path.join(workdir, listing_file)) as handle:
         devices = thermal.parse_inventory(handle.read())
     if not devices and "npn13g2" in text.lower():
@@ -414,7 +412,7 @@ def shunted_start(text, workdir, name):
 
 
 def electrothermal_run(text, workdir, name, key, measures=(), final_op=False, tolerance=thermal.TOLERANCE_K,
-                       fixed_state=None, powerup=None):
+                       fixed_state=None, powerup=None, powerup_first=False):
     """Run a deck on a static electrothermal operating point: every npn13G2 without self-heating, its dtemp
     set to its own dissipation times the kit's rth and iterated at each of the deck's 'op' lines (cavel_meas
     thermal). The first run of a key starts cold; later runs start from the state the last one settled on.
@@ -443,7 +441,13 @@ def electrothermal_run(text, workdir, name, key, measures=(), final_op=False, to
     # deck before (same dc circuit) failed where the cells' values converged
     starts = [None] + ([START_VALUES[key]] if key in START_VALUES else [])
     if devices and fixed_state is None and single:
-        starts += ["shunted"] + (["powerup"] if powerup else []) + ["stepwise"]
+        # a power-up state before the shunted continuation: the common-mode loop decks at code 63 (fast) came
+        # through only from it, after minutes in the shunted attempts
+        starts += (["powerup"] if powerup else []) + ["shunted", "stepwise"]
+        if powerup and powerup_first:
+            # a deck at a setting whose power-up state a deck before it needed starts from that state
+            starts.remove("powerup")
+            starts.insert(0, "powerup")
     index = 0
     while index < len(starts):
         start = starts[index]
@@ -581,12 +585,13 @@ def simulate(name, template, params, env, control=None, stop=None, before=None, 
     env = dict(env, netlist=netlist_of(template, env))
     text = deck(template, params, env, control, stop, before)
     title, rest = text.split("\n", 1)
-    powerup = None
+    powerup, known = None, False
     if template in POWERUP_DECKS:
         setting = {key: params[key] for key in ("code", "range_hi") if key in params}
         powerup = lambda: powerup_nodesets(name, template, setting, source_env)  # noqa: E731
+        known = (source_env["dir"], template, setting.get("code"), setting.get("range_hi")) in POWERUP_STATES
     log = electrothermal_run(f"{title}\n{SHUNT}\n{rest}", workdir, name, (env["dir"], template, env["netlist"]),
-                             fixed_state=fixed, powerup=powerup)
+                             fixed_state=fixed, powerup=powerup, powerup_first=known)
     if not operating_point_ok(name, log, template):
         raise RuntimeError(f"{name}: the operating point lies off the ladder level or balance "
                            f"(common mode {ladder_cm_offsets(log)}, differential {ladder_dm_offsets(log)})")

@@ -25,22 +25,7 @@ def nearest_code(cutoff_of_code, target_hz, lo=0, hi=63, max_runs=10):
     if max_runs < 1:
         raise ValueError("max_runs must be at least 1")
     lo, hi = int(lo), int(hi)
-    cutoffs = {}
-    tried = []
-
-    def run(code):
-        if len(tried) >= max_runs:
-            raise ValueError(f"code search needs more than {max_runs} runs")
-        value = _finite(cutoff_of_code(code), f"cutoff at code {code}")
-        if value <= 0:
-            raise ValueError(f"cutoff at code {code} is {value:g} Hz")
-        for other, known in cutoffs.items():
-            if (other < code and known > value) or (other > code and known < value):
-                raise ValueError(
-                    f"cutoff falls from {known:g} Hz at code {other} to {value:g} Hz at code {code}")
-        cutoffs[code] = value
-        tried.append((code, value))
-        return value
+    run, cutoffs, tried = _code_runner(cutoff_of_code, max_runs)
 
     below, above = lo - 1, hi + 1
     while above - below > 1:
