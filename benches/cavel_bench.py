@@ -448,7 +448,7 @@ def electrothermal_run(text, workdir, name, key, measures=(), final_op=False, to
             # a deck at a setting whose power-up state a deck before it needed starts from that state
             starts.remove("powerup")
             starts.insert(0, "powerup")
-    index = 0
+    index, retried_own = 0, False
     while index < len(starts):
         start = starts[index]
         attempt_started = time.time()
@@ -474,7 +474,9 @@ def electrothermal_run(text, workdir, name, key, measures=(), final_op=False, to
                 raise
             # an iteration that settled before the analysis failed leaves its own node voltages, the nearest start
             own = os.path.join(workdir, nodes_file)
-            if os.path.isfile(own) and os.path.getmtime(own) >= attempt_started and devices and fixed_state is None:
+            if (not retried_own and os.path.isfile(own) and os.path.getmtime(own) >= attempt_started and devices
+                    and fixed_state is None):
+                retried_own = True
                 with open(own) as handle:
                     starts.insert(index, thermal.nodesets_from_listing(handle.read()))
                 os.remove(own)

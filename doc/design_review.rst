@@ -206,7 +206,7 @@ The circuit with its gyrator core drawn, extracted and simulated in both positio
      - ngspice's VBIC (the kit's npn13G2) loads the thermal node's row with the wrong sign on every derivative of its heat source, so operating points with self-heating converged only where the electrothermal feedback was weak, and AC and noise below the thermal corner (about 33 MHz) carried the thermal term with the wrong sign.
      - high
      - The simulator's self-heating is not used: a static electrothermal operating point in every bench (selft=0 on every HBT, each dtemp its own dissipation times the kit's rth, iterated); the defect on record in a one-device deck.
-     - make vbic_defect: -14.24 in AC at 1 Hz against a DC slope of -16.67 at the collector, -92 against +107 K/V at the thermal node (selft=0: -14.0 both); pending row vbic-self-heating ('tool:'). Every bench prints its iteration (2 steps in the filter, L under 0.02). The expectation that every operating point then converges directly was wrong in part: <<CI33>>. Fixed (the static state); the direct operating point still open (direct-operating-points, listed).
+     - make vbic_defect: -14.24 in AC at 1 Hz against a DC slope of -16.67 at the collector, -92 against +107 K/V at the thermal node (selft=0: -14.0 both); pending row vbic-self-heating ('tool:'). Every bench prints its iteration (2 steps in the filter, L under 0.02). The expectation that every operating point then converges directly was wrong in part: in CI on a fresh clone of commit 5372076 30 starts failed and were run again, 16 of them from a power-up state (selectivity's mismatch samples and stability's code-63 common-mode decks at fast), and at fast, -40 C a retry loop of the starts (fixed since, not yet rerun) took tuning, selectivity and linearity past their time-outs. Fixed (the static state); the direct operating point still open (direct-operating-points, listed).
    * - 34
      - The gyrator cells' phase at 1 GHz drifts about 1 deg from -40 to 85 C, because every lag scales with Vt/Ii (absolute temperature times rsil) and every lead on offer with rsil alone.
      - high
@@ -226,12 +226,12 @@ The circuit with its gyrator core drawn, extracted and simulated in both positio
      - An iteration of dtemp from symmetric values stays symmetric, so it could settle on an unstable balanced state, and a fixed 0.05 K stop can stop early where the loop gain nears one.
      - medium
      - Stop only when the last step times L/(1 - L) is under 0.05 K (L the ratio of the last two steps); antisymmetric starts once per corner.
-     - Every run prints L (0.012 to 0.018 on a cold start of the filter, <<CI37>>). make thermal_seeds: +-0.5 K antisymmetric seeds on 162 of the 200 HBTs land within <<SEEDS>> of the cold start. Fixed.
+     - Every run prints L (0.012 to 0.018 on a cold start of the filter, at most 0.94 only where the steps sit at the solver's floor of a few uK; CI on a fresh clone of commit 5372076). make thermal_seeds: +-0.5 K antisymmetric seeds on 162 of the 200 HBTs land within 0.0086 K and 0.016 mV at worst (slow; tt 0.0048 K and 0.014 mV, fast 0.0029 K and 0.012 mV; make thermal_seeds on the tree of commit 5acb70c) of the cold start. Fixed.
    * - 38
      - The isothermal AC leaves out the thermal band: a cell whose DC gm carries a thermal fraction t keeps a phase residual near t f_th / f above the thermal corner.
      - medium
      - voorman_cell prints each cell's thermal fraction from two electrothermal states at +-5 mV a side against the isothermal gm, and the phase rows add t f_th / 1 GHz (f_th from the kit's rth and cth).
-     - <<CI38>> Fixed (gyrator_cell_lead and gyrator_cell_lag, which carry it, still listed under finding 34).
+     - voorman_cell (CI on a fresh clone of commit 5372076): t of 0.9 to 2.4 % in the plain, sense and return cells at every corner and temperature end, f_th 32.7 MHz, so the rows gain 0.017 to 0.046 deg. Fixed (gyrator_cell_lead and gyrator_cell_lag, which carry it, still listed under finding 34).
    * - 39
      - With Io proportional to absolute temperature the loads' output conductance rises with the tail current, and gm r_out falls at 85 C.
      - high
@@ -241,9 +241,9 @@ The circuit with its gyrator core drawn, extracted and simulated in both positio
      - Rows met before stood on the pending list as 'tool:' rows (stability_cmfb, stability_bias and voorman_loop_gain at slow, model_cutoff at fast), and the bench time-outs were tripled.
      - high
      - Finding 33's operating point; the four rows met again; patience back to 1.
-     - <<CI40>>
+     - CI on a fresh clone of commit 5372076: stability_cmfb 52.5, 53.3 and 52.1 deg, stability_bias 68.9, 69.3 and 68.7 deg, voorman_loop_gain 0.213, 0.238 and 0.208 at tt, slow and fast; model_cutoff 0.69, 0.15 and 0.44 %; the four rows are off the pending list and patience is 1. Fixed.
    * - 41
      - lv_device_voltage read 1.32003 V at fast: the range_hi edge lifted the bank line 31 uV above vddd through the bank driver's gate-drain capacitance, and at power-up the line dipped 0.6 mV below ground.
      - medium
      - The bank driver runs between two rails a few mV inside vddd and ground (an rsil divider of 33 ohm, 10.5 kohm and 33 ohm), so neither kick takes the line past the rails.
-     - startup: the bank path peaks at 1.31598 V at fast; <<CI41>>. Fixed.
+     - startup: the bank path peaks at 1.31598 V at fast; lv_device_voltage 1.20, 1.08 and 1.32 V at tt, slow and fast (CI on a fresh clone of commit 5372076; at fast the DAC switches' gate sits on vddd by design); make powerup at fast 1.32 V (1.320003 V on a DAC switch at the end of the supply ramp, from the bench's 0.1 ns step), the bank line 1.85 mV above ground at its lowest. Fixed.
