@@ -379,7 +379,7 @@ Figures that rested on the simulator's self-heating (review finding 33)
   Every AC and noise figure below about 33 MHz (the thermal corner, rth cth about 5 ns) carried the thermal term with the wrong sign until the static electrothermal state replaced the simulator's self-heating, and three earlier notes rest on it. The local loops read from 100 kHz (Local loops read from 100 kHz): the thermal band's lift of about 8 % below 30 MHz came from that term; on the static state the loops read isothermal, the ladder quad 0.117 at 100 kHz and at most 0.213, Gin's quad 0.125 and at most 0.172 (stability at tt, commit f103ab8's tree). Gin's gm from 10 MHz (Input cell gm at 10 MHz): its 0.27 dB fall from 10 MHz to 2 GHz at tt is gone; the input_buffer bench now reads gm flat within 0.15 dB up to 2 GHz (-48.77 dB at 10 MHz, peak -48.62 dB, no droop; tt, commit 5acb70c's tree). The offset of finding 26 (+26.9 mV at V1 with the output pairs cold and the diodes self-heating) came from two halves of the circuit on different thermal models; on the static state the nominal runs read under 1e-7 mV at every ladder node. The ripple and cutoff are read against the gain at 10 MHz, which moved from -5.96 to -6.17 dB at tt (reset_ac, code 42: ripple 0.66 to 0.53 dB, cutoff 998.9 to 1000.9 MHz, rejection 66.2 to 66.0 dB).
 
 Retry loop of the operating-point starts at fast, -40 C
-  In CI on a fresh clone of commit 5372076 the tuning, selectivity and linearity runs at fast, -40 C passed their 30-minute time-outs: the reset code's AC run failed its analysis 16 times in a row, because an iteration that settled before the analysis failed put its own node voltages back as the next start after every failed attempt. That start is now tried once a run.
+  In CI on a fresh clone of commit 5372076 the tuning, selectivity and linearity runs at fast, -40 C passed their 30-minute time-outs: the reset code's AC run failed its analysis 16 times in a row, because an iteration that settled before the analysis failed put its own node voltages back as the next start after every failed attempt. That start is now tried once a run: signoff sim tuning --corner fast on the tree of commit 1525307 finished both temperatures (the reset code's run at -40 C in 168 s, from the last run's node voltages after its own), with every tuning row met; the whole CI was not run again on it.
 
 CI time
   Per-run times of the sign-off's longest runs (the ci: run time lines of .ci/run), before on a fresh clone of commit 41da0a9, after on a fresh clone of commit 5372076 with make curves sharing the 8 cores:
