@@ -15,7 +15,7 @@ from cavel_bench import RESET_CODE, dense_band, environment, figure, response, s
 from cavel_meas import acmeas, rawfile, spectrum
 
 TUNING_CODES = (0, 14, 28, 42, 56, 63)
-HD3_OUTPUTS_PP = (0.10, 0.15, 0.20, 0.25, 0.30, 0.35)
+HD3_OUTPUTS_PP = (0.10, 0.20, 0.30, 0.40, 0.45, 0.50, 0.55)
 
 
 def write(env, mode, header, rows):

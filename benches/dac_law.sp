@@ -22,13 +22,13 @@ rrange range_drive range_hi 1k
 xdut code0 code1 code2 code3 code4 code5 range_hi bank vbn vbp vtail vcm loop loop vcc vddd 0 tuning
 
 * every tail on vtail in the filter, metered at its drain level
-* gain cells: 60 units (gin, gt1, gt5 four each, two sense cells eight each, four return halves eight each)
-* at the output-pair emitters; cmfb: nine tails of 15 cell units, two dac units each (one cell unit in gin,
-* gt1 and gt5, two in each sense and return cmfb) at the error pair's source
+* gain cells: 64 units (gin, two sense cells and four return halves eight each, gt1 and gt5 four each)
+* at the output-pair emitters; cmfb: nine tails of 16 cell units, two dac units each (one cell unit in gt1
+* and gt5, two in gin and in each sense and return cmfb) at the error pair's source
 vcell_tails cell_tails 0 {vdd-1.6}
-xcell_tails cell_tails vtail 0 0 sg13_hv_nmos w=2400u l=2u ng=120 as=408p ad=408p ps=2568u pd=2568u
+xcell_tails cell_tails vtail 0 0 sg13_hv_nmos w=2560u l=2u ng=128 as=435.2p ad=435.2p ps=2739.2u pd=2739.2u
 vcmfb_tails cmfb_tails 0 {vdd-1.95}
-xcmfb_tails cmfb_tails vtail 0 0 sg13_hv_nmos w=1200u l=2u ng=60 as=204p ad=204p ps=1284u pd=1284u
+xcmfb_tails cmfb_tails vtail 0 0 sg13_hv_nmos w=1280u l=2u ng=64 as=217.6p ad=217.6p ps=1369.6u pd=1369.6u
 
 * other bias lines, as in the reference loop bench
 rsink vcc sink {20k/150}

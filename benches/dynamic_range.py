@@ -39,10 +39,11 @@ def hd3_of(output_pp, final):
     return spectrum.hd3_dbc(time, out, 100e6, 4)
 
 
-# 250 mVpp first: the last runs' dr_db and noise put the limit at 238 to 262 mVpp, older runs at 245 to 310;
-# 180 mVpp met it by 5 dB or more at every corner, and 330 mVpp lies past every crossing seen
-output_pp, hd3, runs, status = search.amplitude_at_limit(hd3_of, -40.0, 0.5, a_lo=0.18, a_hi=0.25, a_ext=0.33,
-                                                         max_runs=4)
+# 450 mVpp first: with gin at twice the tail the limit lies between 450 and 550 mVpp at tt, slow, fast and
+# slow at 85 c (450 mVpp read -46 to -54 dBc, 550 mVpp -11 to -34 dBc); 330 mVpp met it by 12 dB or more.
+# HD3 turns steeply there, so the search has three interpolated runs
+output_pp, hd3, runs, status = search.amplitude_at_limit(hd3_of, -40.0, 0.5, a_lo=0.33, a_hi=0.45, a_ext=0.55,
+                                                         max_runs=5)
 figure("code", code)
 figure("noise_uv", noise_rms * 1e6)
 figure("largest_pp_mv", output_pp * 1e3)

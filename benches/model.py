@@ -11,8 +11,8 @@ from cavel_meas import acmeas, modelmeas, rawfile, run
 NODES = {"v1p": ("n1", "p"), "v1n": ("n1", "n"), "i2p": ("n2", "p"), "i2n": ("n2", "n"), "v3p": ("n3", "p"),
          "v3n": ("n3", "n"), "i4p": ("n4", "p"), "i4n": ("n4", "n"), "v5p": ("n5", "p"), "v5n": ("n5", "n")}
 
-CELL_FIGURES = ("gm_s", "gm_1g_s", "gi_s", "go_s", "go_1g_s", "gterm_s", "go_sense_s", "go_return_s",
-                "cin_f", "cout_f", "cterm_f", "csense_f", "creturn_f", "cbuf_f", "cgyr_a_f", "cgyr_b_f", "cgyr_i_f",
+CELL_FIGURES = ("gm_s", "gm_1g_s", "gi_s", "go_s", "go_1g_s", "go_in_s", "gterm_s", "go_sense_s", "go_return_s",
+                "cin_f", "cout_f", "cgin_f", "cterm_f", "csense_f", "creturn_f", "cbuf_f", "cgyr_a_f", "cgyr_b_f", "cgyr_i_f",
                 "cgyr_ab_f")
 
 # capacitances are read at 1 GHz, near the cutoff of the high range
@@ -90,13 +90,13 @@ def passive(env, workdir):
 def parameters(cell, a3, caps):
     grounded, floating = caps["off"]
     grounded_on, floating_on = caps["on"]
-    c_out, c_term, c_buffer = cell["cout_f"], cell["cterm_f"], cell["cbuf_f"]
+    c_gin, c_term, c_buffer = cell["cgin_f"], cell["cterm_f"], cell["cbuf_f"]
 
     # each node: its capacitors and off banks, then every cell on it; the gyrators' ports as the filter holds
     # them (the drawn core's extraction with its wiring), the plain cells and buffers as schematics
     port_a, port_b, port_i = cell["cgyr_a_f"], cell["cgyr_b_f"], cell["cgyr_i_f"]
     nodes = [
-        grounded[0] + c_out + c_term + port_a,                 # gin, gt1, gyrator a
+        grounded[0] + c_gin + c_term + port_a,                 # gin, gt1, gyrator a
         grounded[1] + port_i,                                  # gyrator a's internal node
         grounded[2] + port_b + port_a,                         # gyrators a and b
         grounded[3] + port_i,                                  # gyrator b's internal node
@@ -104,7 +104,7 @@ def parameters(cell, a3, caps):
     ]
     banks = [grounded_on[index] - grounded[index] for index in range(5)]
     values = {
-        "GM": cell["gm_s"], "GO": cell["go_s"], "GO_SENSE": cell["go_sense_s"], "GO_RETURN": cell["go_return_s"],
+        "GM": cell["gm_s"], "GO": cell["go_s"], "GO_IN": cell["go_in_s"], "GO_SENSE": cell["go_sense_s"], "GO_RETURN": cell["go_return_s"],
         "GI": cell["gi_s"], "A3": a3, "A3_IN": a3,
         "C1": nodes[0], "C2": nodes[1], "C3": nodes[2], "C4": nodes[3], "C5": nodes[4],
         "CF2": floating[0][2] + cell["cgyr_ab_f"], "CF4": floating[2][4] + cell["cgyr_ab_f"],
@@ -161,6 +161,7 @@ def main():
     figure("gm_1g_us", cell["gm_1g_s"] * 1e6)
     figure("gm_dc_us", gain * 1e6)
     figure("go_us", values["GO"] * 1e6)
+    figure("go_in_us", values["GO_IN"] * 1e6)
     figure("go_sense_us", values["GO_SENSE"] * 1e6)
     figure("go_return_us", values["GO_RETURN"] * 1e6)
     figure("gi_us", values["GI"] * 1e6)
@@ -168,7 +169,7 @@ def main():
     figure("a3_per_v2", a3)
     for name in ("C1", "C2", "C3", "C4", "C5", "CF2", "CF4", "CB1", "CB2", "CB3", "CB4", "CB5", "CBF2", "CBF4"):
         figure(name.lower() + "_ff", values[name] * 1e15)
-    for name in ("cin_f", "cout_f", "cterm_f", "csense_f", "creturn_f", "cbuf_f", "cgyr_a_f", "cgyr_b_f", "cgyr_i_f",
+    for name in ("cin_f", "cout_f", "cgin_f", "cterm_f", "csense_f", "creturn_f", "cbuf_f", "cgyr_a_f", "cgyr_b_f", "cgyr_i_f",
                  "cgyr_ab_f"):
         figure(name[:-2] + "_ff", cell[name] * 1e15)
     figure("cutoff_model_mhz", fc_model / 1e6)

@@ -1,5 +1,6 @@
 Model parameters: plain, sense and return cells, termination and output buffer at one code
 .include $ROOT/spice/voorman.sp
+.include $ROOT/spice/gin.sp
 .include $ROOT/spice/voorman_sense.sp
 .include $ROOT/spice/voorman_return.sp
 .include $ROOT/spice/gyrator.sp
@@ -25,6 +26,13 @@ vqp qp 0 {vdd-0.8}
 xquiet qp qp oqp oqn oqp oqn vbn vbp vtail vcm vcc 0 voorman
 voqp oqp hold dc 0 ac 0.5
 voqn oqn hold dc 0 ac -0.5
+
+* input cell behind the input buffer, quiet input at the mixer's common mode, driven at its output
+vgq gq 0 {vdd-0.3}
+xgbuf gq gq gbp gbn vbn vcc 0 input_buffer
+xgin gbp gbn ogp ogn ogp ogn vbn vbp vtail vcm vcc 0 gin
+vogp ogp hold dc 0 ac 0.5
+vogn ogn hold dc 0 ac -0.5
 
 * termination as gt1 and gt5 sit in the ladder, output crossed onto its input
 vtp tp 0 dc {vdd-0.8} ac 0.5
@@ -92,6 +100,7 @@ let w = 2*pi*frequency
 let gm = (i(vopp)-i(vopn))/2
 let yin = (i(van)-i(vap))/2
 let yout = (i(voqn)-i(voqp))/2
+let ygin = (i(vogn)-i(vogp))/2
 let yterm = (i(vtn)-i(vtp))/2
 let ysense = (i(vosn)-i(vosp))/2
 let yreturn = (i(vo1n)-i(vo1p))/2
@@ -107,6 +116,8 @@ let gin_re = real(yin)
 let cin_side = 2*imag(yin)/w
 let go_re = real(yout)
 let cout_side = 2*imag(yout)/w
+let gin_out_re = real(ygin)
+let cgin_side = 2*imag(ygin)/w
 let gterm_re = real(yterm)
 let cterm_side = 2*imag(yterm)/w
 let gsense_re = real(ysense)
@@ -125,11 +136,13 @@ meas ac gm_1g_s find gm_mag at=1e9
 meas ac gi_s find gin_re at=100e6
 meas ac go_s find go_re at=100e6
 meas ac go_1g_s find go_re at=1e9
+meas ac go_in_s find gin_out_re at=100e6
 meas ac gterm_s find gterm_re at=100e6
 meas ac go_sense_s find gsense_re at=100e6
 meas ac go_return_s find greturn_re at=100e6
 meas ac cin_f find cin_side at=1e9
 meas ac cout_f find cout_side at=1e9
+meas ac cgin_f find cgin_side at=1e9
 meas ac cterm_f find cterm_side at=1e9
 meas ac csense_f find csense_side at=1e9
 meas ac creturn_f find creturn_side at=1e9

@@ -26,12 +26,12 @@ rrange range_drive range_hi 1k
 
 xdut code0 code1 code2 code3 code4 code5 range_hi bank vbn vbp vtail vcm loop loop vcc vddd 0 tuning
 
-* gain-cell tails, 60 units, one of them metered
+* gain-cell tails, 64 units, one of them metered
 rtail_meter vcc tail_top 2k
 vtail_meter tail_top tail_meter 0
 xtail_meter tail_meter vtail 0 0 sg13_hv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-rtail_rest vcc tail_rest {2k/59}
-xtail_rest tail_rest vtail 0 0 sg13_hv_nmos w=1180u l=0.5u ng=59 as=227.2p ad=227.2p ps=1222.72u pd=1222.72u
+rtail_rest vcc tail_rest {2k/63}
+xtail_rest tail_rest vtail 0 0 sg13_hv_nmos w=1260u l=0.5u ng=63 as=242.6p ad=242.6p ps=1305.6u pd=1305.6u
 
 * fixed sinks, 150 units with their drains 1 v below vcc
 rsink_meter vcc sink_top 20k

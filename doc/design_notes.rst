@@ -396,3 +396,19 @@ CI time
   ============================== ============== ==============
 
   The fast, -40 C runs of tuning, selectivity and linearity ran into their time-outs (previous note) and are left out of the table, so make test has no figure yet for the circuit as it stands; ci-time stays listed.
+
+Gin's HD3 far below the reset code (linearity_fast_cold_low_supply)
+  At ff, 3.0 V, -40 C the code nearest 1 GHz is 27, the lowest of any condition, and the linearity bench read -39.37 dBc at 193.9 mVpp (extracted core, signoff sim linearity --corner fast --at vdd=3.0 --at temp=-40 --at vddd=1.08, commit 4fca572 with the row added). The sign-off ran linearity only at each corner's own supply and temperature, where the code lies within 8 of the reset code, so the row linearity_fast_cold_low_supply now runs that condition.
+
+  A plain cell split at the V-I stage's collectors (scratch deck, DC sweep, HD3 of the static transfer at 100 and 175 mV peak) put the distortion in the gain cell: the V-I stage read -100.9 and -74.9 dBc at code 27 there, the whole cell -49.9 and -39.5 dBc, against -57.4 and -46.2 dBc at code 42 and -76.0 and -64.6 dBc at tt, code 42. The diodes carry the V-I current, which follows 1/rsil, while the output pair's current at the 1 GHz setting follows the capacitance only, so the diodes run 1/G times the output pair's density (G the gain-cell current ratio, 0.62 at code 27 there, 0.98 at tt, code 42) and the ohmic drops no longer cancel.
+
+  Attempt 1, not kept: five diode emitters a V-I current in every gain cell (plain, sense and return, the extraction edited in a copy of the netlist). The plain cell read -56.0 dBc at code 27, but the filter only moved to -40.10 dBc (code 29) at ff, 3.0 V, -40 C and to -44.85 dBc at ss, 3.0 V, 85 C (-44.19 before). The ladder nodes showed why: V1 already carried -39.8 dBc, the output -39.4 dBc.
+
+  The input buffer and Gin alone (scratch deck, 215 mV peak differential, the filter's input at 200 mVpp output) read -36.8 dBc at code 27 (ff, 3.0 V, -40 C), -44.0 dBc at code 42 there, -43.9 dBc at ss, 3.0 V, 85 C (code 56) and -55.6 dBc at tt, with the V-I part at -64.0, -51.6 and -59.0 dBc. Gin delivers the source current of a doubly terminated ladder, twice a termination's signal current, from the same four-unit tail, so its output pair swung to about 0.75 to 0.85 of its current and the density mismatch grew steeply with that swing. More diode emitters in Gin only traded the two ends: six, seven and eight a side read -41.3, -47.2 and -57.6 dBc at ff, -40 C but -41.1, -39.4 and -38.3 dBc at ss, 85 C and -48.1, -43.7 and -41.4 dBc at tt.
+
+  Attempt 2, applied: Gin's tail is eight DAC units, a sense cell's, and its rv halves are twice as long (67.2 um, Gin's gm at tt 3.6453 mS against 3.6445 mS, input_buffer bench), so the V-I current and the output pair swing half as far. Gin alone then reads -49.6, -54.2 and -68.7 dBc (ff, -40 C; ss, 85 C; tt), the V-I part -78.1, -73.3 and -79.0 dBc. With loads of the full width Gin's output capacitance rose from 119.2 to 187.9 fF a side (tt, scratch AC deck), and V1 already held 1.6 % over its share with no capacitor. The loads and the cmfb's reference diode are now half width (gain_cell and cmfb parameter loads) and Gin's feed-forward is 2.3 um square (8 fF, cmfb parameter ff), which brings Gin's output to 113.9 fF; its output conductance at 1 GHz is 46.7 uS against 12.5 uS (39.7 uS at 100 MHz, model bench), and the model bench now measures Gin's output capacitance and conductance (cgin_ff, go_in_us) in place of a plain cell's. model bench at tt: V1 748.6 fF, ladder_capacitance_ratio 0.82 % (1.64 % before), model_cutoff 0.75 %.
+
+  Runs on the changed tree (signoff sim, one bench and condition each): linearity at ff, 3.0 V, -40 C code 27, -58.46 dBc; at ss, 3.0 V, 85 C code 57, -61.61 dBc; at ss, 3.6 V, 85 C code 59, -61.45 dBc. stability at tt: V1's common-mode loops 52.5, 58.2, 76.7 and 81.5 deg at codes 0 and 63 in both ranges (52.5, 67.8, 61.8 and 77.4 deg before), Gin's local loop gain 0.132 (0.172). selectivity at slow: ripple 0.83 and 2.99 dB at -40 and 85 C (2.98 dB before), rejection 64.1 and 56.3 dB. noise: 745.8, 702.4 and 732.6 uV at tt, slow and fast against 714.8 and 583.5 uV at tt and slow on the tree before; Gin's share of the noise power rose from 4.4 to 12.5 % (tt), because its diodes' noise reaches the output through twice the gain-cell ratio. The slow figure before was low because of the bench's grid: with 200 points a decade the two trees read 665.6 and 706.8 uV at slow (+6.2 %), so the noise rises by 4 to 6 %, within the tenth that the listed miss output_noise allows. dac_law (64 gain-cell and 16 cmfb units on vtail) 0.021 LSB, startup at tt 198.1 ns.
+
+  Dynamic range: with Gin linear, 330 mVpp, the dynamic_range bench's largest run, met -40 dBc by 12 dB or more, so the bench printed no figure (slow at 85 C, 3.0 and 3.6 V: -52.55 and -52.52 dBc at 330 mVpp, noise 880.1 and 916.2 uV). A scan (tt, slow, fast, slow at 85 C) read -56.3, -59.2, -62.5 and -52.6 dBc at 330 mVpp, -49.3, -47.0, -53.9 and -46.1 dBc at 450 mVpp and -34.3, -26.0, -34.4 and -11.4 dBc at 550 mVpp, so the search now starts at 450 mVpp with ends of 330 and 550 mVpp and allows three interpolated runs; a unit test replays the slow, 85 C points.
+  dynamic_range with those ends (signoff sim, one corner each): tt 47.99 dB (531.3 mVpp at -39.88 dBc, vce_max_v 1.431 V), slow 47.86 dB (491.5 mVpp, 1.482 V), fast 47.94 dB (529.7 mVpp, 1.469 V), each in four or five transients. At slow, 85 C, 3.0 V the search did not settle in five runs: 493.2 mVpp read -45.79 dBc and 510.1 mVpp -35.18 dBc, so the dynamic range there is at least 45.9 dB (noise 880.1 uV); at 3.6 V, 85 C 330 mVpp met the limit at -52.52 dBc with 916.2 uV of noise, at least 42.1 dB. Before the change both read 40.1 to 40.2 dB.

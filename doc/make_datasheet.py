@@ -244,6 +244,25 @@ def limit_text(row):
     return (f">= {fmt(row['min'])}" if "min" in row else f"<= {fmt(row['max'])}") + unit
 
 
+# conditions a row's figures hold under, where they are fewer than the corners' temperature ends or the row's
+# name does not say what it measures
+OWN_CONDITIONS = "each corner at its own supply and temperature only"
+ROW_NOTES = {
+    "linearity": OWN_CONDITIONS + "; fast at 3.0 V, -40 C is linearity_fast_cold_low_supply",
+    "linearity_stretch": OWN_CONDITIONS,
+    "dynamic_range": OWN_CONDITIONS,
+    "dynamic_range_stretch": OWN_CONDITIONS,
+    "dynamic_range_vce": OWN_CONDITIONS,
+    "output_noise": OWN_CONDITIONS + "; the noise is higher, and the dynamic range lower, at 85 C",
+    "startup_time": "the reference currents, from the end of a 100 ns supply ramp to within 2 % of final; "
+                    "the output common mode settles later",
+}
+
+
+def note(row):
+    return ROW_NOTES.get(row["name"], "")
+
+
 # what a figure comes from where signoff's netlist column does not say it: the model's row compares the model
 # with the transistors, and the logic and flow rows run at no transistor corner
 SOURCES = (("model_", "model against "), ("logic_", "RTL in Icarus"), ("flow_", "RTL through the flow"))
@@ -286,7 +305,7 @@ def rows_table(rows, values, pending, drawn=frozenset()):
         key = f"cavel:spec:{row['name']}"
         if chosen is None:
             state = "no figure" + (" (pending)" if key in pending else "")
-            body.append([row["name"], limit_text(row), "-", "-", "-", state])
+            body.append([row["name"], limit_text(row), "-", "-", "-", state, note(row)])
             continue
         where, value, _ = chosen
         netlist = source(row, [entry[2] for entry in entries], drawn)
@@ -295,8 +314,8 @@ def rows_table(rows, values, pending, drawn=frozenset()):
             state += " (stretch)"
         if key in pending:
             state += " (pending)"
-        body.append([row["name"], limit_text(row), cell_text(row, value), where, netlist, state])
-    return table(["row", "limit", "worst figure", "where", "netlist", "state"], body)
+        body.append([row["name"], limit_text(row), cell_text(row, value), where, netlist, state, note(row)])
+    return table(["row", "limit", "worst figure", "where", "netlist", "state", "conditions"], body)
 
 
 def corner_of(where):
@@ -309,7 +328,7 @@ def corner_of(where):
 
 def results_markdown(rows, values, pending, drawn=frozenset()):
     """The README's results table: each row's worst figure at each corner (over temperatures and samples)."""
-    lines = ["| Row | Limit | tt | slow | fast | Netlist | State |", "|---|---|---|---|---|---|---|"]
+    lines = ["| Row | Limit | tt | slow | fast | Netlist | State | Conditions |", "|---|---|---|---|---|---|---|---|"]
     for row in rows:
         entries = values.get(row["name"], [])
         cells = []
@@ -327,7 +346,7 @@ def results_markdown(rows, values, pending, drawn=frozenset()):
         if key in pending:
             state += ", pending"
         lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells) +
-                     f" | {source(row, [entry[2] for entry in entries], drawn)} | {state} |")
+                     f" | {source(row, [entry[2] for entry in entries], drawn)} | {state} | {note(row)} |")
     return lines
 
 

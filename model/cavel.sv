@@ -11,7 +11,8 @@
 
 module cavel #(
     // defaults: the model bench's block figures at tt (3.3 V, 27 C), reset code 42, high range (sign-off run
-    // of commit 8b79d99, drawn core extracted)
+    // of commit 8b79d99, drawn core extracted; GO_IN and C1 from signoff sim model --corner tt with Gin at
+    // twice the tail)
     parameter real    GM = 1.7847e-3,        // S, plain cell gm at 100 MHz
     parameter real    GO = 8.548e-6,         // S, plain cell output conductance at 100 MHz, cmfb sense included
     parameter integer CODE_REF = 42,         // reset code, where GM and the conductances were read
@@ -22,13 +23,14 @@ module cavel #(
 
     // gyrator cells; the return cell runs at k times the plain gm (architecture, ladder, k = 2)
     parameter real    K_RETURN = 2.0,
+    parameter real    GO_IN = 39.7e-6,       // S, Gin's output at 100 MHz, twice a plain cell's tail on half-width loads
     parameter real    GO_SENSE = 15.0e-6,    // S, sense cell output, doubled tail and cmfb
     parameter real    GO_RETURN = 15.0e-6,   // S, each output pair of the return cell
     parameter real    GI = -2.43e-6,         // S, input conductance of one V-I stage (the cross quad's is negative)
     parameter real    GM_IN_RATIO = 1.0,     // Gin gm over a plain cell's (gin.sp: within 1 % at tt)
 
     // capacitance a side, high range: the ladder capacitors with the banks off, every cell and the core's wiring on the node
-    parameter real    C1 = 754.9e-15,        // F, v1
+    parameter real    C1 = 748.6e-15,        // F, v1
     parameter real    C2 = 958.3e-15,        // F, i2
     parameter real    C3 = 1191.6e-15,       // F, v3
     parameter real    C4 = 1261.9e-15,       // F, i4
@@ -64,7 +66,7 @@ module cavel #(
     real v1 = 0.0, i2 = 0.0, v3 = 0.0, i4 = 0.0, v5 = 0.0;
 
     // coefficients at the present code and range
-    real gm, gm_return, gm_in, go, go_sense, go_return;
+    real gm, gm_return, gm_in, go, go_in, go_sense, go_return;
     real g1, g2, g3, g4, g5;
     real c2_node, c4_node;
     real m11, m12, m13, m22, m23, m33;   // inverse of the v1, v3, v5 capacitance matrix
@@ -85,11 +87,12 @@ module cavel #(
         gm_return = K_RETURN * gm;
         gm_in = GM_IN_RATIO * gm;
         go = GO * scale;
+        go_in = GO_IN * scale;
         go_sense = GO_SENSE * scale;
         go_return = GO_RETURN * scale;
 
         // node losses: every cell output and V-I input on the node
-        g1 = 2.0 * go + go_return + 2.0 * GI;         // Gin, Gt1, return A; Gt1 and sense A inputs
+        g1 = go_in + go + go_return + 2.0 * GI;       // Gin, Gt1, return A; Gt1 and sense A inputs
         g2 = go_sense + GI;                           // sense A; return A input
         g3 = 2.0 * go_return + 2.0 * GI;              // return A and B; sense A and B inputs
         g4 = go_sense + GI;                           // sense B; return B input

@@ -17,13 +17,12 @@ xq5b ap bp ep gnd npn13G2 Nx=1
 xq6a an bn en gnd npn13G2 Nx=1
 xq6b an bn en gnd npn13G2 Nx=1
 
-* rv, two 32.8 um halves in parallel a side against a ladder stage's one 39.6 um half, the ratio that held
-* gin's small-signal gm at a plain cell's with the 1.1 ma sinks below and gin's nx=5 diodes (input_buffer
-* bench, tt); both shortened by the same factor when the ladder took its prototype ratios
-xrvp1 ep mid gnd rsil w=1u l=32.8u
-xrvp2 ep mid gnd rsil w=1u l=32.8u
-xrvn1 mid en gnd rsil w=1u l=32.8u
-xrvn2 mid en gnd rsil w=1u l=32.8u
+* rv, two 67.2 um halves in parallel a side, twice the length that held gin's gm at a plain cell's with a
+* tail of four units, so the doubled tail (gin.sp) keeps the gm and the v-i current swings half as far
+xrvp1 ep mid gnd rsil w=1u l=67.2u
+xrvp2 ep mid gnd rsil w=1u l=67.2u
+xrvn1 mid en gnd rsil w=1u l=67.2u
+xrvn2 mid en gnd rsil w=1u l=67.2u
 
 * emitter sinks, 22 units: 1.1 ma at tt, which the sinks' bias makes 1.6 ma at slow_bcs; the drains sit
 * 0.5 v above a ladder sink's, at vcc - 0.3 v - 2 vbe

@@ -130,3 +130,14 @@ def test_drawn_benches():
               "bench": [{"name": "a", "cell": ["tuning", "gyrator"]}, {"name": "b", "cell": "tuning"},
                         {"name": "c", "deck": "x.sp"}]}
     assert ds.drawn_benches(config) == {"a"}
+
+
+def test_rows_say_their_conditions():
+    rows = [{"name": "startup_time", "max": 1000, "unit": "ns"}, {"name": "power", "max": 260, "unit": "mW"}]
+    values = {"startup_time": [("tt", 198.0, "schematic")], "power": [("tt", 160.0, "schematic")]}
+    lines = ds.results_markdown(rows, values, {})
+    assert lines[0].endswith("| Conditions |")
+    assert "100 ns supply ramp" in lines[2] and "output common mode settles later" in lines[2]
+    assert lines[3].endswith("| met |  |")
+    rst = ds.rows_table(rows, values, {})
+    assert "conditions" in rst[1] and any("100 ns supply ramp" in line for line in rst)

@@ -327,13 +327,15 @@ def recorded(law):
     return hd3, calls
 
 
-BENCH_ENDS = {"a_lo": 0.18, "a_hi": 0.25, "a_ext": 0.33}
+# ends of the dynamic-range bench while the filter clipped near 250 mVpp, and its ends now
+LOW_ENDS = {"a_lo": 0.18, "a_hi": 0.25, "a_ext": 0.33}
+BENCH_ENDS = {"a_lo": 0.33, "a_hi": 0.45, "a_ext": 0.55}
 
 
 @pytest.mark.parametrize("a0", [0.21, 0.24, 0.27, 0.32])
 def test_limit_search_on_cubic_law(a0):
     hd3, calls = recorded(cubic_law(a0))
-    amplitude, value, runs, status = amplitude_at_limit(hd3, **BENCH_ENDS)
+    amplitude, value, runs, status = amplitude_at_limit(hd3, **LOW_ENDS)
     assert status == "within_tol" and amplitude_settled(status)
     assert abs(value + 40) <= 0.5
     assert abs(amplitude / a0 - 1) < 0.01
@@ -357,7 +359,7 @@ def test_limit_search_on_steep_law(a0):
     law = clipping_law(a0, 16)
     assert law(a0 * 1.01) - law(a0) > 0.5
     hd3, calls = recorded(law)
-    amplitude, value, runs, status = amplitude_at_limit(hd3, **BENCH_ENDS)
+    amplitude, value, runs, status = amplitude_at_limit(hd3, **LOW_ENDS)
     assert status == "within_tol"
     assert abs(value + 40) <= 0.5 and abs(amplitude / a0 - 1) < 0.01
     assert len(runs) <= 4
@@ -367,7 +369,7 @@ def test_limit_search_on_steep_law(a0):
 def test_limit_search_second_step_bends_with_the_law():
     # the straight line falls short on a bending law, and the parabola through three runs lands
     law = clipping_law(0.30, 16)
-    amplitude, value, runs, status = amplitude_at_limit(lambda a, final: law(a), **BENCH_ENDS)
+    amplitude, value, runs, status = amplitude_at_limit(lambda a, final: law(a), **LOW_ENDS)
     assert status == "within_tol" and abs(value + 40) <= 0.5 and len(runs) == 4
     # the third run met short of the limit, and the line from it to the 330 mVpp run would again
     (a_meet, h_meet), (a_miss, h_miss) = runs[2], runs[1]
@@ -377,14 +379,14 @@ def test_limit_search_second_step_bends_with_the_law():
 
 
 def test_limit_search_on_slow_points():
-    amplitude, value, runs, status = amplitude_at_limit(lambda a, final: slow_law(a), **BENCH_ENDS)
+    amplitude, value, runs, status = amplitude_at_limit(lambda a, final: slow_law(a), **LOW_ENDS)
     assert status == "within_tol" and abs(value + 40) <= 0.5
     assert 0.245 < amplitude < 0.26 and len(runs) == 3
 
 
 def test_limit_search_a_lo_misses():
     hd3, calls = recorded(cubic_law(0.1))
-    amplitude, value, runs, status = amplitude_at_limit(hd3, **BENCH_ENDS)
+    amplitude, value, runs, status = amplitude_at_limit(hd3, **LOW_ENDS)
     assert status == "a_lo_misses" and not amplitude_settled(status)
     assert amplitude == 0.18 and value > -40
     assert calls == [(0.25, False), (0.18, False)]
@@ -392,7 +394,7 @@ def test_limit_search_a_lo_misses():
 
 def test_limit_search_largest_meets():
     hd3, calls = recorded(cubic_law(0.5))
-    amplitude, value, runs, status = amplitude_at_limit(hd3, **BENCH_ENDS)
+    amplitude, value, runs, status = amplitude_at_limit(hd3, **LOW_ENDS)
     assert status == "largest_meets" and not amplitude_settled(status)
     assert amplitude == 0.33 and value <= -40
     assert calls == [(0.25, False), (0.33, False)]
@@ -406,20 +408,20 @@ def test_limit_search_final_miss_reads_no_answer():
     def step(amplitude):
         return -60.0 if amplitude < 0.3 else -30.0
 
-    amplitude, value, runs, status = amplitude_at_limit(lambda a, final: step(a), **BENCH_ENDS)
+    amplitude, value, runs, status = amplitude_at_limit(lambda a, final: step(a), **LOW_ENDS)
     assert status == "outside_tol" and not amplitude_settled(status)
     assert len(runs) == 4
     met = [a for a, h in runs if h <= -40]
     assert amplitude == max(met) and value == -60.0
     # a wider run limit is used up to its last run and no further
-    assert len(amplitude_at_limit(lambda a, final: step(a), max_runs=7, **BENCH_ENDS)[2]) == 7
+    assert len(amplitude_at_limit(lambda a, final: step(a), max_runs=7, **LOW_ENDS)[2]) == 7
 
 
 def test_limit_search_never_runs_above_the_largest_end():
     laws = [cubic_law(a0) for a0 in (0.1, 0.2, 0.3, 0.5)] + [clipping_law(a0, 16) for a0 in (0.22, 0.26, 0.31)]
     laws.append(lambda a: -60.0 if a < 0.3 else -30.0)
     for law in laws:
-        for ends in (BENCH_ENDS, {"a_lo": 0.18, "a_hi": 0.26}):
+        for ends in (LOW_ENDS, BENCH_ENDS, {"a_lo": 0.18, "a_hi": 0.26}):
             for max_runs in (3, 4, 6):
                 runs = amplitude_at_limit(lambda a, final: law(a), max_runs=max_runs, **ends)[2]
                 assert len(runs) <= max_runs
@@ -429,9 +431,9 @@ def test_limit_search_never_runs_above_the_largest_end():
 
 def test_limit_search_bad_input_fails():
     with pytest.raises(ValueError, match="HD3"):
-        amplitude_at_limit(lambda a, final: float("nan"), **BENCH_ENDS)
+        amplitude_at_limit(lambda a, final: float("nan"), **LOW_ENDS)
     with pytest.raises(ValueError, match="HD3"):
-        amplitude_at_limit(lambda a, final: None, **BENCH_ENDS)
+        amplitude_at_limit(lambda a, final: None, **LOW_ENDS)
     law = lambda a, final: cubic_law(0.25)(a)
     for ends in ({"a_lo": 0.25, "a_hi": 0.18}, {"a_lo": 0.0, "a_hi": 0.25}, {"a_lo": 0.18, "a_hi": 0.25, "a_ext": 0.25},
                  {"a_lo": 0.18, "a_hi": 0.25, "a_ext": 0.2}):
@@ -440,9 +442,9 @@ def test_limit_search_bad_input_fails():
     with pytest.raises(ValueError, match="a_ext"):
         amplitude_at_limit(law, a_lo=0.18, a_hi=0.25, a_ext=float("nan"))
     with pytest.raises(ValueError, match="max_runs"):
-        amplitude_at_limit(law, max_runs=2, **BENCH_ENDS)
+        amplitude_at_limit(law, max_runs=2, **LOW_ENDS)
     with pytest.raises(ValueError, match="tolerance"):
-        amplitude_at_limit(law, tol_db=0.0, **BENCH_ENDS)
+        amplitude_at_limit(law, tol_db=0.0, **LOW_ENDS)
 
 
 def test_law_search_on_a_flat_stretch_agrees_with_bisection():
@@ -452,3 +454,16 @@ def test_law_search_on_a_flat_stretch_agrees_with_bisection():
         for start in (0, 30, 40, 63):
             assert nearest_code_by_law(lambda c: table[c], target, start, max_runs=10)[:2] == \
                 nearest_code(lambda c: table[c], target)[:2]
+
+
+def test_limit_search_on_clipping_points_of_the_present_ends():
+    # a law through three transients of the filter at slow, 85 C (330, 450 and 550 mVpp read -52.55, -46.13
+    # and -11.39 dBc): the cubic term and a clipping term of power 30.7
+    third, power, onset = 10 ** (-52.55 / 20), 30.7168, 0.574448
+    law = lambda a: 20 * math.log10(third * (a / 0.33) ** 2 + (a / onset) ** power)  # noqa: E731
+    assert abs(law(0.45) + 46.13) < 0.01 and abs(law(0.55) + 11.39) < 0.01
+    hd3, calls = recorded(law)
+    amplitude, value, runs, status = amplitude_at_limit(hd3, max_runs=5, **BENCH_ENDS)
+    assert status == "within_tol" and abs(value + 40) <= 0.5
+    assert 0.45 < amplitude < 0.55 and len(runs) <= 5
+    assert calls[:2] == [(0.45, False), (0.55, False)]

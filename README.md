@@ -14,9 +14,9 @@ Each gyrator is a sense cell (two V-I stages into one gain cell with a doubled t
 | Block | File | Contents |
 |---|---|---|
 | vi_stage | spice/vi_stage.sp | cross-coupled quad around rv (2 x 276 ohm rsil, each half two stripes), 0.5 mA emitter sinks; the return cell's at 1 mA with half the rv |
-| vi_input | spice/vi_input.sp | Gin's lower quad half: cross devices, output devices into the gain cell, rv of two halves in parallel, 1.1 mA sinks |
-| gain_cell | spice/gain_cell.sp | diode pair sized to its current, output pair of one emitter a DAC unit, DAC tail of 4 or 8 units, hv PMOS loads |
-| cmfb | spice/cmfb.sp | 400 kohm sense with feed-forward, long-channel NMOS pair, tail of two DAC units a unit, load reference diode at half a load |
+| vi_input | spice/vi_input.sp | Gin's lower quad half: cross devices, output devices into the gain cell, rv of two halves in parallel at twice a plain stage's linear range, 1.1 mA sinks |
+| gain_cell | spice/gain_cell.sp | diode pair sized to its current, output pair of one emitter a DAC unit, DAC tail of 4 or 8 units (8 in Gin, the sense and the return cells), hv PMOS loads, at half width in Gin |
+| cmfb | spice/cmfb.sp | 400 kohm sense with feed-forward (50 fF, 8 fF in Gin's), long-channel NMOS pair, tail of two DAC units a unit, load reference diode at half a load |
 | voorman, gin, voorman_sense, voorman_return | spice/voorman*.sp, spice/gin.sp | the cell types, built from the blocks above; the sense and return cells carry a lead cap_cmim pair across each rv; the plain cells and Gin carry estimated wire loads |
 | gyrator | spice/gyrator.sp, layout/gyrator.py | sense and return cell with their three cmfb, the drawn core |
 | cap_bank, cap_bank_float | spice/cap_bank.sp | low-range banks with lv NMOS switches, 100 kohm holds and clamps |
