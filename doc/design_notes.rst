@@ -412,3 +412,4 @@ Gin's HD3 far below the reset code (linearity_fast_cold_low_supply)
 
   Dynamic range: with Gin linear, 330 mVpp, the dynamic_range bench's largest run, met -40 dBc by 12 dB or more, so the bench printed no figure (slow at 85 C, 3.0 and 3.6 V: -52.55 and -52.52 dBc at 330 mVpp, noise 880.1 and 916.2 uV). A scan (tt, slow, fast, slow at 85 C) read -56.3, -59.2, -62.5 and -52.6 dBc at 330 mVpp, -49.3, -47.0, -53.9 and -46.1 dBc at 450 mVpp and -34.3, -26.0, -34.4 and -11.4 dBc at 550 mVpp, so the search now starts at 450 mVpp with ends of 330 and 550 mVpp and allows three interpolated runs; a unit test replays the slow, 85 C points.
   dynamic_range with those ends (signoff sim, one corner each): tt 47.99 dB (531.3 mVpp at -39.88 dBc, vce_max_v 1.431 V), slow 47.86 dB (491.5 mVpp, 1.482 V), fast 47.94 dB (529.7 mVpp, 1.469 V), each in four or five transients. At slow, 85 C, 3.0 V the search did not settle in five runs: 493.2 mVpp read -45.79 dBc and 510.1 mVpp -35.18 dBc, so the dynamic range there is at least 45.9 dB (noise 880.1 uV); at 3.6 V, 85 C 330 mVpp met the limit at -52.52 dBc with 916.2 uV of noise, at least 42.1 dB. Before the change both read 40.1 to 40.2 dB.
+  CI on a fresh clone of commit 3c45731 (make test 2178 s, SIGNOFF OPEN with every miss listed, gyrator SIGNOFF PASS): linearity_fast_cold_low_supply -58.63 dBc (code 27); linearity -65.85, -72.30 and -72.33 dBc at tt, slow and fast, and at the breakdown row's conditions -61.87 and -66.33 dBc (tt, -40 and 85 C, 3.6 V), -63.32 and -61.63 dBc (slow) and -58.74 and -72.33 dBc (fast); dynamic_range 47.99, 47.86 and 47.94 dB, so dynamic_range_stretch is met at the three corners, with dynamic_range_vce 1.431, 1.482 and 1.469 V; gin_hd3 -69.2, -63.1 and -65.6 dBc; output_noise 745.8, 702.4 and 732.6 uV; selectivity_ripple 0.70 and 1.53 dB (tt), 0.83 and 2.99 dB (slow), 0.98 and 0.50 dB (fast); power 165.1 mW; ladder_capacitance_ratio 0.82 %; model_cutoff 0.75, 0.02 and 0.53 %. stability_cmfb reads 52.5, 55.3 and 48.9 deg (52.5, 53.3 and 52.1 deg in CI of commit 5372076): the lowest is V1 at code 0, high range, at fast, where Gin's smaller feed-forward took 3.2 deg; a larger one would put V1 over its share again.

@@ -247,3 +247,13 @@ The circuit with its gyrator core drawn, extracted and simulated in both positio
      - medium
      - The bank driver runs between two rails a few mV inside vddd and ground (an rsil divider of 33 ohm, 10.5 kohm and 33 ohm), so neither kick takes the line past the rails.
      - startup: the bank path peaks at 1.31598 V at fast; lv_device_voltage 1.20, 1.08 and 1.32 V at tt, slow and fast (CI on a fresh clone of commit 5372076; at fast the DAC switches' gate sits on vddd by design); make powerup at fast 1.32 V (1.320003 V on a DAC switch at the end of the supply ramp, from the bench's 0.1 ns step), the bank line 1.85 mV above ground at its lowest. Fixed.
+   * - 42
+     - Gin carries twice a termination's signal current on a four-unit tail; at fast, 3.0 V, -40 C (code 27) HD3 read -39.4 dBc.
+     - high
+     - Eight-unit tail, rv twice as long, half-width loads.
+     - linearity_fast_cold_low_supply -58.6 dBc (CI on a fresh clone of commit 3c45731). Fixed.
+   * - 43
+     - The results claimed linearity_stretch, output_noise and startup_time over more conditions than their runs covered.
+     - medium
+     - Each row names the conditions it was run at, and what startup_time times.
+     - README and datasheet rows (make datasheet).

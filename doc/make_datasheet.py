@@ -196,7 +196,7 @@ def plots(build, plot_dir):
     fig, ax = plt.subplots(figsize=(6, 3.6))
     for path in curve_paths(build, "curve_hd3", "hd3"):
         _, _, columns = read_curve(path)
-        ax.plot(columns[0], columns[1], "o", label=f"transistors (schematic), {label(path)}")
+        ax.plot(columns[0], columns[1], "o", label=f"transistors (extracted core), {label(path)}")
     points = read_model_hd3(os.path.join(build, "model_hd3", "model_hd3.txt"))
     ax.plot([p[0] for p in points], [p[1] for p in points], "-", label="real-number model, tt parameters")
     ax.axhline(-40, color="grey", lw=0.6, ls=":")
@@ -412,7 +412,7 @@ def main():
            "and tuned by a six-bit code in two ranges (125 to 250 MHz and 500 MHz to 1 GHz).", "",
            f"Every figure below comes from the sign-off run named here: {run}. The netlist column says whether a "
            "figure comes from the schematic, the extracted core or the model. The curves come from `make curves` "
-           "(transistors, schematic core) and `make model_hd3` (the real-number model), run as follows: "
+           "(transistors, extracted core) and `make model_hd3` (the real-number model), run as follows: "
            f"{curves_run}; each plot says which.", "",
            "Ports", "-----", ""]
     out += table(["port", "direction", "domain", "description"], [
@@ -432,7 +432,7 @@ def main():
     out += rows_table(rows, values, pending, drawn)
     out += ["Cutoff error before tuning", "--------------------------", "",
             "Cutoff at the reset code (42, high range) against 1 GHz at both temperature ends, tuning bench, "
-            "schematic core.", ""]
+            "extracted core.", ""]
     out += table(["corner", "temperature (C)", "error (%)"], [[corner, temp, fmt(error)] for corner, temp, error in errors])
     out += ["Power and area", "--------------", "",
             f"Power (both supplies, code 63, high range, tt): {fmt(power[0][1])} mW, from the power row.", "",

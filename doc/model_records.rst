@@ -31,27 +31,27 @@ A model without noise or mismatch has no even harmonics, so HD2 and HD4 show the
 HD3 of the model
 ----------------
 
-Written by `make model_hd3` (benches/model_records.py) on 2026-12-23. The figures come from the real-number model in Icarus, not from transistors, with the model's defaults, which are the model bench's block figures at tt (3.3 V, 27 C), at code 42 in the high range (the 1 GHz setting at tt).
+Written by `make model_hd3` (benches/model_records.py) on 2026-12-24. The figures come from the real-number model in Icarus, not from transistors, with the model's defaults, which are the model bench's block figures at tt (3.3 V, 27 C), at code 42 in the high range (the 1 GHz setting at tt).
 The input of each run is set from the model's own small-signal gain at the tone, and the output amplitude in the table is the fundamental that the run measured (differential, peak to peak). Each run settles for 60 ns and takes the FFT over the last four periods.
 
 =========== ========= ============ ==========
 Sweep       Tone, MHz Output, mVpp HD3, dBc
 =========== ========= ============ ==========
-amplitude   100       50.0         -110.0
-amplitude   100       100.0        -97.9
-amplitude   100       150.0        -90.9
-amplitude   100       200.0        -85.9
-amplitude   100       249.9        -82.0
-amplitude   100       299.9        -78.8
-amplitude   100       349.8        -76.2
-amplitude   100       399.8        -73.8
-frequency   20        200.0        -86.3
-frequency   50        200.0        -86.3
-frequency   100       200.0        -85.9
-frequency   150       200.0        -85.2
-frequency   200       200.0        -84.4
-frequency   250       200.0        -84.5
-frequency   300       200.0        -85.4
+amplitude   100       50.0         -109.8
+amplitude   100       100.0        -97.7
+amplitude   100       150.0        -90.7
+amplitude   100       200.0        -85.7
+amplitude   100       249.9        -81.8
+amplitude   100       299.9        -78.7
+amplitude   100       349.8        -76.0
+amplitude   100       399.8        -73.7
+frequency   20        200.0        -86.1
+frequency   50        200.0        -86.0
+frequency   100       200.0        -85.7
+frequency   150       200.0        -85.0
+frequency   200       200.0        -84.2
+frequency   250       200.0        -84.4
+frequency   300       200.0        -85.3
 =========== ========= ============ ==========
 
 .. model_hd3 end

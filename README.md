@@ -66,66 +66,67 @@ A low rst_n sets code 42 in the high range at once, without a clock edge. Its re
 
 ## Results
 
-Figures come from `signoff run signoff/cavel.toml`, whole, as CI runs it on a fresh clone, on transistors: the plain cells, Gin, the tuning block and the buffers are schematics with estimated wire loads, and both gyrators are the drawn core's extraction (capacitance only, `signoff extract`), so the rows that the specification marks extracted are judged on the extracted core. The table's netlist column says extracted core for the rows of every bench that lists the drawn core; signoff's own values.csv reads schematic for them, because the other blocks of the same benches are schematics. Every bench runs on a static electrothermal operating point: ngspice's VBIC loads its thermal node with the wrong sign on the derivatives of its heat source (`make vbic_defect`, pending row vbic-self-heating), so every npn13G2, in the schematic cells and in the extraction, runs with selft=0 and its dtemp set to its own dissipation times the kit's thermal resistance, iterated until the step left is under 0.05 K (cavel_meas/thermal.py); each run prints its step count and step ratio. AC and noise are isothermal, and voorman_cell adds each cell's thermal fraction to its phase at 1 GHz. A run starts from the node voltages of the run before it; where an operating point fails it is run again from a shunted continuation, from a power-up state of the filter (a last resort, pending row direct-operating-points) or with each op in a run of its own, and the bench's log says which. The extraction's shorted dummies are dropped from the benches' copy (pending row extraction-dummies). tt is 3.3 V and 27 C, slow is ss at 3.0 V and -40 C, fast is ff at 3.6 V and 85 C; the tuning and selectivity rows run at both temperature ends of each corner and breakdown at 3.6 V at both ends. A row marked pending stands in `signoff/pending` with its reason. The table is written by doc/make_datasheet.py (`make datasheet`) from that run's spec/values.csv; [the datasheet](doc/datasheet.rst), written by the same generator, adds every row's worst corner, the cutoff error before tuning, power, area, ports and the main curves (`make curves`, transistors, and `make model_hd3`, the model).
+Figures come from `signoff run signoff/cavel.toml`, whole, as CI runs it on a fresh clone, on transistors: the plain cells, Gin, the tuning block and the buffers are schematics with estimated wire loads, and both gyrators are the drawn core's extraction (capacitance only, `signoff extract`), so the rows that the specification marks extracted are judged on the extracted core. The table's netlist column says extracted core for the rows of every bench that lists the drawn core; signoff's own values.csv reads schematic for them, because the other blocks of the same benches are schematics. Every bench runs on a static electrothermal operating point: ngspice's VBIC loads its thermal node with the wrong sign on the derivatives of its heat source (`make vbic_defect`, pending row vbic-self-heating), so every npn13G2, in the schematic cells and in the extraction, runs with selft=0 and its dtemp set to its own dissipation times the kit's thermal resistance, iterated until the step left is under 0.05 K (cavel_meas/thermal.py); each run prints its step count and step ratio. AC and noise are isothermal, and voorman_cell adds each cell's thermal fraction to its phase at 1 GHz. A run starts from the node voltages of the run before it; where an operating point fails it is run again from a shunted continuation, from a power-up state of the filter (a last resort, pending row direct-operating-points) or with each op in a run of its own, and the bench's log says which. The extraction's shorted dummies are dropped from the benches' copy (pending row extraction-dummies). tt is 3.3 V and 27 C, slow is ss at 3.0 V and -40 C, fast is ff at 3.6 V and 85 C; the tuning and selectivity rows run at both temperature ends of each corner and breakdown at 3.6 V at both ends. linearity, dynamic_range and output_noise run at each corner's own supply and temperature only, and linearity also at fast, 3.0 V, -40 C (linearity_fast_cold_low_supply), where the code for 1 GHz lies furthest below the reset code. At the other temperature end the linearity bench ran only at 3.6 V, for the breakdown row, and read -61.9 dBc at tt, -40 C, -61.6 dBc at slow, 85 C and -58.7 dBc at fast, -40 C (CI on a fresh clone of commit 3c45731), so linearity_stretch holds there too. The noise is higher at 85 C, and the dynamic range lower: at slow, 85 C, 3.0 V the dynamic_range bench read 880.1 uV and at least 45.9 dB (signoff sim, design notes). A row marked pending stands in `signoff/pending` with its reason. The table is written by doc/make_datasheet.py (`make datasheet`) from that run's spec/values.csv; [the datasheet](doc/datasheet.rst), written by the same generator, adds every row's worst corner, the cutoff error before tuning, power, area, ports and the main curves (`make curves`, transistors, and `make model_hd3`, the model).
 
 <!-- results: made by doc/make_datasheet.py from the sign-off run named above it -->
 
-Run: signoff run signoff/cavel.toml on commit 8b79d99 in a worktree (not a fresh clone), 2026-12-23, 103 min on 8 cores shared with other runs; dynamic_range, and stability and model_cutoff at slow and fast, gave no figure in it (time-outs and, at slow, a failed operating point; see signoff/pending). Worst figure at each corner over its temperatures and samples.
+Run: CI on a fresh clone of commit 3c45731, 2026-12-24, make test 2178 s. Worst figure at each corner over its temperatures and samples.
 
-| Row | Limit | tt | slow | fast | Netlist | State |
-|---|---|---|---|---|---|---|
-| tuning_low_bottom | <= 125 MHz | 74.38 | 64.04 | 90.33 | extracted core | met |
-| tuning_low_top | >= 250 MHz | 303.9 | 255.7 | 373.3 | extracted core | met |
-| tuning_high_bottom | <= 500 MHz | 298.5 | 264.5 | 350.9 | extracted core | met |
-| tuning_high_top | >= 1000 MHz | 1244 | 1082 | 1472 | extracted core | met |
-| selectivity_ripple | <= 1 dB | 1.543 | 2.983 | 1.094 | extracted core | missed, pending |
-| selectivity_rejection | >= 30 dB | 61.76 | 56.9 | 57.75 | extracted core | met |
-| selectivity_ripple_mismatch | <= 1 dB | 0.8757 |  |  | extracted core | met |
-| selectivity_rejection_mismatch | >= 30 dB | 63.26 |  |  | extracted core | met |
-| linearity | <= -40 dBc | -52.85 | -54.43 | -55.65 | extracted core | met |
-| linearity_stretch | <= -46 dBc | -52.85 | -54.43 | -55.65 | extracted core | met, stretch |
-| breakdown | <= 1.5 V | 1.44 | 1.405 | 1.468 | extracted core | met |
-| dynamic_range | >= 40 dB |  |  |  | extracted core | no figure |
-| dynamic_range_stretch | >= 46 dB |  |  |  | extracted core | no figure, stretch |
-| stability_cmfb | >= 45 deg |  |  |  | extracted core | no figure, pending |
-| stability_voorman | >= 45 deg |  |  |  | extracted core | no figure, pending |
-| stability_bias | >= 45 deg |  |  |  | extracted core | no figure, pending |
-| startup_time | <= 1000 ns | 197.8 | 228.8 | 205.2 | schematic | met |
-| startup_current | 0.98 to 1.02 | 1 | 1 | 1 | schematic | met |
-| power | <= 260 mW | 158.6 |  |  | extracted core | met |
-| function_typical | >= 30 dB | 67.37 |  |  | extracted core | met |
-| function_tuned | >= 30 dB | 67.06 | 65.1 | 60.24 | extracted core | met |
-| model_cutoff | <= 5 % |  |  |  | model against extracted core | no figure, pending |
-| logic_bench | <= 0 | 0 |  |  | RTL in Icarus | met |
-| logic_reset | <= 0 | 0 |  |  | RTL in Icarus | met |
-| flow_routing | <= 0 | 0 |  |  | RTL through the flow | met |
-| flow_setup_slow | >= 0 ns | 5.047 |  |  | RTL through the flow | met |
-| flow_hold_slow | >= 0 ns | 0.191 |  |  | RTL through the flow | met |
-| flow_setup_fast | >= 0 ns | 5.468 |  |  | RTL through the flow | met |
-| flow_hold_fast | >= 0 ns | 0.1111 |  |  | RTL through the flow | met |
-| sense_cell_gm | -1 to 1 % | -0.05962 | -0.06985 | -0.04762 | schematic | met |
-| cell_output_conductance | >= 200 | 208.8 | 302.3 | 147.5 | schematic | missed, pending |
-| gyrator_cell_lead | <= 0.25 deg | 0.2816 | 0.5255 | 0.3716 | schematic | missed, pending |
-| gyrator_cell_lag | >= -0.25 deg | -1.204 | -1.765 | -0.6648 | schematic | missed, pending |
-| dynamic_range_vce | <= 1.5 V |  |  |  | extracted core | no figure |
-| selectivity_low_ripple | <= 1 dB | 0.871 | 1.165 | 0.7988 | extracted core | missed, pending |
-| selectivity_low_rejection | >= 30 dB | 64.03 | 61.5 | 62.78 | extracted core | met |
-| ladder_offset_mismatch | <= 150 mV | 58.45 |  |  | extracted core | met |
-| voorman_loop_gain | <= 0.5 |  |  |  | extracted core | no figure, pending |
-| output_noise | <= 550 uV | 613.4 | 582.7 | 704.7 | extracted core | missed, pending |
-| lv_device_voltage | <= 1.32 V | 1.2 | 1.08 | 1.32003 | schematic | missed, pending |
-| output_buffer_flatness | <= 0.1 dB | 0.03781 | 0.03378 | 0.04588 | schematic | met |
-| output_common_mode | 0.21 to 0.29 V | 0.2519 | 0.2354 | 0.266 | schematic | met |
-| gin_hd3 | <= -40 dBc | -55.78 | -47.59 | -53.82 | schematic | met |
-| bank_switch_ron_c | <= 8 ps | 5.361 | 7.202 | 4.43 | schematic | met |
-| dac_dnl | <= 0.5 LSB | 0.02095 | 0.01865 | 0.02272 | schematic | met |
-| ladder_capacitance_ratio | <= 2 % | 1.198 |  |  | extracted core | met |
+| Row | Limit | tt | slow | fast | Netlist | State | Conditions |
+|---|---|---|---|---|---|---|---|
+| tuning_low_bottom | <= 125 MHz | 72.7 | 62.52 | 88.07 | extracted core | met |  |
+| tuning_low_top | >= 250 MHz | 304.6 | 256.2 | 375.1 | extracted core | met |  |
+| tuning_high_bottom | <= 500 MHz | 296.5 | 263.4 | 349.1 | extracted core | met |  |
+| tuning_high_top | >= 1000 MHz | 1247 | 1084 | 1477 | extracted core | met |  |
+| selectivity_ripple | <= 1 dB | 1.534 | 2.994 | 0.9834 | extracted core | missed, pending |  |
+| selectivity_rejection | >= 30 dB | 61.72 | 56.32 | 57.68 | extracted core | met |  |
+| selectivity_ripple_mismatch | <= 1 dB | 0.8846 |  |  | extracted core | met |  |
+| selectivity_rejection_mismatch | >= 30 dB | 62.34 |  |  | extracted core | met |  |
+| linearity | <= -40 dBc | -65.85 | -72.3 | -72.33 | extracted core | met | each corner at its own supply and temperature only; fast at 3.0 V, -40 C is linearity_fast_cold_low_supply |
+| linearity_stretch | <= -46 dBc | -65.85 | -72.3 | -72.33 | extracted core | met, stretch | each corner at its own supply and temperature only |
+| breakdown | <= 1.5 V | 1.442 | 1.407 | 1.469 | extracted core | met |  |
+| dynamic_range | >= 40 dB | 47.99 | 47.86 | 47.94 | extracted core | met | each corner at its own supply and temperature only |
+| dynamic_range_stretch | >= 46 dB | 47.99 | 47.86 | 47.94 | extracted core | met, stretch | each corner at its own supply and temperature only |
+| stability_cmfb | >= 45 deg | 52.48 | 55.25 | 48.93 | extracted core | met |  |
+| stability_voorman | >= 45 deg |  |  |  | extracted core | no figure, pending |  |
+| stability_bias | >= 45 deg | 68.93 | 69.28 | 68.65 | extracted core | met |  |
+| startup_time | <= 1000 ns | 198.1 | 228.8 | 205.3 | schematic | met | the reference currents, from the end of a 100 ns supply ramp to within 2 % of final; the output common mode settles later |
+| startup_current | 0.98 to 1.02 | 1 | 1 | 1 | schematic | met |  |
+| power | <= 260 mW | 165.1 |  |  | extracted core | met |  |
+| function_typical | >= 30 dB | 67.07 |  |  | extracted core | met |  |
+| function_tuned | >= 30 dB | 66.75 | 65.07 | 59.99 | extracted core | met |  |
+| model_cutoff | <= 5 % | 0.7506 | 0.01711 | 0.531 | model against extracted core | met |  |
+| logic_bench | <= 0 | 0 |  |  | RTL in Icarus | met |  |
+| logic_reset | <= 0 | 0 |  |  | RTL in Icarus | met |  |
+| flow_routing | <= 0 | 0 |  |  | RTL through the flow | met |  |
+| flow_setup_slow | >= 0 ns | 5.047 |  |  | RTL through the flow | met |  |
+| flow_hold_slow | >= 0 ns | 0.191 |  |  | RTL through the flow | met |  |
+| flow_setup_fast | >= 0 ns | 5.468 |  |  | RTL through the flow | met |  |
+| flow_hold_fast | >= 0 ns | 0.1111 |  |  | RTL through the flow | met |  |
+| sense_cell_gm | -1 to 1 % | 0.002863 | 0.00462 | 0.003054 | schematic | met |  |
+| cell_output_conductance | >= 200 | 203.8 | 292.6 | 144.9 | schematic | missed, pending |  |
+| gyrator_cell_lead | <= 0.25 deg | 0.3474 | 0.5734 | 0.4592 | schematic | missed, pending |  |
+| gyrator_cell_lag | >= -0.25 deg | -1.164 | -1.734 | -0.6169 | schematic | missed, pending |  |
+| dynamic_range_vce | <= 1.5 V | 1.431 | 1.482 | 1.469 | extracted core | met | each corner at its own supply and temperature only |
+| selectivity_low_ripple | <= 1 dB | 0.8179 | 1.063 | 0.8015 | extracted core | missed, pending |  |
+| selectivity_low_rejection | >= 30 dB | 63.76 | 62.16 | 62.23 | extracted core | met |  |
+| ladder_offset_mismatch | <= 150 mV | 97.77 |  |  | extracted core | met |  |
+| voorman_loop_gain | <= 0.5 | 0.2126 | 0.2382 | 0.2085 | extracted core | met |  |
+| output_noise | <= 550 uV | 745.8 | 702.4 | 732.6 | extracted core | missed, pending | each corner at its own supply and temperature only; the noise is higher, and the dynamic range lower, at 85 C |
+| lv_device_voltage | <= 1.32 V | 1.2 | 1.08 | 1.32 | schematic | met |  |
+| output_buffer_flatness | <= 0.1 dB | 0.06123 | 0.02438 | 0.05706 | schematic | met |  |
+| output_common_mode | 0.21 to 0.29 V | 0.2519 | 0.2354 | 0.266 | schematic | met |  |
+| linearity_fast_cold_low_supply | <= -40 dBc |  |  | -58.63 | extracted core | met |  |
+| gin_hd3 | <= -40 dBc | -69.24 | -63.11 | -65.65 | schematic | met |  |
+| bank_switch_ron_c | <= 8 ps | 5.361 | 7.202 | 4.43 | schematic | met |  |
+| dac_dnl | <= 0.5 LSB | 0.02095 | 0.01865 | 0.02272 | schematic | met |  |
+| ladder_capacitance_ratio | <= 2 % | 0.8249 |  |  | extracted core | met |  |
 
-Cutoff error before tuning (reset code 42, high range, against 1 GHz; tuning bench): tt -40 C +6.7 %, tt 85 C -4.5 %, slow -40 C -5.9 %, slow 85 C -18.2 %, fast -40 C +26.2 %, fast 85 C +12.9 %.
+Cutoff error before tuning (reset code 42, high range, against 1 GHz; tuning bench): tt -40 C +7.1 %, tt 85 C -4.4 %, slow -40 C -5.5 %, slow 85 C -18.1 %, fast -40 C +26.6 %, fast 85 C +13.2 %.
 
 <!-- end of results -->
 
-The datasheet (doc/datasheet.rst) and its plots are still those written from the CI run of commit 16f81ae and the curves of 3a5c32f: `make curves` did not finish in time for this version, so they describe the circuit before the ladder took its prototype ratios and the arrays were split.
+The datasheet (doc/datasheet.rst) and its plots are written from the same CI run and from `make curves` and `make model_hd3` on the tree of commit 3c45731.
 
 The drawn core alone (`signoff run signoff/gyrator.toml` on commit 869f0cf, extracted, capacitance only): SIGNOFF PASS with zero DRC errors, 117 devices and 18 ports matched by LVS, 2052 fF of wiring, an area of 70069 um2, gyrator_stability 50.49, 51.88 and 47.60 deg at tt, slow and fast (at least 45 deg; gyrator_loops bench, the smallest margin over its twelve common-mode loops), and its planted layout fault (an open return emitter) caught by LVS.
 
