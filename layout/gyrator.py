@@ -26,7 +26,7 @@ SIZES = {
     "gc_diode_s": {"Nx": 4},                           # sense diodes, two a side of 2 ii emitters
     "gc_diode_r": {"Nx": 2},                           # return diodes, two a side in each half
     "gc_out": {"Nx": 2},                               # output pairs, four a side of units/4 emitters
-    "gc_tail": {"w": "320u", "l": "2u", "ng": "16"},  # 8 dac units
+    "gc_tail": {"w": "160u", "l": "2u", "ng": "8"},   # 8 dac units as two halves, a tap column beside each (lu.b)
     "gc_load": {"w": "160u", "l": "1u", "ng": "8"},   # output loads
     "cm_rs": {"w": "0.5u", "l": "33.3u", "b": "3"},   # 400k sense, 136u in four stripes
     "cm_cf": {"w": "5.8u", "l": "5.8u"},              # feed-forward
@@ -37,6 +37,10 @@ SIZES = {
     "dummy_q1": {"Nx": 1},                             # end dummies of arrays that end in nx=1 devices
     "tap": {"w": "1u", "l": "1u"},                     # ntap1 1 um wide for nbl.a
 }
+
+# lu.b: every part of an nmos's n+ active within 20 um of a substrate tie. Each nmos, or a pair of narrow ones, stands
+# between ptap columns as tall as its fingers, so every part's tie lies beside it, less than 17 um away; the 38 um
+# gain-cell tail is drawn as two halves with a column between them.
 
 L = {
     "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0),
@@ -229,8 +233,7 @@ def mos(kind, size, x, band, d, g, s, bulk=None, ref=0.0):
     Its active starts at x; lower band: the gate bar ends GAP below ref, upper band: the source bar starts GAP above."""
     name = {"n": "nmosHV", "p": "pmosHV"}[kind]
     params = SIZES[size]
-    finger = float(params["w"][:-1]) / int(params["ng"])
-    y = ref - GAP - finger - 0.64 if band == "lo" else HI + GAP + 0.9
+    y = ref - GAP - finger(size) - 0.64 if band == "lo" else HI + GAP + 0.9
     cell = place(name, params, x, y)
     strips = boxes(cell, "m1", x, y)
     gates = boxes(cell, "poly", x, y)
@@ -272,12 +275,19 @@ def mos(kind, size, x, band, d, g, s, bulk=None, ref=0.0):
     return end + 0.9   # thick oxides of neighbours at least 0.86 apart (tgo.e)
 
 
-def ptap(x, band, ref, net="gnd"):
-    y = ref - GAP - 1.0 if band == "lo" else HI + GAP
-    tap = place("ptap1", SIZES["tap"], x, y)
+def ptap(x, band, finger, ref=0.0):
+    """a ptap column 1 um wide at the height of the fingers of the nmos (finger um) beside it, as mos() places
+    them; it rises to gnd from its end next to the channel."""
+    y = ref - GAP - finger - 0.64 if band == "lo" else HI + GAP + 0.9
+    tap = place("ptap1", {"w": "1u", "l": f"{finger:g}u"}, x, y)
     metal = boxes(tap, "m1", x, y)[0]
-    lift((metal[0] + metal[2]) / 2, (metal[1] + metal[3]) / 2, net, "m1", band)
+    cy = metal[3] - 0.3 if band == "lo" else metal[1] + 0.3
+    lift((metal[0] + metal[2]) / 2, cy, "gnd", "m1", band)
     return x + 1.0
+
+
+def finger(size):
+    return float(SIZES[size]["w"][:-1]) / int(SIZES[size]["ng"])
 
 
 def resistor(kind, size, x, ref, near, far):
@@ -432,12 +442,13 @@ def vi_stage(x, p, inp, inn, ap, an, cell):
     if SIZES[lead]["w"]:
         hx = cmim(lead, hx, 0, ep, en) + 1.0
         hx = cmim(lead, hx, 0, en, ep) + 1.0
-    hx = ptap(hx + 1.0, "hi", 0) + 1.5
+    hx = ptap(hx + 1.0, "hi", finger(sink)) + 1.5
     hx = mos("n", sink, hx, "hi", ep, "vbn", "gnd") + 1.0
     if cell == "r":
-        # the return cell's wide sinks would leave the far one beyond lu.b's 20 um from the first tap
-        hx = ptap(hx + 0.5, "hi", 0) + 1.5
+        # the return cell's wide sinks each between two columns
+        hx = ptap(hx + 0.5, "hi", finger(sink)) + 1.5
     hx = mos("n", sink, hx, "hi", en, "vbn", "gnd") + 1.0
+    hx = ptap(hx, "hi", finger(sink)) + 1.0
     return max(lo, hx) + 2.0
 
 
@@ -452,13 +463,14 @@ def cmfb(x, p, outp, outn, vcmfb):
         hx = resistor("rhigh", "cm_rs", hx, 0, near_net, far_net) + 1.0
     hx = cmim("cm_cf", hx, 0, outp, mid) + 1.0
     hx = cmim("cm_cf", hx, 0, outn, mid) + 1.0
-    hx = ptap(hx, "hi", 0) + 1.5
+    hx = ptap(hx, "hi", finger("cm_pair")) + 1.5
     hx = mos("n", "cm_pair", hx, "hi", "vcc", mid, tcm) + 1.0
     hx = mos("n", "cm_pair", hx, "hi", vcmfb, "vcm", tcm) + 1.0
+    hx = ptap(hx, "hi", finger("cm_pair")) + 1.0
     jumper(mid, "m4", HI + 0.75)
-    lx = ptap(x, "lo", 0) + 1.5
+    lx = ptap(x, "lo", finger("cm_tail")) + 1.5
     lx = mos("n", "cm_tail", lx, "lo", tcm, "vtail", "gnd") + 0.6
-    lx = ptap(lx, "lo", 0) + 1.5        # a substrate tie within 20 um of every n+ (lu.b)
+    lx = ptap(lx, "lo", finger("cm_tail")) + 1.5
     lx = mos("p", "cm_diode", lx + 0.6, "lo", vcmfb, vcmfb, "vcc", "vcc") + 1.0
     return max(hx, lx) + 2.0
 
@@ -481,8 +493,10 @@ def gain_sense(x, dp, dn, outp, outn, vcmfb):
     jumper(dn, "m5", below([dn]), exit=-1)     # the two exits at opposite ends of the array
     collect([outp])
     collect([outn])
-    hx = ptap(x, "hi", 0) + 1.5
-    hx = mos("n", "gc_tail", hx, "hi", tail, "vtail", "gnd") + 1.0
+    hx = ptap(x, "hi", finger("gc_tail")) + 1.5
+    for half in range(2):
+        hx = mos("n", "gc_tail", hx, "hi", tail, "vtail", "gnd") + 1.0
+        hx = ptap(hx, "hi", finger("gc_tail")) + 1.5
     hx = mos("p", "gc_load", hx + 0.6, "hi", outp, vcmfb, "vcc", "vcc") + 1.0
     hx = mos("p", "gc_load", hx + 0.6, "hi", outn, vcmfb, "vcc", "vcc") + 1.0
     return max(lo, hx) + 2.0
@@ -505,10 +519,13 @@ def gain_return(x, dp, dn, out1p, out1n, out2p, out2n, vcmfb1, vcmfb2):
     jumper(dn, "m5", below([dn]), exit=-1)     # the two exits at opposite ends of the array
     collect([out1p, out2p])
     collect([out1n, out2n], rise=0.8)
-    lo = mos("n", "gc_tail", lo + 1.0, "lo", t1, "vtail", "gnd", ref=0) + 1.0
-    lo = ptap(lo, "lo", 0) + 1.5
-    hx = mos("n", "gc_tail", x, "hi", t2, "vtail", "gnd") + 1.0
-    hx = ptap(hx, "hi", 0) + 1.5
+    lo = ptap(lo + 1.0, "lo", finger("gc_tail")) + 1.5
+    hx = ptap(x, "hi", finger("gc_tail")) + 1.5
+    for half in range(2):
+        lo = mos("n", "gc_tail", lo, "lo", t1, "vtail", "gnd", ref=0) + 1.0
+        lo = ptap(lo, "lo", finger("gc_tail")) + 1.5
+        hx = mos("n", "gc_tail", hx, "hi", t2, "vtail", "gnd") + 1.0
+        hx = ptap(hx, "hi", finger("gc_tail")) + 1.5
     hx = mos("p", "gc_load", hx + 0.6, "hi", out1p, vcmfb1, "vcc", "vcc") + 1.0
     hx = mos("p", "gc_load", hx + 0.6, "hi", out1n, vcmfb1, "vcc", "vcc") + 1.0
     hx = mos("p", "gc_load", hx + 0.6, "hi", out2p, vcmfb2, "vcc", "vcc") + 1.0
