@@ -12,10 +12,29 @@ xmp9 dac_level loopb vcc vcc sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.
 
 * vbe plus ptat core
 * the current is (vbe + r1/r2 dvbe)/r1, flat in voltage over temperature, so it tracks 1/rsil
-xq1 branch_a branch_a gnd gnd npn13G2 Nx=1
-xq2 diode_b diode_b gnd gnd npn13G2 Nx=8
-xr1a branch_a gnd gnd rsil w=0.5u l=1785u ; 50u at tt
-xr1b branch_b gnd gnd rsil w=0.5u l=1731u ; r1a less 3 %
+* q1 two emitters and q2 sixteen, one instance each: the kit draws a 10 % area factor per instance, and one
+* q1 against one nx=8 q2 moved every v-i current by about 1.9 % (one sigma), and with it the cells' lag and the
+* passband's top; two against sixteen halve that. q1's emitters run at half the density of one, so r1 is 2.7 % shorter
+xq1a branch_a branch_a gnd gnd npn13G2 Nx=1
+xq1b branch_a branch_a gnd gnd npn13G2 Nx=1
+xq2a diode_b diode_b gnd gnd npn13G2 Nx=1
+xq2b diode_b diode_b gnd gnd npn13G2 Nx=1
+xq2c diode_b diode_b gnd gnd npn13G2 Nx=1
+xq2d diode_b diode_b gnd gnd npn13G2 Nx=1
+xq2e diode_b diode_b gnd gnd npn13G2 Nx=1
+xq2f diode_b diode_b gnd gnd npn13G2 Nx=1
+xq2g diode_b diode_b gnd gnd npn13G2 Nx=1
+xq2h diode_b diode_b gnd gnd npn13G2 Nx=1
+xq2i diode_b diode_b gnd gnd npn13G2 Nx=1
+xq2j diode_b diode_b gnd gnd npn13G2 Nx=1
+xq2k diode_b diode_b gnd gnd npn13G2 Nx=1
+xq2l diode_b diode_b gnd gnd npn13G2 Nx=1
+xq2m diode_b diode_b gnd gnd npn13G2 Nx=1
+xq2n diode_b diode_b gnd gnd npn13G2 Nx=1
+xq2o diode_b diode_b gnd gnd npn13G2 Nx=1
+xq2p diode_b diode_b gnd gnd npn13G2 Nx=1
+xr1a branch_a gnd gnd rsil w=0.5u l=1737u ; 50u at tt
+xr1b branch_b gnd gnd rsil w=0.5u l=1684u ; r1a less 3 %
 xr2 branch_b diode_b gnd rsil w=0.5u l=270u ; zero temperature slope of vcm
 
 * error amplifier
