@@ -413,3 +413,9 @@ Gin's HD3 far below the reset code (linearity_fast_cold_low_supply)
   Dynamic range: with Gin linear, 330 mVpp, the dynamic_range bench's largest run, met -40 dBc by 12 dB or more, so the bench printed no figure (slow at 85 C, 3.0 and 3.6 V: -52.55 and -52.52 dBc at 330 mVpp, noise 880.1 and 916.2 uV). A scan (tt, slow, fast, slow at 85 C) read -56.3, -59.2, -62.5 and -52.6 dBc at 330 mVpp, -49.3, -47.0, -53.9 and -46.1 dBc at 450 mVpp and -34.3, -26.0, -34.4 and -11.4 dBc at 550 mVpp, so the search now starts at 450 mVpp with ends of 330 and 550 mVpp and allows three interpolated runs; a unit test replays the slow, 85 C points.
   dynamic_range with those ends (signoff sim, one corner each): tt 47.99 dB (531.3 mVpp at -39.88 dBc, vce_max_v 1.431 V), slow 47.86 dB (491.5 mVpp, 1.482 V), fast 47.94 dB (529.7 mVpp, 1.469 V), each in four or five transients. At slow, 85 C, 3.0 V the search did not settle in five runs: 493.2 mVpp read -45.79 dBc and 510.1 mVpp -35.18 dBc, so the dynamic range there is at least 45.9 dB (noise 880.1 uV); at 3.6 V, 85 C 330 mVpp met the limit at -52.52 dBc with 916.2 uV of noise, at least 42.1 dB. Before the change both read 40.1 to 40.2 dB.
   CI on a fresh clone of commit 3c45731 (make test 2178 s, SIGNOFF OPEN with every miss listed, gyrator SIGNOFF PASS): linearity_fast_cold_low_supply -58.63 dBc (code 27); linearity -65.85, -72.30 and -72.33 dBc at tt, slow and fast, and at the breakdown row's conditions -61.87 and -66.33 dBc (tt, -40 and 85 C, 3.6 V), -63.32 and -61.63 dBc (slow) and -58.74 and -72.33 dBc (fast); dynamic_range 47.99, 47.86 and 47.94 dB, so dynamic_range_stretch is met at the three corners, with dynamic_range_vce 1.431, 1.482 and 1.469 V; gin_hd3 -69.2, -63.1 and -65.6 dBc; output_noise 745.8, 702.4 and 732.6 uV; selectivity_ripple 0.70 and 1.53 dB (tt), 0.83 and 2.99 dB (slow), 0.98 and 0.50 dB (fast); power 165.1 mW; ladder_capacitance_ratio 0.82 %; model_cutoff 0.75, 0.02 and 0.53 %. stability_cmfb reads 52.5, 55.3 and 48.9 deg (52.5, 53.3 and 52.1 deg in CI of commit 5372076): the lowest is V1 at code 0, high range, at fast, where Gin's smaller feed-forward took 3.2 deg; a larger one would put V1 over its share again.
+
+Substrate ties beside every part of an n+ active (LU.b)
+  The kit's latch-up deck here flags an n+ active only when no substrate tie grown by 20 um touches it, so DRC read zero errors while the far parts of long or wide nmos lay further off: a run of commit 57d0316 from a clean checkout reported gyrator:drc:gyrator/LU.b at 11 parts, the far corners of the cmfb tails (20 um fingers, a 1 um tap at their top), the gain-cell tails (38 um wide, one tap beside one end) and the far ends of the error pairs and of the sense stages' second sinks. A scratch reading that grows the ties by 20 um in octagon steps and keeps what is left of each n+ active found the same 11. layout/gyrator.py now draws each ptap as a column as tall as the fingers beside it, on both sides of every nmos (or of the two error pairs, or the two sense sinks), and each gain-cell tail as two halves with a column between; the same reading then finds every part within 16.5 um of a tie. The core is 24.8 um longer (signoff run signoff/gyrator.toml in CI on a fresh clone of commit 56e8796: SIGNOFF PASS, 72553 um2, 2107 fF of wiring, gyrator_stability 50.40, 51.77 and 47.52 deg at tt, slow and fast).
+
+Ripple under mismatch and the reference core's two devices (selectivity_ripple_mismatch)
+  With the tap columns (commit 56e8796) the extraction lists its devices in another order, so every mismatch sample drew anew; the nominal response did not move (tt -40 and 85 C 0.70 and 1.54 dB against 0.70 and 1.53), but sample 3 read 1.082 dB against 1 dB, its band-edge peak 0.66 dB above dc against 0.06 to 0.42 dB in the other nine (CI on a fresh clone of commit 56e8796). Sample 3's dense AC deck was rerun in scratch with the kit's HBT area factor held at 1 in chosen instances, every other draw kept (the factor's random draw still made, its effect scaled to zero): all HBT area mismatch off read 0.579 dB (0.533 dB with no mismatch at all), the reference's q1 and q2 alone 0.879 dB, gyrator a's cells 0.853, gyrator b's 0.967, each termination, Gin and the buffers 1.04 to 1.08 dB. Without mismatch, every V-I current 4 % low raised the band-edge peak from +0.13 to +0.34 dB and 4 % high lowered it to +0.04 dB, while tails 4 % low moved nothing (the code search takes gm back): the cells' lag scales with Vt/Ii, so the passband's top follows the V-I current that every sink copies from the reference. The kit draws one 10 % area factor per npn13G2 instance whatever its Nx, so one q1 against one Nx=8 q2 put 3.7 mV (one sigma) on dvbe, about 1.9 % of the reference current. spice/tuning.sp now draws q1 as two Nx=1 instances and q2 as sixteen, which takes the sigma of dvbe to 0.53 of what it was; q1's emitters run at half the density, so r1a and r1b are 2.7 % shorter (1737 and 1684 um), and vcm at tt reads 2.4996, 2.4978 and 2.4984 V at -40, 27 and 85 C against 2.5041, 2.4980 and 2.4947 (scratch deck of the tuning block alone). signoff sim selectivity --corner tt on that tree, and the CI on a fresh clone of commit 7aa06cb, read selectivity_ripple_mismatch 0.518 to 0.702 dB (sigma 0.058) over the ten new draws, and every row met before stayed met. The gyrator cells' own HBT mismatch remains the larger share (0.30 dB of sample 3's excess); their arrays are the drawn core's.

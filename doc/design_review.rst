@@ -165,8 +165,8 @@ The circuit with its gyrator core drawn, extracted and simulated in both positio
    * - 25
      - One area factor per npn13G2 instance, so an Nx=8 array mismatches like one emitter; the ripple under mismatch came from offsets up to 223 mV at V5.
      - high
-     - Every quad device, gain-cell diode and output device written and drawn as parallel instances of one or a few emitters (common-centroid, dummies). Selectivity prints each node's differential DC; project row ladder_offset_mismatch holds its largest to 150 mV (the 0.33 V linear range less I2's 1.75 times 100 mV peak).
-     - Sign-off mismatch samples 1 to 10 at tt: largest differential DC 20.8 to 58.4 mV (before the split: 35.5 to 131.9 mV, selectivity at commit c0e969d); selectivity_ripple_mismatch 0.57 to 0.88 dB (was 1.76 to 3.47 dB), met. Fixed.
+     - Every quad device, gain-cell diode and output device written and drawn as parallel instances of one or a few emitters (common-centroid, dummies); the reference core's q1 and q2 written as two and sixteen one-emitter instances (design notes, ripple under mismatch and the reference core's two devices). Selectivity prints each node's differential DC; project row ladder_offset_mismatch holds its largest to 150 mV (the 0.33 V linear range less I2's 1.75 times 100 mV peak).
+     - Sign-off mismatch samples 1 to 10 at tt: largest differential DC 20.8 to 58.4 mV (before the split: 35.5 to 131.9 mV, selectivity at commit c0e969d); selectivity_ripple_mismatch 0.57 to 0.88 dB (was 1.76 to 3.47 dB), met. With the drawn core's tap columns every sample drew anew and sample 3 read 1.08 dB (CI on a fresh clone of commit 56e8796), from HBT area mismatch in the reference core and the gyrator cells; with the reference core split, CI on a fresh clone of commit 7aa06cb read 0.52 to 0.70 dB and largest differential DC 12.0 to 81.2 mV, met. Fixed; the gyrator cells' share remains.
    * - 26
      - The extracted core settled off balance (+26.9 mV at V1) with no input, and no deck checked differential DC.
      - high

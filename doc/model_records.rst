@@ -31,7 +31,7 @@ A model without noise or mismatch has no even harmonics, so HD2 and HD4 show the
 HD3 of the model
 ----------------
 
-Written by `make model_hd3` (benches/model_records.py) on 2026-12-24. The figures come from the real-number model in Icarus, not from transistors, with the model's defaults, which are the model bench's block figures at tt (3.3 V, 27 C), at code 42 in the high range (the 1 GHz setting at tt).
+Written by `make model_hd3` (benches/model_records.py) on 2026-12-25. The figures come from the real-number model in Icarus, not from transistors, with the model's defaults, which are the model bench's block figures at tt (3.3 V, 27 C), at code 42 in the high range (the 1 GHz setting at tt).
 The input of each run is set from the model's own small-signal gain at the tone, and the output amplitude in the table is the fundamental that the run measured (differential, peak to peak). Each run settles for 60 ns and takes the FFT over the last four periods.
 
 =========== ========= ============ ==========

@@ -29,7 +29,7 @@ The reset code is 42: the code nearest 1 GHz in the high range at the typical co
 
 ## Layout
 
-The drawn core is one gyrator, written by `make layout` (layout/gyrator.py, klayout.db and the kit's PCells) into build/gyrator.gds. Every emitter array is drawn as the schematic writes it, as parallel instances of one or a few emitters, each with its own mismatch draw. Each sense V-I quad is eight one-emitter devices, each device's two on point-symmetric places about the quad's centre; the return cell's quad, at twice the current, has a two-emitter and a one-emitter instance a device, in columns of one size, so each device and its partner stay point-symmetric. The sense cell's gain-cell array has two four-emitter diodes and four two-emitter output devices a side, and the return cell's one array holds both halves, four two-emitter diodes and two output pairs of four two-emitter devices a side, interleaved. In each gain-cell array the p side fills the far row and the n side the near row, every device mirrored about the array's centre line, between dummies; the rv stripes are ordered dummy, A, B, B, A, dummy, and a pair of the smallest cap_cmim (1.15 um square, about 2 fF each) sits across each V-I stage's rv as a lead, its size one constant at the top of the script. The core is 700.7 um by 100.0 um (70069 um2, gyrator.area_um2 of the LVS check; 2.05 pF of wiring). `signoff run signoff/gyrator.toml` checks it: in the run of commit 869f0cf it read SIGNOFF PASS with zero DRC errors, 117 devices and 18 ports matched by LVS, the extraction, the planted open emitter caught by LVS, and the row gyrator_stability on the extracted core alone between ladder-node loads at 50.5, 51.9 and 47.6 deg at tt, slow and fast (at least 45 deg).
+The drawn core is one gyrator, written by `make layout` (layout/gyrator.py, klayout.db and the kit's PCells) into build/gyrator.gds. Every emitter array is drawn as the schematic writes it, as parallel instances of one or a few emitters, each with its own mismatch draw. Each sense V-I quad is eight one-emitter devices, each device's two on point-symmetric places about the quad's centre; the return cell's quad, at twice the current, has a two-emitter and a one-emitter instance a device, in columns of one size, so each device and its partner stay point-symmetric. The sense cell's gain-cell array has two four-emitter diodes and four two-emitter output devices a side, and the return cell's one array holds both halves, four two-emitter diodes and two output pairs of four two-emitter devices a side, interleaved. In each gain-cell array the p side fills the far row and the n side the near row, every device mirrored about the array's centre line, between dummies; the rv stripes are ordered dummy, A, B, B, A, dummy, and a pair of the smallest cap_cmim (1.15 um square, about 2 fF each) sits across each V-I stage's rv as a lead, its size one constant at the top of the script. Each nmos, or a pair of narrow ones, stands between substrate-tap columns as tall as its fingers, and each gain cell's 38 um tail is drawn as two halves with a column between them, so every part of an n+ active lies within 16.5 um of a tie (the kit's latch-up rule LU.b allows 20 um; read by a scratch script that grows the ties in octagon steps, not by a check of the project). The core is 725.5 um by 100.0 um (72553 um2, gyrator.area_um2 of the LVS check; 2.11 pF of wiring). `signoff run signoff/gyrator.toml` checks it: in CI on a fresh clone of commit 7aa06cb it read SIGNOFF PASS with zero DRC errors, 117 devices and 18 ports matched by LVS, the extraction, the planted open emitter caught by LVS, and the row gyrator_stability on the extracted core alone between ladder-node loads at 50.4, 51.8 and 47.5 deg at tt, slow and fast (at least 45 deg).
 
 ![gyrator core](doc/gyrator_layout.png)
 
@@ -66,36 +66,36 @@ A low rst_n sets code 42 in the high range at once, without a clock edge. Its re
 
 ## Results
 
-Figures come from `signoff run signoff/cavel.toml`, whole, as CI runs it on a fresh clone, on transistors: the plain cells, Gin, the tuning block and the buffers are schematics with estimated wire loads, and both gyrators are the drawn core's extraction (capacitance only, `signoff extract`), so the rows that the specification marks extracted are judged on the extracted core. The table's netlist column says extracted core for the rows of every bench that lists the drawn core; signoff's own values.csv reads schematic for them, because the other blocks of the same benches are schematics. Every bench runs on a static electrothermal operating point: ngspice's VBIC loads its thermal node with the wrong sign on the derivatives of its heat source (`make vbic_defect`, pending row vbic-self-heating), so every npn13G2, in the schematic cells and in the extraction, runs with selft=0 and its dtemp set to its own dissipation times the kit's thermal resistance, iterated until the step left is under 0.05 K (cavel_meas/thermal.py); each run prints its step count and step ratio. AC and noise are isothermal, and voorman_cell adds each cell's thermal fraction to its phase at 1 GHz. A run starts from the node voltages of the run before it; where an operating point fails it is run again from a shunted continuation, from a power-up state of the filter (a last resort, pending row direct-operating-points) or with each op in a run of its own, and the bench's log says which. The extraction's shorted dummies are dropped from the benches' copy (pending row extraction-dummies). tt is 3.3 V and 27 C, slow is ss at 3.0 V and -40 C, fast is ff at 3.6 V and 85 C; the tuning and selectivity rows run at both temperature ends of each corner and breakdown at 3.6 V at both ends. linearity, dynamic_range and output_noise run at each corner's own supply and temperature only, and linearity also at fast, 3.0 V, -40 C (linearity_fast_cold_low_supply), where the code for 1 GHz lies furthest below the reset code. At the other temperature end the linearity bench ran only at 3.6 V, for the breakdown row, and read -61.9 dBc at tt, -40 C, -61.6 dBc at slow, 85 C and -58.7 dBc at fast, -40 C (CI on a fresh clone of commit 3c45731), so linearity_stretch holds there too. The noise is higher at 85 C, and the dynamic range lower: at slow, 85 C, 3.0 V the dynamic_range bench read 880.1 uV and at least 45.9 dB (signoff sim, design notes). A row marked pending stands in `signoff/pending` with its reason. The table is written by doc/make_datasheet.py (`make datasheet`) from that run's spec/values.csv; [the datasheet](doc/datasheet.rst), written by the same generator, adds every row's worst corner, the cutoff error before tuning, power, area, ports and the main curves (`make curves`, transistors, and `make model_hd3`, the model).
+Figures come from `signoff run signoff/cavel.toml`, whole, as CI runs it on a fresh clone, on transistors: the plain cells, Gin, the tuning block and the buffers are schematics with estimated wire loads, and both gyrators are the drawn core's extraction (capacitance only, `signoff extract`), so the rows that the specification marks extracted are judged on the extracted core. The table's netlist column says extracted core for the rows of every bench that lists the drawn core; signoff's own values.csv reads schematic for them, because the other blocks of the same benches are schematics. Every bench runs on a static electrothermal operating point: ngspice's VBIC loads its thermal node with the wrong sign on the derivatives of its heat source (`make vbic_defect`, pending row vbic-self-heating), so every npn13G2, in the schematic cells and in the extraction, runs with selft=0 and its dtemp set to its own dissipation times the kit's thermal resistance, iterated until the step left is under 0.05 K (cavel_meas/thermal.py); each run prints its step count and step ratio. AC and noise are isothermal, and voorman_cell adds each cell's thermal fraction to its phase at 1 GHz. A run starts from the node voltages of the run before it; where an operating point fails it is run again from a shunted continuation, from a power-up state of the filter (a last resort, pending row direct-operating-points) or with each op in a run of its own, and the bench's log says which. The extraction's shorted dummies are dropped from the benches' copy (pending row extraction-dummies). tt is 3.3 V and 27 C, slow is ss at 3.0 V and -40 C, fast is ff at 3.6 V and 85 C; the tuning and selectivity rows run at both temperature ends of each corner and breakdown at 3.6 V at both ends. linearity, dynamic_range and output_noise run at each corner's own supply and temperature only, and linearity also at fast, 3.0 V, -40 C (linearity_fast_cold_low_supply), where the code for 1 GHz lies furthest below the reset code. At the other temperature end the linearity bench ran only at 3.6 V, for the breakdown row, and read -62.0 dBc at tt, -40 C, -61.6 dBc at slow, 85 C and -58.8 dBc at fast, -40 C (CI on a fresh clone of commit 7aa06cb), so linearity_stretch holds there too. The noise is higher at 85 C, and the dynamic range lower: at slow, 85 C, 3.0 V the dynamic_range bench read 880.1 uV and at least 45.9 dB (signoff sim on the tree of commit 3c45731, design notes). A row marked pending stands in `signoff/pending` with its reason. The table is written by doc/make_datasheet.py (`make datasheet`) from that run's spec/values.csv; [the datasheet](doc/datasheet.rst), written by the same generator, adds every row's worst corner, the cutoff error before tuning, power, area, ports and the main curves (`make curves`, transistors, and `make model_hd3`, the model).
 
 <!-- results: made by doc/make_datasheet.py from the sign-off run named above it -->
 
-Run: CI on a fresh clone of commit 3c45731, 2026-12-24, make test 2178 s. Worst figure at each corner over its temperatures and samples.
+Run: CI on a fresh clone of commit 7aa06cb, 2026-12-24, make test 2743 s. Worst figure at each corner over its temperatures and samples.
 
 | Row | Limit | tt | slow | fast | Netlist | State | Conditions |
 |---|---|---|---|---|---|---|---|
-| tuning_low_bottom | <= 125 MHz | 72.7 | 62.52 | 88.07 | extracted core | met |  |
-| tuning_low_top | >= 250 MHz | 304.6 | 256.2 | 375.1 | extracted core | met |  |
-| tuning_high_bottom | <= 500 MHz | 296.5 | 263.4 | 349.1 | extracted core | met |  |
-| tuning_high_top | >= 1000 MHz | 1247 | 1084 | 1477 | extracted core | met |  |
-| selectivity_ripple | <= 1 dB | 1.534 | 2.994 | 0.9834 | extracted core | missed, pending |  |
-| selectivity_rejection | >= 30 dB | 61.72 | 56.32 | 57.68 | extracted core | met |  |
-| selectivity_ripple_mismatch | <= 1 dB | 0.8846 |  |  | extracted core | met |  |
-| selectivity_rejection_mismatch | >= 30 dB | 62.34 |  |  | extracted core | met |  |
-| linearity | <= -40 dBc | -65.85 | -72.3 | -72.33 | extracted core | met | each corner at its own supply and temperature only; fast at 3.0 V, -40 C is linearity_fast_cold_low_supply |
-| linearity_stretch | <= -46 dBc | -65.85 | -72.3 | -72.33 | extracted core | met, stretch | each corner at its own supply and temperature only |
-| breakdown | <= 1.5 V | 1.442 | 1.407 | 1.469 | extracted core | met |  |
-| dynamic_range | >= 40 dB | 47.99 | 47.86 | 47.94 | extracted core | met | each corner at its own supply and temperature only |
-| dynamic_range_stretch | >= 46 dB | 47.99 | 47.86 | 47.94 | extracted core | met, stretch | each corner at its own supply and temperature only |
-| stability_cmfb | >= 45 deg | 52.48 | 55.25 | 48.93 | extracted core | met |  |
+| tuning_low_bottom | <= 125 MHz | 72.77 | 62.75 | 88.13 | extracted core | met |  |
+| tuning_low_top | >= 250 MHz | 304.6 | 255.8 | 375.1 | extracted core | met |  |
+| tuning_high_bottom | <= 500 MHz | 296.8 | 263.8 | 349.1 | extracted core | met |  |
+| tuning_high_top | >= 1000 MHz | 1246 | 1082 | 1477 | extracted core | met |  |
+| selectivity_ripple | <= 1 dB | 1.582 | 3.082 | 0.9923 | extracted core | missed, pending |  |
+| selectivity_rejection | >= 30 dB | 61.72 | 56.03 | 57.64 | extracted core | met |  |
+| selectivity_ripple_mismatch | <= 1 dB | 0.702 |  |  | extracted core | met |  |
+| selectivity_rejection_mismatch | >= 30 dB | 63.55 |  |  | extracted core | met |  |
+| linearity | <= -40 dBc | -65.85 | -73.68 | -72.2 | extracted core | met | each corner at its own supply and temperature only; fast at 3.0 V, -40 C is linearity_fast_cold_low_supply |
+| linearity_stretch | <= -46 dBc | -65.85 | -73.68 | -72.2 | extracted core | met, stretch | each corner at its own supply and temperature only |
+| breakdown | <= 1.5 V | 1.448 | 1.413 | 1.475 | extracted core | met |  |
+| dynamic_range | >= 40 dB | 47.99 | 47.89 | 47.91 | extracted core | met | each corner at its own supply and temperature only |
+| dynamic_range_stretch | >= 46 dB | 47.99 | 47.89 | 47.91 | extracted core | met, stretch | each corner at its own supply and temperature only |
+| stability_cmfb | >= 45 deg | 52.68 | 55.44 | 49.12 | extracted core | met |  |
 | stability_voorman | >= 45 deg |  |  |  | extracted core | no figure, pending |  |
-| stability_bias | >= 45 deg | 68.93 | 69.28 | 68.65 | extracted core | met |  |
-| startup_time | <= 1000 ns | 198.1 | 228.8 | 205.3 | schematic | met | the reference currents, from the end of a 100 ns supply ramp to within 2 % of final; the output common mode settles later |
+| stability_bias | >= 45 deg | 68.94 | 69.23 | 68.71 | extracted core | met |  |
+| startup_time | <= 1000 ns | 211.6 | 221.6 | 207.3 | schematic | met | the reference currents, from the end of a 100 ns supply ramp to within 2 % of final; the output common mode settles later |
 | startup_current | 0.98 to 1.02 | 1 | 1 | 1 | schematic | met |  |
 | power | <= 260 mW | 165.1 |  |  | extracted core | met |  |
-| function_typical | >= 30 dB | 67.07 |  |  | extracted core | met |  |
-| function_tuned | >= 30 dB | 66.75 | 65.07 | 59.99 | extracted core | met |  |
-| model_cutoff | <= 5 % | 0.7506 | 0.01711 | 0.531 | model against extracted core | met |  |
+| function_typical | >= 30 dB | 67.5 |  |  | extracted core | met |  |
+| function_tuned | >= 30 dB | 67.17 | 64.29 | 60.16 | extracted core | met |  |
+| model_cutoff | <= 5 % | 0.7721 | 0.16 | 0.5547 | model against extracted core | met |  |
 | logic_bench | <= 0 | 0 |  |  | RTL in Icarus | met |  |
 | logic_reset | <= 0 | 0 |  |  | RTL in Icarus | met |  |
 | flow_routing | <= 0 | 0 |  |  | RTL through the flow | met |  |
@@ -103,32 +103,32 @@ Run: CI on a fresh clone of commit 3c45731, 2026-12-24, make test 2178 s. Worst 
 | flow_hold_slow | >= 0 ns | 0.191 |  |  | RTL through the flow | met |  |
 | flow_setup_fast | >= 0 ns | 5.468 |  |  | RTL through the flow | met |  |
 | flow_hold_fast | >= 0 ns | 0.1111 |  |  | RTL through the flow | met |  |
-| sense_cell_gm | -1 to 1 % | 0.002863 | 0.00462 | 0.003054 | schematic | met |  |
-| cell_output_conductance | >= 200 | 203.8 | 292.6 | 144.9 | schematic | missed, pending |  |
-| gyrator_cell_lead | <= 0.25 deg | 0.3474 | 0.5734 | 0.4592 | schematic | missed, pending |  |
-| gyrator_cell_lag | >= -0.25 deg | -1.164 | -1.734 | -0.6169 | schematic | missed, pending |  |
-| dynamic_range_vce | <= 1.5 V | 1.431 | 1.482 | 1.469 | extracted core | met | each corner at its own supply and temperature only |
-| selectivity_low_ripple | <= 1 dB | 0.8179 | 1.063 | 0.8015 | extracted core | missed, pending |  |
-| selectivity_low_rejection | >= 30 dB | 63.76 | 62.16 | 62.23 | extracted core | met |  |
-| ladder_offset_mismatch | <= 150 mV | 97.77 |  |  | extracted core | met |  |
-| voorman_loop_gain | <= 0.5 | 0.2126 | 0.2382 | 0.2085 | extracted core | met |  |
-| output_noise | <= 550 uV | 745.8 | 702.4 | 732.6 | extracted core | missed, pending | each corner at its own supply and temperature only; the noise is higher, and the dynamic range lower, at 85 C |
+| sense_cell_gm | -1 to 1 % | 0.002863 | 0.004618 | 0.003053 | schematic | met |  |
+| cell_output_conductance | >= 200 | 203.8 | 292.9 | 145.1 | schematic | missed, pending |  |
+| gyrator_cell_lead | <= 0.25 deg | 0.3582 | 0.5913 | 0.4673 | schematic | missed, pending |  |
+| gyrator_cell_lag | >= -0.25 deg | -1.182 | -1.758 | -0.6298 | schematic | missed, pending |  |
+| dynamic_range_vce | <= 1.5 V | 1.431 | 1.484 | 1.475 | extracted core | met | each corner at its own supply and temperature only |
+| selectivity_low_ripple | <= 1 dB | 0.8166 | 1.073 | 0.7956 | extracted core | missed, pending |  |
+| selectivity_low_rejection | >= 30 dB | 63.81 | 61.98 | 62.27 | extracted core | met |  |
+| ladder_offset_mismatch | <= 150 mV | 81.21 |  |  | extracted core | met |  |
+| voorman_loop_gain | <= 0.5 | 0.2126 | 0.2383 | 0.2087 | extracted core | met |  |
+| output_noise | <= 550 uV | 746.2 | 701.6 | 732 | extracted core | missed, pending | each corner at its own supply and temperature only; the noise is higher, and the dynamic range lower, at 85 C |
 | lv_device_voltage | <= 1.32 V | 1.2 | 1.08 | 1.32 | schematic | met |  |
 | output_buffer_flatness | <= 0.1 dB | 0.06123 | 0.02438 | 0.05706 | schematic | met |  |
 | output_common_mode | 0.21 to 0.29 V | 0.2519 | 0.2354 | 0.266 | schematic | met |  |
-| linearity_fast_cold_low_supply | <= -40 dBc |  |  | -58.63 | extracted core | met |  |
-| gin_hd3 | <= -40 dBc | -69.24 | -63.11 | -65.65 | schematic | met |  |
+| linearity_fast_cold_low_supply | <= -40 dBc |  |  | -58.72 | extracted core | met |  |
+| gin_hd3 | <= -40 dBc | -69.24 | -63.21 | -65.6 | schematic | met |  |
 | bank_switch_ron_c | <= 8 ps | 5.361 | 7.202 | 4.43 | schematic | met |  |
-| dac_dnl | <= 0.5 LSB | 0.02095 | 0.01865 | 0.02272 | schematic | met |  |
-| ladder_capacitance_ratio | <= 2 % | 0.8249 |  |  | extracted core | met |  |
+| dac_dnl | <= 0.5 LSB | 0.02095 | 0.01865 | 0.02275 | schematic | met |  |
+| ladder_capacitance_ratio | <= 2 % | 0.8922 |  |  | extracted core | met |  |
 
-Cutoff error before tuning (reset code 42, high range, against 1 GHz; tuning bench): tt -40 C +7.1 %, tt 85 C -4.4 %, slow -40 C -5.5 %, slow 85 C -18.1 %, fast -40 C +26.6 %, fast 85 C +13.2 %.
+Cutoff error before tuning (reset code 42, high range, against 1 GHz; tuning bench): tt -40 C +7.1 %, tt 85 C -4.4 %, slow -40 C -5.4 %, slow 85 C -18.2 %, fast -40 C +26.6 %, fast 85 C +13.2 %.
 
 <!-- end of results -->
 
-The datasheet (doc/datasheet.rst) and its plots are written from the same CI run and from `make curves` and `make model_hd3` on the tree of commit 3c45731.
+The datasheet (doc/datasheet.rst) and its plots are written from the same CI run and from `make curves` and `make model_hd3` on the tree of commit 7aa06cb.
 
-The drawn core alone (`signoff run signoff/gyrator.toml` on commit 869f0cf, extracted, capacitance only): SIGNOFF PASS with zero DRC errors, 117 devices and 18 ports matched by LVS, 2052 fF of wiring, an area of 70069 um2, gyrator_stability 50.49, 51.88 and 47.60 deg at tt, slow and fast (at least 45 deg; gyrator_loops bench, the smallest margin over its twelve common-mode loops), and its planted layout fault (an open return emitter) caught by LVS.
+The drawn core alone (`signoff run signoff/gyrator.toml` in CI on a fresh clone of commit 7aa06cb, extracted, capacitance only): SIGNOFF PASS with zero DRC errors, 117 devices and 18 ports matched by LVS, 2107 fF of wiring, an area of 72553 um2, gyrator_stability 50.40, 51.77 and 47.52 deg at tt, slow and fast (at least 45 deg; gyrator_loops bench, the smallest margin over its twelve common-mode loops), and its planted layout fault (an open return emitter) caught by LVS.
 
 Planted faults ([[fault]] entries; signoff applies each patch to a copy and reruns its row at every corner):
 
